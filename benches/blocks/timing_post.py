@@ -1,0 +1,83 @@
+"""Edge counts and pulse widths of the timing_chain bench.
+
+Run as `python3 benches/blocks/timing_post.py [folder]`; the folder defaults to $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from measure.edges import crossings, pulse_widths  # noqa: E402
+from measure.waveform import MeasureError, load  # noqa: E402
+
+START = 1.1e-6
+
+
+def window(time, value, start=START):
+    keep = time >= start
+    return time[keep], value[keep]
+
+
+def rises(time, value, level):
+    return len(crossings(*window(time, value), level, "rise"))
+
+
+def edges(time, value, level):
+    time, value = window(time, value)
+    return len(crossings(time, value, level, "rise")) + len(crossings(time, value, level, "fall"))
+
+
+def narrowest(time, value, level):
+    time, value = window(time, value)
+    widths = [w for polarity in ("high", "low") for _, w in pulse_widths(time, value, level, polarity)]
+    if not widths:
+        raise MeasureError("no whole pulse to measure")
+    return min(widths)
+
+
+def figures(folder, level):
+    chain = load(Path(folder) / "chain.dat")
+    phase = load(Path(folder) / "phase.dat")
+    time = chain.time
+
+    late = pulse_widths(*window(time, chain["v(late_pulse)"]), level)
+    if len(late) < 2:
+        raise MeasureError(f"{len(late)} whole pulses from the late-release trips, two expected")
+
+    phases = [name for name in phase.columns if name.startswith("v(phase")]
+    if not phases:
+        raise MeasureError("phase.dat has no fout column")
+
+    return {
+        "late_release_pulses": rises(time, chain["v(late_pulse)"], level),
+        "late_release_width_ns": late[0][1] * 1e9,
+        "late_short_width_ns": late[1][1] * 1e9,
+        "divider_misses": abs(rises(time, chain["v(pulse)"], level) - edges(time, chain["v(half)"], level)),
+        "fast_divider_misses": abs(rises(time, chain["v(clock)"], level) - edges(time, chain["v(fast_half)"], level)),
+        "fout_shortest_ns": narrowest(time, chain["v(fout)"], level) * 1e9,
+        "phase_shortest_fout_ns": min(narrowest(phase.time, phase[name], level) for name in phases) * 1e9,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("no folder given and SIGNOFF_DIR is not set")
+        level = float(os.environ.get("SIGNOFF_VDD", "nan")) / 2
+        if not level == level:
+            raise MeasureError("SIGNOFF_VDD is not set to a number")
+        results = figures(folder, level)
+    except MeasureError as error:
+        print(f"timing_chain: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

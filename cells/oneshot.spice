@@ -1,0 +1,49 @@
+.subckt oneshot trip por pulse ibias vdd vss
+
+* timer current, 2 uA mirrored 1:1 from the reference
+xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmc starved ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* current-starved inverter on the timing capacitor
+* The reset device is weak on purpose. The timer must not clear before the latch below has
+* committed to the end of the pulse, or a runt follows.
+xms timer armed_n starved vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmr timer armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 19 fF, 2 uA to the upper schmitt threshold in about 14 ns
+xcap timer vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+
+* schmitt stage, expired_n falls once the timer has run out
+xps1 upper timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xps2 expired_n timer upper vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xps3 upper expired_n vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xns2 expired_n timer lower vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xns1 lower timer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xns3 lower expired_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* pulse latch, armed = trip or (armed and not expired)
+* Set by trip alone, so the pulse stays high while trip does, and ends only when the timer
+* has run out and trip is low. A late release therefore never fires a second pulse.
+xna1 armed_n trip foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xna2 armed_n armed hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xna3 hold expired_n foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpa2 stack armed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpa3 stack expired_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpa1 armed_n trip stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* power-on clear
+* por holds the latch disarmed and the timer discharged. Without it the operating point can
+* leave the latch half set, and the first pulse then lasted 18 us at -40 C and 1.98 V.
+xpor_p por_n por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpor_n por_n por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* footer twice the latch devices, so that it adds little to the trip-to-pulse delay
+xfoot foot por_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xclear armed_n por_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* pulse driver for about 1 pF of switch gate, divider and mux, taper of about 6
+xpd1 armed armed_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xnd1 armed armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
+xpd2 drive armed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xnd2 drive armed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpd3 pulse drive vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58
+xnd3 pulse drive vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58
+.ends

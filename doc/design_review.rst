@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - A 100 MOhm shunt beside the input source takes 3 nA of 20 nA at a 0.3 V pin, and the bench then fails the residual and low-end rows instead of the converter.
+     - high
+     - Inputs come from 1 TOhm, 1 pF Norton sources. Every figure uses the current measured through a 0 V source at the pin.
+     - transfer and leakage at every corner. The known-answer test with a planted 3 nA shunt (tests/test_post.py).
+   * - 2
+     - An unweighted fit of the half period against 1/I lets the 20 nA point set the line, so 40 pA of leakage reads 1.3% at 2 uA.
+     - high
+     - The fit minimises relative error and reports the residual as a share of reading. One fit module serves every bench.
+     - Known-answer tests of the fit (tests/test_fit.py): an exact line, and 40 pA of leakage reading 0.12%.
+   * - 3
+     - A cascode bias fixed from the reference puts the input cascode in triode at 20 nA and 125 C, and the ratio moves 3 to 5% at the low end.
+     - high
+     - input_mirror is a self-cascode whose upper device is 50 times stronger than the lower one, so the cascode tracks the input current and temperature.
+     - Block bench input_mirror at tt, ss_cold, ff_hot and ff 125 C. low_end_hot at every corner.
+   * - 4
+     - With no load current fout stops, so a counter synchronised to fout loads no code, and fout-domain registers without a reset stay unknown through por.
+     - high
+     - The counter is not built yet. Its description carries the asynchronous por clear, the toggle handshake and the zero code for idle windows.
+     - Pending (counter_bench, counter_reset).
+   * - 5
+     - Guarding the reset switch was credited with two decades, but at 125 C a 6 mV offset leaves 16% of the unguarded leakage.
+     - medium
+     - The inner gate is sized for the unguarded leakage at ff and 125 C, and the leakage budget is held at a 3 sigma offset.
+     - Block bench front_switch at ff 125 C with 6 mV across the inner gate. The 30-seed leakage run at 125 C is not run yet.
+   * - 6
+     - tm arrives asynchronously, so a tm edge near the falling edge of pulse leaves a runt on fout.
+     - medium
+     - tm is retimed on the falling edge of pulse by a flip-flop like the divider's, cleared by por.
+     - testmode at every corner, with tm stepped at ten phases. Row test_mode_runt (at least 5 ns).
+   * - 7
+     - The drift budget left out the comparator's delay change between 200 nA and 2 uA and the OTA's finite gain.
+     - medium
+     - The comparator's delay change from 0.1 to 1 V/us is held under 10 ns, and the OTA's A0 over 70 dB at 125 C.
+     - drift at its twelve points. Block benches timing_comparator and front_ota.
+   * - 8
+     - Counting fout edges at 200 nA needs 3.35 ms of transient for 0.3%.
+     - medium
+     - Frequency is the mean of interpolated rising-edge intervals over whole periods after settling.
+     - function at every corner. Known-answer tests of the edge timing (tests/test_edges.py).
+   * - 9
+     - The counter loses or merges counts when fout stops inside a window and an even number of window ends pass unseen.
+     - high
+     - Not built yet. The counter's description holds each window-end request until the fout domain acknowledges it and sends a late code as a frame of its own.
+     - Pending (counter_bench, with fout stopped inside a window).
+   * - 10
+     - The mirror's threshold mismatch in weak inversion gives a ratio error that varies as 1/T, which the drift budget and the drift bench leave out.
+     - high
+     - Still open. The mirror's ratio sigma is 1.27% at 20 nA at tt, so a 3 sigma part drifts about 1.1% between 27 C and -40 C after correction, against 0.3% in the budget.
+     - Block bench input_mirror with 30 seeds. Pending (gain drift under mismatch).
+   * - 11
+     - A comparator that releases after the shortest one-shot width lets a re-firing one-shot fire twice per ramp, which doubles the count.
+     - high
+     - The one-shot no longer re-fires. Its pulse ends only when its timer has expired and trip is low, so each trip gives one pulse and the loop still cannot stick.
+     - Block bench timing_chain with a late-releasing trip. function and transfer at every corner.

@@ -1,0 +1,73 @@
+"""Gain drift bench: the same process corner at 27 C and 1.8 V and at the row's point.
+
+Runs as a signoff command bench. Both runs use the two-point deck of the gain
+and dead-time benches on the netlist that signoff hands over, and the figure is
+the change of the two-point gain.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure.fit import two_point
+from measure.post import operating_points
+from measure.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "twopoint.sp"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def deck(header, netlist, temp, vdd):
+    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
+    header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
+    if f".temp {temp}" not in header or f".param vdd={vdd}" not in header:
+        raise MeasureError("the header sets no .temp or no vdd")
+    body = DECK.read_text().splitlines()
+    title, body = body[0], "\n".join(body[1:])
+    body = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {ROOT / match.group(1)}", body)
+    return f"{title}\n{header}\n.include {netlist}\n{body}\n"
+
+
+def simulate(folder, text, vdd):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode:
+        raise MeasureError(f"ngspice failed in {folder} with status {result.returncode}")
+    log_text = (folder / "run.log").read_text()
+    if re.search(r"(?mi)^\s*error", log_text):
+        raise MeasureError(f"ngspice reported an error in {folder}/run.log")
+    return two_point(*operating_points(folder, skip=1, count=2, expected=2, level=float(vdd) / 2))
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = Path(environment("SIGNOFF_HEADER")).read_text()
+        netlist = environment("SIGNOFF_NETLIST")
+        temp, vdd = environment("SIGNOFF_TEMP"), environment("SIGNOFF_VDD")
+        reference = simulate(folder / "reference", deck(header, netlist, 27, 1.8), 1.8)
+        point = simulate(folder / "point", deck(header, netlist, temp, vdd), vdd)
+    except (MeasureError, OSError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+    print(f"gain_reference_hz_per_ua = {reference.gain * 1e-6:.6g}")
+    print(f"gain_hz_per_ua = {point.gain * 1e-6:.6g}")
+    print(f"gain_drift_pct = {abs(point.gain / reference.gain - 1) * 100:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from measure import post
+from synthetic import VDD, square_wave, write_point, write_table
+
+CURRENTS = np.logspace(np.log10(20e-9), np.log10(2e-6), 8)
+CHARGE = 1e-12
+DEAD_TIME = 40e-9
+
+
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def write_points(folder, currents, seen=None, leakage=0.0, names=None):
+    seen = currents if seen is None else seen
+    for index, (pin, inside) in enumerate(zip(currents, seen)):
+        name = names[index] if names else f"point_{index}.dat"
+        write_point(folder / name, pin, CHARGE / (inside - leakage) + DEAD_TIME)
+
+
+def test_transfer_of_an_exact_line(tmp_path):
+    write_points(tmp_path, CURRENTS)
+    figures = post.transfer(tmp_path)
+    assert figures["residual_pct"] < 1e-4
+    assert figures["gain_hz_per_ua"] == pytest.approx(500e3, rel=1e-6)
+    assert figures["td_ns"] == pytest.approx(40, rel=1e-4)
+
+
+def test_planted_shunt_is_reported(tmp_path):
+    write_points(tmp_path, CURRENTS, seen=CURRENTS - 3e-9)
+    assert post.transfer(tmp_path)["residual_pct"] > 5
+
+
+def test_shunt_measured_at_the_pin_is_no_error(tmp_path):
+    write_points(tmp_path, CURRENTS - 3e-9)
+    assert post.transfer(tmp_path)["residual_pct"] < 1e-4
+
+
+def test_order_of_the_tables_does_not_matter(tmp_path):
+    names = [f"point_{index}.dat" for index in reversed(range(8))]
+    write_points(tmp_path, CURRENTS, seen=CURRENTS - 3e-9, names=names)
+    reverse = post.transfer(tmp_path)["residual_pct"]
+    other = tmp_path / "forward"
+    other.mkdir()
+    write_points(other, CURRENTS, seen=CURRENTS - 3e-9)
+    assert reverse == pytest.approx(post.transfer(other)["residual_pct"], rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [[20e-9, 200e-9, 2e-6], [2e-6, 200e-9, 20e-9]])
+def test_leakage_judges_the_lowest_current(tmp_path, order):
+    write_points(tmp_path, np.array(order), leakage=400e-12)
+    upper = np.array([200e-9, 2e-6])
+    slope, intercept = np.polyfit(1 / upper, CHARGE / (upper - 400e-12) + DEAD_TIME, 1)
+    measured = CHARGE / (20e-9 - 400e-12) + DEAD_TIME
+    expected = abs((slope / 20e-9 + intercept) / measured - 1) * 100
+    assert expected > 1.5
+    assert post.leakage(tmp_path)["error_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_deadtime_from_two_points(tmp_path):
+    write_points(tmp_path, np.array([2e-6, 200e-9]))
+    assert post.deadtime(tmp_path)["td_ns"] == pytest.approx(40, rel=1e-4)
+
+
+@pytest.mark.parametrize("charge", [CHARGE * 1.05, CHARGE / 1.05])
+def test_gain_error_is_a_magnitude(tmp_path, charge):
+    for index, current in enumerate([200e-9, 2e-6]):
+        write_point(tmp_path / f"point_{index}.dat", current, charge / current + DEAD_TIME)
+    error = post.gain(tmp_path)["error_pct"]
+    assert error == pytest.approx(abs(CHARGE / charge - 1) * 100, rel=1e-4)
+    assert error > 0
+
+
+def test_function_against_nominal_gain(tmp_path):
+    write_point(tmp_path / "point_0.dat", 200e-9, CHARGE / 200e-9 * 1.03, periods=8)
+    assert post.function(tmp_path)["freq_error_pct"] == pytest.approx(100 - 100 / 1.03, rel=1e-5)
+
+
+def test_supply_current_over_whole_periods(tmp_path):
+    times, levels = square_wave([0.5e-6] * 10)
+    ripple = 80e-6 + 20e-6 * np.sin(2 * np.pi * times / 1e-6)
+    write_table(tmp_path / "supply.dat", {"time": times, "v(fout)": levels, "i(vsupply)": -ripple})
+    assert post.supply(tmp_path)["idd_ua"] == pytest.approx(80, rel=0.02)
+
+
+def test_startup_counts_from_the_end_of_por(tmp_path):
+    times = np.array([0, 5e-6, 5.001e-6, 9e-6, 9.001e-6, 20e-6])
+    write_table(
+        tmp_path / "startup.dat",
+        {"time": times, "v(por)": np.array([VDD, VDD, 0, 0, 0, 0]), "v(fout)": np.array([0, 0, 0, 0, VDD, VDD])},
+    )
+    assert post.startup(tmp_path)["first_edge_us"] == pytest.approx(4.0, abs=1e-3)
+
+
+def pulses(times, spans):
+    levels = np.zeros_like(times)
+    for start, width in spans:
+        levels += np.interp(times, [start, start + 0.1e-9, start + width, start + width + 0.1e-9], [0, VDD, VDD, 0])
+    return levels
+
+
+def test_testmode_width_error_and_shortest_pulse(tmp_path):
+    starts = np.array([0.5e-6, 1e-6, 2e-6, 3e-6])
+    fine = (starts[:, None] + np.arange(0, 40e-9, 0.05e-9)).ravel()
+    times = np.sort(np.concatenate([np.linspace(0, 4e-6, 4001), fine]))
+    gate = pulses(times, zip(starts, [15e-9, 15e-9, 16e-9, 15e-9]))
+    fout = pulses(times, zip(starts + 1e-9, [28e-9, 16e-9, 19e-9, 15.5e-9]))
+    write_table(tmp_path / "testmode.dat", {"time": times, "gate": gate, "v(fout)": fout})
+    phase_times, phase_levels = square_wave([1e-6, 1e-6, 3e-9, 1e-6])
+    write_table(tmp_path / "phase_0.dat", {"time": phase_times, "v(fout)": phase_levels})
+    figures = post.testmode(tmp_path)
+    assert figures["width_error_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["min_pulse_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "content",
+    [
+        "",
+        "t v(fout) i(vpin)\n0 0 0\n1 1 1\n",
+        "time v(fout) i(vpin)\n0 0\n",
+        "time v(fout) i(vpin)\n0 0 0\n1e-6 x 0\n",
+        "time v(fout) i(vpin)\n0 0 0\n1e-6 nan 0\n",
+        "time v(fout) i(vpin)\n1e-6 0 0\n0 1 0\n",
+    ],
+)
+def test_garbled_tables_fail(tmp_path, capsys, content):
+    (tmp_path / "point_0.dat").write_text(content)
+    assert post.main(["function", str(tmp_path)]) == 1
+    assert "function:" in capsys.readouterr().err
+
+
+def test_missing_tables_fail(tmp_path):
+    assert post.main(["transfer", str(tmp_path)]) == 1
+    write_points(tmp_path, CURRENTS[:7])
+    assert post.main(["transfer", str(tmp_path)]) == 1
+
+
+def test_missing_supply_level_fails(tmp_path, monkeypatch):
+    write_points(tmp_path, CURRENTS)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert post.main(["transfer", str(tmp_path)]) == 1
+
+
+def test_figures_are_printed(tmp_path, capsys):
+    write_points(tmp_path, CURRENTS)
+    assert post.main(["transfer", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["residual_pct", "gain_hz_per_ua", "td_ns"]
