@@ -1,17 +1,9 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from measure import chain
 from measure.waveform import MeasureError
 from synthetic import write_table
-
-spec = importlib.util.spec_from_file_location(
-    "timing_post", Path(__file__).resolve().parents[1] / "benches" / "blocks" / "timing_post.py"
-)
-timing_post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(timing_post)
 
 LEVEL = 0.9
 GRID = np.arange(0, 3.7e-6, 0.1e-9)
@@ -50,7 +42,7 @@ def write_folder(folder, late, phase_runt=None, runt_last=False):
 
 def test_known_answer(tmp_path):
     write_folder(tmp_path, late=[(1.2e-6, 1.25e-6), (1.6e-6, 1.615e-6)])
-    figures = timing_post.figures(tmp_path, LEVEL)
+    figures = chain.figures(tmp_path, LEVEL)
     assert figures["late_release_pulses"] == 2
     assert figures["late_release_width_ns"] == pytest.approx(50, abs=0.2)
     assert figures["late_short_width_ns"] == pytest.approx(15, abs=0.2)
@@ -64,7 +56,7 @@ def test_known_answer(tmp_path):
 def test_second_pulse_and_runt_are_seen(tmp_path, runt_last):
     write_folder(tmp_path, late=[(1.2e-6, 1.215e-6), (1.22e-6, 1.25e-6), (1.6e-6, 1.615e-6)],
                  phase_runt=(1.6152e-6, 1.6154e-6), runt_last=runt_last)
-    figures = timing_post.figures(tmp_path, LEVEL)
+    figures = chain.figures(tmp_path, LEVEL)
     assert figures["late_release_pulses"] == 3
     assert figures["late_release_width_ns"] == pytest.approx(15, abs=0.2)
     assert figures["phase_shortest_fout_ns"] == pytest.approx(0.2, abs=0.11)
@@ -74,17 +66,17 @@ def test_missing_table_fails(tmp_path):
     write_folder(tmp_path, late=[(1.2e-6, 1.25e-6), (1.6e-6, 1.615e-6)])
     (tmp_path / "phase.dat").unlink()
     with pytest.raises(MeasureError):
-        timing_post.figures(tmp_path, LEVEL)
+        chain.figures(tmp_path, LEVEL)
 
 
 def test_garbled_table_fails(tmp_path):
     write_folder(tmp_path, late=[(1.2e-6, 1.25e-6), (1.6e-6, 1.615e-6)])
     (tmp_path / "chain.dat").write_text("time v(pulse)\n0 zero\n")
     with pytest.raises(MeasureError):
-        timing_post.figures(tmp_path, LEVEL)
+        chain.figures(tmp_path, LEVEL)
 
 
 def test_single_late_pulse_fails(tmp_path):
     write_folder(tmp_path, late=[(1.2e-6, 1.25e-6)])
     with pytest.raises(MeasureError):
-        timing_post.figures(tmp_path, LEVEL)
+        chain.figures(tmp_path, LEVEL)

@@ -1,16 +1,14 @@
 """Edge counts and pulse widths of the timing_chain bench.
 
-Run as `python3 benches/blocks/timing_post.py [folder]`; the folder defaults to $SIGNOFF_DIR.
+Run as `python3 -m measure.chain [folder]`; the folder defaults to $SIGNOFF_DIR.
 """
 
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from measure.edges import crossings, pulse_widths  # noqa: E402
-from measure.waveform import MeasureError, load  # noqa: E402
+from measure.edges import crossings, pulse_widths
+from measure.waveform import MeasureError, load
 
 START = 1.1e-6
 

@@ -1,0 +1,164 @@
+Design notes
+============
+
+Circuit choices
+---------------
+
+The converter integrates the mirrored input on a 2 pF MIM capacitor from int_ref (0.4 V) to comp_ref (0.9 V). The comparator then sets a one-shot, whose pulse closes the guarded T-switch across the capacitor and clocks the divide-by-2 flip-flop that drives fout. The choices below differ from a first sizing on paper, and each was made because a simulation showed the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Block
+     - Choice
+     - Reason
+   * - input_mirror
+     - Self-cascode of four nfet_01v8_lvt devices. The lower pair is W/L = 30/15 (450 um2 each) and the upper pair is 50 times stronger.
+     - The middle node then sits near UT ln 51 and tracks the input current and temperature, so no cascode bias is needed. The lvt lower devices keep the input pin between 0.17 V and 0.55 V. 450 um2 brings the ratio sigma at 20 nA from 1.9% down to 1.27%.
+   * - integrator_ota
+     - PMOS-input folded cascode with a pfet_01v8_lvt input pair, its body tied to the tail, and no tail cascode.
+     - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input.
+   * - reset_switch
+     - Two lvt transmission gates in series, the midpoint clamped to int_ref while open, half-size dummies on sum, and a 650 fF MIM capacitor from sum to vss.
+     - The capacitor compensates the OTA in reset. Placed on sum rather than on ramp, the shorted node lands near int_ref when the switch closes. It sits in this block because the loop is broken at the OTA's inverting input for the stability bench, and there it stays in the measured loop.
+   * - oneshot
+     - The pulse is set by trip and ends only when its timer has expired and trip is low. por holds the latch disarmed.
+     - A comparator that releases after the shortest timer length can no longer fire a second pulse and double the count, and the loop still cannot stick. Without the por clear, the operating point at -40 C and 1.98 V left the latch half set.
+   * - output_mux
+     - The tm flip-flop is clocked by pulse with its falling edge delayed by 7 to 24 ns.
+     - Retimed on the falling edge itself, the select changed about 0.2 ns after pulse fell and left a 0.2 ns runt on fout at ss_cold. Leaving test mode while half is high can add one count at the mode change.
+
+Failures met and their fixes
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Where
+     - Cause
+     - Fix
+   * - input_mirror
+     - Standard nfet lower devices under an lvt cascode let the input node fall to 0.156 V at ff and 125 C, and the ratio error reached 0.8% at 20 nA.
+     - lvt lower devices at W/L = 2.
+   * - input_mirror
+     - A short standard upper device (W = 200, L = 0.5) had a higher threshold than the long lower device. The middle node sat at 40 to 65 mV and the error reached -1.3% at ss_cold and 2 uA.
+     - lvt upper device, 50 times stronger than the lower one.
+   * - input_mirror
+     - Upper devices at L = 1.5 raised the ratio change across current to 0.33 to 0.40% through drain-induced barrier lowering.
+     - L = 2.
+   * - input_select
+     - A W = 4 park load parked the unused pin at 0.590 V at ss_cold and 2 uA, too close to 0.6 V.
+     - W = 6, which parks it at 0.565 V.
+   * - integrator_ota
+     - A PMOS mirror load gave an A0 of 46 dB and 13 deg of phase margin, because the sinks were in triode when cold.
+     - Self-biased NMOS sink mirror and a retuned cascode-gate diode.
+   * - integrator_ota
+     - The kit's mult parameter scales only the mismatch of a device, not its current.
+     - Every current ratio is set by W.
+   * - integrator_ota
+     - Sinks large enough for a low offset put their gate pole near 40 to 50 MHz, and the phase margin was 35 to 50 deg with small loads.
+     - Load compensation, first on ramp and then on sum (next row).
+   * - reset_switch
+     - 650 fF on the OTA output left sum 155 mV away from int_ref at the end of the pulse.
+     - The capacitor was moved onto sum.
+   * - reset_switch
+     - The first switch had 1.4 kOhm of on-resistance at tt, 6.4 kOhm at ss_cold and 7 to 12 fC of injection.
+     - Wider lvt gates and half-size dummies.
+   * - oneshot
+     - A 23 fF timing capacitor gave a 17.7 ns pulse at tt.
+     - 19 fF, which gives 15.2 ns.
+   * - oneshot
+     - At -40 C and 1.98 V the operating point left the pulse latch half set, and the first pulse lasted 18 us (drift bench, tt at -40 C and 1.98 V).
+     - por clears the latch and discharges the timer.
+   * - output_mux
+     - The tm flip-flop, clocked on the falling edge of pulse, changed the select 0.2 ns after pulse fell while half was high. This left a 0.2 ns runt on fout at ss_cold.
+     - The retiming clock's falling edge is delayed by 7 to 24 ns.
+   * - converter benches
+     - At ngspice's default reltol the fout periods of one run scattered by 0.1 to 0.5%, and with a 5 ns step limit whole pulses were lost.
+     - reltol = 1e-5 for every simulation, after which the periods of one run agree to 0.005%.
+   * - testmode bench
+     - The first fout pulse after por lasts until the retimed select changes, 27.6 ns at tt, and was read as a width error of 12 ns.
+     - The width is compared from the second switch pulse on. The first pulse is the entry into test mode, which the runt row covers.
+
+Block targets not met yet
+-------------------------
+
+The following figures come from the block benches and are listed as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Figure
+     - Target
+     - Measured (bench, corner)
+   * - OTA open-loop gain at 125 C, output at 0.4 V
+     - 70 dB
+     - 51.5 dB (front_ota, ff at 125 C)
+   * - Input mirror ratio change, 20 nA to 2 uA
+     - 0.3%
+     - 0.61% (input_mirror, ff at 125 C), 0.24 to 0.29% at tt, ss_cold and ff_hot
+   * - Input mirror ratio drift after a 27 C correction, 3 sigma
+     - 0.3%
+     - 1.1% at 20 nA (input_mirror, tt, 30 seeds)
+   * - Switch on-resistance from 0.4 to 0.9 V at ss_cold
+     - 750 Ohm
+     - 3.6 kOhm at 0.9 V, 322 to 402 Ohm near 0.43 V where the shorted node lands (front_switch)
+   * - Switch charge injection
+     - 2 fC
+     - 2.16 fC (front_switch, ff_hot)
+   * - One-shot width
+     - 15 ns +-25%
+     - 19.4 ns at ss, -40 C and 1.98 V (timing_chain)
+   * - Comparator current
+     - 40 uA
+     - 26 to 31 uA (timing_comparator), which only helps the supply row
+
+Crossings
+---------
+
+Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The comparator's delay change from 0.1 to 1 V/us stayed under 10 ns at all twelve points run, with the least margin at ff, -40 C and 1.62 V (8.7 ns). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input mirror and select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C. The misses found there are in the table above.
+
+Bench run times
+---------------
+
+Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thread, on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - transfer
+     - one deck, eight currents
+     - 74
+   * - deadtime
+     - two temperatures
+     - 45 (23 with both in parallel)
+   * - gain
+     - 30 mismatch samples
+     - about 20 each
+   * - drift
+     - four points, each two decks
+     - about 35 each
+   * - leakage
+     - one deck at 125 C
+     - 30
+   * - testmode
+     - eleven short transients
+     - 140
+   * - supply
+     - one transient
+     - 10
+   * - function
+     - one transient
+     - 28
+   * - stability
+     - operating point and AC
+     - 1
+   * - startup
+     - one transient
+     - 9
