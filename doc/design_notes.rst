@@ -162,3 +162,6 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
    * - startup
      - one transient
      - 9
+   * - timing_chain
+     - one transient of the timing blocks alone
+     - 140 (194 at ss_cold)

@@ -66,4 +66,4 @@ The plan of the converter was reviewed before design work, and the cases below w
      - A comparator that releases after the shortest one-shot width lets a re-firing one-shot fire twice per ramp, which doubles the count.
      - high
      - The one-shot no longer re-fires. Its pulse ends only when its timer has expired and trip is low, so each trip gives one pulse and the loop still cannot stick.
-     - Block bench timing_chain with a late-releasing trip. function and transfer at every corner.
+     - Row one_pulse_per_trip (timing_chain at every corner, a trip held high for 50 ns). function and transfer at every corner.

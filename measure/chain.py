@@ -1,10 +1,8 @@
 """Edge counts and pulse widths of the timing_chain bench.
 
-Run as `python3 -m measure.chain [folder]`; the folder defaults to $SIGNOFF_DIR.
+The post step of that bench is `python3 -m measure.post timing_chain`.
 """
 
-import os
-import sys
 from pathlib import Path
 
 from measure.edges import crossings, pulse_widths
@@ -58,24 +56,3 @@ def figures(folder, level):
         "phase_shortest_fout_ns": min(narrowest(phase.time, phase[name], level) for name in phases) * 1e9,
     }
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise MeasureError("no folder given and SIGNOFF_DIR is not set")
-        level = float(os.environ.get("SIGNOFF_VDD", "nan")) / 2
-        if not level == level:
-            raise MeasureError("SIGNOFF_VDD is not set to a number")
-        results = figures(folder, level)
-    except MeasureError as error:
-        print(f"timing_chain: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

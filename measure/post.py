@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import chain
 from measure.edges import crossings, pulse_widths
 from measure.fit import fit_line, two_point
 from measure.frequency import mean_current, period
@@ -130,6 +131,7 @@ BENCHES = {
     "supply": supply,
     "startup": startup,
     "testmode": testmode,
+    "timing_chain": lambda folder: chain.figures(folder, threshold()),
 }
 
 

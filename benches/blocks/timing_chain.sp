@@ -11,12 +11,12 @@ vpor por 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 * 2 uA ramp on 2 pF, reset to 0.4 V by pulse or por
 * The switch stands in for the reset switch. R_on C is 1.2 ns and its gate load is the 1 pF on pulse.
-.model reset_switch sw vt={half} vh=0.05 ron=600 roff=1e12
+.model bench_switch sw vt={half} vh=0.05 ron=600 roff=1e12
 iramp 0 ramp dc 2u
 cintegrator ramp 0 2p
 vint_ref int_ref 0 0.4
-spulse ramp int_ref pulse 0 reset_switch
-spor ramp int_ref por 0 reset_switch
+spulse ramp int_ref pulse 0 bench_switch
+spor ramp int_ref por 0 bench_switch
 vcomp_ref comp_ref_source 0 0.9
 rcomp_ref comp_ref_source comp_ref 1k
 icomp comp_bias 0 dc 2u
