@@ -5,7 +5,7 @@ The post step of that bench is `python3 -m measure.post timing_chain`.
 
 from pathlib import Path
 
-from measure.edges import crossings, pulse_widths
+from measure.edges import crossings, every_width, pulse_widths
 from measure.waveform import MeasureError, load
 
 START = 1.1e-6
@@ -27,7 +27,7 @@ def edges(time, value, level):
 
 def narrowest(time, value, level):
     time, value = window(time, value)
-    widths = [w for polarity in ("high", "low") for _, w in pulse_widths(time, value, level, polarity)]
+    widths = every_width(time, value, level)
     if not widths:
         raise MeasureError("no whole pulse to measure")
     return min(widths)

@@ -44,3 +44,8 @@ def pulse_widths(time, value, level, polarity="high"):
         if later.size:
             widths.append((start, later[0] - start))
     return widths
+
+
+def every_width(time, value, level):
+    """Widths of every whole pulse, high and low."""
+    return [width for polarity in ("high", "low") for _, width in pulse_widths(time, value, level, polarity)]

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import chain
-from measure.edges import crossings, pulse_widths
+from measure.edges import crossings, every_width, pulse_widths
 from measure.fit import fit_line, two_point
 from measure.frequency import mean_current, period
 from measure.waveform import MeasureError, load
@@ -115,8 +115,7 @@ def testmode(folder):
     shortest = []
     for path in sorted(Path(folder).glob("phase_*.dat")):
         phase = load(path)
-        for polarity in ("high", "low"):
-            shortest += [w for _, w in pulse_widths(phase.time, phase["v(fout)"], level, polarity)]
+        shortest += every_width(phase.time, phase["v(fout)"], level)
     if shortest:
         figures["min_pulse_ns"] = min(shortest) * 1e9
     return figures
