@@ -2,32 +2,45 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/converter.toml
 CORNER ?= tt
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := $(shell sed -n 's/^foreach block {\(.*\)} {$$/\1/p' layout/core.tcl)
 
-.PHONY: setup transfer test known-answer signoff pending blocks crossings clean
+.PHONY: setup transfer test known-answer layout pictures signoff pending blocks crossings clean
 
 # system and python packages; the kit, ngspice and signoff come with the machine
 setup:
 	@if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
 		apt-get update -qq && apt-get install -y -qq make patch >/dev/null; fi
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice $(SIGNOFF); do \
+	@for tool in ngspice magic $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "the sky130A kit is not under PDK_ROOT"; exit 1; }
 
 transfer: setup
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
 
-test: setup known-answer signoff
+test: setup known-answer layout signoff
 
 known-answer:
 	$(PYTHON) -m pytest -q tests
 
-# the verdict is the last line; pending rows are printed whatever it is
-signoff:
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@for block in $(DRAWN); do test -s build/layout/$$block.gds || { echo "layout: $$block.gds was not written"; exit 1; }; done
 
-BLOCK_BENCHES = $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/blocks_*.toml)
+# small pictures of the drawn blocks for the documents
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/layout doc/layout $(DRAWN)
+
+# every configuration is run, the converter last; each verdict is its run's last line
+signoff:
+	@status=0; for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+		$(SIGNOFF) run $$config || status=1; echo; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+BLOCK_BENCHES = $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/fragments/blocks_*.toml)
 
 blocks: setup
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done

@@ -19,6 +19,11 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "twopoint.sp"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
+# threshold shift of one bias device, printed by both runs of a sample; the bias block stays
+# schematic, so its device names hold when the drawn blocks are extracted
+PROBE = "@m.xdut.xbias.xinlow.msky130_fd_pr__nfet_01v8[delvto]"
+PROBE_LINES = f"let mismatch_probe = 1000*{PROBE}\necho \"mismatch_probe_mv = $&mismatch_probe\"\n"
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -35,6 +40,9 @@ def deck(header, netlist, temp, vdd):
     body = DECK.read_text().splitlines()
     title, body = body[0], "\n".join(body[1:])
     body = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {ROOT / match.group(1)}", body)
+    if body.count("\n.endc") != 1:
+        raise MeasureError(f"{DECK.name} has no single .endc for the mismatch probe")
+    body = body.replace("\n.endc", "\n" + PROBE_LINES + ".endc")
     return f"{title}\n{header}\n.include {netlist}\n{body}\n"
 
 
@@ -49,7 +57,11 @@ def simulate(folder, text, vdd):
     log_text = (folder / "run.log").read_text()
     if re.search(r"(?mi)^\s*error", log_text):
         raise MeasureError(f"ngspice reported an error in {folder}/run.log")
-    return two_point(*operating_points(folder, skip=1, count=2, expected=2, level=float(vdd) / 2))
+    probe = re.findall(r"(?m)^mismatch_probe_mv = (\S+)$", log_text)
+    if len(probe) != 1:
+        raise MeasureError(f"{folder}/run.log holds {len(probe)} mismatch probe lines, expected one")
+    line = two_point(*operating_points(folder, skip=1, count=2, expected=2, level=float(vdd) / 2))
+    return line, float(probe[0])
 
 
 def main():
@@ -58,14 +70,16 @@ def main():
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist = environment("SIGNOFF_NETLIST")
         temp, vdd = environment("SIGNOFF_TEMP"), environment("SIGNOFF_VDD")
-        reference = simulate(folder / "reference", deck(header, netlist, 27, 1.8), 1.8)
-        point = simulate(folder / "point", deck(header, netlist, temp, vdd), vdd)
-    except (MeasureError, OSError) as error:
+        reference, reference_probe = simulate(folder / "reference", deck(header, netlist, 27, 1.8), 1.8)
+        point, point_probe = simulate(folder / "point", deck(header, netlist, temp, vdd), vdd)
+    except (MeasureError, OSError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
     print(f"gain_reference_hz_per_ua = {reference.gain * 1e-6:.6g}")
     print(f"gain_hz_per_ua = {point.gain * 1e-6:.6g}")
     print(f"gain_drift_pct = {abs(point.gain / reference.gain - 1) * 100:.6g}")
+    print(f"mismatch_probe_reference_mv = {reference_probe:.6g}")
+    print(f"mismatch_probe_point_mv = {point_probe:.6g}")
     return 0
 
 
