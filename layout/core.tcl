@@ -28,9 +28,9 @@ proc integrator_cap {} {
     # one column of four units, both plates joined by the generator; the met3 bottom plate goes to ramp
     lassign [device xmim sky130_fd_pr__cap_mim_m3_1 0 0 w 15.3 l 15.3 nx 1 ny 4] x1 y1 x2 y2
 
-    # labels on the upper right unit, top inside its plate, bottom on the met3 rim beside it
-    pin top met4 [expr {$x2 - 1900}] [expr {$y2 - 1900}]
-    pin bottom met3 [expr {$x2 - 150}] [expr {$y2 - 1900}]
+    # labels on the upper unit, top inside its plate, bottom on the met3 rim to its right
+    pin top met4 [expr {$x1 + 400}] [expr {$y2 - 400}]
+    pin bottom met3 [expr {$x2 - 150}] [expr {$y2 - 400}]
 }
 
 file mkdir $out
