@@ -18,6 +18,81 @@ proc device {name generator x y args} {
     return $bounds
 }
 
+# bounds of one layer's paint inside a box, or nothing
+proc area {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    select area $layer
+    set bounds [select bbox]
+    select clear
+    return $bounds
+}
+
+# a one-finger transistor in its own guard ring, gate contact below for an nfet and above for a pfet;
+# returns the device's bounds and the contacts of source, drain, gate and ring
+proc mos {name model x y w l} {
+    if {[string match *pfet* $model]} {
+        set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc 1 botc 0]
+        set contact pdiffc
+        set tap nsubdiffcont
+    } else {
+        set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc 0 botc 1]
+        set contact ndiffc
+        set tap psubdiffcont
+    }
+    lassign $bounds x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2}]
+    set terminals [dict create bounds $bounds]
+    dict set terminals s [area $contact [expr {$x1 + 80}] [expr {$y1 + 80}] $middle [expr {$y2 - 80}]]
+    dict set terminals d [area $contact $middle [expr {$y1 + 80}] [expr {$x2 - 80}] [expr {$y2 - 80}]]
+    dict set terminals g [area polycont [expr {$x1 + 80}] [expr {$y1 + 80}] [expr {$x2 - 80}] [expr {$y2 - 80}]]
+    dict set terminals ring [list [expr {$x1 + 36}] [expr {$y1 + 36}] [expr {$x1 + 70}] [expr {$y2 - 36}]]
+    return $terminals
+}
+
+# a vertical met1 stub from a contact to a met2 track at height y, with its via; returns its x
+proc stub {contact y} {
+    lassign $contact x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    if {$y > $y2} {
+        box [expr {$x - 17}] $y1 [expr {$x + 17}] $y
+    } else {
+        box [expr {$x - 17}] $y [expr {$x + 17}] $y2
+    }
+    paint metal1
+    box [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    paint via1
+    return $x
+}
+
+# the ring's tap reached through one li to met1 contact at its lower or upper left corner
+proc tie {ring y} {
+    lassign $ring x1 y1 x2 y2
+    if {$y > $y2} {set corner [expr {$y2 - 34}]} else {set corner $y1}
+    box [expr {$x1 - 12}] [expr {$corner - 12}] [expr {$x2 + 12}] [expr {$corner + 46}]
+    paint metal1
+    box $x1 $corner $x2 [expr {$corner + 34}]
+    paint viali
+    return [stub [list $x1 $corner $x2 [expr {$corner + 34}]] $y]
+}
+
+# a horizontal met2 track
+proc track {y x1 x2} {
+    box [expr {$x1 - 26}] [expr {$y - 14}] [expr {$x2 + 26}] [expr {$y + 14}]
+    paint metal2
+}
+
+# a vertical met3 strap joining tracks at the heights given, with a via on each
+proc strap {x heights} {
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [tcl::mathfunc::max {*}$heights]
+    box [expr {$x - 37}] [expr {$low - 37}] [expr {$x + 37}] [expr {$high + 37}]
+    paint metal3
+    foreach y $heights {
+        box [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
+        paint via2
+    }
+}
+
 # a port label on a shape already drawn in the top cell
 proc pin {name layer x y} {
     box $x $y [expr {$x + 20}] [expr {$y + 20}]
@@ -33,8 +108,135 @@ proc integrator_cap {} {
     pin bottom met3 [expr {$x2 - 150}] [expr {$y2 - 400}]
 }
 
+# a row of transistors, each given as name model w l drain gate source, placed side by side from x;
+# every drain and source is stubbed to its net's track in the channel named middle, every gate and
+# ring to the one in the channel named outer; returns the x of the vias by net and channel
+proc row {devices x y middle outer tracks ring vias} {
+    foreach {name model w l drain gate source} $devices {
+        set terminals [mos $name $model $x $y $w $l]
+        foreach {terminal net channel} [list s $source $middle d $drain $middle g $gate $outer] {
+            dict lappend vias "$net $channel" [stub [dict get $terminals $terminal] [dict get $tracks $net $channel]]
+        }
+        dict lappend vias "$ring $outer" [tie [dict get $terminals ring] [dict get $tracks $ring $outer]]
+
+        # a dummy's source and drain vias sit closer than metal spacing, so they are joined
+        if {$source eq $drain} {
+            lassign [lrange [dict get $vias "$source $middle"] end-1 end] left right
+            set height [dict get $tracks $source $middle]
+            box [expr {$left - 32}] [expr {$height - 32}] [expr {$right + 32}] [expr {$height + 32}]
+            paint metal1
+            paint metal2
+        }
+
+        # the next ring starts where this one's bounds end
+        lassign [dict get $terminals bounds] x1 - x2 -
+        set x [expr {$x2 + $x - $x1}]
+    }
+    return $vias
+}
+
+# each net's tracks, reaching its strap where it has one
+proc wire {tracks vias straps} {
+    set heights [dict create]
+    dict for {key xs} $vias {
+        lassign $key net channel
+        set y [dict get $tracks $net $channel]
+        if {[dict exists $straps $net]} {
+            lappend xs [dict get $straps $net]
+            dict lappend heights $net $y
+        }
+        track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    return $heights
+}
+
+proc reset_switch {} {
+    # met2 tracks in four channels: nfet gates below the nfets, nfet sources and drains above them,
+    # pfet sources and drains below the pfets, pfet gates above them
+    set tracks [dict create]
+    set height [dict create below -400 lower 3000 upper 4000 above 7500]
+    foreach {net channels} {
+        vss     {below lower}
+        pulse   {below above}
+        por     {below above}
+        gate_p  {below lower upper above}
+        gate_n  {below lower upper above}
+        sum     {lower upper}
+        mid     {lower upper}
+        ramp    {lower upper}
+        int_ref {lower}
+        norx    {upper}
+        vdd     {upper above}
+    } {
+        foreach channel $channels {
+            set y [dict get $height $channel]
+            dict set tracks $net $channel $y
+            dict set height $channel [expr {$channel eq "below" ? $y - 120 : $y + 120}]
+        }
+    }
+
+    # nfets: the nor and inverter of the gate drive, then the switch; outer gate halves as two fingers
+    set vias [row {
+        xnnor1 sky130_fd_pr__nfet_01v8     1  0.15 gate_p pulse  vss
+        xnnor2 sky130_fd_pr__nfet_01v8     1  0.15 gate_p por    vss
+        xninv sky130_fd_pr__nfet_01v8     2  0.15 gate_n gate_p vss
+        xnguard sky130_fd_pr__nfet_01v8     1  0.15 mid    gate_p int_ref
+        xninner sky130_fd_pr__nfet_01v8_lvt 4  0.15 sum    gate_n mid
+        xndummy sky130_fd_pr__nfet_01v8_lvt 2  0.15 sum    gate_p sum
+        xnouter1 sky130_fd_pr__nfet_01v8_lvt 10 0.15 mid   gate_n ramp
+        xnouter2 sky130_fd_pr__nfet_01v8_lvt 10 0.15 mid   gate_n ramp
+    } 0 0 lower below $tracks vss {}]
+    set vias [row {
+        xpnor1 sky130_fd_pr__pfet_01v8     2  0.15 norx   pulse  vdd
+        xpnor2 sky130_fd_pr__pfet_01v8     2  0.15 gate_p por    norx
+        xpinv sky130_fd_pr__pfet_01v8     4  0.15 gate_n gate_p vdd
+        xpinner sky130_fd_pr__pfet_01v8_lvt 8  0.35 sum    gate_p mid
+        xpdummy sky130_fd_pr__pfet_01v8_lvt 4  0.35 sum    gate_n sum
+        xpouter1 sky130_fd_pr__pfet_01v8_lvt 10 0.35 mid   gate_p ramp
+        xpouter2 sky130_fd_pr__pfet_01v8_lvt 10 0.35 mid   gate_p ramp
+        xpouter3 sky130_fd_pr__pfet_01v8_lvt 10 0.35 mid   gate_p ramp
+        xpouter4 sky130_fd_pr__pfet_01v8_lvt 10 0.35 mid   gate_p ramp
+    } 0 5000 upper above $tracks vdd $vias]
+
+    # straps joining the channels, the control inputs left of the rows and the rest right of them,
+    # sum last before the capacitor and away from pulse
+    set straps [dict create pulse -300 por -450]
+    set x 3800
+    foreach net {gate_p gate_n vdd mid ramp sum vss} {
+        dict set straps $net $x
+        incr x 150
+    }
+    set heights [wire $tracks $vias $straps]
+
+    # 650 fF from sum to vss: bottom plate on the vss strap in met3, top plate to the sum strap in met4
+    lassign [device xcomp sky130_fd_pr__cap_mim_m3_1 [expr {$x + 300}] 0 w 17.8 l 17.8] x1 y1 x2 y2
+    set low [expr {$y1 + 600}]
+    box [dict get $straps vss] [expr {$low - 37}] [expr {$x1 + 20}] [expr {$low + 37}]
+    paint metal3
+    dict lappend heights vss $low
+    set centre [expr {($x1 + $x2) / 2}]
+    set high [expr {$y2 + 300}]
+    box [expr {$centre - 100}] [expr {$y2 - 400}] [expr {$centre + 100}] [expr {$high + 100}]
+    paint metal4
+    set x_sum [dict get $straps sum]
+    box [expr {$x_sum - 100}] [expr {$high - 100}] [expr {$centre + 100}] [expr {$high + 100}]
+    paint metal4
+    box [expr {$x_sum - 45}] [expr {$high - 45}] [expr {$x_sum + 45}] [expr {$high + 45}]
+    paint metal3
+    box [expr {$x_sum - 38}] [expr {$high - 38}] [expr {$x_sum + 38}] [expr {$high + 38}]
+    paint via3
+    dict lappend heights sum $high
+    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
+
+    # ports on the tracks
+    foreach {net channel} {sum lower ramp lower int_ref lower pulse below por below vdd above vss below} {
+        set x [lindex [dict get $vias "$net $channel"] 0]
+        pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+    }
+}
+
 file mkdir $out
-foreach block {integrator_cap} {
+foreach block {integrator_cap reset_switch} {
     load $block -silent
     $block
     port makeall
