@@ -6,7 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(shell sed -n 's/^foreach block {\(.*\)} {$$/\1/p' layout/core.tcl)
 
-.PHONY: setup transfer test known-answer layout pictures signoff pending blocks crossings clean
+.PHONY: setup transfer test known-answer layout pictures signoff pending blocks crossings drift-mismatch clean
 
 # system and python packages; the kit, ngspice and signoff come with the machine
 setup:
@@ -50,6 +50,11 @@ crossings: setup
 	@for bench in $(BLOCK_BENCHES); do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold || exit 1; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=125 --at vdd=1.62 || exit 1; done
+
+# gain drift of 30 mismatch samples at every point of gain_drift, outside CI
+drift-mismatch: setup
+	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 30
+	$(PYTHON) -m measure.sweep build/signoff/converter.sim.drift/spec/drift gain_drift_pct 1.5
 
 clean:
 	rm -rf build
