@@ -97,6 +97,13 @@ proc strap {x heights} {
 proc pin {name layer x y} {
     box $x $y [expr {$x + 20}] [expr {$y + 20}]
     label $name c $layer
+    port make
+}
+
+# a label that names an inner net for the benches' probes, without making it a port
+proc name {net layer x y} {
+    box $x $y [expr {$x + 20}] [expr {$y + 20}]
+    label $net c $layer
 }
 
 proc integrator_cap {} {
@@ -228,18 +235,19 @@ proc reset_switch {} {
     dict lappend heights sum $high
     dict for {net ys} $heights {strap [dict get $straps $net] $ys}
 
-    # ports on the tracks
+    # ports on the tracks, and the gate drive named for the test-mode bench
     foreach {net channel} {sum lower ramp lower int_ref lower pulse below por below vdd above vss below} {
         set x [lindex [dict get $vias "$net $channel"] 0]
         pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
     }
+    set x [lindex [dict get $vias "gate_n below"] 0]
+    name gate_n metal2 [expr {$x - 10}] [expr {[dict get $tracks gate_n below] - 10}]
 }
 
 file mkdir $out
 foreach block {integrator_cap reset_switch} {
     load $block -silent
     $block
-    port makeall
     gds write $out/$block.gds
 }
 quit -noprompt
