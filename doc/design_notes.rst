@@ -81,6 +81,15 @@ Failures met and their fixes
    * - testmode bench
      - The first fout pulse after por lasts until the retimed select changes, 27.6 ns at tt, and was read as a width error of 12 ns.
      - The width is compared from the second switch pulse on. The first pulse is the entry into test mode, which the runt row covers.
+   * - integrator_cap layout
+     - The kit's generator draws a MIM capacitor of at most 30 um a side, and the single 31.47 um device of the schematic came out as 30 um, so LVS failed on its area.
+     - Four units of one column, which the generator joins on both plates. Units side by side in a row were left unjoined.
+   * - integrator_cap layout
+     - The drawn column adds 86 fF of met3 to met4 overlap between the plates, and the extracted capacitor read 2.09 pF at tt with 15.66 um units.
+     - Units of 15.3 um, after which the extracted capacitor reads 2.000 pF at tt, 2.246 pF at ss_cold and 1.769 pF at ff_hot (signoff/integrator_cap.toml).
+   * - layout script
+     - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
+     - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.
 
 Block targets not met yet
 -------------------------
