@@ -2,7 +2,7 @@
 
 * input path
 xselect iin itest tm sel vdd vss input_select
-xmirror sel sum vdd vss input_mirror
+xmirror sel sum half vdd vss input_mirror
 
 * integrator
 xota int_ref sum ramp ota_bias vdd vss integrator_ota

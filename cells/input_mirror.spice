@@ -1,11 +1,48 @@
-.subckt input_mirror in out vdd vss
-* input composite
-* m1 sets the ratio. lvt at W/L = 2 keeps in between 0.17 V (20 nA, ff, 125 C) and 0.56 V (2 uA, ss, -40 C),
-* and 450 um2 brings the ratio sigma to 1.3% at 20 nA, at the cost of 140 us settling there.
-xm1 x in vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=15 as=8.7 ad=8.7 ps=60.58 pd=60.58
-* m2 is 50 times stronger than m1, so x sits near UT ln 51 and follows the input current and temperature
+.subckt input_mirror in out swap vdd vss
+
+* non-overlapping phases
+* Each phase waits for the other to fall, since swap and its local complement overlap by 0.1 to 0.3 ns.
+xpswap swap_n swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnswap swap_n swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* phase_a = nor(swap, phase_b), delayed
+xpnora1 nora_stack swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpnora2 nora phase_b nora_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnnora1 nora swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnnora2 nora phase_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* L = 1 stretches the gap to 0.2 ns at ff_hot, from 0.06 ns at minimum length
+xpdelaya delaya nora vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xndelaya delaya nora vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdrivea phase_a delaya vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xndrivea phase_a delaya vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* phase_b = nor(swap_n, phase_a), delayed
+xpnorb1 norb_stack swap_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpnorb2 norb phase_a norb_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnnorb1 norb swap_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnnorb2 norb phase_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdelayb delayb norb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xndelayb delayb norb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpdriveb phase_b delayb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xndriveb phase_b delayb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* lower devices, exchanged
+* lvt at W/L = 2.2 keeps in between 0.17 V (20 nA, ff, 125 C) and 0.55 V (2 uA, ss, -40 C).
+* Only the square of their mismatch survives the exchange, so 180 um2 is enough. More area would raise the charge
+* at an exchange, which is their drain capacitance (0.27 pF at 2 uA, near the edge of saturation) times the offset
+* between x and y, carried into sum.
+xma a in vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=9 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xmb b in vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=9 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* upper devices, fixed
+* Their drains stay on in and out, since moving their 140 fF between the two would inject 16 fC or more.
+* 45 times stronger than a lower device, so x and y sit near UT ln 46 and follow the current and temperature.
 xm2 in in x vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.58 pd=400.58
-* output composite, a copy of the input
-xm3 y in vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=15 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xm4 out in y vss sky130_fd_pr__nfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.58 pd=400.58
+
+* exchange switches, a on the input side in phase_a
+* W/L = 27 holds the drop under 0.5 mV at 2 uA, ss and -40 C. At an exchange one switch on each midpoint
+* opens as another closes, so their channel charges cancel there without dummies.
+xsax a phase_a x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsby b phase_a y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsay a phase_b y vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsbx b phase_b x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends

@@ -16,7 +16,7 @@ rin vdd sel 1t
 cin vdd sel 1p
 
 * leaf blocks wired as in converter.spice, the OTA's inn pin broken out
-xmirror sel sum vdd vss input_mirror
+xmirror sel sum vss vdd vss input_mirror $ swap held low, as no divider runs here
 xota int_ref sum ramp ota_bias vdd vss integrator_ota
 xcap sum ramp integrator_cap
 xreset sum ramp int_ref pulse por vdd vss reset_switch

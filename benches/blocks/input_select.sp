@@ -6,7 +6,8 @@ iin 0 iin 2u
 itest 0 itest 2u
 xselect iin itest tm sel vdd 0 input_select
 csel sel 0 15f
-xmirror sel sum vdd 0 input_mirror
+* mirror swap held low, as no divider runs here
+xmirror sel sum 0 vdd 0 input_mirror
 vsum sum 0 0.4
 * leakage: the selected pin forced to the out level, so only leakage reaches vout
 vlin lin 0 0.3

@@ -1,13 +1,14 @@
 input mirror settling at 20 nA
 vsup vdd 0 {vdd}
+* swap held low in both mirrors, as no divider runs here
 * a pin at rest, then 20 nA; and a pin carrying 2 uA that drops to 20 nA
 iup 0 inup pwl(0 0 10u 0 10.01u 20n)
 cpinup inup 0 1p
-xup inup outup vdd 0 input_mirror
+xup inup outup 0 vdd 0 input_mirror
 voutup outup 0 0.4
 idown 0 indown pwl(0 2u 10u 2u 10.01u 20n)
 cpindown indown 0 1p
-xdown indown outdown vdd 0 input_mirror
+xdown indown outdown 0 vdd 0 input_mirror
 voutdown outdown 0 0.4
 .tran 10n 400u
 .control
