@@ -1,80 +1,185 @@
-input mirror ratio, headroom and input range
+input mirror ratio in each phase and swapped, exchange charge, headroom and input range
+* trapezoidal integration rings on i(vout) by 0.4% at 2 uA, which swamps the exchange charge
+.options method=gear
 vsup vdd 0 {vdd}
 iin 0 in 20n
 cpin in 0 1p
-xmirror in out vdd 0 input_mirror
-vout out 0 0.3
+* swap driven as the divider's state would be, edges of 0.2 ns, exchanges at 10 us and 140 us in the transient
+vswap swap 0 dc 0 pwl(0 0 10u 0 10.0002u {vdd} 140u {vdd} 140.0002u 0)
+xmirror in out swap vdd 0 input_mirror
+vout out 0 0.4
 .control
-let errlo = 0
-let errhi = 0
-let emin = 100
-let emax = -100
+let ratio_0 = 1
+let ratio_1 = 1
+let window = 0
+let charge_20n = 0
+let charge_2u = 0
+let gapmin = 1
+let swerrlo = 0
+let swlowout_lo = 0
+let swlowout_hi = 0
+let swerrhi = 0
+let swmin = 100
+let swmax = -100
+let aerrlo = 0
+let berrlo = 0
+let aerrhi = 0
+let berrhi = 0
 let vinmin = 10
 let vinmax = 0
-let m1 = 10
-let m2 = 10
-let m3 = 10
-let m4 = 10
+let mga = 10
+let mgb = 10
+let mgin = 10
+let mgout = 10
+let dropmax = 0
+op
+set vhigh = "$&v(vdd)"
 foreach cur 20n 60n 200n 600n 2u
   alter iin dc = $cur
   foreach vo 0.3 0.4
     alter vout dc = $vo
-    op
-    let err = 100*(-i(vout)/$cur - 1)
-    let vds1 = v(xmirror.x)
-    let vds2 = v(in) - v(xmirror.x)
-    let vds3 = v(xmirror.y)
-    let vds4 = v(out) - v(xmirror.y)
-    let mg1 = vds1 - @m.xmirror.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let mg2 = vds2 - @m.xmirror.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let mg3 = vds3 - @m.xmirror.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let mg4 = vds4 - @m.xmirror.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    echo "i $cur out $vo: error $&err %, in $&v(in), vds $&vds1 $&vds2 $&vds3 $&vds4, margin $&mg1 $&mg2 $&mg3 $&mg4"
-    if $cur = 20n
-      if abs(err) > abs(errlo)
-        let errlo = err
+    foreach phase 0 1
+      if $phase = 0
+        alter vswap dc = 0
+      else
+        alter vswap dc = $vhigh
+      end
+      op
+      let ratio_{$phase} = -i(vout)/$cur
+      let vdsa = v(xmirror.a)
+      let vdsb = v(xmirror.b)
+      let vdsin = v(in) - v(xmirror.x)
+      let vdsout = v(out) - v(xmirror.y)
+      let ma = vdsa - @m.xmirror.xma.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let mb = vdsb - @m.xmirror.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let min = vdsin - @m.xmirror.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let mout = vdsout - @m.xmirror.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      if $phase = 0
+        let drop = max(abs(v(xmirror.x) - v(xmirror.a)), abs(v(xmirror.y) - v(xmirror.b)))
+      else
+        let drop = max(abs(v(xmirror.y) - v(xmirror.a)), abs(v(xmirror.x) - v(xmirror.b)))
+      end
+      let err = 100*(ratio_{$phase} - 1)
+      echo "i $cur out $vo phase $phase: error $&err %, in $&v(in), margin $&ma $&mb $&min $&mout, drop $&drop"
+      if ma < mga
+        let mga = ma
+      end
+      if mb < mgb
+        let mgb = mb
+      end
+      if min < mgin
+        let mgin = min
+      end
+      if mout < mgout
+        let mgout = mout
+      end
+      if v(in) < vinmin
+        let vinmin = v(in)
+      end
+      if v(in) > vinmax
+        let vinmax = v(in)
+      end
+      if $cur = 2u
+        if drop > dropmax
+          let dropmax = drop
+        end
       end
     end
-    if $cur = 2u
-      if abs(err) > abs(errhi)
-        let errhi = err
+    * one fout period holds a ramp in each phase, so the period follows the mean of 1/ratio
+    let swerr = 100*(2/(1/ratio_0 + 1/ratio_1) - 1)
+    let aerr = 100*(ratio_0 - 1)
+    let berr = 100*(ratio_1 - 1)
+    echo "i $cur out $vo: swapped error $&swerr %"
+    * ratios at 0.4 V, where the OTA holds sum, and at 0.3 V for reference
+    if $vo = 0.4
+      if swerr < swmin
+        let swmin = swerr
       end
-    end
-    if err < emin
-      let emin = err
-    end
-    if err > emax
-      let emax = err
-    end
-    if v(in) < vinmin
-      let vinmin = v(in)
-    end
-    if v(in) > vinmax
-      let vinmax = v(in)
-    end
-    if mg1 < m1
-      let m1 = mg1
-    end
-    if mg2 < m2
-      let m2 = mg2
-    end
-    if mg3 < m3
-      let m3 = mg3
-    end
-    if mg4 < m4
-      let m4 = mg4
+      if swerr > swmax
+        let swmax = swerr
+      end
+      if $cur = 20n
+        let swerrlo = swerr
+        let aerrlo = aerr
+        let berrlo = berr
+      end
+      if $cur = 2u
+        let swerrhi = swerr
+        let aerrhi = aerr
+        let berrhi = berr
+      end
+    else
+      if $cur = 20n
+        let swlowout_lo = swerr
+      end
+      if $cur = 2u
+        let swlowout_hi = swerr
+      end
     end
   end
 end
-let change = emax - emin
-echo "ratio_error_20n_pct = $&errlo"
-echo "ratio_error_2u_pct = $&errhi"
-echo "ratio_change_pct = $&change"
+* exchange charge, output at 0.4 V
+* Each exchange is measured against the settled currents before and after it. Under mismatch the gate node
+* then resettles to the other input device and moves equal and opposite charge at the two exchanges of a
+* period, so their mean is the charge that a period keeps.
+alter vout dc = 0.4
+alter vswap dc = 0
+foreach cur 20n 2u
+  alter iin dc = $cur
+  if $cur = 20n
+    let window = 120u
+  else
+    let window = 3u
+  end
+  tran 10n 270u
+  let iout = -i(vout)
+  let qsum = 0
+  foreach edge 10u 140u
+    let t0 = $edge - window/20
+    let t1 = $edge + window
+    let tlate = $edge + 0.9*window
+    meas tran ipre avg iout from=$&t0 to=$edge
+    meas tran ipost avg iout from=$&tlate to=$&t1
+    meas tran qall integ iout from=$&t0 to=$&t1
+    let q = qall - ipre*($edge - t0) - ipost*(t1 - $edge)
+    let qfc = q*1e15
+    echo "i $cur exchange at $edge: charge $&qfc fC, current before $&ipre after $&ipost"
+    let qsum = qsum + qfc
+  end
+  let charge_{$cur} = abs(qsum/2)
+  * gap between one phase falling through 0.4 V and the other rising through it
+  meas tran tfalla when v(xmirror.phase_a)=0.4 fall=1
+  meas tran triseb when v(xmirror.phase_b)=0.4 rise=1
+  meas tran tfallb when v(xmirror.phase_b)=0.4 fall=1
+  meas tran trisea when v(xmirror.phase_a)=0.4 rise=1
+  let gap = min(triseb - tfalla, trisea - tfallb)*1e9
+  if gap < gapmin
+    let gapmin = gap
+  end
+end
+let swchange = swmax - swmin
+let dropmv = dropmax*1e3
+let mgall = min(min(mga, mgb), min(mgin, mgout))
+
+echo "swapped_error_20n_pct = $&swerrlo"
+echo "swapped_error_2u_pct = $&swerrhi"
+echo "swapped_error_20n_out_0v3_pct = $&swlowout_lo"
+echo "swapped_error_2u_out_0v3_pct = $&swlowout_hi"
+echo "swapped_change_pct = $&swchange"
+echo "phase_a_error_20n_pct = $&aerrlo"
+echo "phase_b_error_20n_pct = $&berrlo"
+echo "phase_a_error_2u_pct = $&aerrhi"
+echo "phase_b_error_2u_pct = $&berrhi"
+echo "exchange_charge_20n_fc = $&charge_20n"
+echo "exchange_charge_2u_fc = $&charge_2u"
+echo "phase_gap_ns = $&gapmin"
 echo "input_min_v = $&vinmin"
 echo "input_max_v = $&vinmax"
-echo "margin_m1_v = $&m1"
-echo "margin_m2_v = $&m2"
-echo "margin_m3_v = $&m3"
-echo "margin_m4_v = $&m4"
+echo "margin_lower_a_v = $&mga"
+echo "margin_lower_b_v = $&mgb"
+echo "margin_upper_in_v = $&mgin"
+echo "margin_upper_out_v = $&mgout"
+echo "margin_min_v = $&mgall"
+echo "switch_drop_2u_mv = $&dropmv"
 .endc
 .end
