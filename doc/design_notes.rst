@@ -14,8 +14,8 @@ The converter integrates the mirrored input on a 2 pF MIM capacitor from int_ref
      - Choice
      - Reason
    * - input_mirror
-     - Self-cascode of four nfet_01v8_lvt devices. The lower pair is W/L = 30/15 (450 um2 each) and the upper pair is 50 times stronger.
-     - The middle node then sits near UT ln 51 and tracks the input current and temperature, so no cascode bias is needed. The lvt lower devices keep the input pin between 0.17 V and 0.55 V. 450 um2 brings the ratio sigma at 20 nA from 1.9% down to 1.27%.
+     - Swapped self-cascode of nfet_01v8_lvt devices. The lower pair (W/L = 20/9) trades places between the two midpoints through four nfet_01v8 switches (W/L = 4/0.15) on non-overlapping phases made inside the block from the divider's state. The upper pair (W/L = 200/2) stays on the input and output sides.
+     - One fout period holds a ramp with each lower device on the output side, so the period averages their mismatch and only its square remains: the ratio sigma over a period is 0.031% at 20 nA against 1.2% for either phase. The exchange falls while the reset switch holds sum. The midpoints sit near UT ln 46, so no cascode bias is needed, and W/L = 2.2 keeps the input pin between 0.17 V and 0.55 V.
    * - integrator_ota
      - PMOS-input folded cascode with a pfet_01v8_lvt input pair, its body tied to the tail, and no tail cascode.
      - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input.
@@ -48,6 +48,21 @@ Failures met and their fixes
    * - input_mirror
      - Upper devices at L = 1.5 raised the ratio change across current to 0.33 to 0.40% through drain-induced barrier lowering.
      - L = 2.
+   * - input_mirror
+     - With the first cut's 450 um2 lower devices, each exchange moved 1.1 fC (tt) to 2.0 fC (ss_cold) out of sum at 2 uA. Their drain capacitance, 0.5 to 0.7 pF near the edge of saturation, was carried across the 0.9 to 1.4 mV drain-induced offset between the midpoints.
+     - Lower devices cut to 180 um2, which the exchange allows. The charge is 0.43 fC at tt and 0.77 fC at ss_cold.
+   * - input_mirror
+     - Upper devices at W/L = 600/4, tried to shrink that offset, left the input-side upper device out of saturation at ff, 125 C and 20 nA, and their junction leakage raised the ratio error there to 2.1%.
+     - Upper devices kept at 200/2.
+   * - input_mirror
+     - Lower devices at W/L = 2 put the input pin at 0.552 V at ss, -40 C and 2 uA.
+     - W/L = 2.2, which gives 0.5496 V there and 0.1709 V at ff, 125 C and 20 nA.
+   * - input_mirror
+     - With minimum-length delay inverters the gap between the phases was 0.06 ns at ff_hot.
+     - L = 1 delay inverters, which give 0.2 ns.
+   * - input_mirror bench
+     - Trapezoidal integration rang on the output current by 0.4% at 2 uA and hid the exchange charge.
+     - Gear integration in that bench.
    * - input_select
      - A W = 4 park load parked the unused pin at 0.590 V at ss_cold and 2 uA, too close to 0.6 V.
      - W = 6, which parks it at 0.565 V.
@@ -97,12 +112,9 @@ The following figures come from the block benches and are listed as pending.
    * - OTA open-loop gain at 125 C, output at 0.4 V
      - 70 dB
      - 51.5 dB (front_ota, ff at 125 C)
-   * - Input mirror ratio change, 20 nA to 2 uA
+   * - Input mirror ratio change over a period, 20 nA to 2 uA, output at 0.4 V
      - 0.3%
-     - 0.61% (input_mirror, ff at 125 C), 0.24 to 0.29% at tt, ss_cold and ff_hot
-   * - Input mirror ratio drift after a 27 C correction, 3 sigma
-     - 0.3%
-     - 1.1% at 20 nA (input_mirror, tt, 30 seeds)
+     - 0.57% (input_mirror, ff at 125 C), 0.16 to 0.18% at tt, ss_cold and ff_hot
    * - Switch on-resistance from 0.4 to 0.9 V at ss_cold
      - 750 Ohm
      - 3.6 kOhm at 0.9 V, 322 to 402 Ohm near 0.43 V where the shorted node lands (front_switch)
@@ -119,7 +131,7 @@ The following figures come from the block benches and are listed as pending.
 Crossings
 ---------
 
-Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The comparator's delay change from 0.1 to 1 V/us stayed under 10 ns at all twelve points run, with the least margin at ff, -40 C and 1.62 V (8.7 ns). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input mirror and select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C. The misses found there are in the table above.
+Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The comparator's delay change from 0.1 to 1 V/us stayed under 10 ns at all twelve points run, with the least margin at ff, -40 C and 1.62 V (8.7 ns). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C, and so does the swapped input mirror in both phases. The misses found there are in the table above.
 
 Bench run times
 ---------------
