@@ -9,16 +9,25 @@ xmc starved ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.5
 * committed to the end of the pulse, or a runt follows.
 xms timer armed_n starved vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmr timer armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* 19 fF, 2 uA to the upper schmitt threshold in about 14 ns
-xcap timer vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* Gate oxide rather than MIM. A MIM plate this small spreads +-19% across corners through its
+* perimeter term, the oxide +-3.7%. The channel stays inverted over the whole timer swing.
+xcap vdd timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* schmitt stage, expired_n falls once the timer has run out
-xps1 upper timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xps2 expired_n timer upper vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xps3 upper expired_n vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xns2 expired_n timer lower vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xns1 lower timer vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xns3 lower expired_n vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* threshold detector, sensed falls once the timer has run out
+* The trip sits at the gate-source voltage of xmd at 2 uA, not at a fraction of vdd, so the
+* width holds across supply. L = 4 puts that voltage near the zero temperature coefficient point.
+xml sensed ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmd sensed timer vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* schmitt stage squares the slow edge of sensed
+xps1 upper sensed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xps2 expired sensed upper vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xps3 upper expired vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xns2 expired sensed lower vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xns1 lower sensed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xns3 lower expired vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpe expired_n expired vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xne expired_n expired vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * pulse latch, armed = trip or (armed and not expired)
 * Set by trip alone, so the pulse stays high while trip does, and ends only when the timer
