@@ -45,11 +45,15 @@ BLOCK_BENCHES = $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/fragments/block
 blocks: setup
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-# slow and cold, then fast and hot at low supply, outside CI
-crossings: setup
-	@for bench in $(BLOCK_BENCHES); do \
+# slow and cold, fast and hot at low supply, and the passives against the transistors, outside CI
+CROSSINGS := signoff/crossings/converter.toml
+
+crossings: setup layout
+	@for bench in $(BLOCK_BENCHES) function; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold || exit 1; \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=125 --at vdd=1.62 || exit 1; done
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=125 --at vdd=1.62 || exit 1; \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner ss_cold_rc_low || exit 1; \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner ff_hot_rc_high || exit 1; done
 
 # gain drift of 30 mismatch samples at every point of gain_drift, outside CI
 drift-mismatch: setup
