@@ -1,7 +1,7 @@
 .subckt integrator_ota inp inn out ibias vdd vss
-* bias from the 2 uA reference, about 1.2 uA per branch
+* bias from the 2 uA reference
 xpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* ncas diode: long and narrow, so the NMOS cascodes leave about 0.2 V on the sinks
+* ncas diode: long and narrow, so the NMOS cascodes leave about 0.23 V on the sinks
 xpnc ncas ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnnc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * pcas diode fed by an NMOS copy of the reference
@@ -9,21 +9,22 @@ xpnr nref ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 
 xnnr nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnpc pcas nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xppc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* tail, 24 uA; no cascode, the lvt pair leaves only 0.4 V at ss, 1.62 V and -40 C
-xptail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* tail, 52 uA; no cascode, the lvt pair leaves only 0.4 V at ss, 1.62 V and -40 C
+xptail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=2 as=37.7 ad=37.7 ps=260.6 pd=260.6
 * input pair: pfet_01v8 needs 1.25 V Vsg when cold, too much above 0.4 V, so lvt
-* 100 um2 each for 1.5 mV offset sigma of the pair alone, bulk on the tail
-xpin1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xpin2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-* self-biased NMOS sink mirror, 13 uA each: the left cascode drain sets both sink gates.
-* 24 um2 keeps their share of offset near 1 mV and their gate pole above the 20 MHz loop
-xnsink1 fold1 mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xnsink2 fold2 mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
-xncas1 mirror ncas fold1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xncas2 out ncas fold2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* cascoded PMOS sources, 4.4 uA each, long for low gm against the pair
-xptop1 top1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xptop2 top2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 as=6.96 ad=6.96 ps=48.58 pd=48.58
-xpcas1 mirror pcas top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpcas2 out pcas top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* wide and short, near weak inversion (gm/Id 16), for a Gm of 0.37 mS; bulk on the tail
+xpin1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.6 as=69.6 ad=69.6 ps=480.6 pd=480.6
+xpin2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.6 as=69.6 ad=69.6 ps=480.6 pd=480.6
+* self-biased NMOS sink mirror, 35 uA each: the left cascode drain sets both sink gates.
+* short, so that their gate pole stays well above the 45 MHz loop
+xnsink1 fold1 mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xnsink2 fold2 mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* cascodes wide for gm, so that 87% of the pair's signal reaches the output
+xncas1 mirror ncas fold1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xncas2 out ncas fold2 vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* cascoded PMOS sources, 9 uA each, long for low gm against the pair
+xptop1 top1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 as=14.5 ad=14.5 ps=100.6 pd=100.6
+xptop2 top2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 as=14.5 ad=14.5 ps=100.6 pd=100.6
+xpcas1 mirror pcas top1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xpcas2 out pcas top2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
 .ends

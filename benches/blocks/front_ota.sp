@@ -19,8 +19,29 @@ cinn inn 0 1
 cload out vss 40f
 rswitch out sumload 400
 csum sumload vss 800f
+* transconductance: a second copy with its output held at 0.4 V and inn swept
+* the input step that gives 2 uA of output sets the C/Gm share of the dead time
+vdd_gm vdd_gm 0 {vdd}
+xnsink_gm ibias_gm nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xota_gm int_ref inn_gm out_gm ibias_gm vdd_gm vss integrator_ota
+vinn_gm inn_gm 0 0.4
+vout_gm out_gm 0 0.4
 .control
 set wr_singlescale
+dc vinn_gm 0.36 0.42 0.1m
+meas dc vin_0 find v(inn_gm) when i(vout_gm)=0
+meas dc vin_2u find v(inn_gm) when i(vout_gm)=2u
+let input_2u = (vin_0 - vin_2u)*1e3
+let gm_2u = 2/input_2u
+echo "input_for_2ua_mv = $&input_2u"
+echo "gm_at_2ua_ms = $&gm_2u"
+
+* input shift as the output ramps from 0.4 V to 0.9 V, the finite gain's share of C dV
+dc vshift 0 0.5 0.01
+meas dc inn_low find v(inn) at=0
+meas dc inn_high find v(inn) at=0.5
+let shift = abs(inn_high - inn_low)*1e6
+echo "input_shift_over_ramp_uv = $&shift"
 op
 let idd = -i(vdd)*1e6
 echo "idd_ua = $&idd"

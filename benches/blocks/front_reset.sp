@@ -7,8 +7,8 @@ rint int_src int_ref 1k
 vcmp cmp_src 0 0.9
 rcmp cmp_src comp_ref 1k
 ibias vdd ibias 2u
-* reset held closed by pulse, por low
-vpulse pulse 0 pwl(0 0 700n 0 701n {vdd} 716n {vdd} 717n 0)
+* por, then one reset pulse of 12 ns, the shortest that the one-shot may give
+vpulse pulse 0 pwl(0 0 700n 0 701n {vdd} 713n {vdd} 714n 0)
 vpor por 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 * input current as a Norton source of 1 TOhm and 1 pF
 iin vdd sel 2u
@@ -43,8 +43,8 @@ meas tran cap_ref find v(ramp) at=199n
 meas tran sum_ref0 find v(sum) at=199n
 meas tran ramp_top find v(ramp) at=700n
 meas tran t_sum_back when v(sum)=sum_ref0+0.005 fall=last from=701n to=760n
-meas tran sum_end find v(sum) at=716n
-meas tran ramp_end find v(ramp) at=716n
+meas tran sum_end find v(sum) at=713n
+meas tran ramp_end find v(ramp) at=713n
 let vc_start_mv = (cap_ref - sum_ref0)*1e3
 let vc_end_mv = (ramp_end - sum_end)*1e3
 let sum_err_mv = (sum_end - sum_ref0)*1e3
