@@ -23,6 +23,7 @@ xbare sum_b ramp_l ramp_l vss vss vdd vss reset_switch
 set wr_singlescale
 let rmax = 0
 let rmin = 1e9
+let rlanding = 0
 foreach v 0.4 0.5 0.6 0.7 0.8 0.9
   alter vcm dc = $v
   op
@@ -33,12 +34,16 @@ foreach v 0.4 0.5 0.6 0.7 0.8 0.9
   if r < rmin
     let rmin = r
   end
+  if $v < 0.55
+    if r > rlanding
+      let rlanding = r
+    end
+  end
   echo "ron_at_$v = $&r"
 end
 echo "ron_max_ohm = $&rmax"
 echo "ron_min_ohm = $&rmin"
-let rc_ns = rmax*2e-12*1e9
-echo "ron_c_ns = $&rc_ns"
+echo "ron_landing_ohm = $&rlanding"
 op
 let ileak = abs(i(vsum_l))*1e12
 echo "leak_sum_pa = $&ileak"
