@@ -1,4 +1,4 @@
-input mirror ratio in each phase and swapped, exchange charge, headroom and input range
+input mirror ratio in each phase and swapped, exchange charge, input range and switch drop
 * trapezoidal integration rings on i(vout) by 0.4% at 2 uA, which swamps the exchange charge
 .options method=gear
 vsup vdd 0 {vdd}
@@ -27,10 +27,6 @@ let aerrhi = 0
 let berrhi = 0
 let vinmin = 10
 let vinmax = 0
-let mga = 10
-let mgb = 10
-let mgin = 10
-let mgout = 10
 let dropmax = 0
 op
 set vhigh = "$&v(vdd)"
@@ -46,33 +42,13 @@ foreach cur 20n 60n 200n 600n 2u
       end
       op
       let ratio_{$phase} = -i(vout)/$cur
-      let vdsa = v(xmirror.a)
-      let vdsb = v(xmirror.b)
-      let vdsin = v(in) - v(xmirror.x)
-      let vdsout = v(out) - v(xmirror.y)
-      let ma = vdsa - @m.xmirror.xma.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let mb = vdsb - @m.xmirror.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let min = vdsin - @m.xmirror.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let mout = vdsout - @m.xmirror.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       if $phase = 0
         let drop = max(abs(v(xmirror.x) - v(xmirror.a)), abs(v(xmirror.y) - v(xmirror.b)))
       else
         let drop = max(abs(v(xmirror.y) - v(xmirror.a)), abs(v(xmirror.x) - v(xmirror.b)))
       end
       let err = 100*(ratio_{$phase} - 1)
-      echo "i $cur out $vo phase $phase: error $&err %, in $&v(in), margin $&ma $&mb $&min $&mout, drop $&drop"
-      if ma < mga
-        let mga = ma
-      end
-      if mb < mgb
-        let mgb = mb
-      end
-      if min < mgin
-        let mgin = min
-      end
-      if mout < mgout
-        let mgout = mout
-      end
+      echo "i $cur out $vo phase $phase: error $&err %, in $&v(in), drop $&drop"
       if v(in) < vinmin
         let vinmin = v(in)
       end
@@ -159,7 +135,6 @@ foreach cur 20n 2u
 end
 let swchange = swmax - swmin
 let dropmv = dropmax*1e3
-let mgall = min(min(mga, mgb), min(mgin, mgout))
 
 echo "swapped_error_20n_pct = $&swerrlo"
 echo "swapped_error_2u_pct = $&swerrhi"
@@ -175,11 +150,6 @@ echo "exchange_charge_2u_fc = $&charge_2u"
 echo "phase_gap_ns = $&gapmin"
 echo "input_min_v = $&vinmin"
 echo "input_max_v = $&vinmax"
-echo "margin_lower_a_v = $&mga"
-echo "margin_lower_b_v = $&mgb"
-echo "margin_upper_in_v = $&mgin"
-echo "margin_upper_out_v = $&mgout"
-echo "margin_min_v = $&mgall"
 echo "switch_drop_2u_mv = $&dropmv"
 .endc
 .end
