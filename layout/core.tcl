@@ -244,8 +244,98 @@ proc reset_switch {} {
     name gate_n metal2 [expr {$x - 10}] [expr {[dict get $tracks gate_n below] - 10}]
 }
 
+proc input_mirror {} {
+    # met2 channels, each given by its first track, step and nets in order: gates below and drains above
+    # the upper devices' row, the same for the row of lower devices, switches and generator nfets, then
+    # drains below and gates above the generator pfets
+    # Quiet nets sit next to the rows of the mirror and vss lies between them and the phase generator's
+    # tracks, since swap beside in coupled 1.5 fF into the gate node and moved 2 fC at each exchange.
+    set tracks [dict create]
+    foreach {channel y step nets} {
+        upper_gates  -400  -120 {in vss}
+        upper_drains 5700   120 {vss in out x y}
+        lower_gates  6700   120 {vss in phase_a phase_b swap swap_n nora norb delaya delayb}
+        lower_drains 10900  120 {a b x y vss swap_n phase_a phase_b nora norb delaya delayb}
+        pfet_drains  13700 -120 {vdd swap_n nora_stack nora delaya phase_a norb_stack norb delayb phase_b}
+        pfet_gates   14900  120 {vdd swap phase_b nora swap_n phase_a norb delaya delayb}
+    } {
+        foreach net $nets {
+            dict set tracks $net $channel $y
+            incr y $step
+        }
+    }
+
+    # upper devices as eight fingers each, in ABBA order between dummies
+    set upper {xdupper1 sky130_fd_pr__nfet_01v8_lvt 25 2 vss vss vss}
+    set finger 0
+    foreach {name drain source} [lrepeat 4 xm2 in x xm4 out y xm4 out y xm2 in x] {
+        lappend upper $name[incr finger] sky130_fd_pr__nfet_01v8_lvt 25 2 $drain in $source
+    }
+    lappend upper xdupper2 sky130_fd_pr__nfet_01v8_lvt 25 2 vss vss vss
+    set vias [row $upper 0 0 upper_drains upper_gates $tracks vss {}]
+
+    # lower devices as two fingers each about a common centroid, the switches with phase_a outside,
+    # then the phase generator
+    set vias [row {
+        xdlower1 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
+        xma1     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
+        xmb1     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
+        xmb2     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
+        xma2     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
+        xdlower2 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
+        xsax     sky130_fd_pr__nfet_01v8     4    0.15 a       phase_a x
+        xsbx     sky130_fd_pr__nfet_01v8     4    0.15 b       phase_b x
+        xsay     sky130_fd_pr__nfet_01v8     4    0.15 a       phase_b y
+        xsby     sky130_fd_pr__nfet_01v8     4    0.15 b       phase_a y
+        xnswap   sky130_fd_pr__nfet_01v8     0.42 0.15 swap_n  swap    vss
+        xnnora1  sky130_fd_pr__nfet_01v8     0.42 0.15 nora    swap    vss
+        xnnora2  sky130_fd_pr__nfet_01v8     0.42 0.15 nora    phase_b vss
+        xndelaya sky130_fd_pr__nfet_01v8     0.42 1    delaya  nora    vss
+        xndrivea sky130_fd_pr__nfet_01v8     0.42 0.15 phase_a delaya  vss
+        xnnorb1  sky130_fd_pr__nfet_01v8     0.42 0.15 norb    swap_n  vss
+        xnnorb2  sky130_fd_pr__nfet_01v8     0.42 0.15 norb    phase_a vss
+        xndelayb sky130_fd_pr__nfet_01v8     0.42 1    delayb  norb    vss
+        xndriveb sky130_fd_pr__nfet_01v8     0.42 0.15 phase_b delayb  vss
+    } 0 8300 lower_drains lower_gates $tracks vss $vias]
+    set vias [row {
+        xpswap   sky130_fd_pr__pfet_01v8     0.84 0.15 swap_n     swap    vdd
+        xpnora1  sky130_fd_pr__pfet_01v8     0.84 0.15 nora_stack swap    vdd
+        xpnora2  sky130_fd_pr__pfet_01v8     0.84 0.15 nora       phase_b nora_stack
+        xpdelaya sky130_fd_pr__pfet_01v8     0.84 1    delaya     nora    vdd
+        xpdrivea sky130_fd_pr__pfet_01v8     0.84 0.15 phase_a    delaya  vdd
+        xpnorb1  sky130_fd_pr__pfet_01v8     0.84 0.15 norb_stack swap_n  vdd
+        xpnorb2  sky130_fd_pr__pfet_01v8     0.84 0.15 norb       phase_a norb_stack
+        xpdelayb sky130_fd_pr__pfet_01v8     0.84 1    delayb     norb    vdd
+        xpdriveb sky130_fd_pr__pfet_01v8     0.84 0.15 phase_b    delayb  vdd
+    } 14800 14100 pfet_drains pfet_gates $tracks vdd $vias]
+
+    # the mirror's straps left of the rows, the phase generator's right of them
+    set straps [dict create in -300 x -450 y -600 vss -750]
+    set x 0
+    dict for {key xs} $vias {
+        set x [tcl::mathfunc::max $x {*}$xs]
+    }
+    incr x 300
+    foreach net {swap swap_n phase_a phase_b nora norb delaya delayb vdd} {
+        dict set straps $net $x
+        incr x 150
+    }
+    set heights [wire $tracks $vias $straps]
+    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
+
+    # ports on the tracks, inner nets named for the bench's probes
+    foreach {net channel} {in upper_gates out upper_drains swap lower_gates vdd pfet_gates vss upper_gates} {
+        set x [lindex [dict get $vias "$net $channel"] 0]
+        pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+    }
+    foreach {net channel} {a lower_drains b lower_drains x upper_drains y upper_drains phase_a lower_gates phase_b lower_gates} {
+        set x [lindex [dict get $vias "$net $channel"] 0]
+        name $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+    }
+}
+
 file mkdir $out
-foreach block {integrator_cap reset_switch} {
+foreach block {integrator_cap reset_switch input_mirror} {
     load $block -silent
     $block
     gds write $out/$block.gds
