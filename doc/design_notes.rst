@@ -102,6 +102,15 @@ Failures met and their fixes
    * - integrator_cap layout
      - The drawn column adds 86 fF of met3 to met4 overlap between the plates, and the extracted capacitor read 2.09 pF at tt with 15.66 um units.
      - Units of 15.3 um, after which the extracted capacitor reads 2.000 pF at tt, 2.246 pF at ss_cold and 1.769 pF at ff_hot (signoff/integrator_cap.toml).
+   * - input_mirror bench
+     - The bench read the saturation margins by device name (``@m.xmirror.xma...``). The extracted netlist renumbers its devices, so every run on the drawn mirror failed.
+     - The margins moved to ``benches/blocks/input_margin.sp``, which runs on the schematic. The mirror bench itself probes only nets.
+   * - input_mirror layout
+     - In the first drawing the swap track ran beside in for the length of the phase generator (1.5 fF), and the phase generator's tracks ran over x and y to straps on one side. Each exchange moved +2.0 and -2.6 fC into out in turn at 2 uA and tt, where the schematic moves -0.43 fC each time.
+     - The mirror's straps went left of the rows and the generator's right of them, with vss between the mirror's tracks and the generator's. Each exchange then moved -0.41 and -0.50 fC.
+   * - input_mirror layout
+     - With the switches at the end of the lower row, the midpoint tracks put about 15 fF on a and on b. The exchange charge at 20 nA read 1.0004 fC at ff_hot and 125 C against 1 fC (0.961 fC on the schematic, same bench and corner).
+     - The switches went between the lower devices (a and b at 13 and 12 fF), and the upper drains' channel ends 3 um further below the switch gates under a vss track, which took phase_b's coupling to y from 0.25 to 0.06 fF. The extracted charge is 0.976 fC there (signoff/input_mirror.toml).
    * - layout script
      - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
      - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.

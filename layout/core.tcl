@@ -248,16 +248,17 @@ proc input_mirror {} {
     # met2 channels, each given by its first track, step and nets in order: gates below and drains above
     # the upper devices' row, the same for the row of lower devices, switches and generator nfets, then
     # drains below and gates above the generator pfets
-    # Quiet nets sit next to the rows of the mirror and vss lies between them and the phase generator's
-    # tracks, since swap beside in coupled 1.5 fF into the gate node and moved 2 fC at each exchange.
+    # vss lies between the mirror's tracks and the phase generator's, and the upper drains' channel ends
+    # 3 um below the switch gates. swap beside in (1.5 fF) and phase_b near y (0.25 fF) had moved 0.5 to
+    # 2 fC into out at each exchange, alternating in sign.
     set tracks [dict create]
     foreach {channel y step nets} {
         upper_gates  -400  -120 {in vss}
-        upper_drains 5700   120 {vss in out x y}
-        lower_gates  6700   120 {vss in phase_a phase_b swap swap_n nora norb delaya delayb}
-        lower_drains 10900  120 {a b x y vss swap_n phase_a phase_b nora norb delaya delayb}
-        pfet_drains  13700 -120 {vdd swap_n nora_stack nora delaya phase_a norb_stack norb delayb phase_b}
-        pfet_gates   14900  120 {vdd swap phase_b nora swap_n phase_a norb delaya delayb}
+        upper_drains 5700   120 {in out x y vss}
+        lower_gates  8400  -120 {in vss phase_a phase_b swap swap_n nora norb delaya delayb}
+        lower_drains 11500  120 {a b x y vss swap_n phase_a phase_b nora norb delaya delayb}
+        pfet_drains  14300 -120 {vdd swap_n nora_stack nora delaya phase_a norb_stack norb delayb phase_b}
+        pfet_gates   15500  120 {vdd swap phase_b nora swap_n phase_a norb delaya delayb}
     } {
         foreach net $nets {
             dict set tracks $net $channel $y
@@ -274,19 +275,21 @@ proc input_mirror {} {
     lappend upper xdupper2 sky130_fd_pr__nfet_01v8_lvt 25 2 vss vss vss
     set vias [row $upper 0 0 upper_drains upper_gates $tracks vss {}]
 
-    # lower devices as two fingers each about a common centroid, the switches with phase_a outside,
-    # then the phase generator
+    # lower devices as two fingers each about a common centroid, the switches between them with phase_a
+    # outside, then the phase generator
+    # The switches sit in the middle to keep the midpoints' tracks short. Each fF on a or b adds about
+    # 0.01 fC to the exchange charge at 20 nA, ff and 125 C, which has the least margin.
     set vias [row {
         xdlower1 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
         xma1     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
         xmb1     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
-        xmb2     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
-        xma2     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
-        xdlower2 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
         xsax     sky130_fd_pr__nfet_01v8     4    0.15 a       phase_a x
         xsbx     sky130_fd_pr__nfet_01v8     4    0.15 b       phase_b x
         xsay     sky130_fd_pr__nfet_01v8     4    0.15 a       phase_b y
         xsby     sky130_fd_pr__nfet_01v8     4    0.15 b       phase_a y
+        xmb2     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
+        xma2     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
+        xdlower2 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
         xnswap   sky130_fd_pr__nfet_01v8     0.42 0.15 swap_n  swap    vss
         xnnora1  sky130_fd_pr__nfet_01v8     0.42 0.15 nora    swap    vss
         xnnora2  sky130_fd_pr__nfet_01v8     0.42 0.15 nora    phase_b vss
@@ -296,7 +299,7 @@ proc input_mirror {} {
         xnnorb2  sky130_fd_pr__nfet_01v8     0.42 0.15 norb    phase_a vss
         xndelayb sky130_fd_pr__nfet_01v8     0.42 1    delayb  norb    vss
         xndriveb sky130_fd_pr__nfet_01v8     0.42 0.15 phase_b delayb  vss
-    } 0 8300 lower_drains lower_gates $tracks vss $vias]
+    } 0 8900 lower_drains lower_gates $tracks vss $vias]
     set vias [row {
         xpswap   sky130_fd_pr__pfet_01v8     0.84 0.15 swap_n     swap    vdd
         xpnora1  sky130_fd_pr__pfet_01v8     0.84 0.15 nora_stack swap    vdd
@@ -307,7 +310,7 @@ proc input_mirror {} {
         xpnorb2  sky130_fd_pr__pfet_01v8     0.84 0.15 norb       phase_a norb_stack
         xpdelayb sky130_fd_pr__pfet_01v8     0.84 1    delayb     norb    vdd
         xpdriveb sky130_fd_pr__pfet_01v8     0.84 0.15 phase_b    delayb  vdd
-    } 14800 14100 pfet_drains pfet_gates $tracks vdd $vias]
+    } 14800 14700 pfet_drains pfet_gates $tracks vdd $vias]
 
     # the mirror's straps left of the rows, the phase generator's right of them
     set straps [dict create in -300 x -450 y -600 vss -750]
