@@ -108,6 +108,9 @@ Failures met and their fixes
    * - converter benches
      - At ngspice's default reltol the fout periods of one run scattered by 0.1 to 0.5%, and with a 5 ns step limit whole pulses were lost.
      - reltol = 1e-5 for every simulation, after which the periods of one run agree to 0.005%.
+   * - converter benches
+     - With the faster comparator the trip lasts about 2 ns. In deadtime at tt and 125 C the simulator took one 1 ns step across trip, pulse and the divider's latches, and the divider missed a toggle, so 200 nA read one fout period of 15 us among ones of 10 us.
+     - trtol = 1 for the converter's benches. A run of the same deck with steps held to 1 ns put the fout edges within 0.3 ns of it, at 1.6 times the run time where the held steps took 2.8 times.
    * - testmode bench
      - The first fout pulse after por lasts until the retimed select changes, 27.6 ns at tt, and was read as a width error of 12 ns.
      - The width is compared from the second switch pulse on. The first pulse is the entry into test mode, which the runt row covers.
