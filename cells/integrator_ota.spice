@@ -12,16 +12,17 @@ xppc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.
 * tail, 52 uA; no cascode, the lvt pair leaves only 0.4 V at ss, 1.62 V and -40 C
 xptail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=2 as=37.7 ad=37.7 ps=260.6 pd=260.6
 * input pair: pfet_01v8 needs 1.25 V Vsg when cold, too much above 0.4 V, so lvt
-* wide and short, near weak inversion (gm/Id 16), for a Gm of 0.37 mS; bulk on the tail
-xpin1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.6 as=69.6 ad=69.6 ps=480.6 pd=480.6
-xpin2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.6 as=69.6 ad=69.6 ps=480.6 pd=480.6
+* wide and short, near weak inversion, for a Gm of 0.35 mS; wider adds little Gm and costs
+* phase margin through the drawn pair's drain wiring on the fold nodes; bulk on the tail
+xpin1 fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 as=46.4 ad=46.4 ps=320.6 pd=320.6
+xpin2 fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 as=46.4 ad=46.4 ps=320.6 pd=320.6
 * self-biased NMOS sink mirror, 35 uA each: the left cascode drain sets both sink gates.
 * short, so that their gate pole stays well above the 45 MHz loop
-xnsink1 fold1 mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xnsink2 fold2 mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* cascodes wide for gm, so that 87% of the pair's signal reaches the output
-xncas1 mirror ncas fold1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xncas2 out ncas fold2 vss sky130_fd_pr__nfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xnsink1 fold1 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xnsink2 fold2 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* cascodes wide for gm, so that most of the pair's signal passes the fold nodes
+xncas1 mirror ncas fold1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xncas2 out ncas fold2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * cascoded PMOS sources, 9 uA each, long for low gm against the pair
 xptop1 top1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 as=14.5 ad=14.5 ps=100.6 pd=100.6
 xptop2 top2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 as=14.5 ad=14.5 ps=100.6 pd=100.6

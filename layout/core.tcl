@@ -244,8 +244,121 @@ proc reset_switch {} {
     name gate_n metal2 [expr {$x - 10}] [expr {[dict get $tracks gate_n below] - 10}]
 }
 
+# bounds of everything drawn so far
+proc bounds {} {
+    select top cell
+    set values [box values]
+    select clear
+    return $values
+}
+
+# numbered instance names for repeated units, so that every device of a row has its own name
+proc unique {devices} {
+    set named {}
+    set counts [dict create]
+    foreach {name model w l drain gate source} $devices {
+        dict incr counts $name
+        lappend named "${name}_[dict get $counts $name]" $model $w $l $drain $gate $source
+    }
+    return $named
+}
+
+# the pair's units as A B B A A B B A ..., so that each half has its centroid in the middle
+proc centroid {count a b} {
+    set units {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 4 == 0 || $i % 4 == 3} {lappend units {*}$a} else {lappend units {*}$b}
+    }
+    return $units
+}
+
+proc integrator_ota {} {
+    # met2 tracks in four channels: nfet gates below the nfets, nfet sources and drains above them,
+    # pfet sources and drains below the pfets, pfet gates and wells above them
+    set tracks [dict create]
+    set height [dict create below -400 lower 3000 upper 4400 above 13000]
+    foreach {net channels} {
+        vss    {below lower}
+        ncas   {below lower upper}
+        nref   {below lower upper}
+        mirror {below lower upper}
+        pcas   {lower upper above}
+        fold1  {lower upper}
+        fold2  {lower upper}
+        out    {lower upper}
+        vdd    {upper above}
+        ibias  {upper above}
+        tail   {upper above}
+        top1   {upper}
+        top2   {upper}
+        inp    {above}
+        inn    {above}
+    } {
+        foreach channel $channels {
+            set y [dict get $height $channel]
+            dict set tracks $net $channel $y
+            dict set height $channel [expr {$channel eq "below" ? $y - 120 : $y + 120}]
+        }
+    }
+
+    # nfets: bias diodes, then the sinks and the cascodes, each pair of halves as A B B A
+    set nfets {
+        xnnc sky130_fd_pr__nfet_01v8 0.5 5 ncas ncas vss
+        xnnr sky130_fd_pr__nfet_01v8 1   4 nref nref vss
+        xnpc sky130_fd_pr__nfet_01v8 1   4 pcas nref vss
+    }
+    lappend nfets {*}[centroid 4 \
+        {xnsink1 sky130_fd_pr__nfet_01v8 4 0.8 fold1 mirror vss} \
+        {xnsink2 sky130_fd_pr__nfet_01v8 4 0.8 fold2 mirror vss}]
+    lappend nfets {*}[centroid 4 \
+        {xncas1 sky130_fd_pr__nfet_01v8 8 1 mirror ncas fold1} \
+        {xncas2 sky130_fd_pr__nfet_01v8 8 1 out ncas fold2}]
+    set vias [row [unique $nfets] 0 0 lower below $tracks vss {}]
+
+    # pfets on vdd: bias, tail, sources and their cascodes
+    set pfets {
+        xpref sky130_fd_pr__pfet_01v8 4   2 ibias ibias vdd
+        xpnc  sky130_fd_pr__pfet_01v8 2   2 ncas  ibias vdd
+        xpnr  sky130_fd_pr__pfet_01v8 2   2 nref  ibias vdd
+        xppc  sky130_fd_pr__pfet_01v8 0.5 4 pcas  pcas  vdd
+    }
+    for {set i 0} {$i < 4} {incr i} {
+        lappend pfets xptail sky130_fd_pr__pfet_01v8 32.5 2 tail ibias vdd
+    }
+    lappend pfets {*}[centroid 4 \
+        {xptop1 sky130_fd_pr__pfet_01v8 25 4 top1 ibias vdd} \
+        {xptop2 sky130_fd_pr__pfet_01v8 25 4 top2 ibias vdd}]
+    lappend pfets {*}[centroid 4 \
+        {xpcas1 sky130_fd_pr__pfet_01v8 8 0.5 mirror pcas top1} \
+        {xpcas2 sky130_fd_pr__pfet_01v8 8 0.5 out pcas top2}]
+    set vias [row [unique $pfets] 0 5400 upper above $tracks vdd $vias]
+
+    # the input pair in a well of its own, tied to the tail, past the well spacing
+    lassign [bounds] - - x2 -
+    set pair [centroid 16 \
+        {xpin1 sky130_fd_pr__pfet_01v8_lvt 20 0.5 fold1 inp tail} \
+        {xpin2 sky130_fd_pr__pfet_01v8_lvt 20 0.5 fold2 inn tail}]
+    set vias [row [unique $pair] [expr {$x2 + 600}] 5400 upper above $tracks tail $vias]
+
+    # straps right of the rows
+    lassign [bounds] - - x2 -
+    set straps [dict create]
+    set x [expr {$x2 + 400}]
+    foreach net {vss ncas nref mirror pcas fold1 fold2 out vdd ibias tail} {
+        dict set straps $net $x
+        incr x 150
+    }
+    set heights [wire $tracks $vias $straps]
+    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
+
+    foreach {net channel} {inp above inn above out lower ibias above vdd above vss below} {
+        set x [lindex [dict get $vias "$net $channel"] 0]
+        pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+    }
+}
+
 file mkdir $out
-foreach block {integrator_cap reset_switch} {
+foreach block {integrator_cap reset_switch integrator_ota} {
     load $block -silent
     $block
     gds write $out/$block.gds
