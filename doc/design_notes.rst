@@ -17,8 +17,8 @@ The converter integrates the mirrored input on a 2 pF MIM capacitor from int_ref
      - Swapped self-cascode of nfet_01v8_lvt devices. The lower pair (W/L = 20/9) trades places between the two midpoints through four nfet_01v8 switches (W/L = 4/0.15) on non-overlapping phases made inside the block from the divider's state. The upper pair (W/L = 200/2) stays on the input and output sides.
      - One fout period holds a ramp with each lower device on the output side, so the period averages their mismatch and only its square remains: the ratio sigma over a period is 0.031% at 20 nA against 1.2% for either phase. The exchange falls while the reset switch holds sum. The midpoints sit near UT ln 46, so no cascode bias is needed, and W/L = 2.2 keeps the input pin between 0.17 V and 0.55 V.
    * - integrator_ota
-     - PMOS-input folded cascode with a pfet_01v8_lvt input pair (W/L = 240/0.6), its body tied to the tail, and no tail cascode. The tail carries 52 uA and each cascode branch 9 uA.
-     - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input. During integration sum sits I/Gm below int_ref, and that step costs C/Gm of dead time at every current, so Gm was raised from 0.11 mS to 0.37 mS within the supply budget.
+     - PMOS-input folded cascode with a pfet_01v8_lvt input pair (W/L = 160/0.5), its body tied to the tail, and no tail cascode. The tail carries 52 uA and each cascode branch 9 uA.
+     - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input. During integration sum sits I/Gm below int_ref, and that step costs C/Gm of dead time at every current, so Gm was raised from 0.11 mS to 0.35 mS within the supply budget.
    * - reset_switch
      - Two lvt transmission gates in series, the midpoint clamped to int_ref while open, half-size dummies on sum, and a 650 fF MIM capacitor from sum to vss.
      - The capacitor compensates the OTA in reset. Placed on sum rather than on ramp, the shorted node lands near int_ref when the switch closes. It sits in this block because the loop is broken at the OTA's inverting input for the stability bench, and there it stays in the measured loop.
@@ -77,13 +77,16 @@ Failures met and their fixes
      - Load compensation, first on ramp and then on sum (next row).
    * - integrator_ota
      - The first cut's Gm of 0.11 mS left sum 18 mV below int_ref at 2 uA, and the shorted node was still falling 3 mV/ns when pulse ended. t_d was 52.1 ns at tt and 125 C.
-     - Wider and shorter lvt pair at twice the tail current. t_d is now 29.1 to 36.9 ns at tt, ss_cold and ff_hot at -40 C and 125 C (deadtime), and sum is within 0.6 mV of int_ref at the end of a 12 ns pulse (front_reset, tt and ss_cold).
+     - Wider and shorter lvt pair at twice the tail current. t_d is now 29.3 to 37.4 ns at tt, ss_cold and ff_hot at -40 C and 125 C (deadtime, schematic), and sum is within 1.2 mV of int_ref at the end of a 12 ns pulse (front_reset at tt, ss_cold and ff_hot).
    * - integrator_ota
      - With 4.8 uA in each cascode branch, the cascodes passed only 79% of the pair's signal current past the fold nodes (Gm 0.29 mS), and the integration loop had 59.6 deg of margin at ff_hot.
      - 9 uA branches and W = 20 cascodes, which pass 87%.
    * - integrator_ota
      - A pair of W/L = 300/1 for more Gm lowered both loop margins to 53 to 56 deg at the three corners.
      - W/L = 240/0.6.
+   * - integrator_ota layout
+     - With a pair of W/L = 240/0.6 and sinks of 10/1, the drawn OTA's unity-gain phase margin fell from 64 deg on the schematic to 54.1 to 54.7 deg extracted. The pair's drain wiring put about 90 fF on each fold node, and the fold-node pole moved down.
+     - Pair of 160/0.5 and sinks of 8/0.8, which lose 5% of Gm. The extracted margin is 65.7 to 66.4 deg (signoff/integrator_ota.toml), and the loops of the stability bench with the drawn OTA keep 64.4 deg or more at the three corners.
    * - stability bench
      - The loop was broken at the OTA's inverting input, which moved the input pair's gate capacitance off sum and read 58.2 deg where the unbroken loop has 62.1 deg (tt, with the pair of W/L = 200/0.7).
      - A probe source between sum and the OTA input with voltage and current injection. The loop stays closed, and the loop gain follows from both runs.
@@ -135,10 +138,10 @@ The following figures come from the block benches and are listed as pending.
      - Measured (bench, corner)
    * - OTA open-loop gain at 125 C, output at 0.4 V
      - 70 dB
-     - 48.6 dB (front_ota, ff at 125 C and 1.98 V), analysed below
+     - 47.2 dB (front_ota, ff at 125 C and 1.98 V), analysed below
    * - OTA transconductance at 2 uA of output
      - 0.5 mS
-     - 0.37 mS at tt, 0.41 mS at ss_cold, 0.31 mS at ff, 125 C and 1.62 V (front_ota)
+     - 0.35 mS at tt, 0.39 mS at ss_cold, 0.29 mS at ff, 125 C and 1.62 V (front_ota). The lvt pair's gm/Id stops near 19 /V even far into weak inversion, so 0.5 mS needs about 66 uA of tail and more cascode current, which would take the supply row past 120 uA.
    * - Input mirror ratio change over a period, 20 nA to 2 uA, output at 0.4 V
      - 0.3%
      - 0.57% (input_mirror, ff at 125 C), 0.16 to 0.18% at tt, ss_cold and ff_hot
@@ -155,7 +158,7 @@ The following figures come from the block benches and are listed as pending.
 OTA gain when hot
 -----------------
 
-The OTA's open-loop gain is lowest with its output at 0.4 V, where the output cascode has least headroom. What the integrator sees is the whole ramp: as the output moves from 0.4 V to 0.9 V, sum moves by the input shift below (front_ota, printed as ``input_shift_over_ramp_uv``). The charge it takes is (C + C_sum) times that shift, with C_sum (650 fF, the pair's gate and the mirror's drain) below 2.2 pF, so the error is at most 2.1 times the shift over the 0.5 V of C dV.
+The OTA's open-loop gain is lowest with its output at 0.4 V, where the output cascode has least headroom. What the integrator sees is the whole ramp: as the output moves from 0.4 V to 0.9 V, sum moves by the input shift below (front_ota, printed as ``input_shift_over_ramp_uv``). The charge it takes is (C + C_sum) times that shift, with C_sum (650 fF, the pair's gate and the mirror's drain) below 1.6 pF, so the error is at most 1.8 times the shift over the 0.5 V of C dV.
 
 .. list-table::
    :header-rows: 1
@@ -165,27 +168,27 @@ The OTA's open-loop gain is lowest with its output at 0.4 V, where the output ca
      - Input shift over the ramp
      - Gain error, at most
    * - tt, 27 C, 1.8 V
-     - 58.6 dB
-     - 252 uV
+     - 57.1 dB
+     - 306 uV
      - 0.11%
    * - ss, -40 C, 1.62 V
-     - 63.2 dB
-     - 191 uV
+     - 61.9 dB
+     - 223 uV
      - 0.08%
    * - ff, 27 C, 1.8 V
-     - 58.9 dB
-     - 277 uV
+     - 57.2 dB
+     - 339 uV
      - 0.12%
    * - ff, 125 C, 1.98 V
-     - 48.6 dB
-     - 461 uV
-     - 0.19%
+     - 47.2 dB
+     - 576 uV
+     - 0.21%
    * - ff, 125 C, 1.62 V
-     - 49.0 dB
-     - 457 uV
-     - 0.19%
+     - 47.6 dB
+     - 571 uV
+     - 0.21%
 
-The error is the same fraction of C dV at every input current, because the ramp always spans 0.4 V to 0.9 V. Its effect on each row it feeds is therefore small. The gain row (8% at tt) sees 0.11%. The residual row sees only the change of the error with current, which comes from the I/Gm step of at most 6.4 mV in the output range and is below 0.01%. The gain drift row sees the change from 27 C to 125 C at one process corner, at most 0.08% at ff against 1.5%. The low-end row at 125 C compares 20 nA with a line fitted at the same temperature, which carries the same fraction, so the error cancels to below 0.01%. The 70 dB target is therefore not needed by any row, and it is closed by this analysis.
+The error is the same fraction of C dV at every input current, because the ramp always spans 0.4 V to 0.9 V. Its effect on each row it feeds is therefore small. The gain row (8% at tt) sees 0.11%. The residual row sees only the change of the error with current, which comes from the I/Gm step of at most 7 mV in the output range and is about 0.01%. The gain drift row sees the change from 27 C to 125 C at one process corner, at most 0.09% at ff against 1.5%. The low-end row at 125 C compares 20 nA with a line fitted at the same temperature, which carries the same fraction, so the error cancels to below 0.01%. The 70 dB target is therefore not needed by any row, and it is closed by this analysis.
 
 Crossings
 ---------
