@@ -18,7 +18,7 @@ The converter integrates the mirrored input on a 2 pF MIM capacitor from int_ref
      - One fout period holds a ramp with each lower device on the output side, so the period averages their mismatch and only its square remains: the ratio sigma over a period is 0.031% at 20 nA against 1.2% for either phase. The exchange falls while the reset switch holds sum. The midpoints sit near UT ln 46, so no cascode bias is needed, and W/L = 2.2 keeps the input pin between 0.17 V and 0.55 V.
    * - integrator_ota
      - PMOS-input folded cascode with a pfet_01v8_lvt input pair (W/L = 160/0.5), its body tied to the tail, and no tail cascode. The tail carries 52 uA and each cascode branch 9 uA.
-     - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input. During integration sum sits I/Gm below int_ref, and that step costs C/Gm of dead time at every current, so Gm was raised from 0.11 mS to 0.35 mS within the supply budget.
+     - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input. During integration sum sits I/Gm below int_ref, and that step costs C/Gm of dead time at every current, so Gm was raised from 0.11 mS to 0.35 mS within the supply budget. The drawn pair has eight units of W = 20 um a side in A B B A order in a well of its own, and the sinks and cascodes are split the same way.
    * - reset_switch
      - Two lvt transmission gates in series, the midpoint clamped to int_ref while open, half-size dummies on sum, and a 650 fF MIM capacitor from sum to vss.
      - The capacitor compensates the OTA in reset. Placed on sum rather than on ramp, the shorted node lands near int_ref when the switch closes. It sits in this block because the loop is broken at the OTA's inverting input for the stability bench, and there it stays in the measured loop.
@@ -77,7 +77,7 @@ Failures met and their fixes
      - Load compensation, first on ramp and then on sum (next row).
    * - integrator_ota
      - The first cut's Gm of 0.11 mS left sum 18 mV below int_ref at 2 uA, and the shorted node was still falling 3 mV/ns when pulse ended. t_d was 52.1 ns at tt and 125 C.
-     - Wider and shorter lvt pair at twice the tail current. t_d is now 29.3 to 37.4 ns at tt, ss_cold and ff_hot at -40 C and 125 C (deadtime, schematic), and sum is within 1.2 mV of int_ref at the end of a 12 ns pulse (front_reset at tt, ss_cold and ff_hot).
+     - Wider and shorter lvt pair at twice the tail current. t_d is now 29.3 to 37.4 ns at tt, ss_cold and ff_hot at -40 C and 125 C (deadtime, schematic), and sum is within 1.2 mV of int_ref at the end of a 12 ns pulse (front_reset at tt, ss_cold and ff_hot). The OTA's share, t_d less that of timing_chain at the same corner, is 6.4 ns at tt, 7.5 ns at ss_cold and 5.3 ns at ff_hot, all at 125 C, against 21.9 ns at tt before.
    * - integrator_ota
      - With 4.8 uA in each cascode branch, the cascodes passed only 79% of the pair's signal current past the fold nodes (Gm 0.29 mS), and the integration loop had 59.6 deg of margin at ff_hot.
      - 9 uA branches and W = 20 cascodes, which pass 87%.
