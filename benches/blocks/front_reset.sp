@@ -7,7 +7,7 @@ rint int_src int_ref 1k
 vcmp cmp_src 0 0.9
 rcmp cmp_src comp_ref 1k
 ibias vdd ibias 2u
-* por, then one reset pulse of 12 ns, the shortest that the one-shot may give
+* por, then one reset pulse of 12 ns, shorter than any the one-shot gives now
 vpulse pulse 0 pwl(0 0 700n 0 701n {vdd} 713n {vdd} 714n 0)
 vpor por 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 * input current as a Norton source of 1 TOhm and 1 pF
