@@ -142,6 +142,9 @@ The following figures come from the block benches and are listed as pending.
    * - OTA transconductance at 2 uA of output
      - 0.5 mS
      - 0.35 mS at tt, 0.39 mS at ss_cold, 0.29 mS at ff, 125 C and 1.62 V (front_ota). The lvt pair's gm/Id stops near 19 /V even far into weak inversion, so 0.5 mS needs about 66 uA of tail and more cascode current, which would take the supply row past 120 uA.
+   * - OTA input offset, 3 sigma
+     - 6 mV, the leakage budget's offset across the guarded switch
+     - 7.5 mV (front_ota on the drawn OTA, tt, 10 mismatch samples, sigma 2.49 mV), mostly from the 6.4 um2 sinks, which the fold-node pole keeps small. It changes the low-end row very little, because the leakage into sum is 65 pA at ff and 125 C with 6 mV across the guarded gate and 65 pA with the guard off (front_switch). The junctions on sum set it, not the offset.
    * - Input mirror ratio change over a period, 20 nA to 2 uA, output at 0.4 V
      - 0.3%
      - 0.57% (input_mirror, ff at 125 C), 0.16 to 0.18% at tt, ss_cold and ff_hot
