@@ -263,7 +263,7 @@ proc unique {devices} {
     return $named
 }
 
-# the pair's units as A B B A A B B A ..., so that each half has its centroid in the middle
+# the units of two matched halves as A B B A A B B A ..., so that both have their centroid in the middle
 proc centroid {count a b} {
     set units {}
     for {set i 0} {$i < $count} {incr i} {
@@ -351,6 +351,7 @@ proc integrator_ota {} {
     set heights [wire $tracks $vias $straps]
     dict for {net ys} $heights {strap [dict get $straps $net] $ys}
 
+    # ports on their tracks
     foreach {net channel} {inp above inn above out lower ibias above vdd above vss below} {
         set x [lindex [dict get $vias "$net $channel"] 0]
         pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
