@@ -196,7 +196,7 @@ The error is the same fraction of C dV at every input current, because the ramp 
 Crossings
 ---------
 
-Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The comparator's delay change from 0.1 to 1 V/us stayed under 10 ns at all twelve points run, with the least margin at ff, -40 C and 1.62 V (8.7 ns). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C, and so does the swapped input mirror in both phases. The misses found there are in the table above.
+Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The comparator's delay change from 0.1 to 1 V/us stayed under 10 ns at all twelve points run, with the least margin at ff, -40 C and 1.62 V (8.7 ns). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C, and so does the swapped input mirror in both phases. The misses found there are in the table above. The integrator's loops kept 65.5 deg or more with the drawn OTA at ff, 125 C and 1.62 V and at ss, -40 C and 1.98 V (stability). At ff, 125 C and 1.62 V sum was still 2.9 mV from int_ref at the end of a 12 ns pulse (front_reset), against 1.2 mV or less at the three corners.
 
 Bench run times
 ---------------
