@@ -86,7 +86,7 @@ Failures met and their fixes
      - W/L = 240/0.6.
    * - integrator_ota layout
      - With a pair of W/L = 240/0.6 and sinks of 10/1, the drawn OTA's unity-gain phase margin fell from 64 deg on the schematic to 54.1 to 54.7 deg extracted. The pair's drain wiring put about 90 fF on each fold node, and the fold-node pole moved down.
-     - Pair of 160/0.5 and sinks of 8/0.8, which lose 5% of Gm. The extracted margin is 65.7 to 66.4 deg (signoff/integrator_ota.toml), and the loops of the stability bench with the drawn OTA keep 64.4 deg or more at the three corners.
+     - Pair of 160/0.5, sinks of 8/0.8 and cascodes of 16/1, which lose 5% of Gm. The extracted margin is 65.7 to 66.4 deg (signoff/integrator_ota.toml), and the loops of the stability bench with the drawn OTA keep 64.4 deg or more at the three corners.
    * - stability bench
      - The loop was broken at the OTA's inverting input, which moved the input pair's gate capacitance off sum and read 58.2 deg where the unbroken loop has 62.1 deg (tt, with the pair of W/L = 200/0.7).
      - A probe source between sum and the OTA input with voltage and current injection. The loop stays closed, and the loop gain follows from both runs.
