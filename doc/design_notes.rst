@@ -115,6 +115,64 @@ Failures met and their fixes
      - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
      - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.
 
+Drawn input mirror
+------------------
+
+The input mirror is drawn by ``input_mirror`` in ``layout/core.tcl``. The upper devices lie in one row as eight 25/2 fingers each, in ABBA order between dummies. Above them the lower devices lie as two 10/9 fingers each about a common centroid, with dummies at the ends and the four exchange switches between the B fingers, phase_a outside. The phase generator follows at the end of that row, its pfets in a row above it. The mirror's straps are left of the rows and the generator's right of them. The block measures 8,990 um2 and carries 393 fF of wiring.
+
+Both columns of the table come from the input_mirror bench with the output at 0.4 V. The schematic was run with ``signoff sim signoff/converter.toml input_mirror --corner C`` and the extraction with ``signoff run signoff/input_mirror.toml``, or with ``signoff sim signoff/input_mirror.toml input_mirror`` at the corner named. The mismatch lines are 100 seeds at tt and 27 C, run with ``--samples 100`` on ``signoff/input_mirror.toml`` with and without ``--schematic``. Each netlist draws its own mismatch, since the drawn devices are split into fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (corner, temperature)
+     - Limit
+     - Schematic
+     - Extracted
+   * - Exchange charge at 20 nA (ff_hot, 125 C)
+     - 1 fC
+     - 0.961 fC
+     - 0.976 fC
+   * - Exchange charge at 2 uA (tt, -40 C)
+     - 1 fC
+     - 0.675 fC
+     - 0.731 fC
+   * - Exchange charge at 2 uA (ss_cold, -40 C)
+     - 1 fC
+     - 0.774 fC
+     - 0.712 fC
+   * - Exchange charge at 2 uA (tt, 27 C)
+     - 1 fC
+     - 0.430 fC
+     - 0.455 fC
+   * - Highest input pin voltage (ss_cold, -40 C)
+     - 0.55 V
+     - 0.5496 V
+     - 0.5502 V
+   * - Lowest input pin voltage (ff_hot, 125 C)
+     - 0.17 V
+     - 0.17094 V
+     - 0.17098 V
+   * - Switch drop at 2 uA (tt, 27 C)
+     - 0.5 mV
+     - 0.414 mV
+     - 0.414 mV
+   * - Gap between the phases (tt, 27 C)
+     - none
+     - 0.30 ns
+     - 1.36 ns
+   * - Ratio error over a period at 20 nA, mean + 3 sigma (tt, 100 seeds)
+     - 0.2%
+     - 0.165%
+     - 0.177%
+   * - Ratio error over a period at 2 uA, mean - 3 sigma (tt, 100 seeds)
+     - -0.2%
+     - -0.172%
+     - -0.192%
+
+The input pin rises 0.6 mV at ss_cold because the kit's slow-corner threshold shift grows as 1/W, and a 10 um finger takes more of it than a 20 um device. Splitting only the lower devices into such fingers gave the same 0.5502 V. The phase gap grows with the generator's wiring, 23 to 29 fF on each of its nets, and stays well inside the reset pulse. The kit's mismatch scales with 1/sqrt(WL) of each finger, so the fingers should draw the spread of the schematic's devices. The ratio error over a period spreads by 0.035% (one sigma) against 0.030%, about 1.5 standard errors of 100 seeds apart, which these runs do not resolve.
+
 Block targets not met yet
 -------------------------
 
@@ -130,6 +188,12 @@ The following figures come from the block benches and are listed as pending.
    * - OTA open-loop gain at 125 C, output at 0.4 V
      - 70 dB
      - 51.5 dB (front_ota, ff at 125 C)
+   * - Highest input pin voltage of the drawn mirror
+     - 0.55 V
+     - 0.5502 V (input_mirror, ss_cold at -40 C, extracted)
+   * - Drawn mirror's ratio error over a period at 2 uA, mean - 3 sigma over the row's 30 seeds
+     - -0.2%
+     - -0.214% (input_mirror, tt, extracted), -0.192% over 100 seeds
    * - Input mirror ratio change over a period, 20 nA to 2 uA, output at 0.4 V
      - 0.3%
      - 0.57% (input_mirror, ff at 125 C), 0.16 to 0.18% at tt, ss_cold and ff_hot

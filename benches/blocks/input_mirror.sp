@@ -14,7 +14,7 @@ let ratio_1 = 1
 let window = 0
 let charge_20n = 0
 let charge_2u = 0
-let gapmin = 1
+let gapmin = 100
 let swerrlo = 0
 let swlowout_lo = 0
 let swlowout_hi = 0
