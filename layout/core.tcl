@@ -248,9 +248,9 @@ proc input_mirror {} {
     # met2 channels, each given by its first track, step and nets in order: gates below and drains above
     # the upper devices' row, the same for the row of lower devices, switches and generator nfets, then
     # drains below and gates above the generator pfets
-    # vss lies between the mirror's tracks and the phase generator's, and the upper drains' channel ends
-    # 3 um below the switch gates. swap beside in (1.5 fF) and phase_b near y (0.25 fF) had moved 0.5 to
-    # 2 fC into out at each exchange, alternating in sign.
+    # vss lies between the mirror's tracks and the phase generator's, and 5.7 um separate the upper drains
+    # from the generator's gate tracks. swap beside in (1.5 fF) and phase_b near y (0.25 fF) had moved
+    # 0.5 to 2 fC into out at each exchange, alternating in sign.
     set tracks [dict create]
     foreach {channel y step nets} {
         upper_gates  -400  -120 {in vss}
