@@ -276,17 +276,21 @@ proc input_mirror {} {
     set vias [row $upper 0 0 upper_drains upper_gates $tracks vss {}]
 
     # lower devices as two fingers each about a common centroid, the switches between them with phase_a
-    # outside, then the phase generator
-    # The switches sit in the middle to keep the midpoints' tracks short. Each fF on a or b adds about
-    # 0.01 fC to the exchange charge at 20 nA, ff and 125 C, which has the least margin.
+    # outside and their tops level with the lower devices', then the phase generator
+    # The switches sit there to keep the midpoints' wiring short. Each fF on a or b adds about 0.01 fC
+    # to the exchange charge at 20 nA, ff and 125 C, which has the least margin.
     set vias [row {
         xdlower1 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
         xma1     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
         xmb1     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
+    } 0 8900 lower_drains lower_gates $tracks vss $vias]
+    set vias [row {
         xsax     sky130_fd_pr__nfet_01v8     4    0.15 a       phase_a x
         xsbx     sky130_fd_pr__nfet_01v8     4    0.15 b       phase_b x
         xsay     sky130_fd_pr__nfet_01v8     4    0.15 a       phase_b y
         xsby     sky130_fd_pr__nfet_01v8     4    0.15 b       phase_a y
+    } 6576 10100 lower_drains lower_gates $tracks vss $vias]
+    set vias [row {
         xmb2     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
         xma2     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
         xdlower2 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
@@ -299,7 +303,7 @@ proc input_mirror {} {
         xnnorb2  sky130_fd_pr__nfet_01v8     0.42 0.15 norb    phase_a vss
         xndelayb sky130_fd_pr__nfet_01v8     0.42 1    delayb  norb    vss
         xndriveb sky130_fd_pr__nfet_01v8     0.42 0.15 phase_b delayb  vss
-    } 0 8900 lower_drains lower_gates $tracks vss $vias]
+    } 8264 8900 lower_drains lower_gates $tracks vss $vias]
     set vias [row {
         xpswap   sky130_fd_pr__pfet_01v8     0.84 0.15 swap_n     swap    vdd
         xpnora1  sky130_fd_pr__pfet_01v8     0.84 0.15 nora_stack swap    vdd
