@@ -110,7 +110,7 @@ Failures met and their fixes
      - The mirror's straps went left of the rows and the generator's right of them, with vss between the mirror's tracks and the generator's. Each exchange then moved -0.41 and -0.50 fC.
    * - input_mirror layout
      - With the switches at the end of the lower row, the midpoint tracks put about 15 fF on a and on b. The exchange charge at 20 nA read 1.0004 fC at ff_hot and 125 C against 1 fC (0.961 fC on the schematic, same bench and corner).
-     - The switches went between the lower devices (a and b at 13 and 12 fF), and the upper drains' channel ends 3 um further below the switch gates under a vss track, which took phase_b's coupling to y from 0.25 to 0.06 fF. The extracted charge is 0.976 fC there (signoff/input_mirror.toml).
+     - The switches went between the lower devices, raised level with them (a and b at 12 and 11 fF). The upper drains' channel, topped by vss, moved 3 um further from the generator's gate tracks, which took phase_b's coupling to y from 0.25 to 0.06 fF. The extracted charge is 0.953 fC there (signoff/input_mirror.toml).
    * - layout script
      - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
      - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.
@@ -118,7 +118,7 @@ Failures met and their fixes
 Drawn input mirror
 ------------------
 
-The input mirror is drawn by ``input_mirror`` in ``layout/core.tcl``. The upper devices lie in one row as eight 25/2 fingers each, in ABBA order between dummies. Above them the lower devices lie as two 10/9 fingers each about a common centroid, with dummies at the ends and the four exchange switches between the B fingers, phase_a outside. The phase generator follows at the end of that row, its pfets in a row above it. The mirror's straps are left of the rows and the generator's right of them. The block measures 8,990 um2 and carries 393 fF of wiring.
+The input mirror is drawn by ``input_mirror`` in ``layout/core.tcl``. The upper devices lie in one row as eight 25/2 fingers each, in ABBA order between dummies. Above them the lower devices lie as two 10/9 fingers each about a common centroid, with dummies at the ends and the four exchange switches between the B fingers, phase_a outside and their tops level with the lower devices'. The phase generator follows at the end of that row, its pfets in a row above it. The mirror's straps are left of the rows and the generator's right of them. The block measures 8,990 um2 and carries 391 fF of wiring.
 
 Both columns of the table come from the input_mirror bench with the output at 0.4 V. The schematic was run with ``signoff sim signoff/converter.toml input_mirror --corner C`` and the extraction with ``signoff run signoff/input_mirror.toml``, or with ``signoff sim signoff/input_mirror.toml input_mirror`` at the corner named. The mismatch lines are 100 seeds at tt and 27 C, run with ``--samples 100`` on ``signoff/input_mirror.toml`` with and without ``--schematic``. Each netlist draws its own mismatch, since the drawn devices are split into fingers.
 
@@ -133,19 +133,19 @@ Both columns of the table come from the input_mirror bench with the output at 0.
    * - Exchange charge at 20 nA (ff_hot, 125 C)
      - 1 fC
      - 0.961 fC
-     - 0.976 fC
+     - 0.953 fC
    * - Exchange charge at 2 uA (tt, -40 C)
      - 1 fC
      - 0.675 fC
-     - 0.731 fC
+     - 0.742 fC
    * - Exchange charge at 2 uA (ss_cold, -40 C)
      - 1 fC
      - 0.774 fC
-     - 0.712 fC
+     - 0.720 fC
    * - Exchange charge at 2 uA (tt, 27 C)
      - 1 fC
      - 0.430 fC
-     - 0.455 fC
+     - 0.433 fC
    * - Highest input pin voltage (ss_cold, -40 C)
      - 0.55 V
      - 0.5496 V
@@ -165,13 +165,13 @@ Both columns of the table come from the input_mirror bench with the output at 0.
    * - Ratio error over a period at 20 nA, mean + 3 sigma (tt, 100 seeds)
      - 0.2%
      - 0.165%
-     - 0.177%
+     - 0.190%
    * - Ratio error over a period at 2 uA, mean - 3 sigma (tt, 100 seeds)
      - -0.2%
      - -0.172%
-     - -0.192%
+     - -0.201%
 
-The input pin rises 0.6 mV at ss_cold because the kit's slow-corner threshold shift grows as 1/W, and a 10 um finger takes more of it than a 20 um device. Splitting only the lower devices into such fingers gave the same 0.5502 V. The phase gap grows with the generator's wiring, 23 to 29 fF on each of its nets, and stays well inside the reset pulse. The kit's mismatch scales with 1/sqrt(WL) of each finger, so the fingers should draw the spread of the schematic's devices. The ratio error over a period spreads by 0.035% (one sigma) against 0.030%, about 1.5 standard errors of 100 seeds apart, which these runs do not resolve.
+The input pin rises 0.6 mV at ss_cold because the kit's process shift of the threshold carries a term in 1/W, and a 10 um finger takes more of it than a 20 um device. Splitting only the lower devices into such fingers gave the same 0.5502 V. The phase gap grows with the generator's wiring, 17 to 31 fF on each of its nets, and stays well inside the reset pulse. The kit's only mismatch term for nfet_01v8_lvt scales with 1/sqrt(WL) of each finger, so the fingers draw from the schematic's distribution, though another netlist takes other draws. Over 100 seeds the ratio error at 2 uA spread by 0.030% (one sigma) on the schematic, and by 0.035% and 0.036% on the last two drawings, which hold the same devices in another order. The mirror's 3 sigma point at 2 uA therefore lies near -0.19%, close to the limit whichever netlist is run.
 
 Block targets not met yet
 -------------------------
@@ -193,7 +193,7 @@ The following figures come from the block benches and are listed as pending.
      - 0.5502 V (input_mirror, ss_cold at -40 C, extracted)
    * - Drawn mirror's ratio error over a period at 2 uA, mean - 3 sigma over the row's 30 seeds
      - -0.2%
-     - -0.214% (input_mirror, tt, extracted), -0.192% over 100 seeds
+     - -0.210% (input_mirror, tt, extracted), -0.201% over 100 seeds
    * - Input mirror ratio change over a period, 20 nA to 2 uA, output at 0.4 V
      - 0.3%
      - 0.57% (input_mirror, ff at 125 C), 0.16 to 0.18% at tt, ss_cold and ff_hot
