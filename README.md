@@ -65,7 +65,15 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | `make transfer` | runs the main job, the converter's transfer at eight currents at the typical corner, and prints its residual, gain and t_d |
 | `make test` | passes the tests: the measurement code's known-answer tests, then `signoff run signoff/converter.toml`, then prints the pending list |
 
-`signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also names the parts not built yet. `make blocks` runs every block bench at one corner (`CORNER=ss_cold`, for example).
+`signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also names the parts not built yet. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last.
+
+| Other target | What it does |
+|---|---|
+| `make layout` | draws the core's blocks from layout/core.tcl in Magic, into build/layout |
+| `make pictures` | renders each drawn block to doc/layout/BLOCK.png |
+| `make blocks` | runs every block bench at one corner (`CORNER=ss_cold`, for example) |
+| `make crossings` | runs the block benches and the function bench at the crossings of the ranges, outside CI |
+| `make drift-mismatch` | gain drift of 30 mismatch samples at every point of gain_drift, outside CI |
 
 ## Layout of the repository
 
@@ -73,7 +81,8 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 |---|---|
 | cells/ | one SPICE subcircuit per block, and converter.spice, which wires them |
 | benches/ | the converter's testbenches, one plain ngspice deck per figure, and block benches in benches/blocks/ |
+| layout/ | core.tcl, the Magic script that draws the core's blocks, and picture.py, which renders them |
 | measure/ | edge timing, frequency and the fit, used by the benches' post steps and the drift bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | one configuration per drawn block and the converter's, the locked limits and the pending list; shared parts in signoff/fragments/, and the crossings' configuration, run outside CI, in signoff/crossings/ |
 | tests/ | known-answer tests of measure/, and planted faults in tests/faults/ |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the pictures of the drawn blocks |
