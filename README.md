@@ -58,12 +58,12 @@ The table below is build/signoff/converter/spec/table.md as `signoff run signoff
 
 ## Use
 
-A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngspice and the sign-off command `signoff`, which the project needs and does not install. The Makefile installs the rest (Debian and Python packages).
+A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and the sign-off command `signoff`, which the project needs and does not install. The Makefile installs the rest (Debian and Python packages).
 
 | Command | What it does |
 |---|---|
 | `make transfer` | runs the main job, the converter's transfer at eight currents at the typical corner, and prints its residual, gain and t_d |
-| `make test` | passes the tests: the measurement code's known-answer tests, then `signoff run signoff/converter.toml`, then prints the pending list |
+| `make test` | passes the tests: the measurement code's known-answer tests, then the layout from its script, then `signoff run` on every configuration in signoff/, then prints the pending list |
 
 `signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also names the parts not built yet. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last.
 
