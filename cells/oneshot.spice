@@ -11,7 +11,7 @@ xms timer armed_n starved vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 xmr timer armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * Gate oxide rather than MIM. A MIM plate this small spreads +-19% across corners through its
 * perimeter term, the oxide +-3.7%. The channel stays inverted over the whole timer swing.
-xcap vdd timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1.5 as=0.783 ad=0.783 ps=5.98 pd=5.98
+xcap vdd timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=1.5 as=0.493 ad=0.493 ps=3.98 pd=3.98
 
 * threshold detector, sensed falls once the timer has run out
 * The trip sits at the gate-source voltage of xmd at 2 uA, not at a fraction of vdd, so the

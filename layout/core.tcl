@@ -29,13 +29,13 @@ proc area {layer x1 y1 x2 y2} {
 
 # a one-finger transistor in its own guard ring, gate contact below for an nfet and above for a pfet;
 # returns the device's bounds and the contacts of source, drain, gate and ring
-proc mos {name model x y w l} {
+proc mos {name model x y w l {inward 0}} {
     if {[string match *pfet* $model]} {
-        set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc 1 botc 0]
+        set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc [expr {!$inward}] botc $inward]
         set contact pdiffc
         set tap nsubdiffcont
     } else {
-        set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc 0 botc 1]
+        set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc $inward botc [expr {!$inward}]]
         set contact ndiffc
         set tap psubdiffcont
     }
@@ -118,18 +118,20 @@ proc integrator_cap {} {
 # a row of transistors, each given as name model w l drain gate source, placed side by side from x;
 # every drain and source is stubbed to its net's track in the channel named middle, every gate and
 # ring to the one in the channel named outer; returns the x of the vias by net and channel
-proc row {devices x y middle outer tracks ring vias} {
+proc row {devices x y middle outer tracks ring vias {inward {}}} {
     foreach {name model w l drain gate source} $devices {
-        set terminals [mos $name $model $x $y $w $l]
-        foreach {terminal net channel} [list s $source $middle d $drain $middle g $gate $outer] {
+        set flip [expr {$name in $inward}]
+        set terminals [mos $name $model $x $y $w $l $flip]
+        if {$flip} {lassign [list $outer $middle] sides gates} else {lassign [list $middle $outer] sides gates}
+        foreach {terminal net channel} [list s $source $sides d $drain $sides g $gate $gates] {
             dict lappend vias "$net $channel" [stub [dict get $terminals $terminal] [dict get $tracks $net $channel]]
         }
         dict lappend vias "$ring $outer" [tie [dict get $terminals ring] [dict get $tracks $ring $outer]]
 
         # a dummy's source and drain vias sit closer than metal spacing, so they are joined
         if {$source eq $drain} {
-            lassign [lrange [dict get $vias "$source $middle"] end-1 end] left right
-            set height [dict get $tracks $source $middle]
+            lassign [lrange [dict get $vias "$source $sides"] end-1 end] left right
+            set height [dict get $tracks $source $sides]
             box [expr {$left - 32}] [expr {$height - 32}] [expr {$right + 32}] [expr {$height + 32}]
             paint metal1
             paint metal2
@@ -244,8 +246,182 @@ proc reset_switch {} {
     name gate_n metal2 [expr {$x - 10}] [expr {[dict get $tracks gate_n below] - 10}]
 }
 
+# met2 tracks for two rows, one per net and channel in order of first use: nfet gates and the vss
+# ring below the nfets, nfet sources and drains above them, pfet sources and drains below the
+# pfets, pfet gates and the vdd ring above them; returns the tracks and the pfet row's height
+proc channels {nfets pfets inward} {
+    set widest_n 0
+    set uses [dict create below {} lower {} upper {} above {}]
+    foreach {devices middle outer ring} [list $nfets lower below vss $pfets upper above vdd] {
+        set widest 0
+        foreach {name model w l drain gate source} $devices {
+            if {$name in $inward} {lassign [list $outer $middle] sides gates} else {lassign [list $middle $outer] sides gates}
+            foreach {net channel} [list $drain $sides $source $sides $gate $gates $ring $outer] {
+                if {$net ni [dict get $uses $channel]} {dict lappend uses $channel $net}
+            }
+            set widest [expr {max($widest, $w)}]
+        }
+        if {$middle eq "lower"} {set widest_n $widest} else {set widest_p $widest}
+    }
+
+    # tracks at 1.5 times the metal pitch, to keep the coupling between neighbours low
+    set pitch 180
+    set lower [expr {[um $widest_n] + 800}]
+    set upper [expr {$lower + $pitch * [llength [dict get $uses lower]] + 400}]
+    set row_p [expr {$upper + $pitch * [llength [dict get $uses upper]] + 500}]
+    set height [dict create below -400 lower $lower upper $upper above [expr {$row_p + [um $widest_p] + 900}]]
+    set tracks [dict create]
+    dict for {channel nets} $uses {
+        set y [dict get $height $channel]
+        foreach net $nets {
+            dict set tracks $net $channel $y
+            set y [expr {$channel eq "below" ? $y - $pitch : $y + $pitch}]
+        }
+    }
+    return [list $tracks $row_p]
+}
+
+# an nfet row and a pfet row wired by their tracks, every net in more than one channel joined by a
+# met3 strap right of the rows, and each port labelled on its first track
+proc transistors {nfets pfets ports {inward {}}} {
+    lassign [channels $nfets $pfets $inward] tracks row_p
+    set vias [row $nfets 0 0 lower below $tracks vss {} $inward]
+    set vias [row $pfets 0 $row_p upper above $tracks vdd $vias $inward]
+
+    # each strap at the middle of its net's vias, so that no track runs further than its net
+    # reaches; straps that would meet are moved right to keep met3 spacing
+    set centres {}
+    dict for {net channels} $tracks {
+        if {[dict size $channels] < 2} continue
+        set xs {}
+        dict for {key positions} $vias {
+            if {[lindex $key 0] eq $net} {lappend xs {*}$positions}
+        }
+        lappend centres [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
+    }
+    set straps [dict create]
+    set x -1000000
+    foreach centre [lsort -integer -index 1 $centres] {
+        lassign $centre net middle
+        set x [expr {max($middle, $x + 150)}]
+        dict set straps $net $x
+    }
+    set heights [wire $tracks $vias $straps]
+    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
+
+    # a strap's via beside a stub's via of its net leaves a notch narrower than metal spacing,
+    # so the two are joined
+    dict for {key xs} $vias {
+        lassign $key net channel
+        if {![dict exists $straps $net]} continue
+        set strap_x [dict get $straps $net]
+        set y [dict get $tracks $net $channel]
+        foreach x $xs {
+            if {abs($x - $strap_x) < 120} {
+                box [expr {min($x, $strap_x) - 37}] [expr {$y - 37}] [expr {max($x, $strap_x) + 37}] [expr {$y + 37}]
+                paint metal2
+            }
+        }
+    }
+
+    foreach net $ports {
+        set channel [lindex [dict keys [dict get $tracks $net]] 0]
+        set x [lindex [dict get $vias "$net $channel"] 0]
+        pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+    }
+}
+
+proc comparator {} {
+    # input pair as two fingers each in the order a b b a, with the loads and mirrors beside it
+    # in mirrored order, so both sides see the same neighbours; no device is wider than 4 um,
+    # which keeps the straps short
+    transistors {
+        xmb2 sky130_fd_pr__nfet_01v8     1   1    nbias    nbias    vss
+        xmta sky130_fd_pr__nfet_01v8     4   1    tail     nbias    vss
+        xmtb sky130_fd_pr__nfet_01v8     4   1    tail     nbias    vss
+        xm1a sky130_fd_pr__nfet_01v8_lvt 2   0.5  near     inp      tail
+        xm2a sky130_fd_pr__nfet_01v8_lvt 2   0.5  far      inn      tail
+        xm2b sky130_fd_pr__nfet_01v8_lvt 2   0.5  far      inn      tail
+        xm1b sky130_fd_pr__nfet_01v8_lvt 2   0.5  near     inp      tail
+        xm7  sky130_fd_pr__nfet_01v8     1   1    turn     turn     vss
+        xm10 sky130_fd_pr__nfet_01v8     1   1    second   turn     vss
+        xm9  sky130_fd_pr__nfet_01v8     0.5 1    feedback nbias    vss
+        xm8  sky130_fd_pr__nfet_01v8     1   0.15 second   sense    feedback
+        xn10 sky130_fd_pr__nfet_01v8     0.5 0.15 sense    second   vss
+        xn11 sky130_fd_pr__nfet_01v8     1   0.15 drive    sense    vss
+        xn12 sky130_fd_pr__nfet_01v8     2   0.15 out      drive    vss
+    } {
+        xmb0a sky130_fd_pr__pfet_01v8    2   1    ibias    ibias    vdd
+        xmb0b sky130_fd_pr__pfet_01v8    2   1    ibias    ibias    vdd
+        xmb1a sky130_fd_pr__pfet_01v8    2   1    nbias    ibias    vdd
+        xmb1b sky130_fd_pr__pfet_01v8    2   1    nbias    ibias    vdd
+        xm5  sky130_fd_pr__pfet_01v8_lvt 2   1    turn     near     vdd
+        xm3  sky130_fd_pr__pfet_01v8_lvt 1   1    near     near     vdd
+        xm3x sky130_fd_pr__pfet_01v8_lvt 0.7 1    near     far      vdd
+        xm4x sky130_fd_pr__pfet_01v8_lvt 0.7 1    far      near     vdd
+        xm4  sky130_fd_pr__pfet_01v8_lvt 1   1    far      far      vdd
+        xm6  sky130_fd_pr__pfet_01v8_lvt 2   1    second   far      vdd
+        xp10 sky130_fd_pr__pfet_01v8     1   0.15 sense    second   vdd
+        xp11 sky130_fd_pr__pfet_01v8     2   0.15 drive    sense    vdd
+        xp12a sky130_fd_pr__pfet_01v8    2   0.15 out      drive    vdd
+        xp12b sky130_fd_pr__pfet_01v8    2   0.15 out      drive    vdd
+    } {inp inn out ibias vdd vss}
+}
+
+proc oneshot {} {
+    # The timer's devices come first in both rows, and xmd and xcap are turned over, gate to
+    # the inner channel and source and drain to the outer one, so that the timing node stays
+    # off the outer channels and its strap is short. Every femtofarad there lengthens the pulse by about 3%. The drivers' wide
+    # devices are fingers of 6 um.
+    transistors {
+        xmr     sky130_fd_pr__nfet_01v8     0.42 0.5  timer     armed_n   vss
+        xmd     sky130_fd_pr__nfet_01v8_lvt 0.84 2.5  sensed    timer     vss
+        xns1    sky130_fd_pr__nfet_01v8     0.5  0.15 lower     sensed    vss
+        xns2    sky130_fd_pr__nfet_01v8     0.5  0.15 expired   sensed    lower
+        xns3    sky130_fd_pr__nfet_01v8     0.42 0.15 lower     expired   vdd
+        xne     sky130_fd_pr__nfet_01v8     0.5  0.15 expired_n expired   vss
+        xna3    sky130_fd_pr__nfet_01v8     1    0.15 hold      expired_n foot
+        xna2    sky130_fd_pr__nfet_01v8     1    0.15 armed_n   armed     hold
+        xna1    sky130_fd_pr__nfet_01v8     1    0.15 armed_n   trip      foot
+        xfoot   sky130_fd_pr__nfet_01v8     2    0.15 foot      por_n     vss
+        xpor_n  sky130_fd_pr__nfet_01v8     0.5  0.15 por_n     por       vss
+        xnd1    sky130_fd_pr__nfet_01v8     0.75 0.15 armed     armed_n   vss
+        xnd2    sky130_fd_pr__nfet_01v8     4    0.15 drive     armed     vss
+        xnd3a   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
+        xnd3b   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
+        xnd3c   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
+        xnd3d   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
+    } {
+        xcap    sky130_fd_pr__pfet_01v8_lvt 1.7  1.5  vdd       timer     vdd
+        xms     sky130_fd_pr__pfet_01v8     1    0.15 timer     armed_n   starved
+        xmc     sky130_fd_pr__pfet_01v8     4    1    starved   ibias     vdd
+        xmb0    sky130_fd_pr__pfet_01v8     4    1    ibias     ibias     vdd
+        xml     sky130_fd_pr__pfet_01v8     2    0.5  sensed    ibias     vdd
+        xps1    sky130_fd_pr__pfet_01v8     1    0.15 upper     sensed    vdd
+        xps2    sky130_fd_pr__pfet_01v8     1    0.15 expired   sensed    upper
+        xps3    sky130_fd_pr__pfet_01v8     0.42 0.15 upper     expired   vss
+        xpe     sky130_fd_pr__pfet_01v8     1    0.15 expired_n expired   vdd
+        xpa3    sky130_fd_pr__pfet_01v8     2    0.15 stack     expired_n vdd
+        xpa2    sky130_fd_pr__pfet_01v8     2    0.15 stack     armed     vdd
+        xpa1    sky130_fd_pr__pfet_01v8     2    0.15 armed_n   trip      stack
+        xclear  sky130_fd_pr__pfet_01v8     1    0.15 armed_n   por_n     vdd
+        xpor_p  sky130_fd_pr__pfet_01v8     1    0.15 por_n     por       vdd
+        xpd1    sky130_fd_pr__pfet_01v8     1.5  0.15 armed     armed_n   vdd
+        xpd2a   sky130_fd_pr__pfet_01v8     4    0.15 drive     armed     vdd
+        xpd2b   sky130_fd_pr__pfet_01v8     4    0.15 drive     armed     vdd
+        xpd3a   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
+        xpd3b   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
+        xpd3c   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
+        xpd3d   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
+        xpd3e   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
+        xpd3f   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
+        xpd3g   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
+        xpd3h   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
+    } {trip por pulse ibias vdd vss} {xmd xcap}
+}
+
 file mkdir $out
-foreach block {integrator_cap reset_switch} {
+foreach block {integrator_cap reset_switch comparator oneshot} {
     load $block -silent
     $block
     gds write $out/$block.gds
