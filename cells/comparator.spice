@@ -30,7 +30,8 @@ xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58
 * positive feedback
 * Once the output starts to rise, xm8 adds 1 uA of pull-down to the second stage and
 * finishes the edge. It is off while the output is low, so the rising threshold does not move.
-* The 1.2 mV of hysteresis this gives matches the first cut; 4 uA gave 5 mV.
+* This gives 1.2 mV of hysteresis, as in the first cut. 4 uA gave 4.5 mV, and ngspice then
+* found the tripped state early on long time steps.
 xm8 second sense feedback vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm9 feedback nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 

@@ -22,9 +22,15 @@ The converter integrates the mirrored input on a 2 pF MIM capacitor from int_ref
    * - reset_switch
      - Two lvt transmission gates in series, the midpoint clamped to int_ref while open, half-size dummies on sum, and a 650 fF MIM capacitor from sum to vss.
      - The capacitor compensates the OTA in reset. Placed on sum rather than on ramp, the shorted node lands near int_ref when the switch closes. It sits in this block because the loop is broken at the OTA's inverting input for the stability bench, and there it stays in the measured loop.
+   * - comparator
+     - nfet_01v8_lvt pair on a 16 uA tail with diode loads and cross-coupled loads at 0.7 of their width, a second stage that mirrors each load twice, and an inverter after it. 1 uA of positive feedback acts once the output starts to rise.
+     - The cross-coupled loads cancel most of the diodes' conductance and raise the first stage's gain about three times, so a 0.1 V/us ramp needs little more overdrive than a 1 V/us ramp. Above a ratio of 1 the stage would latch and move the rising threshold. The second stage draws no current while the output is low, so the faster comparator takes 20 to 26 uA against the first cut's 27 to 30 uA (timing_comparator, tt, ss_cold and ff_hot).
    * - oneshot
      - The pulse is set by trip and ends only when its timer has expired and trip is low. por holds the latch disarmed.
      - A comparator that releases after the shortest timer length can no longer fire a second pulse and double the count, and the loop still cannot stick. Without the por clear, the operating point at -40 C and 1.98 V left the latch half set.
+   * - oneshot layout
+     - The timing capacitor (pfet_01v8_lvt, W/L = 1.7/1.5) is sized with the 9.6 fF that the drawn timing node adds to it, and signoff/converter.toml simulates the extracted one-shot in every bench.
+     - The node's wiring is a third of its capacitance. On the schematic alone the pulse is 12.4 to 12.9 ns, and the extracted one-shot gives 15.9 to 17.8 ns.
    * - output_mux
      - The tm flip-flop is clocked by pulse with its falling edge delayed by 7 to 24 ns.
      - Retimed on the falling edge itself, the select changed about 0.2 ns after pulse fell and left a 0.2 ns runt on fout at ss_cold. Leaving test mode while half is high can add one count at the mode change.
@@ -87,6 +93,24 @@ Failures met and their fixes
    * - oneshot
      - At -40 C and 1.98 V the operating point left the pulse latch half set, and the first pulse lasted 18 us (drift bench, tt at -40 C and 1.98 V).
      - por clears the latch and discharges the timer.
+   * - oneshot
+     - The gate-oxide timer of W = 2 gave 12.9 to 14.1 ns across corners and crossings, under the 15 ns that 10 R_on C of the reset switch asks for (timing_oneshot).
+     - W = 2.7 on the schematic, 16.0 to 17.5 ns, and later W = 1.7 with the drawn node (next rows).
+   * - comparator
+     - A diode-loaded first stage with a mirrored second stage and a 6 uA current-source-loaded output stage cut the delay at 1 V/us to 7.6 to 10.3 ns, but the delay at 0.1 V/us was 18.1 ns at ss_cold, a change of 10.5 ns. The output stage alone took 3 ns to slew.
+     - Cross-coupled loads at 0.7 of the diodes and an inverter in place of the output stage: 4.2 to 5.5 ns at 1 V/us and a change of at most 7.0 ns (timing_comparator, every corner and crossing run).
+   * - comparator
+     - 4 uA of feedback gave 4.5 mV of hysteresis at tt and 5.5 mV at ff and 125 C (timing_comparator). In the deadtime bench at ff_hot and 125 C the 200 nA run takes 25 ns steps, and ngspice solved a step 2.5 mV below the threshold in the tripped state. The divider missed that pulse, one fout period grew by half, and the fitted t_d came out as -81.9 ns.
+     - 1 uA of feedback, which gives 1.2 mV against the first cut's 1.1 mV, and trtol = 1 for every converter simulation. The 200 nA periods then agree to 0.1 ns (the deadtime deck at ff_hot and 125 C with the pulses saved), and that run takes 21 s against 19 s. With 1 uA alone, two of eight periods still came 25 ns early.
+   * - comparator layout
+     - With every strap at the right-hand end, each track ran the full row, near and far coupled by 7.8 fF, and the extracted delay at 1 V/us was 14.8 ns at tt against 5.0 ns on the schematic.
+     - Straps at the middle of their nets' vias, tracks at 1.5 times the metal pitch and no finger wider than 4 um. The extracted delay is 10.2 to 11.7 ns (signoff/comparator.toml). Near and far still carry about 14 fF of wiring each, which is as much as their gates.
+   * - oneshot layout
+     - With the timing node in all four channels its wiring was 17 fF, and the extracted pulse was 27 to 29 ns.
+     - The timer's devices first in both rows, xmd and xcap turned over so that their gates face the inner channels, and xcap cut to W = 1.7. The node's wiring is 9.6 fF and the pulse 15.9 to 17.8 ns.
+   * - layout script
+     - A strap's via next to a stub's via of the same net left a metal2 notch of 5 nm (met2.2).
+     - The two are joined with metal2.
    * - output_mux
      - The tm flip-flop, clocked on the falling edge of pulse, changed the select 0.2 ns after pulse fell while half was high. This left a 0.2 ns runt on fout at ss_cold.
      - The retiming clock's falling edge is delayed by 7 to 24 ns.
@@ -105,6 +129,51 @@ Failures met and their fixes
    * - layout script
      - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
      - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.
+
+Timing path
+-----------
+
+The comparator and the one-shot were run alone at the three corners with ``signoff sim signoff/converter.toml BENCH``, which also runs the one-shot's rows at the two crossings. Both blocks are drawn, and signoff/comparator.toml and signoff/oneshot.toml sign them off alone. The one-shot figures come from its extracted netlist, which every converter bench now uses. The comparator figures come from the schematic except where the table says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Value
+     - Run
+   * - Comparator delay at 1 V/us
+     - 4.9 to 5.4 ns
+     - timing_comparator, tt, ss_cold, ff_hot
+   * - Comparator delay at 1 V/us, extracted
+     - 10.2 to 11.7 ns
+     - signoff/comparator.toml, tt, ss_cold, ff_hot
+   * - Comparator delay change from 0.1 to 1 V/us
+     - 1.5, 7.0 and 2.0 ns
+     - timing_comparator, tt, ss_cold, ff_hot
+   * - Comparator release after a fast pull-down
+     - 1.6 to 2.0 ns
+     - timing_comparator, tt, ss_cold, ff_hot
+   * - Comparator hysteresis
+     - 1.2, 1.2 and 1.5 mV
+     - timing_comparator, tt, ss_cold, ff_hot
+   * - One-shot width, extracted
+     - 16.9, 17.8 and 15.9 ns
+     - timing_oneshot, tt, ss_cold, ff_hot
+   * - One-shot width at the crossings, extracted
+     - 17.0 ns and 17.0 ns
+     - timing_oneshot, ss_cold at 1.98 V, ff_hot at 125 C and 1.62 V
+   * - Trip to pulse, extracted one-shot
+     - 0.68 ns
+     - timing_chain, tt
+   * - Dead time t_d at 2 uA
+     - 38.9 and 45.7 ns (tt), 41.5 and 48.6 ns (ss_cold), 36.6 and 43.2 ns (ff_hot), at -40 and 125 C
+     - deadtime, without mismatch samples
+   * - Supply current at 2 uA
+     - 68.3 uA
+     - supply, tt
+
+The first cut gave 52.1 ns at tt and 125 C (deadtime), with a comparator of 14.0 ns at 1 V/us. signoff/converter.toml still simulates the schematic comparator. With the extracted one, t_d should grow by about the 5.5 ns between the two delays, to about 54 ns at ss_cold and 125 C. That converter run has not been made.
 
 Block targets not met yet
 -------------------------
@@ -130,17 +199,14 @@ The following figures come from the block benches and are listed as pending.
    * - Switch charge injection
      - 2 fC
      - 2.16 fC (front_switch, ff_hot)
-   * - One-shot width
-     - 15 ns +-25%
-     - 19.4 ns at ss, -40 C and 1.98 V (timing_chain)
    * - Comparator current
      - 40 uA
-     - 26 to 31 uA (timing_comparator), which only helps the supply row
+     - 20 to 26 uA (timing_comparator), which only helps the supply row
 
 Crossings
 ---------
 
-Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The comparator's delay change from 0.1 to 1 V/us stayed under 10 ns at all twelve points run, with the least margin at ff, -40 C and 1.62 V (8.7 ns). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C, and so does the swapped input mirror in both phases. The misses found there are in the table above.
+Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The comparator's delay change from 0.1 to 1 V/us stayed under 10 ns at all twelve points of ``--corner tt,ss_cold,ff_hot --at temp=-40,125 --at vdd=1.62,1.98``, with the least margin at ss, -40 C and 1.62 V (7.0 ns), and its delay at 1 V/us was 4.2 to 5.6 ns. The one-shot's extracted width was 17.0 ns at ss, -40 C and 1.98 V and 17.0 ns at ff, 125 C and 1.62 V, within 15 to 18.75 ns (rows oneshot_width_cold_high_supply and oneshot_width_hot_low_supply). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C, and so does the swapped input mirror in both phases. The misses found there are in the table above.
 
 Bench run times
 ---------------
