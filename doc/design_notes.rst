@@ -173,7 +173,7 @@ The comparator and the one-shot were run alone at the three corners with ``signo
      - 68.3 uA
      - supply, tt
 
-The first cut gave 52.1 ns at tt and 125 C (deadtime), with a comparator of 14.0 ns at 1 V/us. signoff/converter.toml still simulates the schematic comparator. With the extracted one, t_d should grow by about the 5.5 ns between the two delays, to about 54 ns at ss_cold and 125 C. That converter run has not been made.
+The first cut gave 52.1 ns at tt and 125 C (deadtime), with a comparator of 14.0 ns at 1 V/us. signoff/converter.toml still simulates the schematic comparator. With the extracted one added through a configuration outside the project, t_d was 54.4 ns at ss_cold and 125 C (deadtime, without mismatch samples), under the 60 ns limit but over the 50 ns that the schematic is held to.
 
 Block targets not met yet
 -------------------------
@@ -199,6 +199,9 @@ The following figures come from the block benches and are listed as pending.
    * - Switch charge injection
      - 2 fC
      - 2.16 fC (front_switch, ff_hot)
+   * - Comparator delay change from 0.1 to 1 V/us, extracted
+     - 10 ns
+     - 11.9 ns at ss_cold, 6.4 ns at tt and 4.0 ns at ff_hot (timing_comparator in signoff/comparator.toml). At ss_cold the slow ramp needs 22.2 ns against 12.0 ns on the schematic. Widening the extracted netlist's first and second stages 1.5 times gave 10.3 ns for 9 uA more, and cross-coupled loads widened to 0.8 of the diodes gave 10.3 ns with 0.7 ns more delay at 1 V/us. Neither was drawn.
    * - Comparator current
      - 40 uA
      - 20 to 26 uA (timing_comparator), which only helps the supply row
