@@ -27,8 +27,9 @@ proc area {layer x1 y1 x2 y2} {
     return $bounds
 }
 
-# a one-finger transistor in its own guard ring, gate contact below for an nfet and above for a pfet;
-# returns the device's bounds and the contacts of source, drain, gate and ring
+# a one-finger transistor in its own guard ring, gate contact below for an nfet and above for a pfet,
+# or the other way round when inward; returns the device's bounds and the contacts of source, drain,
+# gate and ring
 proc mos {name model x y w l {inward 0}} {
     if {[string match *pfet* $model]} {
         set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc [expr {!$inward}] botc $inward]
@@ -248,7 +249,9 @@ proc reset_switch {} {
 
 # met2 tracks for two rows, one per net and channel in order of first use: nfet gates and the vss
 # ring below the nfets, nfet sources and drains above them, pfet sources and drains below the
-# pfets, pfet gates and the vdd ring above them; returns the tracks and the pfet row's height
+# pfets, pfet gates and the vdd ring above them. A device named in inward is turned over, gate
+# to the inner channel and source and drain to the outer one. Returns the tracks and the pfet
+# row's height.
 proc channels {nfets pfets inward} {
     set widest_n 0
     set uses [dict create below {} lower {} upper {} above {}]
@@ -282,7 +285,7 @@ proc channels {nfets pfets inward} {
 }
 
 # an nfet row and a pfet row wired by their tracks, every net in more than one channel joined by a
-# met3 strap right of the rows, and each port labelled on its first track
+# met3 strap, and each port labelled on its first track
 proc transistors {nfets pfets ports {inward {}}} {
     lassign [channels $nfets $pfets $inward] tracks row_p
     set vias [row $nfets 0 0 lower below $tracks vss {} $inward]
