@@ -169,6 +169,9 @@ The comparator and the one-shot were run alone at the three corners with ``signo
    * - Dead time t_d at 2 uA
      - 38.9 and 45.7 ns (tt), 41.5 and 48.6 ns (ss_cold), 36.6 and 43.2 ns (ff_hot), at -40 and 125 C
      - deadtime, without mismatch samples
+   * - Dead time at 2 uA and 125 C under mismatch
+     - 44.4 to 46.4 ns
+     - deadtime, tt, 10 samples
    * - Supply current at 2 uA
      - 68.3 uA
      - supply, tt
