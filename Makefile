@@ -40,7 +40,7 @@ signoff:
 		$(SIGNOFF) run $$config || status=1; echo; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-BLOCK_BENCHES = $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/fragments/blocks_*.toml)
+BLOCK_BENCHES = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' signoff/fragments/blocks_*.toml)
 
 blocks: setup
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
