@@ -21,11 +21,13 @@ xm4 far far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 
 xm3x near far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 as=0.203 ad=0.203 ps=1.98 pd=1.98
 xm4x far near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
-* second stage, each side mirrors its load twice
-xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm7 turn turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* second stage, each side mirrors its load four times
+* Twice the first cut's current, because the drawn second and sense nodes carry about 7 fF
+* of wiring each, which the slow ramp otherwise charges late.
+xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm7 turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * positive feedback
 * Once the output starts to rise, xm8 adds 1 uA of pull-down to the second stage and
@@ -33,7 +35,7 @@ xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58
 * This gives 1.2 mV of hysteresis, as in the first cut. 4 uA gave 4.5 mV, and ngspice then
 * found the tripped state early on long time steps.
 xm8 second sense feedback vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xm9 feedback nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xm9 feedback nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * output buffer
 xp10 sense second vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

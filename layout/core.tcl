@@ -465,7 +465,7 @@ proc integrator_ota {} {
 # pfets, pfet gates and the vdd ring above them. A device named in inward is turned over, gate
 # to the inner channel and source and drain to the outer one. Returns the tracks and the pfet
 # row's height.
-proc channels {nfets pfets inward} {
+proc channels {nfets pfets inward close} {
     set widest_n 0
     set uses [dict create below {} lower {} upper {} above {}]
     foreach {devices middle outer ring} [list $nfets lower below vss $pfets upper above vdd] {
@@ -478,6 +478,14 @@ proc channels {nfets pfets inward} {
             set widest [expr {max($widest, $w)}]
         }
         if {$middle eq "lower"} {set widest_n $widest} else {set widest_p $widest}
+    }
+
+    # nets named in close take the tracks nearest the devices, which keeps their stubs short
+    dict for {channel nets} $uses {
+        set near_rows [lmap net $nets {expr {$net in $close ? $net : [continue]}}]
+        set rest [lmap net $nets {expr {$net in $close ? [continue] : $net}}]
+        if {$channel eq "upper"} {set nets [concat $rest $near_rows]} else {set nets [concat $near_rows $rest]}
+        dict set uses $channel $nets
     }
 
     # tracks at 1.5 times the metal pitch, to keep the coupling between neighbours low
@@ -499,8 +507,8 @@ proc channels {nfets pfets inward} {
 
 # an nfet row and a pfet row wired by their tracks, every net in more than one channel joined by a
 # met3 strap, and each port labelled on its first track
-proc transistors {nfets pfets ports {inward {}}} {
-    lassign [channels $nfets $pfets $inward] tracks row_p
+proc transistors {nfets pfets ports {inward {}} {close {}}} {
+    lassign [channels $nfets $pfets $inward $close] tracks row_p
     set vias [row $nfets 0 0 lower below $tracks vss {} $inward]
     set vias [row $pfets 0 $row_p upper above $tracks vdd $vias $inward]
 
@@ -559,9 +567,9 @@ proc comparator {} {
         xm2a sky130_fd_pr__nfet_01v8_lvt 2   0.5  far      inn      tail
         xm2b sky130_fd_pr__nfet_01v8_lvt 2   0.5  far      inn      tail
         xm1b sky130_fd_pr__nfet_01v8_lvt 2   0.5  near     inp      tail
-        xm7  sky130_fd_pr__nfet_01v8     1   1    turn     turn     vss
-        xm10 sky130_fd_pr__nfet_01v8     1   1    second   turn     vss
-        xm9  sky130_fd_pr__nfet_01v8     0.5 1    feedback nbias    vss
+        xm7  sky130_fd_pr__nfet_01v8     2   1    turn     turn     vss
+        xm10 sky130_fd_pr__nfet_01v8     2   1    second   turn     vss
+        xm9  sky130_fd_pr__nfet_01v8     1   1    feedback nbias    vss
         xm8  sky130_fd_pr__nfet_01v8     1   0.15 second   sense    feedback
         xn10 sky130_fd_pr__nfet_01v8     0.5 0.15 sense    second   vss
         xn11 sky130_fd_pr__nfet_01v8     1   0.15 drive    sense    vss
@@ -571,17 +579,17 @@ proc comparator {} {
         xmb0b sky130_fd_pr__pfet_01v8    2   1    ibias    ibias    vdd
         xmb1a sky130_fd_pr__pfet_01v8    2   1    nbias    ibias    vdd
         xmb1b sky130_fd_pr__pfet_01v8    2   1    nbias    ibias    vdd
-        xm5  sky130_fd_pr__pfet_01v8_lvt 2   1    turn     near     vdd
+        xm5  sky130_fd_pr__pfet_01v8_lvt 4   1    turn     near     vdd
         xm3  sky130_fd_pr__pfet_01v8_lvt 1   1    near     near     vdd
         xm3x sky130_fd_pr__pfet_01v8_lvt 0.7 1    near     far      vdd
         xm4x sky130_fd_pr__pfet_01v8_lvt 0.7 1    far      near     vdd
         xm4  sky130_fd_pr__pfet_01v8_lvt 1   1    far      far      vdd
-        xm6  sky130_fd_pr__pfet_01v8_lvt 2   1    second   far      vdd
+        xm6  sky130_fd_pr__pfet_01v8_lvt 4   1    second   far      vdd
         xp10 sky130_fd_pr__pfet_01v8     1   0.15 sense    second   vdd
         xp11 sky130_fd_pr__pfet_01v8     2   0.15 drive    sense    vdd
         xp12a sky130_fd_pr__pfet_01v8    2   0.15 out      drive    vdd
         xp12b sky130_fd_pr__pfet_01v8    2   0.15 out      drive    vdd
-    } {inp inn out ibias vdd vss}
+    } {inp inn out ibias vdd vss} {xn10 xp10} {second sense}
 }
 
 proc oneshot {} {
