@@ -22,7 +22,7 @@ xm3x near far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 as=0.203 ad=0.203 ps
 xm4x far near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
 * second stage, each side mirrors its load four times
-* Twice the first cut's current, because the drawn second and sense nodes carry about 7 fF
+* Twice the first cut's current, because the drawn second and sense nodes carry about 8 fF
 * of wiring each, which the slow ramp otherwise charges late.
 xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -30,10 +30,11 @@ xm7 turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd
 xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * positive feedback
-* Once the output starts to rise, xm8 adds 1 uA of pull-down to the second stage and
+* Once the output starts to rise, xm8 adds 2 uA of pull-down to the second stage and
 * finishes the edge. It is off while the output is low, so the rising threshold does not move.
-* This gives 1.2 mV of hysteresis, as in the first cut. 4 uA gave 4.5 mV, and ngspice then
-* found the tripped state early on long time steps.
+* With the second stage at twice the current this gives 1.0 to 1.35 mV of hysteresis, near the
+* first cut's 1.1 mV. 4 uA on the narrower stage gave 4.5 mV, and ngspice then found the
+* tripped state early on long time steps.
 xm8 second sense feedback vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm9 feedback nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

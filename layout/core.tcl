@@ -558,7 +558,9 @@ proc transistors {nfets pfets ports {inward {}} {close {}}} {
 proc comparator {} {
     # input pair as two fingers each in the order a b b a, with the loads and mirrors beside it
     # in mirrored order, so both sides see the same neighbours; no device is wider than 4 um,
-    # which keeps the straps short
+    # which keeps the straps short. The first inverter is turned over, so that second stays in
+    # the inner channels, and second and sense take the tracks nearest the rows. Their wiring
+    # set the delay at 0.1 V/us when second also reached both outer channels.
     transistors {
         xmb2 sky130_fd_pr__nfet_01v8     1   1    nbias    nbias    vss
         xmta sky130_fd_pr__nfet_01v8     4   1    tail     nbias    vss
