@@ -23,8 +23,8 @@ The converter integrates the mirrored input on a 2 pF MIM capacitor from int_ref
      - Two lvt transmission gates in series, the midpoint clamped to int_ref while open, half-size dummies on sum, and a 650 fF MIM capacitor from sum to vss.
      - The capacitor compensates the OTA in reset. Placed on sum rather than on ramp, the shorted node lands near int_ref when the switch closes. It sits in this block because the loop is broken at the OTA's inverting input for the stability bench, and there it stays in the measured loop.
    * - comparator
-     - nfet_01v8_lvt pair on a 16 uA tail with diode loads and cross-coupled loads at 0.7 of their width, a second stage that mirrors each load twice, and an inverter after it. 1 uA of positive feedback acts once the output starts to rise.
-     - The cross-coupled loads cancel most of the diodes' conductance and raise the first stage's gain about three times, so a 0.1 V/us ramp needs little more overdrive than a 1 V/us ramp. Above a ratio of 1 the stage would latch and move the rising threshold. The second stage draws no current while the output is low, so the faster comparator takes 20 to 26 uA against the first cut's 27 to 30 uA (timing_comparator, tt, ss_cold and ff_hot).
+     - nfet_01v8_lvt pair on a 16 uA tail with diode loads and cross-coupled loads at 0.7 of their width, a second stage that mirrors each load four times, and an inverter after it. 2 uA of positive feedback acts once the output starts to rise.
+     - The cross-coupled loads cancel most of the diodes' conductance and raise the first stage's gain about three times, so a 0.1 V/us ramp needs little more overdrive than a 1 V/us ramp. Above a ratio of 1 the stage would latch and move the rising threshold. The second stage draws no current while the output is low, so the faster comparator takes 20 to 26 uA against the first cut's 27 to 30 uA (timing_comparator, tt, ss_cold and ff_hot). The second stage runs at twice the first sizing's current because the drawn second and sense nodes carry about 8 fF of wiring each.
    * - oneshot
      - The pulse is set by trip and ends only when its timer has expired and trip is low. por holds the latch disarmed.
      - A comparator that releases after the shortest timer length can no longer fire a second pulse and double the count, and the loop still cannot stick. Without the por clear, the operating point at -40 C and 1.98 V left the latch half set.
@@ -123,6 +123,9 @@ Failures met and their fixes
    * - comparator layout
      - With every strap at the right-hand end, each track ran the full row, near and far coupled by 7.8 fF, and the extracted delay at 1 V/us was 14.8 ns at tt against 5.0 ns on the schematic.
      - Straps at the middle of their nets' vias, tracks at 1.5 times the metal pitch and no finger wider than 4 um. The extracted delay is 10.2 to 11.7 ns (signoff/comparator.toml). Near and far still carry about 14 fF of wiring each, which is as much as their gates.
+   * - comparator layout
+     - The extracted delay change from 0.1 to 1 V/us was 11.9 ns at ss_cold. Removing wiring from the extracted netlist net by net showed where it came from: without that of second and sense it fell to 6.4 ns, without that of near and far only to 11.2 ns. second reached all four channels through a strap over the whole block and carried 13.2 fF, sense 11.6 fF, against about 4 fF of devices on each.
+     - The first inverter turned over, so that second stays in the inner channels, and second and sense on the tracks nearest the rows: 7.1 and 7.8 fF, and 9.6 ns at ss_cold. The second stage's mirrors were then doubled (xm5 and xm6 W = 4, xm7 and xm10 W = 2) with 2 uA of feedback (xm9 W = 1): 7.7 ns at ss_cold, 2.4 ns at tt and 0.1 ns at ff_hot (timing_comparator on the drawn comparator). The doubled stage in the earlier extracted netlist, without the drawing change, gave 9.3 ns.
    * - oneshot layout
      - With the timing node in all four channels its wiring was 17 fF, and the extracted pulse was 27 to 29 ns.
      - The timer's devices first in both rows, xmd and xcap turned over so that their gates face the inner channels, and xcap cut to W = 1.7. The node's wiring is 9.6 fF and the pulse 15.9 to 17.8 ns.
@@ -221,7 +224,7 @@ The input pin rises 0.6 mV at ss_cold because the kit's process shift of the thr
 Timing path
 -----------
 
-The comparator and the one-shot were run alone at the three corners with ``signoff sim signoff/converter.toml BENCH``, which also runs the one-shot's rows at the two crossings. Both blocks are drawn, and signoff/comparator.toml and signoff/oneshot.toml sign them off alone. The one-shot figures come from its extracted netlist, which every converter bench now uses. The comparator figures come from the schematic except where the table says extracted.
+The comparator and the one-shot were run alone at the three corners with ``signoff sim signoff/converter.toml BENCH``, which also runs the one-shot's rows at the two crossings. Both blocks are drawn, and signoff/comparator.toml and signoff/oneshot.toml sign them off alone. Every converter bench now uses both extracted netlists. Figures marked schematic come from ``--schematic`` runs or from configurations outside the project, as the Run column says.
 
 .. list-table::
    :header-rows: 1
@@ -230,20 +233,26 @@ The comparator and the one-shot were run alone at the three corners with ``signo
    * - Figure
      - Value
      - Run
-   * - Comparator delay at 1 V/us
-     - 4.9 to 5.4 ns
-     - timing_comparator, tt, ss_cold, ff_hot
    * - Comparator delay at 1 V/us, extracted
-     - 10.2 to 11.7 ns
-     - signoff/comparator.toml, tt, ss_cold, ff_hot
-   * - Comparator delay change from 0.1 to 1 V/us
-     - 1.5, 7.0 and 2.0 ns
+     - 9.9, 8.8 and 10.9 ns
      - timing_comparator, tt, ss_cold, ff_hot
-   * - Comparator release after a fast pull-down
-     - 1.6 to 2.0 ns
+   * - Comparator delay at 1 V/us, schematic
+     - 6.0, 5.4 and 6.7 ns
+     - timing_comparator, tt, ss_cold, ff_hot, before the comparator's layout key was added
+   * - Comparator delay change from 0.1 to 1 V/us, extracted
+     - 2.4, 7.7 and 0.1 ns
      - timing_comparator, tt, ss_cold, ff_hot
-   * - Comparator hysteresis
-     - 1.2, 1.2 and 1.5 mV
+   * - Comparator delay change from 0.1 to 1 V/us, schematic
+     - 0.5, 5.7 and 2.6 ns
+     - timing_comparator, tt, ss_cold, ff_hot, before the comparator's layout key was added
+   * - Comparator delay change at three crossings, extracted
+     - 3.0, 0.7 and 2.7 ns
+     - timing_comparator, ss_cold at 125 C, ff_hot at 125 C and 1.62 V, ss_cold at 1.98 V
+   * - Comparator release after a fast pull-down, extracted
+     - 3.1, 2.8 and 3.4 ns
+     - timing_comparator, tt, ss_cold, ff_hot
+   * - Comparator hysteresis, extracted
+     - 1.4, 1.4 and 1.7 mV
      - timing_comparator, tt, ss_cold, ff_hot
    * - One-shot width, extracted
      - 16.9, 17.8 and 15.9 ns
@@ -255,16 +264,16 @@ The comparator and the one-shot were run alone at the three corners with ``signo
      - 0.68 ns
      - timing_chain, tt
    * - Dead time t_d at 2 uA
-     - 38.9 and 45.7 ns (tt), 41.5 and 48.6 ns (ss_cold), 36.6 and 43.2 ns (ff_hot), at -40 and 125 C
-     - deadtime, without mismatch samples
+     - 32.7 and 36.9 ns (tt), 34.3 and 38.6 ns (ss_cold), 31.1 and 35.2 ns (ff_hot), at -40 and 125 C
+     - deadtime, without mismatch samples, every drawn block extracted
    * - Dead time at 2 uA and 125 C under mismatch
      - 44.4 to 46.4 ns
-     - deadtime, tt, 10 samples
+     - deadtime, tt, 10 samples, with every block on its schematic and the comparator before its second stage was doubled; not rerun since
    * - Supply current at 2 uA
-     - 68.3 uA
-     - supply, tt
+     - 106.9 uA
+     - supply, tt, every drawn block extracted
 
-The first cut gave 52.1 ns at tt and 125 C (deadtime), with a comparator of 14.0 ns at 1 V/us. signoff/converter.toml still simulates the schematic comparator. With the extracted one added through a configuration outside the project, t_d was 54.4 ns at ss_cold and 125 C (deadtime, without mismatch samples), under the 60 ns limit but over the 50 ns that the schematic is held to.
+The first cut gave 52.1 ns at tt and 125 C (deadtime), with a comparator of 14.0 ns at 1 V/us. The earlier drawing of the comparator, with the other blocks on their schematics, gave 54.4 ns at ss_cold and 125 C. With the comparator drawn as now and its schematic put back through a configuration outside the project, t_d at ss_cold was 31.0 and 34.5 ns at -40 and 125 C, so the drawn comparator adds 3.3 and 4.1 ns. The same configuration with the comparator before its second stage was doubled drew 107.4 uA in supply at tt, against 106.9 uA now.
 
 Block targets not met yet
 -------------------------
@@ -299,9 +308,6 @@ The following figures come from the block benches and are listed as pending.
    * - Switch charge injection
      - 2 fC
      - 2.16 fC (front_switch, ff_hot)
-   * - Comparator delay change from 0.1 to 1 V/us, extracted
-     - 10 ns
-     - 11.9 ns at ss_cold, 6.4 ns at tt and 4.0 ns at ff_hot (timing_comparator in signoff/comparator.toml). At ss_cold the slow ramp needs 22.2 ns against 12.0 ns on the schematic. Widening the extracted netlist's first and second stages 1.5 times gave 10.3 ns for 9 uA more, and cross-coupled loads widened to 0.8 of the diodes gave 10.3 ns with 0.7 ns more delay at 1 V/us. Neither was drawn.
    * - Comparator current
      - 40 uA
      - 20 to 26 uA (timing_comparator), which only helps the supply row
@@ -344,7 +350,7 @@ The error is the same fraction of C dV at every input current, because the ramp 
 Crossings
 ---------
 
-Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The comparator's delay change from 0.1 to 1 V/us stayed under 10 ns at all twelve points of ``--corner tt,ss_cold,ff_hot --at temp=-40,125 --at vdd=1.62,1.98``, with the least margin at ss, -40 C and 1.62 V (7.0 ns), and its delay at 1 V/us was 4.2 to 5.6 ns. The one-shot's extracted width was 17.0 ns at ss, -40 C and 1.98 V and 17.0 ns at ff, 125 C and 1.62 V, within 15 to 18.75 ns (rows oneshot_width_cold_high_supply and oneshot_width_hot_low_supply). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C, and so does the swapped input mirror in both phases. The misses found there are in the table above. The integrator's loops kept 65.5 deg or more with the drawn OTA at ff, 125 C and 1.62 V and at ss, -40 C and 1.98 V (stability). At ff, 125 C and 1.62 V sum was still 2.9 mV from int_ref at the end of a 12 ns pulse (front_reset), against 1.2 mV or less at the three corners.
+Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The schematic comparator, before its second stage was doubled, kept its delay change from 0.1 to 1 V/us under 10 ns at all twelve points of ``--corner tt,ss_cold,ff_hot --at temp=-40,125 --at vdd=1.62,1.98``, with the least margin at ss, -40 C and 1.62 V (7.0 ns), and its delay at 1 V/us was 4.2 to 5.6 ns. The one-shot's extracted width was 17.0 ns at ss, -40 C and 1.98 V and 17.0 ns at ff, 125 C and 1.62 V, within 15 to 18.75 ns (rows oneshot_width_cold_high_supply and oneshot_width_hot_low_supply). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C, and so does the swapped input mirror in both phases. The misses found there are in the table above. The integrator's loops kept 65.5 deg or more with the drawn OTA at ff, 125 C and 1.62 V and at ss, -40 C and 1.98 V (stability). At ff, 125 C and 1.62 V sum was still 2.9 mV from int_ref at the end of a 12 ns pulse (front_reset), against 1.2 mV or less at the three corners.
 
 Bench run times
 ---------------
