@@ -1,11 +1,29 @@
 input mirror saturation margins in either phase
-* The margins read each device's vdsat by its schematic name, so this deck runs on the schematic only.
+* An extracted netlist renumbers its devices, so no mirror device is read by name. Each kind of mirror device
+* has a copy of the same size outside the mirror, held by ideal controlled sources at the terminal voltages that
+* the mirror's labelled nets give its original, and the margin is that copy's Vds less its Vdsat. The copies
+* carry no mismatch of their own and their sizes must follow cells/input_mirror.spice.
 vsup vdd 0 {vdd}
 iin 0 in 20n
 cpin in 0 1p
 vswap swap 0 0
 xmirror in out swap vdd 0 input_mirror
 vout out 0 0.4
+
+* lower devices, gate on in and drain on a or b
+ega gcopy 0 in 0 1
+eda dcopya 0 xmirror.a 0 1
+edb dcopyb 0 xmirror.b 0 1
+xcopya dcopya gcopy 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=9 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcopyb dcopyb gcopy 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=9 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* upper devices, sources on x and y, drains on in and out
+esx scopyin 0 xmirror.x 0 1
+esy scopyout 0 xmirror.y 0 1
+edout dcopyout 0 out 0 1
+xcopyin gcopy gcopy scopyin 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.58 pd=400.58
+xcopyout dcopyout gcopy scopyout 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.58 pd=400.58
+
 .control
 let mga = 10
 let mgb = 10
@@ -24,10 +42,10 @@ foreach cur 20n 60n 200n 600n 2u
         alter vswap dc = $vhigh
       end
       op
-      let ma = v(xmirror.a) - @m.xmirror.xma.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let mb = v(xmirror.b) - @m.xmirror.xmb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let min = v(in) - v(xmirror.x) - @m.xmirror.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      let mout = v(out) - v(xmirror.y) - @m.xmirror.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let ma = v(dcopya) - @m.xcopya.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let mb = v(dcopyb) - @m.xcopyb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let min = v(gcopy) - v(scopyin) - @m.xcopyin.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let mout = v(dcopyout) - v(scopyout) - @m.xcopyout.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       echo "i $cur out $vo phase $phase: margin $&ma $&mb $&min $&mout"
       if ma < mga
         let mga = ma
