@@ -267,12 +267,12 @@ proc input_mirror {} {
     }
 
     # upper devices as eight fingers each, in ABBA order between dummies
-    set upper {xdupper1 sky130_fd_pr__nfet_01v8_lvt 25 2 vss vss vss}
+    set upper {xdupper1 sky130_fd_pr__nfet_01v8_lvt 23 4 vss vss vss}
     set finger 0
     foreach {name drain source} [lrepeat 4 xm2 in x xm4 out y xm4 out y xm2 in x] {
-        lappend upper $name[incr finger] sky130_fd_pr__nfet_01v8_lvt 25 2 $drain in $source
+        lappend upper $name[incr finger] sky130_fd_pr__nfet_01v8_lvt 23 4 $drain in $source
     }
-    lappend upper xdupper2 sky130_fd_pr__nfet_01v8_lvt 25 2 vss vss vss
+    lappend upper xdupper2 sky130_fd_pr__nfet_01v8_lvt 23 4 vss vss vss
     set vias [row $upper 0 0 upper_drains upper_gates $tracks vss {}]
 
     # lower devices as two fingers each about a common centroid, the switches between them with phase_a
@@ -280,20 +280,20 @@ proc input_mirror {} {
     # The switches sit there to keep the midpoints' wiring short. Each fF on a or b adds about 0.01 fC
     # to the exchange charge at 20 nA, ff and 125 C, which has the least margin.
     set vias [row {
-        xdlower1 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
-        xma1     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
-        xmb1     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
+        xdlower1 sky130_fd_pr__nfet_01v8_lvt 10.37 9   vss     vss     vss
+        xma1     sky130_fd_pr__nfet_01v8_lvt 10.37 9   a       in      vss
+        xmb1     sky130_fd_pr__nfet_01v8_lvt 10.37 9   b       in      vss
     } 0 8900 lower_drains lower_gates $tracks vss $vias]
     set vias [row {
         xsax     sky130_fd_pr__nfet_01v8     4    0.15 a       phase_a x
         xsbx     sky130_fd_pr__nfet_01v8     4    0.15 b       phase_b x
         xsay     sky130_fd_pr__nfet_01v8     4    0.15 a       phase_b y
         xsby     sky130_fd_pr__nfet_01v8     4    0.15 b       phase_a y
-    } 6576 10100 lower_drains lower_gates $tracks vss $vias]
+    } 6576 10174 lower_drains lower_gates $tracks vss $vias]
     set vias [row {
-        xmb2     sky130_fd_pr__nfet_01v8_lvt 10   9    b       in      vss
-        xma2     sky130_fd_pr__nfet_01v8_lvt 10   9    a       in      vss
-        xdlower2 sky130_fd_pr__nfet_01v8_lvt 10   9    vss     vss     vss
+        xmb2     sky130_fd_pr__nfet_01v8_lvt 10.37 9   b       in      vss
+        xma2     sky130_fd_pr__nfet_01v8_lvt 10.37 9   a       in      vss
+        xdlower2 sky130_fd_pr__nfet_01v8_lvt 10.37 9   vss     vss     vss
         xnswap   sky130_fd_pr__nfet_01v8     0.42 0.15 swap_n  swap    vss
         xnnora1  sky130_fd_pr__nfet_01v8     0.42 0.15 nora    swap    vss
         xnnora2  sky130_fd_pr__nfet_01v8     0.42 0.15 nora    phase_b vss

@@ -14,15 +14,15 @@ vout out 0 0.4
 ega gcopy 0 in 0 1
 eda dcopya 0 xmirror.a 0 1
 edb dcopyb 0 xmirror.b 0 1
-xcopya dcopya gcopy 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=9 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xcopyb dcopyb gcopy 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=9 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xcopya dcopya gcopy 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.37 l=9 as=3.007 ad=3.007 ps=21.32 pd=21.32
+xcopyb dcopyb gcopy 0 0 sky130_fd_pr__nfet_01v8_lvt w=10.37 l=9 as=3.007 ad=3.007 ps=21.32 pd=21.32
 
 * upper devices, sources on x and y, drains on in and out
 esx scopyin 0 xmirror.x 0 1
 esy scopyout 0 xmirror.y 0 1
 edout dcopyout 0 out 0 1
-xcopyin gcopy gcopy scopyin 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.58 pd=400.58
-xcopyout dcopyout gcopy scopyout 0 sky130_fd_pr__nfet_01v8_lvt w=200 l=2 as=58 ad=58 ps=400.58 pd=400.58
+xcopyin gcopy gcopy scopyin 0 sky130_fd_pr__nfet_01v8_lvt w=184 l=4 as=53.36 ad=53.36 ps=368.58 pd=368.58
+xcopyout dcopyout gcopy scopyout 0 sky130_fd_pr__nfet_01v8_lvt w=184 l=4 as=53.36 ad=53.36 ps=368.58 pd=368.58
 
 .control
 let mga = 10
