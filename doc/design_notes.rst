@@ -14,8 +14,8 @@ The converter integrates the mirrored input on a 2 pF MIM capacitor from int_ref
      - Choice
      - Reason
    * - input_mirror
-     - Swapped self-cascode of nfet_01v8_lvt devices. The lower pair (W/L = 20/9) trades places between the two midpoints through four nfet_01v8 switches (W/L = 4/0.15) on non-overlapping phases made inside the block from the divider's state. The upper pair (W/L = 200/2) stays on the input and output sides.
-     - One fout period holds a ramp with each lower device on the output side, so the period averages their mismatch and only its square remains: the ratio sigma over a period is 0.031% at 20 nA against 1.2% for either phase. The exchange falls while the reset switch holds sum. The midpoints sit near UT ln 46, so no cascode bias is needed, and W/L = 2.2 keeps the input pin between 0.17 V and 0.55 V.
+     - Swapped self-cascode of nfet_01v8_lvt devices. The lower pair (two fingers of W/L = 10.37/9 each) trades places between the two midpoints through four nfet_01v8 switches (W/L = 4/0.15) on non-overlapping phases made inside the block from the divider's state. The upper pair (W/L = 184/4) stays on the input and output sides.
+     - One fout period holds a ramp with each lower device on the output side, so the period averages their mismatch and only its square remains: the ratio sigma over a period is 0.031% at 20 nA against 1.2% for either phase. The exchange falls while the reset switch holds sum. The midpoints sit near 0.09 V at 2 uA and follow the current and temperature, so no cascode bias is needed, and W/L = 2.3 keeps the input pin between 0.17 V and 0.55 V.
    * - integrator_ota
      - PMOS-input folded cascode with a pfet_01v8_lvt input pair (W/L = 160/0.5), its body tied to the tail, and no tail cascode. The tail carries 52 uA and each cascode branch 9 uA.
      - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input. During integration sum sits I/Gm below int_ref, and that step costs C/Gm of dead time at every current, so Gm was raised from 0.11 mS to 0.35 mS within the supply budget. The drawn pair has eight units of W = 20 um a side in A B B A order in a well of its own, and the sinks and cascodes are split the same way.
@@ -53,7 +53,7 @@ Failures met and their fixes
      - Lower devices cut to 180 um2, which the exchange allows. The charge is 0.43 fC at tt and 0.77 fC at ss_cold.
    * - input_mirror
      - Upper devices at W/L = 600/4, tried to shrink that offset, left the input-side upper device out of saturation at ff, 125 C and 20 nA, and their junction leakage raised the ratio error there to 2.1%.
-     - Upper devices kept at 200/2.
+     - Upper devices kept at 200/2, later 184/4 for the reason below.
    * - input_mirror
      - Lower devices at W/L = 2 put the input pin at 0.552 V at ss, -40 C and 2 uA.
      - W/L = 2.2, which gives 0.5496 V there and 0.1709 V at ff, 125 C and 20 nA.
@@ -132,6 +132,15 @@ Failures met and their fixes
    * - input_mirror layout
      - With the switches at the end of the lower row, the midpoint tracks put about 15 fF on a and on b. The exchange charge at 20 nA read 1.0004 fC at ff_hot and 125 C against 1 fC (0.961 fC on the schematic, same bench and corner).
      - The switches went between the lower devices, raised level with them (a and b at 12 and 11 fF). The upper drains' channel, topped by vss, moved 3 um further from the generator's gate tracks, which took phase_b's coupling to y from 0.25 to 0.06 fF. The extracted charge is 0.953 fC there (signoff/input_mirror.toml).
+   * - input_mirror layout
+     - Drawn as 10 um fingers, the lower devices put the input pin at 0.5502 V at ss_cold, -40 C and 2 uA, against 0.5496 V for the schematic's 20 um devices, because the kit's threshold carries a term in 1/W. W/L moves both ends of the input range by nearly the same amount (-49 and -43 mV for each factor e, from a run with fingers of 10.13 um), and lower devices of L = 4 to 18 at the same W/L spread the range alike, so with the 200/2 upper devices no sizing of the lower ones left more than 0.6 mV at both ends.
+     - Upper devices of 184/4 (next row) narrow the range by 1.2 mV, and fingers of 10.37 um centre it. The pin reads 0.54888 V at ss_cold and -40 C and 0.17090 V at ff_hot and 125 C on the extracted mirror.
+   * - input_mirror
+     - The ratio error over a period at 2 uA read -0.210% at mean - 3 sigma over the row's 30 seeds at tt on the extracted mirror. At 2 uA in sits about 90 mV above out, and the drain-induced barrier lowering of the 200/2 upper devices left y 1.4 mV below x (ss, -40 C). The lower devices, close to the edge of saturation at x = 0.12 V, turned that into a mean of -0.08%. The spread comes from the upper pair's threshold mismatch, which the exchange leaves in place. With the mismatch of the upper devices removed the one-sigma spread fell from 0.027% to 0.008%, and with that of the lower devices removed it was 0.031% (operating points of the mirror's devices alone, tt, 100 seeds). The exchange charge and the switch drop do not enter, since the figure comes from operating points and the drop is alike in both phases.
+     - Upper devices at L = 4 (W/L = 184/4, eight fingers of 23/4 a side), which cut that offset to 0.8 mV and have 1.8 times the area. The row reads -0.158% over its 30 seeds on the extracted mirror, -0.159% over 100. Stronger upper devices lower the error further but widen the input range, since they pull in down at 20 nA, ff and 125 C, where the lower devices are least saturated. With the drawn lower fingers, upper devices of 8 x 24/4 leave 0.89 mV at either end of the range and a nominal error of -0.060%, 8 x 23/4 leave 1.11 mV and -0.063%, and 8 x 22/4 leave 1.33 mV and -0.066% (operating points of the mirror's devices alone at ff, 125 C, 20 nA and at ss, -40 C, 2 uA, and at tt, 27 C, 2 uA for the error).
+   * - input_margin bench
+     - The deck read each device's Vdsat by its schematic name. The converter configuration simulates the drawn mirror, whose extracted netlist renumbers the devices, so mirror_saturation failed there.
+     - Each kind of mirror device has a copy of its size in the deck, held by controlled sources at the voltages of the mirror's labelled nets, and the copy's Vds - Vdsat is read. On the old schematic the copies gave the by-name margins to the microvolt (31.16 mV at tt and -40 C). On the drawn mirror the least margin is 17.5 mV, at ss_cold and 125 C (lower devices).
    * - layout script
      - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
      - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.
@@ -139,9 +148,9 @@ Failures met and their fixes
 Drawn input mirror
 ------------------
 
-The input mirror is drawn by ``input_mirror`` in ``layout/core.tcl``. The upper devices lie in one row as eight 25/2 fingers each, in ABBA order between dummies. Above them the lower devices lie as two 10/9 fingers each about a common centroid, with dummies at the ends and the four exchange switches between the B fingers, phase_a outside and their tops level with the lower devices'. The phase generator follows at the end of that row, its pfets in a row above it. The mirror's straps are left of the rows and the generator's right of them. The block measures 8,990 um2 and carries 391 fF of wiring.
+The input mirror is drawn by ``input_mirror`` in ``layout/core.tcl``. The upper devices lie in one row as eight 23/4 fingers each, in ABBA order between dummies. Above them the lower devices lie as two 10.37/9 fingers each about a common centroid, with dummies at the ends and the four exchange switches between the B fingers, phase_a outside and their tops level with the lower devices'. The phase generator follows at the end of that row, its pfets in a row above it. The mirror's straps are left of the rows and the generator's right of them. The block measures 10,045 um2 and carries 440 fF of wiring.
 
-Both columns of the table come from the input_mirror bench with the output at 0.4 V. The schematic was run with ``signoff sim signoff/converter.toml input_mirror --corner C`` and the extraction with ``signoff run signoff/input_mirror.toml``, or with ``signoff sim signoff/input_mirror.toml input_mirror`` at the corner named. The mismatch lines are 100 seeds at tt and 27 C, run with ``--samples 100`` on ``signoff/input_mirror.toml`` with and without ``--schematic``. Each netlist draws its own mismatch, since the drawn devices are split into fingers.
+Both columns of the table come from the input_mirror bench with the output at 0.4 V, run in the converter configuration with ``signoff sim signoff/converter.toml input_mirror --corner C --samples 0``, with ``--schematic`` for the schematic. The mismatch lines are 100 seeds at tt and 27 C, run with ``--samples 100`` in the same way. Each netlist draws its own mismatch, since the drawn upper devices are split into fingers.
 
 .. list-table::
    :header-rows: 1
@@ -153,46 +162,46 @@ Both columns of the table come from the input_mirror bench with the output at 0.
      - Extracted
    * - Exchange charge at 20 nA (ff_hot, 125 C)
      - 1 fC
-     - 0.961 fC
-     - 0.953 fC
+     - 0.639 fC
+     - 0.691 fC
    * - Exchange charge at 2 uA (tt, -40 C)
      - 1 fC
-     - 0.675 fC
-     - 0.742 fC
+     - 0.454 fC
+     - 0.441 fC
    * - Exchange charge at 2 uA (ss_cold, -40 C)
      - 1 fC
-     - 0.774 fC
-     - 0.720 fC
+     - 0.516 fC
+     - 0.493 fC
    * - Exchange charge at 2 uA (tt, 27 C)
      - 1 fC
-     - 0.430 fC
-     - 0.433 fC
+     - 0.278 fC
+     - 0.267 fC
    * - Highest input pin voltage (ss_cold, -40 C)
      - 0.55 V
-     - 0.5496 V
-     - 0.5502 V
+     - 0.54886 V
+     - 0.54888 V
    * - Lowest input pin voltage (ff_hot, 125 C)
      - 0.17 V
-     - 0.17094 V
-     - 0.17098 V
+     - 0.17100 V
+     - 0.17090 V
    * - Switch drop at 2 uA (tt, 27 C)
      - 0.5 mV
-     - 0.414 mV
-     - 0.414 mV
+     - 0.410 mV
+     - 0.410 mV
    * - Gap between the phases (tt, 27 C)
      - none
      - 0.30 ns
-     - 1.36 ns
+     - 1.79 ns
    * - Ratio error over a period at 20 nA, mean + 3 sigma (tt, 100 seeds)
      - 0.2%
-     - 0.165%
-     - 0.190%
+     - 0.140%
+     - 0.155%
    * - Ratio error over a period at 2 uA, mean - 3 sigma (tt, 100 seeds)
      - -0.2%
-     - -0.172%
-     - -0.201%
+     - -0.159%
+     - -0.159%
 
-The input pin rises 0.6 mV at ss_cold because the kit's process shift of the threshold carries a term in 1/W, and a 10 um finger takes more of it than a 20 um device. Splitting only the lower devices into such fingers gave the same 0.5502 V. The phase gap grows with the generator's wiring, 17 to 31 fF on each of its nets, and stays well inside the reset pulse. The kit's only mismatch term for nfet_01v8_lvt scales with 1/sqrt(WL) of each finger, so the fingers draw from the schematic's distribution, though another netlist takes other draws. Over 100 seeds the ratio error at 2 uA spread by 0.030% (one sigma) on the schematic, and by 0.035% and 0.036% on the last two drawings, which hold the same devices in another order. The mirror's 3 sigma point at 2 uA therefore lies near -0.19%, close to the limit whichever netlist is run.
+The schematic lists the lower devices as the fingers drawn, because the kit's process shift of the threshold carries a term in 1/W and a 10 um finger sits 0.6 mV higher at ss_cold than a 20 um device. The input range is the mirror's tightest figure. Its ends move together with the lower devices' W/L, and only weaker upper devices narrow it, at the cost of the ratio error at 2 uA (see the failures above). The phase gap grows with the generator's wiring, which the longer upper row stretches, and stays well inside the reset pulse. The kit's only mismatch term for nfet_01v8_lvt scales with 1/sqrt(WL) of each finger, so the fingers draw from the schematic's distribution, though another netlist takes other draws. Nearly all of the spread at 2 uA comes from the upper pair, whose threshold offset the exchange leaves in place. The row's 30 seeds give -0.158% at 2 uA and 0.156% at 20 nA on the extracted mirror.
 
 Block targets not met yet
 -------------------------
@@ -215,15 +224,9 @@ The following figures come from the block benches and are listed as pending.
    * - OTA input offset, 3 sigma
      - 6 mV, the leakage budget's offset across the guarded switch
      - 7.5 mV (front_ota on the drawn OTA, tt, 10 mismatch samples, sigma 2.49 mV), mostly from the 6.4 um2 sinks, which the fold-node pole keeps small. It changes the low-end row very little, because the leakage into sum is 65 pA at ff and 125 C with 6 mV across the guarded gate and 65 pA with the guard off (front_switch). The junctions on sum set it, not the offset.
-   * - Highest input pin voltage of the drawn mirror
-     - 0.55 V
-     - 0.5502 V (input_mirror, ss_cold at -40 C, extracted)
-   * - Drawn mirror's ratio error over a period at 2 uA, mean - 3 sigma over the row's 30 seeds
-     - -0.2%
-     - -0.210% (input_mirror, tt, extracted), -0.201% over 100 seeds
    * - Input mirror ratio change over a period, 20 nA to 2 uA, output at 0.4 V
      - 0.3%
-     - 0.57% (input_mirror, ff at 125 C), 0.16 to 0.18% at tt, ss_cold and ff_hot
+     - 0.49% at ff_hot and 0.35% at tt, both at 125 C, on the extracted mirror (input_mirror), and 0.13 to 0.14% at tt, ss_cold and ff_hot at -40 C
    * - Switch charge injection
      - 2 fC
      - 2.16 fC (front_switch, ff_hot)

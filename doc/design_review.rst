@@ -25,7 +25,7 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 3
      - A cascode bias fixed from the reference puts the input cascode in triode at 20 nA and 125 C, and the ratio moves 3 to 5% at the low end.
      - high
-     - input_mirror is a self-cascode whose upper device is 50 times stronger than the lower one, so the cascode tracks the input current and temperature.
+     - input_mirror is a self-cascode whose upper device is about 20 times stronger than the lower one, so the cascode tracks the input current and temperature.
      - Block bench input_mirror at tt, ss_cold, ff_hot and ff 125 C. low_end_hot at every corner.
    * - 4
      - With no load current fout stops, so a counter synchronised to fout loads no code, and fout-domain registers without a reset stay unknown through por.
