@@ -11,9 +11,9 @@ xms timer armed_n starved vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29
 xmr timer armed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * Gate oxide rather than MIM. A MIM plate this small spreads +-19% across corners through its
 * perimeter term, the oxide +-3.7%. The channel stays inverted over the whole timer swing.
-* W = 1.7 counts on the 9.6 fF of the drawn timing node. The schematic alone gives 12.4 to
+* W = 1.67 counts on the 9.6 fF of the drawn timing node. The schematic alone gives 12.4 to
 * 12.9 ns, so the width is judged on the extracted block.
-xcap vdd timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.7 l=1.5 as=0.493 ad=0.493 ps=3.98 pd=3.98
+xcap vdd timer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.67 l=1.5 as=0.4843 ad=0.4843 ps=3.92 pd=3.92
 
 * threshold detector, sensed falls once the timer has run out
 * The trip sits at the gate-source voltage of xmd at 2 uA, not at a fraction of vdd, so the

@@ -141,6 +141,9 @@ Failures met and their fixes
    * - converter benches
      - With the faster comparator the trip lasts about 2 ns. In deadtime at tt and 125 C the simulator took one 1 ns step across trip, pulse and the divider's latches, and the divider missed a toggle, so 200 nA read one fout period of 15 us among ones of 10 us.
      - trtol = 1 for the converter's benches. A run of the same deck with steps held to 1 ns put the fout edges within 0.3 ns of it, at 1.6 times the run time where the held steps took 2.8 times.
+   * - oneshot
+     - The crossings run for the design notes also printed the one-shot at ss, 125 C and 1.62 V, a point no row held. Its extracted width there was 18.77 ns against 18.75 ns.
+     - xcap cut from W = 1.7 to 1.67, which gives 15.2 ns at ff, -40 C and 1.98 V and 18.6 ns at ss, 125 C and 1.62 V. The point is now the row oneshot_width_slow_hot.
    * - testmode bench
      - The first fout pulse after por lasts until the retimed select changes, 27.6 ns at tt, and was read as a width error of 12 ns.
      - The width is compared from the second switch pulse on. The first pulse is the entry into test mode, which the runt row covers.
@@ -264,11 +267,11 @@ The comparator and the one-shot were run alone at the three corners with ``signo
      - 1.4, 1.4 and 1.7 mV
      - timing_comparator, tt, ss_cold, ff_hot
    * - One-shot width, extracted
-     - 16.9, 17.8 and 15.9 ns
+     - 16.8, 17.6 and 15.7 ns
      - timing_oneshot, tt, ss_cold, ff_hot
    * - One-shot width at the crossings, extracted
-     - 17.0 ns and 17.0 ns
-     - timing_oneshot, ss_cold at 1.98 V, ff_hot at 125 C and 1.62 V
+     - 16.8, 16.8, 18.6 and 15.2 ns
+     - timing_oneshot, ss_cold at 1.98 V, ff_hot at 125 C and 1.62 V, ss_cold at 125 C and 1.62 V, ff_hot at -40 C
    * - Trip to pulse, extracted one-shot
      - 0.68 ns
      - timing_chain, tt

@@ -618,7 +618,7 @@ proc oneshot {} {
         xnd3c   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
         xnd3d   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
     } {
-        xcap    sky130_fd_pr__pfet_01v8_lvt 1.7  1.5  vdd       timer     vdd
+        xcap    sky130_fd_pr__pfet_01v8_lvt 1.67 1.5  vdd       timer     vdd
         xms     sky130_fd_pr__pfet_01v8     1    0.15 timer     armed_n   starved
         xmc     sky130_fd_pr__pfet_01v8     4    1    starved   ibias     vdd
         xmb0    sky130_fd_pr__pfet_01v8     4    1    ibias     ibias     vdd
