@@ -57,7 +57,7 @@ crossings: setup layout
 
 # gain drift of 30 mismatch samples at every point of gain_drift, outside CI
 drift-mismatch: setup
-	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 30
+	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 30 --at temp=-40,125 --at vdd=1.62,1.98
 	$(PYTHON) -m measure.sweep build/signoff/converter.sim.drift/spec/drift gain_drift_pct 1.5
 
 clean:

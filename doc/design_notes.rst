@@ -275,22 +275,102 @@ The comparator and the one-shot were run alone at the three corners with ``signo
    * - Trip to pulse, extracted one-shot
      - 0.68 ns
      - timing_chain, tt
-   * - Dead time t_d at 2 uA
-     - 32.7 and 36.9 ns (tt), 34.3 and 38.6 ns (ss_cold), 31.1 and 35.2 ns (ff_hot), at -40 and 125 C
-     - deadtime, without mismatch samples, every drawn block extracted
-   * - Dead time at 2 uA and 125 C under mismatch
-     - 44.4 to 46.4 ns
-     - deadtime, tt, 10 samples, with every block on its schematic and the comparator before its second stage was doubled; not rerun since
    * - Supply current at 2 uA
-     - 106.9 uA
-     - supply, tt, every drawn block extracted
+     - 107.0 uA
+     - supply, tt, every drawn block extracted (CI run of commit 5f4ccbd)
 
 The first cut gave 52.1 ns at tt and 125 C (deadtime), with a comparator of 14.0 ns at 1 V/us. The earlier drawing of the comparator, with the other blocks on their schematics, gave 54.4 ns at ss_cold and 125 C. With the comparator drawn as now and its schematic put back through a configuration outside the project, t_d at ss_cold was 31.0 and 34.5 ns at -40 and 125 C, so the drawn comparator adds 3.3 and 4.1 ns. The same configuration with the comparator before its second stage was doubled drew 107.4 uA in supply at tt, against 106.9 uA now.
+
+Dead time before and after drawing
+----------------------------------
+
+Each figure is t_d at 2 uA from ``signoff sim signoff/converter.toml deadtime --corner C --samples 0``. The first column was run at commit ffdda03 with ``--schematic``, after the OTA, comparator and one-shot were made faster and before any of them was drawn. The other two were run at commit 5f4ccbd, with ``--schematic`` for every block on its schematic and without it for the six drawn blocks extracted. The one-shot's timer is sized for the 9.6 fF of its drawn node, so its schematic alone gives a pulse about 4 ns short, and the middle column reads low by about that much.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Schematic before drawing
+     - Schematic, final sizes
+     - Extracted
+   * - tt
+     - -40 C
+     - 27.1 ns
+     - 23.0 ns
+     - 32.4 ns
+   * - tt
+     - 125 C
+     - 29.3 ns
+     - 26.1 ns
+     - 36.7 ns
+   * - ss_cold
+     - -40 C
+     - 27.8 ns
+     - 23.6 ns
+     - 34.0 ns
+   * - ss_cold
+     - 125 C
+     - 30.1 ns
+     - 26.7 ns
+     - 38.4 ns
+   * - ff_hot
+     - -40 C
+     - 26.0 ns
+     - 22.3 ns
+     - 30.8 ns
+   * - ff_hot
+     - 125 C
+     - 28.4 ns
+     - 25.4 ns
+     - 35.0 ns
+
+Every point before drawing is under the 50 ns budget, and the extracted core keeps 21.6 ns of the 60 ns limit at its worst point. The drawing adds 9 to 12 ns. The comparator's drawing takes 3 to 4 ns of it (the run with its schematic put back, under Timing path), and the one-shot's pulse, short on its schematic alone, about 4 ns. Over the 10 mismatch samples of row dead_time_mismatch at tt and 125 C, t_d ran from 35.9 to 38.4 ns in the CI run of commit 5f4ccbd, against 49.6 to 55.3 ns over 8 samples of the first cut. The stretch row (30 ns) stays missed at every point.
+
+Mismatch
+--------
+
+The rows below ran in CI on commit 5f4ccbd, on the extracted core at tt, each mismatch sample against its own reference where the row says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Samples
+     - Range
+     - Limit
+   * - gain_drift_mismatch, -40 C and 125 C at 1.62 V
+     - 10
+     - 0.12 to 0.29%
+     - 1.5%
+   * - dead_time_mismatch, 125 C
+     - 10
+     - 35.9 to 38.4 ns
+     - 60 ns
+   * - low_end_hot_mismatch, 125 C
+     - 30
+     - 0.71 to 0.74%
+     - 5%
+   * - residual_mismatch
+     - 10
+     - 0.072 to 0.089%
+     - 1%
+   * - mirror_swapped_error_low and _high, mean and 3 sigma
+     - 30
+     - 0.156% and -0.158%
+     - 0.2%
+
+The drift bench draws a sample's mismatch in two separate decks, its reference at 27 C and 1.8 V and its point. Each deck prints the threshold shift that the sample gives one device of the bias block (``mismatch_probe_reference_mv`` and ``mismatch_probe_point_mv``, from ``delvto`` of ``xbias.xinlow``). The two were equal in every sample of the sweep below, which shows that the reference and the point of a sample carry the same mismatch.
+
+Idle input at 125 C
+-------------------
+
+With no input current the input node falls to 1.9 mV, yet 3.4 nA still leaves sum at tt and 125 C, so the output keeps running near 1.7 kHz (bench idle, ``signoff sim signoff/converter.toml idle --corner tt --at temp=125`` at commit 5f4ccbd). At the first swapped mirror it was 3.9 nA and 1.9 kHz. A probe of that first run found 1.7 nA of it at the drain of the mirror's output upper device. The off exchange switches see only millivolts, so finding 14's path through them is not what sets the idle rate. It does not add to a real input, since the 20 nA point at 125 C stays within 0.9% of its line (low_end_hot). The fuel gauge reads the idle rate as about 3.4 nA of replica current, 34 uA of load, at 125 C.
 
 Block targets not met yet
 -------------------------
 
-The following figures come from the block benches and are listed as pending.
+The following targets of the plan are not met in the block benches. None is a limit of the specification. The rows that they feed, dead time, residual, gain, gain drift, the low end at 125 C and supply, are all met on the extracted core in the CI run of commit 5f4ccbd (README), and that closes them. The mirror's ratio error at 2 uA with samples drawn at the slow corner stays in signoff/pending as mirror_error_slow.
 
 .. list-table::
    :header-rows: 1
@@ -356,12 +436,73 @@ The error is the same fraction of C dV at every input current, because the ramp 
 Crossings
 ---------
 
-Each block bench was run once outside CI at the crossings that the ranges allow, with ``signoff sim signoff/converter.toml BENCH --corner C --at temp=T --at vdd=V``. The schematic comparator, before its second stage was doubled, kept its delay change from 0.1 to 1 V/us under 10 ns at all twelve points of ``--corner tt,ss_cold,ff_hot --at temp=-40,125 --at vdd=1.62,1.98``, with the least margin at ss, -40 C and 1.62 V (7.0 ns), and its delay at 1 V/us was 4.2 to 5.6 ns. The one-shot's extracted width was 17.0 ns at ss, -40 C and 1.98 V and 17.0 ns at ff, 125 C and 1.62 V, within 15 to 18.75 ns (rows oneshot_width_cold_high_supply and oneshot_width_hot_low_supply). The timing chain divided correctly and produced one pulse for each trip, including a trip held for 50 ns, at every point run. The input select kept every device saturated from 20 nA at ff and 125 C to 2 uA at ss and -40 C, and so does the swapped input mirror in both phases. The misses found there are in the table above. The integrator's loops kept 65.5 deg or more with the drawn OTA at ff, 125 C and 1.62 V and at ss, -40 C and 1.98 V (stability). At ff, 125 C and 1.62 V sum was still 2.9 mV from int_ref at the end of a 12 ns pulse (front_reset), against 1.2 mV or less at the three corners.
+The block benches and the function bench were run once outside CI at four crossings of the ranges, with ``signoff sim signoff/converter.toml BENCH --corner ss_cold`` (slow and cold at 1.62 V), ``--corner ff_hot --at temp=125 --at vdd=1.62`` (fast and hot at low supply), and with ``signoff sim signoff/crossings/converter.toml BENCH`` at ss_cold_rc_low (ss, -40 C, 1.62 V, R and C low) and ff_hot_rc_high (ff, 125 C, 1.98 V, R and C high). The front-end, input-select and input-settle benches ran on the drawn OTA, switch and capacitor before the mirror's last resizing and the one-shot's W = 1.67. The timing benches ran on the final comparator, the timing chain before the timer cut. The function bench ran on commit 5f4ccbd. The comparator's twelve points of temperature and supply are under Timing path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold
+     - ff, 125 C, 1.62 V
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - function, error against I/(2 C dV), limit 15%
+     - 11.5%
+     - 12.2%
+     - 12.3%
+     - 11.3%
+   * - front_ota, Gm at 2 uA and unity-gain margin
+     - 0.40 mS, 65.7 deg
+     - 0.29 mS, 66.8 deg
+     - 0.40 mS, 65.7 deg
+     - 0.29 mS, 66.8 deg
+   * - front_cap, extracted capacitance
+     - 2.246 pF
+     - 1.769 pF
+     - 1.769 pF
+     - 2.246 pF
+   * - front_switch, on-resistance where sum lands, injection
+     - 402 Ohm, 3.2 fC
+     - 438 Ohm, 3.0 fC
+     - 402 Ohm, 3.2 fC
+     - 304 Ohm, 4.8 fC
+   * - front_reset, sum from int_ref at the end of the pulse
+     - 0.5 mV
+     - 5.7 mV
+     - -0.2 mV
+     - 5.2 mV
+   * - input_settle, 20 nA rise and fall
+     - 110 and 44 us
+     - 109 and 81 us
+     - 110 and 44 us
+     - 109 and 81 us
+   * - input_select, highest input pin, drop
+     - 0.557 V, 6.4 mV
+     - 0.425 V, 7.0 mV
+     - 0.557 V, 6.4 mV
+     - 0.424 V, 5.5 mV
+   * - timing_comparator, delay change, limit 10 ns
+     - 7.7 ns
+     - 0.7 ns
+     - 7.7 ns
+     - 1.2 ns
+   * - timing_chain, pulses per held trip and divider misses
+     - 2 and 0
+     - 2 and 0
+     - 2 and 0
+     - 2 and 0
+   * - input_mirror, 2 uA ratio error, mean - 3 sigma of 30 samples
+     - -0.227%
+     - not run
+     - not run
+     - not run
+
+Every block kept working at every point run. Two figures miss there. The mirror's 2 uA ratio error, with its samples drawn at the slow corner, reads -0.227% against the plan's -0.2%, and stays pending as mirror_error_slow. Its row holds at tt, where the specification's mismatch runs are drawn. At ff, 125 C and a hot reset sum is still 5.2 to 5.7 mV from int_ref when the pulse ends. That offset starts every ramp from the same place, so it moves the gain at that corner by about 1% and the gain drift row, which compares each corner with itself at 27 C, sees it (0.44% at most in CI). The function bench's spread is the capacitor's, 1.769 to 2.246 pF. The one-shot's width at the crossings is in the table under Timing path. The input pin through the select reaches 0.557 V at ss_cold, 6.4 mV above the mirror's own input. The mirror at ff, 125 C and at the passive crossings, and the input benches on the final mirror, were not run there for lack of time, and stand as crossings_input in signoff/pending.
 
 Bench run times
 ---------------
 
-Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thread, on this machine.
+Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thread, on this machine. They were measured on the first cut. Since then trtol = 1 made one deadtime deck take 1.6 times as long, and the extracted blocks add nodes, so they are low. The whole of CI took 248 minutes of CPU on commit 5f4ccbd.
 
 .. list-table::
    :header-rows: 1

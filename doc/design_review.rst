@@ -60,7 +60,7 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 10
      - The mirror's threshold mismatch in weak inversion gives a ratio error that varies as 1/T, which the drift budget and the drift bench leave out.
      - high
-     - The two lower, ratio-setting devices of the input mirror are exchanged between the self-cascode midpoints on the divider's state, so each fout period averages their mismatch and only its square remains. Over 10 mismatch samples at tt the gain drift from 27 C and 1.8 V to -40 C and 1.62 V ran from 0.76 to 0.89% (drift bench, before the faster OTA and comparator).
+     - The two lower, ratio-setting devices of the input mirror are exchanged between the self-cascode midpoints on the divider's state, so each fout period averages their mismatch and only its square remains. In CI on commit 5f4ccbd, on the extracted core, the gain drift of 10 mismatch samples from 27 C and 1.8 V to -40 C and 125 C at 1.62 V ran from 0.12 to 0.29%, against 0.41 to 0.74% for the first cut at -40 C alone. The mirror's ratio error over a period is 0.156% and -0.158% at 3 sigma over 30 samples at tt, and -0.227% at 2 uA when the samples are drawn at ss_cold, which stays pending.
      - Block bench input_mirror over 30 seeds (rows mirror_swapped_error_low and _high). Row gain_drift_mismatch over 10 samples in CI, and ``make drift-mismatch`` over 30 samples at every drift point, recorded in the design notes.
    * - 11
      - A comparator that releases after the shortest one-shot width lets a re-firing one-shot fire twice per ramp, which doubles the count.
@@ -70,7 +70,7 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 12
      - The first cut's dead time was 52.1 ns at tt and 125 C, and mismatch spread it to about 58 ns at 3 sigma, which left too little of the 60 ns limit for the drawn core's wiring.
      - high
-     - The OTA's Gm and the reset's settling are raised and the comparator made faster, so the schematic holds 50 ns at every corner and temperature. The swapped mirror removes the spread that the fit read as dead time.
+     - The OTA's Gm is raised from 0.11 to 0.35 mS, the reset settles inside the pulse, and the comparator takes 9 to 11 ns drawn where it took 14 ns. The schematic gave 26 to 30 ns at every corner before drawing, and the extracted core gives 30.8 to 38.4 ns. Under mismatch t_d at tt and 125 C runs from 35.9 to 38.4 ns over 10 samples.
      - deadtime at every corner at -40 and 125 C, on the schematic before drawing and on the extracted core after, recorded in the design notes. Row dead_time_mismatch (10 samples at tt and 125 C).
    * - 13
      - Exchanging whole mirror halves moves each upper drain between the input node and sum, and the 140 fF carries 16 to 17 fC into the gate node at every exchange.
@@ -80,5 +80,5 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 14
      - The off exchange switches leak from sum into the input node at 125 C and the mirror copies that share, so an idle input could keep the converter running.
      - medium
-     - The off switches see only the millivolts between the midpoints. With no input the input node falls to 1.8 mV, yet 3.9 nA still leaves sum at tt and 125 C, 1.7 nA of it at the drain of the mirror's output upper device, so the idle output runs near 1.9 kHz (bench idle). It does not add to a real input, since low_end_hot is met.
+     - The off switches see only the millivolts between the midpoints. With no input the input node falls to 1.8 mV, yet 3.9 nA still leaves sum at tt and 125 C, 1.7 nA of it at the drain of the mirror's output upper device, so the idle output runs near 1.9 kHz, and 1.7 kHz from 3.4 nA in the final core (bench idle). It does not add to a real input, since low_end_hot is met.
      - Rows low_end_hot and low_end_hot_mismatch at 125 C. Bench idle at tt and 125 C, with its rate recorded in the design notes.

@@ -9,7 +9,7 @@ where t_d is the dead time of the comparator, one-shot and logic. The gain and t
 ```
  iin ───┐                                   ┌──── integrator_cap 2 pF ────┐
         ├─ input_select ─ input_mirror ─ sum┤                             ├─ ramp ─ comparator ─ trip ─ oneshot ─ pulse ─┬─ divider ─ half ─┐
- itest ─┘      (tm)        (self-cascode)   ├──── reset_switch (T) ───────┤         comp_ref                              │                  ├─ output_mux ─ fout
+ itest ─┘      (tm)        (swapped)        ├──── reset_switch (T) ───────┤         comp_ref                              │                  ├─ output_mux ─ fout
                                             └─ integrator_ota (-) ────────┘                                               └──────── (tm) ────┘
                                   int_ref ─ integrator_ota (+), reset_switch guard
  ibias ─ bias ─ OTA, comparator and one-shot references        por ─ switch closed, one-shot, divider and mux cleared
@@ -20,7 +20,7 @@ where t_d is the dead time of the comparator, one-shot and logic. The gain and t
 | Port | Direction | Level | Use |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one domain |
-| iin | input | 20 nA to 2 uA sourced in, pin at 0.17 to 0.55 V | replica of the regulator's load current |
+| iin | input | 20 nA to 2 uA sourced in, pin at 0.17 to 0.56 V | replica of the regulator's load current |
 | itest | input | as iin | test pad, selected while tm is high |
 | tm | input | CMOS | test mode: test pad in, undivided reset pulse out |
 | int_ref, comp_ref | input | 0.4 V, 0.9 V | references, fed through 1 kOhm |
@@ -30,31 +30,49 @@ where t_d is the dead time of the comparator, one-shot and logic. The gain and t
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `make test` run on a clean clone, before only this README changed. Every figure comes from the schematic netlists, at the corners tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The rows not measured belong to the model, the counter and its flow, which are not built yet.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 5f4ccbd, with an empty HOME, before only the documents changed. That run took 39 minutes of wall time and 248 minutes of CPU on 8 cores, while other simulations of the design notes shared the machine. The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The rows not measured belong to the model, the counter and its flow, which are not built yet. Each drawn block's own configuration in signoff/ ended in SIGNOFF PASS in the same run, with DRC clean in KLayout and Magic and LVS matched.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA | at most 1 | 0.26058 | % | ff_hot | 0.13716 | 0.26058 | met on the schematic |
-| total dead time t_d at 2 uA | at most 60 | 52.146 | ns | tt temp=125 | 43.73 | 52.146 | met on the schematic |
-| total dead time t_d at 2 uA, stretch | at most 30 | 52.146 | ns | tt temp=125 | 43.73 | 52.146 | missed on the schematic (stretch) |
-| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 3.7607 | % | tt sample 27 | 0.039109 | 3.7607 | met on the schematic |
-| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 1.0976 | % | ff_hot temp=125 vdd=1.62 | 0.38163 | 1.0976 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.73935 | % | ff_hot temp=125 | 0.49989 | 0.73935 | met on the schematic |
+| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA | at most 1 | 0.1056 | % | ff_hot | 0.086009 | 0.1056 | met on the schematic |
+| total dead time t_d at 2 uA | at most 60 | 38.425 | ns | ss_cold temp=125 | 30.759 | 38.425 | met on the schematic |
+| total dead time t_d at 2 uA, stretch | at most 30 | 38.425 | ns | ss_cold temp=125 | 30.759 | 38.425 | missed on the schematic (stretch) |
+| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 3.5619 | % | tt sample 17 | 0.16478 | 3.5619 | met on the schematic |
+| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.4354 | % | ff_hot temp=125 vdd=1.62 | 0.04882 | 0.4354 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.85765 | % | ff_hot temp=125 | 0.65505 | 0.85765 | met on the schematic |
 | model: frequency at 5 nA against the fitted line at 85 C | at most 5 |  | % |  |  |  | not measured (stretch) |
-| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.39144 | ns | ss_cold | 0.12577 | 0.39144 | met on the schematic |
-| average supply current at 2 uA input | at most 160 | 76.781 | uA | tt | 76.781 | 76.781 | met on the schematic |
-| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 2.1791 | % | tt | 2.1791 | 2.1791 | met on the schematic |
-| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 11.921 | % | ss_cold | 2.1791 | 11.921 | met on the schematic |
-| integrator OTA as a unity-gain buffer during reset, with its real loads | at least 60 | 67.155 | deg | ff_hot | 67.155 | 69.274 | met on the schematic |
-| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5664 | us | ss_cold | 4.4376 | 5.5664 | met on the schematic |
+| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.66014 | ns | ss_cold | 0.21956 | 0.66014 | met on the schematic |
+| average supply current at 2 uA input | at most 160 | 107.02 | uA | tt | 107.02 | 107.02 | met on the schematic |
+| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.30044 | % | tt | 0.30044 | 0.30044 | met on the schematic |
+| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.773 | % | ff_hot | 0.30044 | 12.773 | met on the schematic |
+| integrator OTA as a unity-gain buffer during reset, with its real loads | at least 60 | 67.259 | deg | ss_cold | 67.259 | 67.902 | met on the schematic |
+| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5706 | us | ss_cold | 4.3946 | 5.5706 | met on the schematic |
 | Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 |  | % |  |  |  | not measured |
 | self-checking bench of the counter around the converter model | at most 0 |  |  |  |  |  | not measured |
 | outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | routing violations of the counter after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup and hold slack of the routed counter at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse | at least 5 | 7.6747 | ns | ff_hot | 7.6747 | 17.11 | met on the schematic |
+| comparator delay change between ramps of 0.1 and 1 V/us | at most 10 | 7.721 | ns | ss_cold | 0.11 | 7.721 | met |
+| one-shot width, 15 ns +-25% and at least 10 times the reset switch's R_on C of 1.5 ns | at least 15, at most 18.75 | 15.746 | ns | ff_hot | 15.746 | 17.644 | met |
+| one-shot width at the crossing of slow process, -40 C and 1.98 V | at least 15, at most 18.75 | 16.843 | ns | ss_cold vdd=1.98 | 16.843 | 16.843 | met |
+| one-shot width at the crossing of fast process, 125 C and 1.62 V | at least 15, at most 18.75 | 16.823 | ns | ff_hot temp=125 vdd=1.62 | 16.823 | 16.823 | met |
+| one-shot width at the crossing of slow process, 125 C and 1.62 V | at least 15, at most 18.75 | 18.608 | ns | ss_cold temp=125 vdd=1.62 | 18.608 | 18.608 | met |
+| input mirror ratio error over one fout period at 20 nA, output at 0.4 V, mean and 3 sigma over mismatch | at least -0.2, at most 0.2 | 0.15645 | % | tt, 3sigma of 30 samples | -0.044369 | 0.15645 | met |
+| input mirror ratio error over one fout period at 2 uA, output at 0.4 V, mean and 3 sigma over mismatch | at least -0.2, at most 0.2 | -0.15784 | % | tt, 3sigma of 30 samples | -0.15784 | 0.026534 | met |
+| charge into the mirror output at an exchange of the lower devices, 20 nA, output at 0.4 V | at most 1 | 0.69133 | fC | ff_hot temp=125 | 0.0208 | 0.69133 | met |
+| charge into the mirror output at an exchange of the lower devices, 2 uA, output at 0.4 V | at most 1 | 0.4929 | fC | ss_cold temp=-40 | 0.0524 | 0.4929 | met |
+| least Vds - Vdsat of any mirror device in either phase, 20 nA to 2 uA, output at 0.3 V and 0.4 V | at least 0 | 0.017534 | V | ss_cold temp=125 | 0.017534 | 0.023928 | met |
+| lowest input pin voltage of the mirror, 20 nA to 2 uA | at least 0.17 | 0.1709 | V | ff_hot temp=125 | 0.1709 | 0.38116 | met |
+| highest input pin voltage of the mirror, 20 nA to 2 uA | at most 0.55 | 0.54888 | V | ss_cold temp=-40 | 0.41688 | 0.54888 | met |
+| largest drop across a closed exchange switch at 2 uA | at most 0.5 | 0.42016 | mV | ss_cold | 0.40427 | 0.42016 | met |
+| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two | at least 60 | 67.073 | deg | ff_hot | 67.073 | 67.645 | met on the schematic |
+| shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse | at least 5 | 7.664 | ns | ff_hot | 7.664 | 17.836 | met on the schematic |
 | pulses from two trips, the first held high 50 ns, past the longest timer setting | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | divider toggles missed on a train of 5 ns clock pulses | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.28746 | % | tt temp=-40 vdd=1.62 sample 5 | 0.11786 | 0.28746 | met on the schematic |
+| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 38.354 | ns | tt temp=125 sample 5 | 35.851 | 38.354 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.73787 | % | tt temp=125 sample 1 | 0.71204 | 0.73787 | met on the schematic |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.089303 | % | tt sample 10 | 0.072129 | 0.089303 | met on the schematic |
 
 ## Use
 
