@@ -360,7 +360,39 @@ The rows below ran in CI on commit 5f4ccbd, on the extracted core at tt, each mi
      - 0.156% and -0.158%
      - 0.2%
 
-The drift bench draws a sample's mismatch in two separate decks, its reference at 27 C and 1.8 V and its point. Each deck prints the threshold shift that the sample gives one device of the bias block (``mismatch_probe_reference_mv`` and ``mismatch_probe_point_mv``, from ``delvto`` of ``xbias.xinlow``). The two were equal in every sample of the sweep below, which shows that the reference and the point of a sample carry the same mismatch.
+The drift bench draws a sample's mismatch in two separate decks, its reference at 27 C and 1.8 V and its point. Each deck prints the threshold shift that the sample gives one device of the bias block (``mismatch_probe_reference_mv`` and ``mismatch_probe_point_mv``, from ``delvto`` of ``xbias.xinlow``). In the 12 samples of the -40 C and 1.62 V point read for this, the two were equal (for example -0.551743 mV in both decks of sample 1), so the reference and the point of a sample carry the same mismatch.
+
+Gain drift under mismatch
+-------------------------
+
+``make drift-mismatch`` runs the gain drift of 30 mismatch samples at every point of gain_drift and tabulates it with ``measure.sweep``. Only its two points at 1.62 V, where the first cut drifted most, have run to the end, on commit 5f4ccbd with the earlier form of the target, ``signoff sim signoff/converter.toml drift --corner tt --samples 30``, which took the points of row gain_drift_mismatch. The two points at 1.98 V were started and stopped unfinished for lack of time, and stand in signoff/pending as drift_sweep_high_supply. No sample missed the 1.5% limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Samples
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+     - Over 1.5%
+   * - tt, -40 C, 1.62 V
+     - 30
+     - 0.210%
+     - 0.293%
+     - 0.257%
+     - 0.022%
+     - 0
+   * - tt, 125 C, 1.62 V
+     - 30
+     - 0.103%
+     - 0.221%
+     - 0.157%
+     - 0.033%
+     - 0
+
+Without mismatch the same run gave 0.250%, 0.073%, 0.163% and 0.115% at -40 C and 1.62 V, -40 C and 1.98 V, 125 C and 1.62 V, and 125 C and 1.98 V. The first cut drifted 0.41 to 0.74% over 8 samples at -40 C and 1.62 V.
 
 Idle input at 125 C
 -------------------
