@@ -402,7 +402,7 @@ With no input current the input node falls to 1.9 mV, yet 3.4 nA still leaves su
 Block targets not met yet
 -------------------------
 
-The following targets of the plan are not met in the block benches. None is a limit of the specification. The rows that they feed, dead time, residual, gain, gain drift, the low end at 125 C and supply, are all met on the extracted core in the CI run of commit 5f4ccbd (README), and that closes them. The mirror's ratio error at 2 uA with samples drawn at the slow corner stays in signoff/pending as mirror_error_slow.
+The following targets of the plan are not met in the block benches. None is a limit of the specification. The rows that they feed, dead time, residual, gain, gain drift, the low end at 125 C and supply, are all met on the extracted core in the CI run of commit 5f4ccbd (README), and that closes them. The mirror's misses at the crossings stay in signoff/pending as mirror_crossings.
 
 .. list-table::
    :header-rows: 1
@@ -468,7 +468,7 @@ The error is the same fraction of C dV at every input current, because the ramp 
 Crossings
 ---------
 
-The block benches and the function bench were run once outside CI at four crossings of the ranges, with ``signoff sim signoff/converter.toml BENCH --corner ss_cold`` (slow and cold at 1.62 V), ``--corner ff_hot --at temp=125 --at vdd=1.62`` (fast and hot at low supply), and with ``signoff sim signoff/crossings/converter.toml BENCH`` at ss_cold_rc_low (ss, -40 C, 1.62 V, R and C low) and ff_hot_rc_high (ff, 125 C, 1.98 V, R and C high). The front-end, input-select and input-settle benches ran on the drawn OTA, switch and capacitor before the mirror's last resizing and the one-shot's W = 1.67. The timing benches ran on the final comparator, the timing chain before the timer cut. The function bench ran on commit 5f4ccbd. The comparator's twelve points of temperature and supply are under Timing path.
+The block benches and the function bench were run once outside CI at four crossings of the ranges, with ``signoff sim signoff/converter.toml BENCH --corner ss_cold`` (slow and cold at 1.62 V), ``--corner ff_hot --at temp=125 --at vdd=1.62`` (fast and hot at low supply), and with ``signoff sim signoff/crossings/converter.toml BENCH`` at ss_cold_rc_low (ss, -40 C, 1.62 V, R and C low) and ff_hot_rc_high (ff, 125 C, 1.98 V, R and C high). The front-end benches ran on the drawn OTA, switch and capacitor before the one-shot's W = 1.67, which they do not contain. The input benches ran on the final drawn mirror. The timing benches ran on the final comparator, the timing chain before the timer cut. The function bench ran on commit 5f4ccbd. The comparator's twelve points of temperature and supply are under Timing path.
 
 .. list-table::
    :header-rows: 1
@@ -504,15 +504,15 @@ The block benches and the function bench were run once outside CI at four crossi
      - -0.2 mV
      - 5.2 mV
    * - input_settle, 20 nA rise and fall
-     - 110 and 44 us
-     - 109 and 81 us
-     - 110 and 44 us
-     - 109 and 81 us
+     - 153 and 62 us
+     - 153 and 113 us
+     - 153 and 62 us
+     - 153 and 113 us
    * - input_select, highest input pin, drop
-     - 0.557 V, 6.4 mV
-     - 0.425 V, 7.0 mV
-     - 0.557 V, 6.4 mV
-     - 0.424 V, 5.5 mV
+     - 0.555 V, 6.4 mV
+     - 0.424 V, 7.0 mV
+     - 0.555 V, 6.4 mV
+     - 0.422 V, 5.5 mV
    * - timing_comparator, delay change, limit 10 ns
      - 7.7 ns
      - 0.7 ns
@@ -523,13 +523,33 @@ The block benches and the function bench were run once outside CI at four crossi
      - 2 and 0
      - 2 and 0
      - 2 and 0
-   * - input_mirror, 2 uA ratio error, mean - 3 sigma of 30 samples
-     - -0.227%
-     - not run
-     - not run
-     - not run
+   * - input_mirror, ratio error at 20 nA and 2 uA, 3 sigma of 30 samples, limit 0.2%
+     - 0.145% and -0.227%
+     - 0.547% and -0.091%
+     - 0.145% and -0.227%
+     - 0.547% and -0.090%
+   * - input_mirror, exchange charge at 20 nA, limit 1 fC
+     - 0.36 fC
+     - 0.66 fC
+     - 0.36 fC
+     - 0.69 fC
+   * - input_mirror, input pin range
+     - 0.209 to 0.549 V
+     - 0.171 to 0.417 V
+     - 0.209 to 0.549 V
+     - 0.171 to 0.511 V
+   * - input_mirror, switch drop at 2 uA, limit 0.5 mV
+     - 0.42 mV
+     - 0.54 mV
+     - 0.42 mV
+     - 0.44 mV
+   * - input_margin, least Vds - Vdsat
+     - 17.5 mV
+     - 18.4 mV
+     - 17.5 mV
+     - 18.5 mV
 
-Every block kept working at every point run. Two figures miss there. The mirror's 2 uA ratio error, with its samples drawn at the slow corner, reads -0.227% against the plan's -0.2%, and stays pending as mirror_error_slow. Its row holds at tt, where the specification's mismatch runs are drawn. At ff, 125 C and a hot reset sum is still 5.2 to 5.7 mV from int_ref when the pulse ends. That offset starts every ramp from the same place, so it moves the gain at that corner by about 1% and the gain drift row, which compares each corner with itself at 27 C, sees it (0.44% at most in CI). The function bench's spread is the capacitor's, 1.769 to 2.246 pF. The one-shot's width at the crossings is in the table under Timing path. The input pin through the select reaches 0.557 V at ss_cold, 6.4 mV above the mirror's own input. The mirror at ff, 125 C and at the passive crossings, and the input benches on the final mirror, were not run there for lack of time, and stand as crossings_input in signoff/pending.
+Every block kept working at every point run. Three figures of the mirror miss there, all targets of the plan whose rows hold at the three corners. With its samples drawn at the slow corner the 2 uA ratio error reads -0.227%. At 125 C the 20 nA ratio error reads 0.547%, since the mirror's junction leakage is a larger share of 20 nA there, and the switch drop at 2 uA and 1.62 V reads 0.54 mV. The rows these feed hold in CI on the extracted core: the low end at 125 C within 0.86% of its line, the gain drift at most 0.44%, and the residual at most 0.11%. The three stay in signoff/pending as mirror_crossings. At ff, 125 C and a hot reset sum is still 5.2 to 5.7 mV from int_ref when the pulse ends. That offset starts every ramp from the same place, so it moves the gain at that corner by about 1%, and the gain drift row, which compares each corner with itself at 27 C, sees it (0.44% at most in CI). The function bench's spread is the capacitor's, 1.769 to 2.246 pF. The one-shot's width at the crossings is in the table under Timing path. The input pin through the select reaches 0.555 V at ss_cold, 6.4 mV above the mirror's own input. The mirror now settles at 20 nA in 153 us, against 110 us before its upper devices went to L = 4.
 
 Bench run times
 ---------------

@@ -60,7 +60,7 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 10
      - The mirror's threshold mismatch in weak inversion gives a ratio error that varies as 1/T, which the drift budget and the drift bench leave out.
      - high
-     - The two lower, ratio-setting devices of the input mirror are exchanged between the self-cascode midpoints on the divider's state, so each fout period averages their mismatch and only its square remains. In CI on commit 5f4ccbd, on the extracted core, the gain drift of 10 mismatch samples from 27 C and 1.8 V to -40 C and 125 C at 1.62 V ran from 0.12 to 0.29%, against 0.41 to 0.74% for the first cut at -40 C alone. The mirror's ratio error over a period is 0.156% and -0.158% at 3 sigma over 30 samples at tt, and -0.227% at 2 uA when the samples are drawn at ss_cold, which stays pending.
+     - The two lower, ratio-setting devices of the input mirror are exchanged between the self-cascode midpoints on the divider's state, so each fout period averages their mismatch and only its square remains. In CI on commit 5f4ccbd, on the extracted core, the gain drift of 10 mismatch samples from 27 C and 1.8 V to -40 C and 125 C at 1.62 V ran from 0.12 to 0.29%, against 0.41 to 0.74% for the first cut at -40 C alone. The mirror's ratio error over a period is 0.156% and -0.158% at 3 sigma over 30 samples at tt, and -0.227% at 2 uA when the samples are drawn at ss_cold, which stays pending with the mirror's other crossing misses.
      - Block bench input_mirror over 30 seeds (rows mirror_swapped_error_low and _high). Row gain_drift_mismatch over 10 samples in CI, and ``make drift-mismatch`` over 30 samples at every drift point, recorded in the design notes.
    * - 11
      - A comparator that releases after the shortest one-shot width lets a re-firing one-shot fire twice per ramp, which doubles the count.
