@@ -365,7 +365,7 @@ The drift bench draws a sample's mismatch in two separate decks, its reference a
 Gain drift under mismatch
 -------------------------
 
-``make drift-mismatch`` runs the gain drift of 30 mismatch samples at every point of gain_drift and tabulates it with ``measure.sweep``. Only its two points at 1.62 V, where the first cut drifted most, have run to the end, on commit 5f4ccbd with the earlier form of the target, ``signoff sim signoff/converter.toml drift --corner tt --samples 30``, which took the points of row gain_drift_mismatch. The two points at 1.98 V were started and stopped unfinished for lack of time, and stand in signoff/pending as drift_sweep_high_supply. No sample missed the 1.5% limit.
+``make drift-mismatch`` runs the gain drift of 30 mismatch samples at every point of gain_drift and tabulates it with ``measure.sweep``. It ran on commit 5f4ccbd in two parts, which together cover its four points. The two points at 1.62 V, where the first cut drifted most, came from the earlier form of the target, ``signoff sim signoff/converter.toml drift --corner tt --samples 30``, which took the points of row gain_drift_mismatch. The two points at 1.98 V came from ``signoff sim signoff/converter.toml drift --corner tt --samples 30 --at temp=-40,125 --at vdd=1.98``, tabulated by ``python3 -m measure.sweep build/signoff/converter.sim.drift/spec/drift gain_drift_pct 1.5``. No sample missed the 1.5% limit. In all 60 samples of the second part the mismatch probe read the same in the reference and the point deck.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +390,20 @@ Gain drift under mismatch
      - 0.221%
      - 0.157%
      - 0.033%
+     - 0
+   * - tt, -40 C, 1.98 V
+     - 30
+     - 0.038%
+     - 0.105%
+     - 0.066%
+     - 0.018%
+     - 0
+   * - tt, 125 C, 1.98 V
+     - 30
+     - 0.056%
+     - 0.182%
+     - 0.121%
+     - 0.035%
      - 0
 
 Without mismatch the same run gave 0.250%, 0.073%, 0.163% and 0.115% at -40 C and 1.62 V, -40 C and 1.98 V, 125 C and 1.62 V, and 125 C and 1.98 V. The first cut drifted 0.41 to 0.74% over 8 samples at -40 C and 1.62 V.
