@@ -6,16 +6,17 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(shell sed -n 's/^foreach block {\(.*\)} {$$/\1/p' layout/core.tcl)
 
-.PHONY: setup transfer test known-answer layout pictures signoff pending blocks crossings drift-mismatch clean
+.PHONY: setup transfer test known-answer layout pictures signoff pending blocks crossings drift-mismatch flow flow-picture clean
 
 # system and python packages; the kit, ngspice and signoff come with the machine
 setup:
 	@if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
 		apt-get update -qq && apt-get install -y -qq make patch >/dev/null; fi
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice magic netgen klayout $(SIGNOFF); do \
+	@for tool in ngspice magic netgen klayout openroad yosys $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "the sky130A kit is not under PDK_ROOT"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "the OpenROAD flow is not under FLOW_HOME"; exit 1; }
 
 transfer: setup
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
@@ -59,6 +60,14 @@ crossings: setup layout
 drift-mismatch: setup
 	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 30 --at temp=-40,125 --at vdd=1.62,1.98
 	$(PYTHON) -m measure.sweep build/signoff/converter.sim.drift/spec/drift gain_drift_pct 1.5
+
+# the counter through the stock OpenROAD flow; CI runs it once, as the flow bench of signoff
+flow: setup
+	bash flow/run.sh
+
+# the routed counter's picture, from the last flow run
+flow-picture:
+	$(PYTHON_EXE) layout/picture.py --levels 1 build/flow doc/layout counter
 
 clean:
 	rm -rf build
