@@ -565,6 +565,102 @@ The block benches and the function bench were run once outside CI at four crossi
 
 Every block kept working at every point run. Three figures of the mirror miss there, all targets of the plan whose rows hold at the three corners. With its samples drawn at the slow corner the 2 uA ratio error reads -0.227%. At 125 C the 20 nA ratio error reads 0.547%, since the mirror's junction leakage is a larger share of 20 nA there, and the switch drop at 2 uA and 1.62 V reads 0.54 mV. The rows these feed hold in CI on the extracted core: the low end at 125 C within 0.86% of its line, the gain drift at most 0.44%, and the residual at most 0.11%. The three stay in signoff/pending as mirror_crossings. At ff, 125 C and a hot reset sum is still 5.2 to 5.7 mV from int_ref when the pulse ends. That offset starts every ramp from the same place, so it moves the gain at that corner by about 1%, and the gain drift row, which compares each corner with itself at 27 C, sees it (0.44% at most in CI). The function bench's spread is the capacitor's, 1.769 to 2.246 pF. The one-shot's width at the crossings is in the table under Timing path. The input pin through the select reaches 0.555 V at ss_cold, 6.4 mV above the mirror's own input. The mirror now settles at 20 nA in 153 us, against 110 us before its upper devices went to L = 4.
 
+Counter flow
+------------
+
+``flow/run.sh`` takes rtl/counter.sv through the stock OpenROAD flow on sky130hd with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish``, working in build/flow, and then times the routed counter with ``flow/sta.tcl``. Each timing run loads one Liberty corner, reads 6_final.odb, the flow's 6_final.spef and flow/constraint.sdc, propagates the clocks and derates every delay by 0.95 early and 1.05 late. It stops when the constraints leave an endpoint or a clock out, since a missing check would read as slack. The script prints route_violations, the router's violations plus the nets that break the antenna rule, and worst_slack_ns, the least setup or hold slack at either corner. It exits non-zero when the flow or a timing run fails or a figure is missing. It is the command bench ``flow`` in signoff/fragments/flow.toml, so CI runs it once through signoff. ``make flow`` runs it alone and ``make flow-picture`` draws doc/layout/counter.png from the last run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Flow setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the counter is SystemVerilog
+   * - CORNERS
+     - slow fast
+     - the stock flow repairs only the corners it loads
+   * - SLOW_LIB_FILES
+     - ss_n40C_1v60
+     - dfrtp_1 clock to output 0.604 ns, against 0.580 ns in ss_100C_1v60
+   * - FAST_LIB_FILES
+     - ff_n40C_1v95
+     - dfrtp_1 clock to output 0.180 ns, against 0.192 ns in ff_100C_1v95
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - hold repair ends with margin over the two-corner estimate
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40%, 0.6
+     - room for hold buffers and the clock trees
+   * - OR_SEED
+     - 1
+     - fixed seed for the detailed router
+   * - NUM_CORES
+     - nproc, at most 4
+     - the machine is shared
+
+The clock-to-output delays are the first entries of the cells' rise tables, at the smallest load and slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Constraint
+     - Value
+     - Reason
+   * - clk
+     - 1000 ns
+     - the 1 MHz clock
+   * - fout
+     - 100 ns
+     - fout stays below a few MHz
+   * - Clock uncertainty
+     - 0.1 ns
+     - both clocks, setup and hold
+   * - Derate
+     - 0.95 early, 1.05 late
+     - every cell and net
+   * - sdo and frame
+     - 200 ns before clk at most, held 0 ns after it, 10 fF
+     - the gauge takes them on the same clock
+   * - Drive of every input
+     - buf_2
+     - a small gate on the far side of each pin
+   * - por
+     - 10 ns from the pin, clock latency ignored, no hold check
+     - asynchronous to both clocks
+   * - Paths between clk and fout
+     - 100 ns, clock latency ignored, no hold check
+     - only synchronisers and a code held until its acknowledge cross
+
+The results come from ``signoff sim signoff/converter.toml flow --corner tt`` on commit f1f824f, with rtl/counter.sv of the counter branch at dc29a08 copied into the worktree. A second run gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Result
+     - Value
+   * - Die
+     - 92.685 um a side, 8,591 um2 (core 7,848 um2)
+   * - Cells without taps and fillers
+     - 297, of which 77 are registers
+   * - Cell area and utilisation
+     - 3,731 um2, 47.5%
+   * - Route violations
+     - 0
+   * - Setup slack at slow, fast
+     - 7.418 ns, 9.191 ns
+   * - Hold slack at slow, fast
+     - 0.598 ns, 0.109 ns
+   * - worst_slack_ns
+     - 0.109 ns
+
+The least setup slack at both corners is por's release to the fout-domain registers against its 10 ns bound. The least hold slack is from served_meta to served_sync, the second stage of the acknowledge's synchroniser, at fast. The flow's own last report, with both corners in one session, gave 7.418 ns and 0.107 ns. Both corners use the wiring RC of the platform's one OpenRCX rule set, so no RC corner is applied. Outside the router's own checks no DRC or LVS of the routed counter was run. The netlist holds no conb_1 tie cell, so the npc.2 spacing trap does not arise. No failure was met in the flow.
+
 Bench run times
 ---------------
 
@@ -609,3 +705,6 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
    * - timing_chain
      - one transient of the timing blocks alone
      - 140 (194 at ss_cold)
+   * - flow
+     - the stock OpenROAD flow on four threads and two timing runs
+     - 126
