@@ -15,14 +15,23 @@ mkdir -p "$work"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     NUM_CORES=$cores finish > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; exit 1; }
 
-# router's rule violations and antenna violations
-violations=$(python3 - "$work/logs/sky130hd/counter/base/5_2_route.json" <<'PY'
+# router's violations and antenna violations
+read -r router antenna < <(python3 - "$work/logs/sky130hd/counter/base/5_2_route.json" <<'PY'
 import json, sys
 metrics = json.load(open(sys.argv[1]))
-print(metrics["detailedroute__route__drc_errors"] + metrics["detailedroute__antenna__violating__nets"])
+print(metrics["detailedroute__route__drc_errors"], metrics["detailedroute__antenna__violating__nets"])
 PY
 )
+[[ -n $antenna ]] || { echo "no route metrics"; exit 1; }
+
+# full rule deck on the merged layout
 cp "$flow/6_final.gds" "$work/counter.gds"
+(cd "$work" && GDS=counter.gds magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+    "$root/flow/drc.tcl" > drc.log 2>&1) || { tail -20 "$work/drc.log"; exit 1; }
+drc=$(sed -n 's/^drc_errors = \([0-9]*\)$/\1/p' "$work/drc.log")
+[[ -n $drc ]] || { echo "no rule count in drc.log"; exit 1; }
+echo "router $router, antenna $antenna, magic drc $drc"
+violations=$((router + antenna + drc))
 
 # setup and hold, one corner at a time
 worst=
