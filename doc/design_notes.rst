@@ -171,6 +171,9 @@ Failures met and their fixes
    * - input_margin bench
      - The deck read each device's Vdsat by its schematic name. The converter configuration simulates the drawn mirror, whose extracted netlist renumbers the devices, so mirror_saturation failed there.
      - Each kind of mirror device has a copy of its size in the deck, held by controlled sources at the voltages of the mirror's labelled nets, and the copy's Vds - Vdsat is read. On the old schematic the copies gave the by-name margins to the microvolt (31.16 mV at tt and -40 C). On the drawn mirror the least margin is 17.5 mV, at ss_cold and 125 C (lower devices).
+   * - counter flow
+     - The flow merged the cells from the platform's own copy of the library's GDS. Magic's full deck found six licon.8a errors in the routed counter, two in each of its three clkdlybuf4s15_1 cells. In that copy a2111oi_0, buf_16 and clkdlybuf4s18_1 break the same rule, and the kit's GDS has none of them.
+     - GDS_FILES names the kit's GDS, and flow/run.sh counts Magic's errors in route_violations.
    * - layout script
      - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
      - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.
@@ -568,7 +571,7 @@ Every block kept working at every point run. Three figures of the mirror miss th
 Counter flow
 ------------
 
-``flow/run.sh`` takes rtl/counter.sv through the stock OpenROAD flow on sky130hd with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish``, working in build/flow, and then times the routed counter with ``flow/sta.tcl``. Each timing run loads one Liberty corner, reads 6_final.odb, the flow's 6_final.spef and flow/constraint.sdc, propagates the clocks and derates every delay by 0.95 early and 1.05 late. It stops when the constraints leave an endpoint or a clock out, since a missing check would read as slack. The script prints route_violations, the router's violations plus the nets that break the antenna rule, and worst_slack_ns, the least setup or hold slack at either corner. It exits non-zero when the flow or a timing run fails or a figure is missing. It is the command bench ``flow`` in signoff/fragments/flow.toml, so CI runs it once through signoff. ``make flow`` runs it alone and ``make flow-picture`` draws doc/layout/counter.png from the last run.
+``flow/run.sh`` takes rtl/counter.sv through the stock OpenROAD flow on sky130hd with ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish``, working in build/flow, and then times the routed counter with ``flow/sta.tcl``. Each timing run loads one Liberty corner, reads 6_final.odb, the flow's 6_final.spef and flow/constraint.sdc, propagates the clocks and derates every delay by 0.95 early and 1.05 late. It stops when the constraints leave an endpoint or a clock out, since a missing check would read as slack. The script prints route_violations and worst_slack_ns. route_violations adds the router's violations, the nets that break the antenna rule and the errors of Magic's full rule deck (``flow/drc.tcl``) on the merged GDS. worst_slack_ns is the least setup or hold slack at either corner. It exits non-zero when the flow or a timing run fails or a figure is missing. It is the command bench ``flow`` in signoff/fragments/flow.toml, so CI runs it once through signoff. ``make flow`` runs it alone and ``make flow-picture`` draws doc/layout/counter.png from the last run.
 
 .. list-table::
    :header-rows: 1
@@ -580,6 +583,9 @@ Counter flow
    * - SYNTH_HDL_FRONTEND
      - slang
      - the counter is SystemVerilog
+   * - GDS_FILES
+     - the kit's sky130_fd_sc_hd.gds
+     - see the failure below
    * - CORNERS
      - slow fast
      - the stock flow repairs only the corners it loads
@@ -636,7 +642,7 @@ The clock-to-output delays are the first entries of the cells' rise tables, at t
      - 100 ns, clock latency ignored, no hold check
      - only synchronisers and a code held until its acknowledge cross
 
-The results come from ``signoff sim signoff/converter.toml flow --corner tt`` on commit f1f824f, with rtl/counter.sv of the counter branch at dc29a08 copied into the worktree. A second run gave the same figures.
+The results come from ``signoff sim signoff/converter.toml flow --corner tt`` on commit 3cb2b53, with rtl/counter.sv of the counter branch at dc29a08 copied into the worktree. Three earlier runs, two of them before the change of GDS_FILES, gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -650,8 +656,8 @@ The results come from ``signoff sim signoff/converter.toml flow --corner tt`` on
      - 297, of which 77 are registers
    * - Cell area and utilisation
      - 3,731 um2, 47.5%
-   * - Route violations
-     - 0
+   * - Router, antenna and Magic DRC violations
+     - 0, 0, 0
    * - Setup slack at slow, fast
      - 7.418 ns, 9.191 ns
    * - Hold slack at slow, fast
@@ -659,7 +665,7 @@ The results come from ``signoff sim signoff/converter.toml flow --corner tt`` on
    * - worst_slack_ns
      - 0.109 ns
 
-The least setup slack at both corners is por's release to the fout-domain registers against its 10 ns bound. The least hold slack is from served_meta to served_sync, the second stage of the acknowledge's synchroniser, at fast. The flow's own last report, with both corners in one session, gave 7.418 ns and 0.107 ns. Both corners use the wiring RC of the platform's one OpenRCX rule set, so no RC corner is applied. Outside the router's own checks no DRC or LVS of the routed counter was run. The netlist holds no conb_1 tie cell, so the npc.2 spacing trap does not arise. No failure was met in the flow.
+The least setup slack at both corners is por's release to the fout-domain registers against its 10 ns bound. The least hold slack is from served_meta to served_sync, the second stage of the acknowledge's synchroniser, at fast. The flow's own last report, with both corners in one session, gave 7.418 ns and 0.107 ns. Both corners use the wiring RC of the platform's one OpenRCX rule set, so no RC corner is applied. No LVS of the routed counter was run. The netlist holds no conb_1 tie cell, so the npc.2 spacing trap does not arise.
 
 Bench run times
 ---------------
@@ -706,5 +712,5 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
      - one transient of the timing blocks alone
      - 140 (194 at ss_cold)
    * - flow
-     - the stock OpenROAD flow on four threads and two timing runs
+     - the stock OpenROAD flow on four threads, Magic DRC and two timing runs
      - 126
