@@ -642,7 +642,7 @@ The clock-to-output delays are the first entries of the cells' rise tables, at t
      - 100 ns, clock latency ignored, no hold check
      - only synchronisers and a code held until its acknowledge cross
 
-The results come from ``signoff sim signoff/converter.toml flow --corner tt`` on commit 3cb2b53, with rtl/counter.sv of the counter branch at dc29a08 copied into the worktree. Three earlier runs, two of them before the change of GDS_FILES, gave the same figures.
+The results come from ``signoff sim signoff/converter.toml flow --corner tt`` on commit 3cb2b53, with rtl/counter.sv of the counter branch at dc29a08 copied into the worktree. Five earlier runs, four of them before the change of GDS_FILES, gave the same slacks, cells and router figures.
 
 .. list-table::
    :header-rows: 1
