@@ -6,21 +6,21 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(shell sed -n 's/^foreach block {\(.*\)} {$$/\1/p' layout/core.tcl)
 
-.PHONY: setup transfer test known-answer layout pictures signoff pending blocks crossings drift-mismatch clean
+.PHONY: setup transfer test known-answer layout counter pictures signoff pending blocks crossings drift-mismatch clean
 
 # system and python packages; the kit, ngspice and signoff come with the machine
 setup:
 	@if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
 		apt-get update -qq && apt-get install -y -qq make patch >/dev/null; fi
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice magic netgen klayout $(SIGNOFF); do \
+	@for tool in ngspice magic netgen klayout iverilog vvp yosys openvaf $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "the sky130A kit is not under PDK_ROOT"; exit 1; }
 
 transfer: setup
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
 
-test: setup known-answer layout signoff
+test: setup known-answer layout counter signoff
 
 known-answer:
 	$(PYTHON) -m pytest -q tests
@@ -29,6 +29,15 @@ layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@for block in $(DRAWN); do test -s build/layout/$$block.gds || { echo "layout: $$block.gds was not written"; exit 1; }; done
+
+# the counter read by Icarus and by Yosys, and its two benches compiled
+COUNTER_BENCHES := counter_bench reset_test
+
+counter:
+	@mkdir -p build/counter
+	@for top in $(COUNTER_BENCHES); do \
+		iverilog -g2012 -Wall -s $$top -o build/counter/$$top.vvp benches/counter/$$top.sv rtl/counter.sv || exit 1; done
+	yosys -q -p 'read_slang rtl/counter.sv; hierarchy -check -top counter; proc; check -assert'
 
 # small pictures of the drawn blocks for the documents
 pictures: layout

@@ -1,0 +1,40 @@
+counter around the converter model through d_cosim
+.include case.sp
+.param vdd=1.8
+
+vsupply vdd 0 {vdd}
+vint int_source 0 0.4
+rint int_source int_ref 1k
+vcomp comp_source 0 0.9
+rcomp comp_source comp_ref 1k
+vtm tm 0 0
+ibias_source 0 bias_source dc 2u
+rbias bias_source 0 1t
+cbias bias_source 0 1p
+vbias_pin bias_source ibias 0
+vtest_pin itest 0 0
+
+* replica as a 1 TOhm, 1 pF Norton source that goes idle from idle_start to idle_end
+isource 0 source pwl(0 {iload} {idle_start} {iload} {idle_start+1u} 0 {idle_end} 0 {idle_end+1u} {iload})
+rsource source 0 1t
+csource source 0 1p
+vpin source iin 0
+
+* por high from power-on, released at 10.05 us between clock edges, and pulsed again from reset_start to reset_end
+vpor por 0 pwl(0 {vdd} 10u {vdd} 10.1u 0 {reset_start} 0 {reset_start+0.1u} {vdd} {reset_end} {vdd} {reset_end+0.1u} 0)
+
+.model converter converter_model
+nconverter vdd 0 iin itest tm int_ref comp_ref ibias por fout converter
+cload fout 0 1p
+
+* one threshold at mid supply, since an unknown state between two thresholds is a posedge in Verilog
+abridge [fout por] [fout_digital por_digital] threshold
+.model threshold adc_bridge in_low=0.9 in_high=0.9
+abench [fout_digital por_digital] [sdo_digital frame_digital] bench
+.model bench d_cosim simulation="ivlng" sim_args=["counter_bench.vvp"]
+
+.save v(fout)
+.control
+run
+.endc
+.end

@@ -1,0 +1,236 @@
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from measure.waveform import MeasureError
+
+CASES = Path("tests/cases/counter.csv")
+DECK = Path("benches/counter/counter.sp")
+BENCH = Path("benches/counter/counter_bench.sv")
+RESET_TEST = Path("benches/counter/reset_test.sv")
+RTL = Path("rtl/counter.sv")
+MODEL = Path("build/model/converter.osdi")
+PARALLEL = 3
+
+FULL_SCALE = 8191
+FRAME_BITS = 13
+CLOCK_NS = 1000.0
+# the load edge is the third fout edge after the window end, as the two-stage synchroniser gives it
+LOAD_EDGE = 3
+# A fout edge this close to a window end may fall on either side of it, as in a
+# real synchroniser, so both readings are accepted.
+GUARD_NS = 1.0
+# the code reaches the clock domain two to three cycles after its load edge
+HANDSHAKE_NS = 3 * CLOCK_NS
+FRAME_NS = (FRAME_BITS + 1) * CLOCK_NS
+
+# ngspice's Icarus shim reports this when ngspice rejects a step that Icarus has passed; the
+# inputs then reach Icarus up to one step late, and the log holds the times that Icarus saw
+SHIM_NOTE = re.compile(r"Error: time reversal \(\S+\) in Icarus Shim VPI!")
+
+
+def seconds(text):
+    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def compile_bench(folder, top, sources):
+    target = folder / f"{top}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(target), *map(str, sources)],
+                            capture_output=True, text=True)
+    if result.returncode:
+        raise MeasureError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def simulate(folder, case, bench, model):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {model}\n")
+    shutil.copy(bench, folder / "counter_bench.vvp")
+    shutil.copy(DECK, folder / "run.sp")
+    parameters = " ".join(f"{key}={case[key]}" for key in ("iload", "idle_start", "idle_end", "reset_start", "reset_end"))
+    # The print step is also ngspice's largest step. 100 ns stays under the 135 ns half
+    # period at 10 uA and gave the same edges as 20 ns at a third of the CPU time.
+    (folder / "case.sp").write_text(f".param {parameters}\n.tran 100n {case['stop']}\n")
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text()
+    if result.returncode:
+        raise MeasureError(f"ngspice failed in {folder} with status {result.returncode}")
+    for line in text.splitlines():
+        if re.search(r"(?i)\berror\b", line) and not SHIM_NOTE.search(line):
+            raise MeasureError(f"ngspice reported an error in {folder}/run.log: {line[:200]}")
+    return folder / "counter_events.txt"
+
+
+def read_events(path):
+    events = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        kind = fields[0] if fields else ""
+        if kind == "edge" and len(fields) == 2 or kind == "window" and len(fields) == 2 or kind == "unknown" and len(fields) == 2:
+            events.append((kind, float(fields[1])))
+        elif kind == "por" and len(fields) == 3 and fields[2] in ("0", "1"):
+            events.append((kind, float(fields[1]), int(fields[2])))
+        elif kind == "frame" and len(fields) == 4 and fields[2].isdigit():
+            events.append((kind, float(fields[1]), int(fields[2]), int(fields[3])))
+        else:
+            raise MeasureError(f"{path}:{number} cannot be read: {line!r}")
+    return events
+
+
+def segments(events, stop_ns):
+    # one part from each release of por to the next assertion or the end
+    parts = []
+    current = None
+    for event in events:
+        if event[0] == "por":
+            if event[2] == 0:
+                current = {"start": event[1], "end": stop_ns, "edges": [], "windows": [], "frames": [], "unknown": 0}
+                parts.append(current)
+            elif current is not None:
+                current["end"] = event[1]
+                current = None
+        elif current is None:
+            if event[0] in ("frame", "unknown"):
+                raise MeasureError(f"{event[0]} at {event[1]} ns while por is high")
+        elif event[0] == "edge":
+            current["edges"].append(event[1])
+        elif event[0] == "window":
+            current["windows"].append(event[1])
+        elif event[0] == "frame":
+            current["frames"].append(event[2:])
+        else:
+            current["unknown"] += 1
+    if not parts:
+        raise MeasureError("por was never released")
+    return parts
+
+
+def expected_sequences(edges, windows, end):
+    # every frame sequence that the handshake may give, as lists of (code, optional)
+    results = []
+
+    def optional(due):
+        return due + FRAME_NS > end
+
+    def code(first, load):
+        return min(load + 1 - first, FULL_SCALE)
+
+    def walk(k, first, load, frames):
+        if k == len(windows):
+            frames = list(frames)
+            if load is not None and load < len(edges):
+                frames.append((code(first, load), optional(edges[load] + HANDSHAKE_NS)))
+            results.append(frames)
+            return
+        window = windows[k]
+        if load is not None:
+            served = edges[load] if load < len(edges) else float("inf")
+            if served < window - HANDSHAKE_NS:
+                choices = [True]
+            elif served >= window:
+                choices = [False]
+            else:
+                choices = [True, False]
+            for arrived in choices:
+                if arrived:
+                    issue(k, load + 1, frames + [(code(first, load), optional(window))])
+                else:
+                    walk(k + 1, first, load, frames + [(0, optional(window))])
+        else:
+            issue(k, first, frames)
+
+    def issue(k, first, frames):
+        window = windows[k]
+        before = sum(1 for edge in edges if edge <= window - GUARD_NS)
+        around = sum(1 for edge in edges if edge <= window + GUARD_NS)
+        for seen in range(before, around + 1):
+            walk(k + 1, first, seen + LOAD_EDGE - 1, frames)
+
+    walk(0, 0, None, [])
+    return results
+
+
+def mismatches(expected, observed):
+    count = 0
+    for index, (code, optional) in enumerate(expected):
+        if index < len(observed):
+            count += observed[index] != code
+        elif not optional:
+            count += 1
+    return count + max(0, len(observed) - len(expected))
+
+
+def check_case(name, events_path, stop_ns):
+    failures = 0
+    observed_all, expected_all = [], []
+    for part in segments(read_events(events_path), stop_ns):
+        frames = part["frames"]
+        failures += part["unknown"] + sum(1 for frame in frames if frame[1] != FRAME_BITS)
+        observed = [frame[0] for frame in frames]
+        choices = expected_sequences(part["edges"], part["windows"], part["end"])
+        best = min(choices, key=lambda sequence: mismatches(sequence, observed))
+        failures += mismatches(best, observed)
+        observed_all.append(observed)
+        expected_all.append([code for code, optional in best])
+    print(f"{name} codes " + " / ".join(" ".join(map(str, codes)) for codes in observed_all))
+    print(f"{name} expected " + " / ".join(" ".join(map(str, codes)) for codes in expected_all))
+    print(f"{name} failures {failures}")
+    return failures
+
+
+def run_bench(folder, cases):
+    model = MODEL.resolve()
+    if not model.is_file():
+        raise MeasureError(f"{MODEL} is not built")
+    bench = compile_bench(folder, "counter_bench", [BENCH, RTL])
+
+    def one(case):
+        events = simulate(folder / case["name"], case, bench, model)
+        return case["name"], events, seconds(case["stop"]) * 1e9
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = list(pool.map(one, cases))
+    return sum(check_case(*run) for run in runs)
+
+
+def run_reset_test(folder):
+    test = compile_bench(folder, "reset_test", [RESET_TEST, RTL])
+    result = subprocess.run(["vvp", "-n", str(test)], cwd=folder, capture_output=True, text=True)
+    (folder / "reset_test.log").write_text(result.stdout + result.stderr)
+    found = re.findall(r"(?m)^unknown_outputs = (\d+)$", result.stdout)
+    if result.returncode or len(found) != 1:
+        raise MeasureError(f"the reset test did not finish, see {folder}/reset_test.log")
+    return int(found[0])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/counter/run")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(CASES) as table:
+        cases = list(csv.DictReader(table))
+    chosen = sys.argv[1:]
+    if chosen:
+        cases = [case for case in cases if case["name"] in chosen]
+        if len(cases) != len(chosen):
+            raise MeasureError(f"unknown case among {chosen}")
+    unknown = run_reset_test(folder)
+    failures = run_bench(folder, cases)
+    print(f"unknown_outputs = {unknown}")
+    print(f"failures = {failures}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"counter: {error}", file=sys.stderr)
+        sys.exit(1)
