@@ -67,7 +67,10 @@ def simulate(folder, case, bench, model):
     for line in text.splitlines():
         if re.search(r"(?i)\berror\b", line) and not SHIM_NOTE.search(line):
             raise MeasureError(f"ngspice reported an error in {folder}/run.log: {line[:200]}")
-    return folder / "counter_events.txt"
+    found = re.findall(r"(?m)^analog_edges (\S+)$", text)
+    if len(found) != 1:
+        raise MeasureError(f"no count of analog edges in {folder}/run.log")
+    return folder / "counter_events.txt", round(float(found[0]))
 
 
 def read_events(path):
@@ -75,12 +78,14 @@ def read_events(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         kind = fields[0] if fields else ""
-        if kind == "edge" and len(fields) == 2 or kind == "window" and len(fields) == 2 or kind == "unknown" and len(fields) == 2:
+        if kind in ("edge", "window", "unknown") and len(fields) == 2:
             events.append((kind, float(fields[1])))
         elif kind == "por" and len(fields) == 3 and fields[2] in ("0", "1"):
             events.append((kind, float(fields[1]), int(fields[2])))
-        elif kind == "frame" and len(fields) == 4 and fields[2].isdigit():
-            events.append((kind, float(fields[1]), int(fields[2]), int(fields[3])))
+        elif kind == "frame" and len(fields) == 4 and re.fullmatch(r"[0-9xXzZ]+", fields[2]):
+            # a code with unknown bits matches no expected code
+            code = int(fields[2]) if fields[2].isdigit() else -1
+            events.append((kind, float(fields[1]), code, int(fields[3])))
         else:
             raise MeasureError(f"{path}:{number} cannot be read: {line!r}")
     return events
@@ -169,10 +174,14 @@ def mismatches(expected, observed):
     return count + max(0, len(observed) - len(expected))
 
 
-def check_case(name, events_path, stop_ns):
-    failures = 0
+def check_case(name, events_path, analog_edges, stop_ns):
+    parts = segments(read_events(events_path), stop_ns)
+    # An fout pulse lost between the analog side and Icarus would vanish from both the
+    # counter and the bench's own count, so the two counts of edges are compared.
+    logged_edges = sum(len(part["edges"]) for part in parts)
+    failures = abs(analog_edges - logged_edges)
     observed_all, expected_all = [], []
-    for part in segments(read_events(events_path), stop_ns):
+    for part in parts:
         frames = part["frames"]
         failures += part["unknown"] + sum(1 for frame in frames if frame[1] != FRAME_BITS)
         observed = [frame[0] for frame in frames]
@@ -183,6 +192,7 @@ def check_case(name, events_path, stop_ns):
         expected_all.append([code for code, optional in best])
     print(f"{name} codes " + " / ".join(" ".join(map(str, codes)) for codes in observed_all))
     print(f"{name} expected " + " / ".join(" ".join(map(str, codes)) for codes in expected_all))
+    print(f"{name} edges {logged_edges} in Icarus, {analog_edges} in ngspice")
     print(f"{name} failures {failures}")
     return failures
 
@@ -194,8 +204,8 @@ def run_bench(folder, cases):
     bench = compile_bench(folder, "counter_bench", [BENCH, RTL])
 
     def one(case):
-        events = simulate(folder / case["name"], case, bench, model)
-        return case["name"], events, seconds(case["stop"]) * 1e9
+        events, analog_edges = simulate(folder / case["name"], case, bench, model)
+        return case["name"], events, analog_edges, seconds(case["stop"]) * 1e9
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         runs = list(pool.map(one, cases))

@@ -33,8 +33,14 @@ abridge [fout por] [fout_digital por_digital] threshold
 abench [fout_digital por_digital] [sdo_digital frame_digital] bench
 .model bench d_cosim simulation="ivlng" sim_args=["counter_bench.vvp"]
 
-.save v(fout)
+.save v(fout) v(por)
 .control
 run
+* rising edges of fout while por is low, counted on the analog side
+let high = (v(fout) gt 0.9) * (v(por) lt 0.9)
+let points = length(high)
+let rising = pos(high[1,points-1] - high[0,points-2])
+let analog_edges = mean(rising) * (points - 1)
+echo "analog_edges $&analog_edges"
 .endc
 .end
