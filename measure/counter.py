@@ -28,6 +28,8 @@ GUARD_NS = 1.0
 # the code reaches the clock domain two to three cycles after its load edge
 HANDSHAKE_NS = 3 * CLOCK_NS
 FRAME_NS = (FRAME_BITS + 1) * CLOCK_NS
+# edges reach Icarus at ngspice's time points, up to one 100 ns step late
+END_NS = 200.0
 
 # ngspice's Icarus shim reports this when ngspice rejects a step that Icarus has passed; the
 # inputs then reach Icarus up to one step late, and the log holds the times that Icarus saw
@@ -68,9 +70,14 @@ def simulate(folder, case, bench, model):
         if re.search(r"(?i)\berror\b", line) and not SHIM_NOTE.search(line):
             raise MeasureError(f"ngspice reported an error in {folder}/run.log: {line[:200]}")
     found = re.findall(r"(?m)^analog_edges (\S+)$", text)
-    if len(found) != 1:
+    last = re.findall(r"(?m)^last_rise\s+=\s+(\S+)", text)
+    if len(found) != 1 or len(last) != 1:
         raise MeasureError(f"no count of analog edges in {folder}/run.log")
-    return folder / "counter_events.txt", round(float(found[0]))
+    analog_edges = round(float(found[0]))
+    # an edge this close to the end has not reached Icarus when the run stops
+    if seconds(case["stop"]) - float(last[0]) < END_NS * 1e-9:
+        analog_edges -= 1
+    return folder / "counter_events.txt", analog_edges
 
 
 def read_events(path):

@@ -42,5 +42,6 @@ let points = length(high)
 let rising = pos(high[1,points-1] - high[0,points-2])
 let analog_edges = mean(rising) * (points - 1)
 echo "analog_edges $&analog_edges"
+meas tran last_rise when v(fout)=0.9 rise=last
 .endc
 .end
