@@ -73,11 +73,9 @@ def simulate(folder, case, bench, model):
     last = re.findall(r"(?m)^last_rise\s+=\s+(\S+)", text)
     if len(found) != 1 or len(last) != 1:
         raise MeasureError(f"no count of analog edges in {folder}/run.log")
-    analog_edges = round(float(found[0]))
-    # an edge this close to the end has not reached Icarus when the run stops
-    if seconds(case["stop"]) - float(last[0]) < END_NS * 1e-9:
-        analog_edges -= 1
-    return folder / "counter_events.txt", analog_edges
+    # an edge this close to the end may not have reached Icarus when the run stops
+    late = seconds(case["stop"]) - float(last[0]) < END_NS * 1e-9
+    return folder / "counter_events.txt", round(float(found[0])), late
 
 
 def read_events(path):
@@ -181,12 +179,13 @@ def mismatches(expected, observed):
     return count + max(0, len(observed) - len(expected))
 
 
-def check_case(name, events_path, analog_edges, stop_ns):
+def check_case(name, events_path, analog_edges, late, stop_ns):
     parts = segments(read_events(events_path), stop_ns)
     # An fout pulse lost between the analog side and Icarus would vanish from both the
     # counter and the bench's own count, so the two counts of edges are compared.
     logged_edges = sum(len(part["edges"]) for part in parts)
-    failures = abs(analog_edges - logged_edges)
+    lost = analog_edges - logged_edges
+    failures = 0 if lost == 1 and late else abs(lost)
     observed_all, expected_all = [], []
     for part in parts:
         frames = part["frames"]
@@ -199,7 +198,7 @@ def check_case(name, events_path, analog_edges, stop_ns):
         expected_all.append([code for code, optional in best])
     print(f"{name} codes " + " / ".join(" ".join(map(str, codes)) for codes in observed_all))
     print(f"{name} expected " + " / ".join(" ".join(map(str, codes)) for codes in expected_all))
-    print(f"{name} edges {logged_edges} in Icarus, {analog_edges} in ngspice")
+    print(f"{name} edges {logged_edges} in Icarus, {analog_edges} in ngspice" + (", the last at the end" if late else ""))
     print(f"{name} failures {failures}")
     return failures
 
@@ -211,8 +210,8 @@ def run_bench(folder, cases):
     bench = compile_bench(folder, "counter_bench", [BENCH, RTL])
 
     def one(case):
-        events, analog_edges = simulate(folder / case["name"], case, bench, model)
-        return case["name"], events, analog_edges, seconds(case["stop"]) * 1e9
+        events, analog_edges, late = simulate(folder / case["name"], case, bench, model)
+        return case["name"], events, analog_edges, late, seconds(case["stop"]) * 1e9
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         runs = list(pool.map(one, cases))
