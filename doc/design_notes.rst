@@ -174,6 +174,18 @@ Failures met and their fixes
    * - layout script
      - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
      - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.
+   * - counter bench
+     - por, high from time zero, reached Icarus through d_cosim without an edge. The asynchronous clear never ran and the first code came out unknown.
+     - The bench's wrapper passes por to the counter through a 1 ns delay, which turns the level at time zero into an edge. The reset test starts por unknown, which gives the same edge.
+   * - counter bench
+     - With a print step of 20 ns, which is also ngspice's largest step, the first nine cases took 5.3 minutes of CPU. Most of it went to the exchanges between ngspice and Icarus at every step.
+     - A step of 100 ns, under the 135 ns half period at 10 uA. Over 2 ms at 2 uA and at 10 uA the edges were the same as with 20 ns, and the nine cases gave the same codes but one (7389 against 7390, the late code of idle_10u).
+   * - counter bench
+     - The first analog count of fout's edges read one more than Icarus in overload_10u. Subtracting an edge in the last 200 ns then read one fewer in steady_2u, because such an edge reaches Icarus in some runs and not in others.
+     - A difference of one is accepted only when ngspice's last rising edge lies in the last 200 ns of the run.
+   * - counter reset test
+     - The first draft added the two 1-bit flags in a 1-bit expression, so two unknown outputs would have printed 0. This was found on reading, before a run.
+     - Each flag is widened to int before the sum.
 
 Drawn input mirror
 ------------------
@@ -565,6 +577,113 @@ The block benches and the function bench were run once outside CI at four crossi
 
 Every block kept working at every point run. Three figures of the mirror miss there, all targets of the plan whose rows hold at the three corners. With its samples drawn at the slow corner the 2 uA ratio error reads -0.227%. At 125 C the 20 nA ratio error reads 0.547%, since the mirror's junction leakage is a larger share of 20 nA there, and the switch drop at 2 uA and 1.62 V reads 0.54 mV. The rows these feed hold in CI on the extracted core: the low end at 125 C within 0.86% of its line, the gain drift at most 0.44%, and the residual at most 0.11%. The three stay in signoff/pending as mirror_crossings. At ff, 125 C and a hot reset sum is still 5.2 to 5.7 mV from int_ref when the pulse ends. That offset starts every ramp from the same place, so it moves the gain at that corner by about 1%, and the gain drift row, which compares each corner with itself at 27 C, sees it (0.44% at most in CI). The function bench's spread is the capacitor's, 1.769 to 2.246 pF. The one-shot's width at the crossings is in the table under Timing path. The input pin through the select reaches 0.555 V at ss_cold, 6.4 mV above the mirror's own input. The mirror now settles at 20 nA in 153 us, against 110 us before its upper devices went to L = 4.
 
+Counter
+-------
+
+rtl/counter.sv counts the rising edges of fout in a domain clocked by fout and sends one 13-bit code for each window of 4096 cycles of the 1 MHz clock. por clears all 77 registers of both domains asynchronously, so reset needs no fout edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - input
+     - 1 MHz clock of the window divider and the serial output
+   * - por
+     - input
+     - power-on reset, active high, asynchronous clear of every register
+   * - fout
+     - input
+     - the converter's output, which clocks the counting domain
+   * - sdo
+     - output
+     - code, MSB first, one bit per clk cycle
+   * - frame
+     - output
+     - high during the 13 clk cycles that carry a code on sdo
+
+A 12-bit divider marks each window end, where the clock domain toggles a request. The request crosses into the fout domain through two flip-flops. The fout edge that finds it changed is the third after the toggle. That edge still counts in the closing window, loads the count, saturated at 8191, into the holding register and clears the count. The fout domain's copy of the request level is the acknowledge, which crosses back through two flip-flops. When it changes, the clock domain queues the holding register as a frame. The holding register stays still until the next request, so its bits cross without synchronisers. At 20 nA the load edge comes up to 300 us after the window end.
+
+A request is held until it is acknowledged. A window end that finds the last request unacknowledged, because fout has stopped, queues a zero frame and does not toggle again, since a second toggle would cancel the first and merge two windows. When fout runs again the pending request is served and its code goes out late as a frame of its own. Each window end therefore gives one frame, and below saturation the codes sum to the fout edges. Frames leave in the order they fall due. One frame is sent from the shift register while one more waits. Two frames fall due within one frame's time only around a window end, as a zero frame and a late code or as a late code and the next window's code, so one waiting place is enough.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - clk cycle after the frame is loaded
+     - frame
+     - sdo
+   * - 1
+     - high
+     - bit 12 (MSB)
+   * - 2 to 12
+     - high
+     - bits 11 to 1
+   * - 13
+     - high
+     - bit 0
+   * - 14
+     - low
+     - low
+
+sdo and frame come from flip-flops on the rising edge of clk and are read at the next rising edge. At least one low cycle of frame separates two frames, and sdo is low outside frames.
+
+The self-checking bench runs the converter's Verilog-A model in ngspice (benches/counter/counter.sp, with the sources of the function bench) and the counter in Icarus through d_cosim. Its wrapper, benches/counter/counter_bench.sv, makes the 1 MHz clock, receives the frames, and logs fout's edges, por, its own window ends and each frame. ``python3 -m measure.counter`` runs the cases of tests/cases/counter.csv, three at once, and splits each log at the releases of por. From the logged edges it builds the frame sequences that the handshake allows. A code holds the edges after the last load edge up to the third edge after its window end, saturated at 8191, and a window end whose request has not come back gives a zero. An fout edge within 1 ns of a window end, and a load edge less than 3 us before the next window end, may fall either way, and both readings are accepted. A frame that falls due within 14 us of the end of a run or of a por may be missing. Every other missing, extra or wrong code is a failure, as is a frame of other than 13 cycles or an unknown frame level. ngspice also counts fout's rising edges on the analog side while por is low. A pulse lost between ngspice and Icarus would drop out of the counter and the reference alike, so any difference from the edges that reached Icarus is a failure, save one edge in the last 200 ns of a run. The bench prints each case's codes, the expected codes and ``failures = N``.
+
+Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus shim then prints ``Error: time reversal``. The bench accepts that line and fails on any other error. Inputs then reach Icarus up to one step late, 89 ns at most in the run below, and the log holds the times that Icarus saw. fout's edges reach Icarus at ngspice's time points, up to one 100 ns step apart with the stand-in model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Case
+     - Input
+     - Codes
+   * - steady_20n
+     - 20 nA
+     - 44 41 41
+   * - steady_200n
+     - 200 nA
+     - 410 407 406
+   * - steady_2u
+     - 2 uA
+     - 3831 3828 3828
+   * - overload_10u
+     - 10 uA, about 15,170 edges a window
+     - 8191 8191 8191
+   * - idle_20n
+     - 20 nA, idle from 6.1 ms for three windows
+     - 44 0 0 20 21 41
+   * - idle_200n
+     - 200 nA, idle from 6.1 ms for two windows
+     - 410 0 198 209 406
+   * - idle_2u
+     - 2 uA, idle from 6.1 ms for two windows
+     - 3831 0 1864 1964 3828
+   * - idle_10u
+     - 10 uA, idle from 6.1 ms for two windows
+     - 8191 0 7389 7781 8191
+   * - queue_after_zero_2u
+     - 2 uA, idle from 6.1 ms to 1 us after the third window end
+     - 3831 0 1864 3827, the zero and the late code back to back
+   * - queue_after_late_2u
+     - 2 uA, idle from 6.1 ms to 10 us before the third window end
+     - 3831 1864 9 3828, the late code and the next code back to back
+   * - reset_2u
+     - 2 uA, por again from 6.1 ms for 20 us
+     - 3831, then 3831 3828 after the second release
+
+The first code of each run is about three edges longer than the rest because it runs from the release of por to the third edge after the window end. On commit 8451462 ``signoff sim signoff/converter.toml counter --corner tt`` printed failures = 0 and unknown_outputs = 0 in 32 s of wall time and 84 s of CPU, with every code as expected. model/converter.va had not landed on this branch, so that run used a stand-in Verilog-A model with the same ports, kept under build/ and not committed. Its fout follows f = I/(2 (C dV + I t_d)) with C dV = 1.0 pC and t_d = 35 ns from a phase state. The codes above are the stand-in's and are no measure of the converter's window-to-window scatter.
+
+The reset test, benches/counter/reset_test.sv in Icarus, starts por unknown, raises it at 100 ns and holds fout low through reset. After the release fout stays low for two and a half windows and then runs at 200 kHz for two windows. sdo and frame are watched from 5 ns after por rises, and ``unknown_outputs`` counts those that were ever X or Z. In scratch copies without the asynchronous clear of the count, of the shift register or of frame, one at a time, it printed unknown_outputs = 1 each time.
+
+The planted fault tests/faults/unheld_request.patch toggles the request at every window end, acknowledged or not. In a scratch copy of commit 8451462 (``git archive``, the stand-in model copied to build/model, the patch applied with ``patch -p1``) ``python3 -m measure.counter`` printed failures = 15. idle_200n read 410 0 407 406, so the 198 and 209 of two windows merged, idle_20n lost a frame, and queue_after_zero_2u read 3831 0 5691. A one-stage synchroniser, tried the same way on the bench of commit c7ca574 and not planted, read 409 for the first window of steady_200n and idle_200n where 410 was expected.
+
+``make counter`` compiles both benches with ``iverilog -g2012 -Wall`` and reads the counter with Yosys's read_slang. The bench compiles rtl/counter.sv into its own run folder, so a patched copy needs no build step. It needs build/model/converter.osdi and fails without it.
+
 Bench run times
 ---------------
 
@@ -609,3 +728,6 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
    * - timing_chain
      - one transient of the timing blocks alone
      - 140 (194 at ss_cold)
+   * - counter
+     - eleven cosimulations with the stand-in model, three at once, and the reset test
+     - 32 (84 of CPU)

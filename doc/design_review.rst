@@ -30,8 +30,8 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 4
      - With no load current fout stops, so a counter synchronised to fout loads no code, and fout-domain registers without a reset stay unknown through por.
      - high
-     - The counter is not built yet. Its description carries the asynchronous por clear, the toggle handshake and the zero code for idle windows.
-     - Pending (counter_bench, counter_reset).
+     - por clears every register of rtl/counter.sv asynchronously, in the fout domain too. The code returns to the 1 MHz domain by a toggle handshake, and a window end whose request is still unacknowledged gives a zero frame.
+     - Row counter_bench, with fout stopped across two window ends and restarted at 200 nA, 2 uA and 10 uA, and across three at 20 nA. Row counter_reset, with fout held low through reset. Both met at tt on a stand-in model of the converter (design notes, Counter).
    * - 5
      - Guarding the reset switch was credited with two decades, but at 125 C a 6 mV offset leaves 16% of the unguarded leakage.
      - medium
@@ -55,8 +55,8 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 9
      - The counter loses or merges counts when fout stops inside a window and an even number of window ends pass unseen.
      - high
-     - Not built yet. The counter's description holds each window-end request until the fout domain acknowledges it and sends a late code as a frame of its own.
-     - Pending (counter_bench, with fout stopped inside a window).
+     - Each window-end request is held until the fout domain acknowledges it, and the late code goes out as a frame of its own.
+     - Row counter_bench, with its idle cases. The planted fault tests/faults/unheld_request.patch, a request toggled at every window end, fails it.
    * - 10
      - The mirror's threshold mismatch in weak inversion gives a ratio error that varies as 1/T, which the drift budget and the drift bench leave out.
      - high
