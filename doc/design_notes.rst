@@ -631,7 +631,7 @@ A request is held until it is acknowledged. A window end that finds the last req
 
 sdo and frame come from flip-flops on the rising edge of clk and are read at the next rising edge. At least one low cycle of frame separates two frames, and sdo is low outside frames.
 
-The self-checking bench runs the converter's Verilog-A model in ngspice (benches/counter/counter.sp, with the sources of the function bench) and the counter in Icarus through d_cosim. Its wrapper, benches/counter/counter_bench.sv, makes the 1 MHz clock, receives the frames, and logs fout's edges, por, its own window ends and each frame. ``python3 -m measure.counter`` runs the cases of tests/cases/counter.csv, three at once, and splits each log at the releases of por. From the logged edges it builds the frame sequences that the handshake allows. A code holds the edges after the last load edge up to the third edge after its window end, saturated at 8191, and a window end whose request has not come back gives a zero. An fout edge within 1 ns of a window end, and a load edge less than 3 us before the next window end, may fall either way, and both readings are accepted. A frame that falls due within 14 us of the end of a run or of a por may be missing. Every other missing, extra or wrong code is a failure, as is a frame of other than 13 cycles or an unknown frame level. ngspice also counts fout's rising edges on the analog side while por is low. A pulse lost between ngspice and Icarus would drop out of the counter and the reference alike, so any difference from the edges that reached Icarus is a failure, save one edge in the last 200 ns of a run. The bench prints each case's codes, the expected codes and ``failures = N``.
+The self-checking bench runs the converter's Verilog-A model in ngspice (benches/counter/counter.sp, with the sources of the function bench) and the counter in Icarus through d_cosim. Its wrapper, benches/counter/counter_bench.sv, makes the 1 MHz clock, receives the frames, and logs fout's edges, por, its own window ends and each frame. ``python3 -m measure.counter`` runs the cases of tests/cases/counter.csv, three at once, and splits each log at the releases of por. From the logged edges it builds the frame sequences that the handshake allows. A code holds the edges after the last load edge up to the third edge after its window end, saturated at 8191, and a window end whose request has not come back gives a zero. An fout edge within 1 ns of a window end, and a load edge less than 3 us before the next window end, may fall either way, and both readings are accepted. A frame that falls due within 14 us of the end of a run or of a por may be missing. Every other missing, extra or wrong code is a failure, as is a frame of other than 13 cycles or an unknown frame level. ngspice also counts fout's rising edges on the analog side while por is low. A pulse lost between ngspice and Icarus would drop out of the counter and the reference alike, so any difference from the edges that reached Icarus is a failure, save one edge in the last 200 ns of a run. The bench prints each case's codes, the expected codes and ``failures = N``. Known-answer tests in tests/test_counter.py feed the checker synthetic logs, among them a code one edge off, a missing, extra or short frame, two merged windows and an edge lost before Icarus, and each must fail.
 
 Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus shim then prints ``Error: time reversal``. The bench accepts that line and fails on any other error. Inputs then reach Icarus up to one step late, 89 ns at most in the run below, and the log holds the times that Icarus saw. fout's edges reach Icarus at ngspice's time points, up to one 100 ns step apart with the stand-in model.
 
