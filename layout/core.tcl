@@ -82,6 +82,18 @@ proc track {y x1 x2} {
     paint metal2
 }
 
+# track heights by net and channel, from rows of channel, first height, step and nets in order
+proc stack {channels} {
+    set tracks [dict create]
+    foreach {channel y step nets} $channels {
+        foreach net $nets {
+            dict set tracks $net $channel $y
+            incr y $step
+        }
+    }
+    return $tracks
+}
+
 # a vertical met3 strap joining tracks at the heights given, with a via on each
 proc strap {x heights} {
     set low [tcl::mathfunc::min {*}$heights]
@@ -92,6 +104,16 @@ proc strap {x heights} {
         box [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
         paint via2
     }
+}
+
+# strap positions by net, one step apart from x
+proc columns {x nets {step 150}} {
+    set straps [dict create]
+    foreach net $nets {
+        dict set straps $net $x
+        incr x $step
+    }
+    return $straps
 }
 
 # a port label on a shape already drawn in the top cell
@@ -105,6 +127,12 @@ proc pin {name layer x y} {
 proc name {net layer x y} {
     box $x $y [expr {$x + 20}] [expr {$y + 20}]
     label $net c $layer
+}
+
+# a port, or with kind name a probe label, at the net's first via on its track in the channel
+proc mark {tracks vias net channel {kind pin}} {
+    set x [lindex [dict get $vias "$net $channel"] 0]
+    $kind $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
 }
 
 proc integrator_cap {} {
@@ -163,27 +191,12 @@ proc wire {tracks vias straps} {
 proc reset_switch {} {
     # met2 tracks in four channels: nfet gates below the nfets, nfet sources and drains above them,
     # pfet sources and drains below the pfets, pfet gates above them
-    set tracks [dict create]
-    set height [dict create below -400 lower 3000 upper 4000 above 7500]
-    foreach {net channels} {
-        vss     {below lower}
-        pulse   {below above}
-        por     {below above}
-        gate_p  {below lower upper above}
-        gate_n  {below lower upper above}
-        sum     {lower upper}
-        mid     {lower upper}
-        ramp    {lower upper}
-        int_ref {lower}
-        norx    {upper}
-        vdd     {upper above}
-    } {
-        foreach channel $channels {
-            set y [dict get $height $channel]
-            dict set tracks $net $channel $y
-            dict set height $channel [expr {$channel eq "below" ? $y - 120 : $y + 120}]
-        }
-    }
+    set tracks [stack {
+        below -400 -120 {vss pulse por gate_p gate_n}
+        lower 3000  120 {vss gate_p gate_n sum mid ramp int_ref}
+        upper 4000  120 {gate_p gate_n sum mid ramp norx vdd}
+        above 7500  120 {pulse por gate_p gate_n vdd}
+    }]
 
     # nfets: the nor and inverter of the gate drive, then the switch; outer gate halves as two fingers
     set vias [row {
@@ -210,16 +223,11 @@ proc reset_switch {} {
 
     # straps joining the channels, the control inputs left of the rows and the rest right of them,
     # sum last before the capacitor and away from pulse
-    set straps [dict create pulse -300 por -450]
-    set x 3800
-    foreach net {gate_p gate_n vdd mid ramp sum vss} {
-        dict set straps $net $x
-        incr x 150
-    }
+    set straps [dict merge [columns -300 {pulse por} -150] [columns 3800 {gate_p gate_n vdd mid ramp sum vss}]]
     set heights [wire $tracks $vias $straps]
 
     # 650 fF from sum to vss: bottom plate on the vss strap in met3, top plate to the sum strap in met4
-    lassign [device xcomp sky130_fd_pr__cap_mim_m3_1 [expr {$x + 300}] 0 w 17.8 l 17.8] x1 y1 x2 y2
+    lassign [device xcomp sky130_fd_pr__cap_mim_m3_1 [expr {[dict get $straps vss] + 450}] 0 w 17.8 l 17.8] x1 y1 x2 y2
     set low [expr {$y1 + 600}]
     box [dict get $straps vss] [expr {$low - 37}] [expr {$x1 + 20}] [expr {$low + 37}]
     paint metal3
@@ -240,11 +248,9 @@ proc reset_switch {} {
 
     # ports on the tracks, and the gate drive named for the test-mode bench
     foreach {net channel} {sum lower ramp lower int_ref lower pulse below por below vdd above vss below} {
-        set x [lindex [dict get $vias "$net $channel"] 0]
-        pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+        mark $tracks $vias $net $channel
     }
-    set x [lindex [dict get $vias "gate_n below"] 0]
-    name gate_n metal2 [expr {$x - 10}] [expr {[dict get $tracks gate_n below] - 10}]
+    mark $tracks $vias gate_n below name
 }
 
 proc input_mirror {} {
@@ -254,20 +260,14 @@ proc input_mirror {} {
     # vss lies between the mirror's tracks and the phase generator's, and 5.7 um separate the upper drains
     # from the generator's gate tracks. swap beside in (1.5 fF) and phase_b near y (0.25 fF) had moved
     # 0.5 to 2 fC into out at each exchange, alternating in sign.
-    set tracks [dict create]
-    foreach {channel y step nets} {
+    set tracks [stack {
         upper_gates  -400  -120 {in vss}
         upper_drains 5700   120 {in out x y vss}
         lower_gates  8400  -120 {in vss phase_a phase_b swap swap_n nora norb delaya delayb}
         lower_drains 11500  120 {a b x y vss swap_n phase_a phase_b nora norb delaya delayb}
         pfet_drains  14300 -120 {vdd swap_n nora_stack nora delaya phase_a norb_stack norb delayb phase_b}
         pfet_gates   15500  120 {vdd swap phase_b nora swap_n phase_a norb delaya delayb}
-    } {
-        foreach net $nets {
-            dict set tracks $net $channel $y
-            incr y $step
-        }
-    }
+    }]
 
     # upper devices as eight fingers each, in ABBA order between dummies
     set upper {xdupper1 sky130_fd_pr__nfet_01v8_lvt 23 4 vss vss vss}
@@ -320,27 +320,21 @@ proc input_mirror {} {
     } 14800 14700 pfet_drains pfet_gates $tracks vdd $vias]
 
     # the mirror's straps left of the rows, the phase generator's right of them
-    set straps [dict create in -300 x -450 y -600 vss -750]
     set x 0
     dict for {key xs} $vias {
         set x [tcl::mathfunc::max $x {*}$xs]
     }
-    incr x 300
-    foreach net {swap swap_n phase_a phase_b nora norb delaya delayb vdd} {
-        dict set straps $net $x
-        incr x 150
-    }
+    set straps [dict merge [columns -300 {in x y vss} -150] \
+        [columns [expr {$x + 300}] {swap swap_n phase_a phase_b nora norb delaya delayb vdd}]]
     set heights [wire $tracks $vias $straps]
     dict for {net ys} $heights {strap [dict get $straps $net] $ys}
 
     # ports on the tracks, inner nets named for the bench's probes
     foreach {net channel} {in upper_gates out upper_drains swap lower_gates vdd pfet_gates vss upper_gates} {
-        set x [lindex [dict get $vias "$net $channel"] 0]
-        pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+        mark $tracks $vias $net $channel
     }
     foreach {net channel} {a lower_drains b lower_drains x upper_drains y upper_drains phase_a lower_gates phase_b lower_gates} {
-        set x [lindex [dict get $vias "$net $channel"] 0]
-        name $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+        mark $tracks $vias $net $channel name
     }
 }
 
@@ -376,31 +370,12 @@ proc centroid {count a b} {
 proc integrator_ota {} {
     # met2 tracks in four channels: nfet gates below the nfets, nfet sources and drains above them,
     # pfet sources and drains below the pfets, pfet gates and wells above them
-    set tracks [dict create]
-    set height [dict create below -400 lower 3000 upper 4400 above 13000]
-    foreach {net channels} {
-        vss    {below lower}
-        ncas   {below lower upper}
-        nref   {below lower upper}
-        mirror {below lower upper}
-        pcas   {lower upper above}
-        fold1  {lower upper}
-        fold2  {lower upper}
-        out    {lower upper}
-        vdd    {upper above}
-        ibias  {upper above}
-        tail   {upper above}
-        top1   {upper}
-        top2   {upper}
-        inp    {above}
-        inn    {above}
-    } {
-        foreach channel $channels {
-            set y [dict get $height $channel]
-            dict set tracks $net $channel $y
-            dict set height $channel [expr {$channel eq "below" ? $y - 120 : $y + 120}]
-        }
-    }
+    set tracks [stack {
+        below -400  -120 {vss ncas nref mirror}
+        lower 3000   120 {vss ncas nref mirror pcas fold1 fold2 out}
+        upper 4400   120 {ncas nref mirror pcas fold1 fold2 out vdd ibias tail top1 top2}
+        above 13000  120 {pcas vdd ibias tail inp inn}
+    }]
 
     # nfets: bias diodes, then the sinks and the cascodes, each pair of halves as A B B A
     set nfets {
@@ -443,19 +418,13 @@ proc integrator_ota {} {
 
     # straps right of the rows
     lassign [bounds] - - x2 -
-    set straps [dict create]
-    set x [expr {$x2 + 400}]
-    foreach net {vss ncas nref mirror pcas fold1 fold2 out vdd ibias tail} {
-        dict set straps $net $x
-        incr x 150
-    }
+    set straps [columns [expr {$x2 + 400}] {vss ncas nref mirror pcas fold1 fold2 out vdd ibias tail}]
     set heights [wire $tracks $vias $straps]
     dict for {net ys} $heights {strap [dict get $straps $net] $ys}
 
     # ports on their tracks
     foreach {net channel} {inp above inn above out lower ibias above vdd above vss below} {
-        set x [lindex [dict get $vias "$net $channel"] 0]
-        pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+        mark $tracks $vias $net $channel
     }
 }
 
@@ -493,15 +462,12 @@ proc channels {nfets pfets inward close} {
     set lower [expr {[um $widest_n] + 800}]
     set upper [expr {$lower + $pitch * [llength [dict get $uses lower]] + 400}]
     set row_p [expr {$upper + $pitch * [llength [dict get $uses upper]] + 500}]
-    set height [dict create below -400 lower $lower upper $upper above [expr {$row_p + [um $widest_p] + 900}]]
-    set tracks [dict create]
-    dict for {channel nets} $uses {
-        set y [dict get $height $channel]
-        foreach net $nets {
-            dict set tracks $net $channel $y
-            set y [expr {$channel eq "below" ? $y - $pitch : $y + $pitch}]
-        }
-    }
+    set above [expr {$row_p + [um $widest_p] + 900}]
+    set tracks [stack [list \
+        below -400   -$pitch [dict get $uses below] \
+        lower $lower $pitch  [dict get $uses lower] \
+        upper $upper $pitch  [dict get $uses upper] \
+        above $above $pitch  [dict get $uses above]]]
     return [list $tracks $row_p]
 }
 
@@ -549,9 +515,7 @@ proc transistors {nfets pfets ports {inward {}} {close {}}} {
     }
 
     foreach net $ports {
-        set channel [lindex [dict keys [dict get $tracks $net]] 0]
-        set x [lindex [dict get $vias "$net $channel"] 0]
-        pin $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+        mark $tracks $vias $net [lindex [dict keys [dict get $tracks $net]] 0]
     }
 }
 
@@ -597,8 +561,8 @@ proc comparator {} {
 proc oneshot {} {
     # The timer's devices come first in both rows, and xmd and xcap are turned over, gate to
     # the inner channel and source and drain to the outer one, so that the timing node stays
-    # off the outer channels and its strap is short. Every femtofarad there lengthens the pulse by about 3%. The drivers' wide
-    # devices are fingers of 6 um.
+    # off the outer channels and its strap is short. Every femtofarad there lengthens the pulse
+    # by about 3%. The drivers' wide devices are fingers of 6 um.
     transistors {
         xmr     sky130_fd_pr__nfet_01v8     0.42 0.5  timer     armed_n   vss
         xmd     sky130_fd_pr__nfet_01v8_lvt 0.84 2.5  sensed    timer     vss
