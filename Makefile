@@ -6,7 +6,9 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(shell sed -n 's/^foreach block {\(.*\)} {$$/\1/p' layout/core.tcl)
 
-.PHONY: setup transfer test known-answer layout pictures signoff pending blocks crossings drift-mismatch clean
+MODEL_SOURCE := model/converter.va
+
+.PHONY: setup transfer test known-answer model model-records layout pictures signoff pending blocks crossings drift-mismatch clean
 
 # system and python packages; the kit, ngspice and signoff come with the machine
 setup:
@@ -20,10 +22,16 @@ setup:
 transfer: setup
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
 
-test: setup known-answer layout signoff
+test: setup known-answer model layout signoff
 
 known-answer:
 	$(PYTHON) -m pytest -q tests
+
+model: build/model/converter.osdi
+
+build/model/converter.osdi: $(MODEL_SOURCE)
+	@mkdir -p build/model
+	openvaf $(MODEL_SOURCE) -o $@
 
 layout:
 	@mkdir -p build/layout
