@@ -77,9 +77,13 @@ class Parameters:
     cdv: float
     td: float
     leakage: float
+    width: float
 
     def spice(self):
-        return f".param model_cdv={self.cdv:.9g} model_td={self.td:.9g} model_leakage={self.leakage:.9g}\n"
+        return (
+            f".param model_cdv={self.cdv:.9g} model_td={self.td:.9g}"
+            f" model_leakage={self.leakage:.9g} model_width={self.width:.9g}\n"
+        )
 
 
 def environment(name):
@@ -147,7 +151,7 @@ def model_deck(title, header, parameters_file, control):
         f"{title}\n{header}\n.include {WRAPPER}\n.include {parameters_file}\n"
         ".subckt converter vdd vss iin itest tm int_ref comp_ref ibias por fout\n"
         "xmodel vdd vss iin itest tm int_ref comp_ref ibias por fout converter_model_top"
-        " cdv={model_cdv} td={model_td} leakage={model_leakage}\n.ends\n"
+        " cdv={model_cdv} td={model_td} leakage={model_leakage} width={model_width}\n.ends\n"
         f".include {ROOT / 'benches' / 'fixture.spice'}\n{control}"
     )
 
@@ -188,6 +192,7 @@ def derive(blocks):
         cdv=capacitance * swing / ratio,
         td=comparator_delay + oneshot_delay + oneshot_width + ota_share,
         leakage=leakage,
+        width=oneshot_width,
     )
     parts = {
         "capacitance_pf": capacitance * 1e12,

@@ -5,26 +5,22 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
     electrical vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, fout;
     electrical ramp, trip, pulse, elapsed, master, half;
 
-    // charge of one ramp referred to the input pin, dead time per ramp, and leakage drawn from
-    // the summing node, positive in the direction of the input current
-    parameter real cdv = 1.0e-12 from (0:inf);
-    parameter real td = 30e-9 from (0:inf);
-    parameter real leakage = 0;
+    // input charge of one ramp, dead time of one ramp, and leakage drawn from the summing node,
+    // positive in the direction of the input current; defaults from the model bench at tt
+    parameter real cdv = 999.79e-15 from (0:inf);
+    parameter real td = 33.233e-9 from (0:inf);
+    parameter real leakage = 0.99e-12;
+    parameter real width = 16.774e-9 from (0:inf);
 
-    // input pins sink their current at about the level of the mirror input
     parameter real vpin = 0.35;
     parameter real rpin = 1e3 from (0:inf);
     parameter real rbias = 300e3 from (0:inf);
-
-    // comparator hysteresis as a share of the ramp's swing
-    parameter real hysteresis = 1e-3 from (0:1);
-    parameter real settling = 0.2e-9 from (0:inf);
     parameter real rout = 1e3 from (0:inf);
+    parameter real hysteresis = 1e-3 from (0:0.1);
+    parameter real settling = 0.2e-9 from (0:inf);
 
-    // the states below are levels from 0 to 1 on nodes of 1 mS, so their currents stay far above abstol
-    real g, level, sharp, swing;
-    real supply, pin, test_pin, enable, reset, set, clear, expired, width;
-    real u, c, p, w, m, q, y, slope;
+    real g, supply, test, clear, selected, reset, expired, shown;
+    real ramp_level, tripped, pulsed, time_share, master_level, half_level;
 
     analog function real high;
         input x, spread;
@@ -32,7 +28,7 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
         high = 0.5 * (1 + tanh(x / spread));
     endfunction
 
-    // smoothstep from 0 to 1 as x goes from 0 to 1, exactly flat outside, so that closed gates leak nothing
+    // smoothstep from 0 to 1 as x goes from 0 to 1, flat outside, so that a closed gate passes nothing
     analog function real step;
         input x;
         real x, y;
@@ -43,54 +39,57 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
     endfunction
 
     analog begin
+        // The logic states are levels from 0 to 1 on nodes of 1 mS, so that their
+        // currents stand far above abstol.
         g = 1e-3;
-        level = 0.05;
-        sharp = hysteresis / 4;
         supply = V(vdd, vss);
-
-        u = V(ramp);
-        c = V(trip);
-        p = V(pulse);
-        w = V(elapsed);
-        m = V(master);
-        q = V(half);
+        ramp_level = V(ramp);
+        tripped = V(trip);
+        pulsed = V(pulse);
+        time_share = V(elapsed);
+        master_level = V(master);
+        half_level = V(half);
 
         // logic inputs
-        enable = step((V(tm, vss) / max(supply, 0.1) - 0.3) / 0.4);
+        test = step((V(tm, vss) / max(supply, 0.1) - 0.3) / 0.4);
         clear = step((V(por, vss) / max(supply, 0.1) - 0.3) / 0.4);
 
-        // input pins and the selected current
-        pin = (V(iin, vss) - vpin) / rpin;
-        test_pin = (V(itest, vss) - vpin) / rpin;
-        I(iin, vss) <+ pin;
-        I(itest, vss) <+ test_pin;
+        // input pins
+        I(iin, vss) <+ (V(iin, vss) - vpin) / rpin;
+        I(itest, vss) <+ (V(itest, vss) - vpin) / rpin;
+        selected = ((1 - test) * (V(iin, vss) - vpin) + test * (V(itest, vss) - vpin)) / rpin;
         I(ibias, vss) <+ V(ibias, vss) / rbias;
         I(int_ref, vss) <+ 1e-12 * V(int_ref, vss);
         I(comp_ref, vss) <+ 1e-12 * V(comp_ref, vss);
         I(tm, vss) <+ 1e-12 * V(tm, vss);
         I(por, vss) <+ 1e-12 * V(por, vss);
 
-        // ramp, reset while the pulse or por is high, floored where the OTA would saturate
-        reset = step((p - 0.2) / 0.6) + clear - step((p - 0.2) / 0.6) * clear;
-        I(ramp) <+ cdv * ddt(u) - ((1 - enable) * pin + enable * test_pin + leakage)
-                   + reset * cdv * u / settling + g * 0.5 * (sqrt((u + 0.6) * (u + 0.6) + 1e-12) - (u + 0.6));
+        // ramp as a share of the swing, reset while the pulse or por is high
+        // The last term floors the ramp at -0.6, where the OTA would saturate with no input.
+        reset = 1 - (1 - step((pulsed - 0.2) / 0.6)) * (1 - clear);
+        I(ramp) <+ cdv * ddt(ramp_level) - (selected + leakage) + reset * cdv * ramp_level / settling
+                   + g * 0.5 * (sqrt((ramp_level + 0.6) * (ramp_level + 0.6) + 1e-12) - (ramp_level + 0.6));
 
         // comparator, its threshold lowered by the hysteresis once tripped
-        I(trip) <+ g * settling * ddt(c) + g * (c - (1 - clear) * high(u - 1 + hysteresis * c, sharp));
+        // A spread of a quarter of the hysteresis keeps the loop gain near 2, which trips cleanly
+        // without steps of picoseconds.
+        I(trip) <+ g * settling * ddt(tripped)
+                   + g * (tripped - (1 - clear) * high(ramp_level - 1 + hysteresis * tripped, hysteresis / 4));
 
-        // one-shot, set by the trip and cleared when its elapsed has run for the pulse width
-        width = td;
-        expired = high(w - 1, 0.005);
-        set = c;
-        I(pulse) <+ g * settling * ddt(p) + g * (p - (1 - clear) * high(set + p - 2 * expired - 0.5, 0.15));
-        I(elapsed) <+ g * width * ddt(w) - g * (step((p - 0.5) / 0.3) - step((0.2 - p) / 0.1) * w * width / settling);
+        // one-shot as a latch set by the trip and cleared once its timer has run for td
+        expired = high(time_share - 1, 0.005);
+        I(pulse) <+ g * settling * ddt(pulsed)
+                    + g * (pulsed - (1 - clear) * high(tripped + pulsed - 2 * expired - 0.5, 0.15));
+        I(elapsed) <+ g * td * ddt(time_share)
+                      - g * (step((pulsed - 0.5) / 0.3) - step((0.2 - pulsed) / 0.1) * time_share * td / settling);
 
         // divide by two, the master open while the pulse is low and the slave while it is high
-        I(master) <+ g * settling * ddt(m) + g * step((0.3 - p) / 0.2) * (m - (1 - q));
-        I(half) <+ g * settling * ddt(q) + g * step((p - 0.7) / 0.2) * (q - m) + g * clear * q;
+        I(master) <+ g * settling * ddt(master_level) + g * step((0.3 - pulsed) / 0.2) * (master_level - (1 - half_level));
+        I(half) <+ g * settling * ddt(half_level) + g * step((pulsed - 0.7) / 0.2) * (half_level - master_level)
+                   + g * clear * half_level;
 
-        // output, the pulse itself in test_pin mode
-        y = enable * p + (1 - enable) * q;
-        I(fout, vss) <+ (V(fout, vss) - supply * y) / rout;
+        // output, in test mode the first width of the pulse
+        shown = pulsed * step((width / td - time_share) / 0.02 + 0.5);
+        I(fout, vss) <+ (V(fout, vss) - supply * (test * shown + (1 - test) * half_level)) / rout;
     end
 endmodule
