@@ -19,7 +19,7 @@ setup:
 		command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "the sky130A kit is not under PDK_ROOT"; exit 1; }
 
-transfer: setup
+transfer: setup model
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
 
 test: setup known-answer model layout signoff
@@ -32,6 +32,17 @@ model: build/model/converter.osdi
 build/model/converter.osdi: $(MODEL_SOURCE)
 	@mkdir -p build/model
 	openvaf $(MODEL_SOURCE) -o $@
+
+# the model's transfer at every corner and a load step, with each corner's parameters from the model bench, outside CI
+RECORD_CORNERS := tt ss_cold ff_hot
+
+model-records: model layout
+	@mkdir -p build/records
+	@for corner in $(RECORD_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; \
+		cp build/signoff/converter.sim.model/spec/model/$$corner/parameters.spice build/records/parameters_$$corner.spice; \
+		echo "build/records/parameters_$$corner.spice: $(SIGNOFF) sim $(CONFIG) model --corner $$corner"; done
+	$(PYTHON) -m measure.records build/records $(RECORD_CORNERS)
 
 layout:
 	@mkdir -p build/layout
@@ -50,13 +61,13 @@ signoff:
 
 BLOCK_BENCHES = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' signoff/fragments/blocks_*.toml)
 
-blocks: setup
+blocks: setup model
 	@for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # slow and cold, fast and hot at low supply, and the passives against the transistors, outside CI
 CROSSINGS := signoff/crossings/converter.toml
 
-crossings: setup layout
+crossings: setup model layout
 	@for bench in $(BLOCK_BENCHES) function; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold || exit 1; \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=125 --at vdd=1.62 || exit 1; \
@@ -64,7 +75,7 @@ crossings: setup layout
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner ff_hot_rc_high || exit 1; done
 
 # gain drift of 30 mismatch samples at every point of gain_drift, outside CI
-drift-mismatch: setup
+drift-mismatch: setup model
 	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 30 --at temp=-40,125 --at vdd=1.62,1.98
 	$(PYTHON) -m measure.sweep build/signoff/converter.sim.drift/spec/drift gain_drift_pct 1.5
 

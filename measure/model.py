@@ -233,7 +233,7 @@ def low_end(line_points, low_points):
     return abs((line.charge / current + line.dead_time) / half - 1) * 100
 
 
-def run(folder, header, netlist, vdd):
+def run(folder, header, netlist, corner, temp, vdd):
     level = float(vdd) / 2
     blocks = {}
     for name, path in BLOCKS.items():
@@ -243,7 +243,7 @@ def run(folder, header, netlist, vdd):
             blocks["mirror"] = mirror_outputs(log_text, f"{folder / name}/run.log")
     parameters, parts = derive(blocks)
     parameters_file = folder / "parameters.spice"
-    parameters_file.write_text(parameters.spice())
+    parameters_file.write_text(f"* corner {corner} temp {temp} vdd {vdd}\n" + parameters.spice())
 
     simulate(folder / "model_line", model_deck("model at 200 nA and 2 uA", header, parameters_file, MODEL_LINE), model=True)
     simulate(folder / "model_low", model_deck("model at 5 nA", header, parameters_file, MODEL_LOW), model=True)
@@ -272,10 +272,10 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist = environment("SIGNOFF_NETLIST")
-        vdd = environment("SIGNOFF_VDD")
+        corner, temp, vdd = (environment(f"SIGNOFF_{name}") for name in ("CORNER", "TEMP", "VDD"))
         if not OSDI.is_file():
             raise MeasureError(f"{OSDI} is missing, run make model")
-        results = run(folder, header, netlist, vdd)
+        results = run(folder, header, netlist, corner, temp, vdd)
     except (MeasureError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
