@@ -174,6 +174,24 @@ Failures met and their fixes
    * - layout script
      - Transistor rows placed at their bounds overlapped by the guard ring's well margin, and the pfet and nfet stubs of one channel met where their columns lined up, shorting sum to mid.
      - Each device starts where the last one's bounds end, and the nfet and pfet sources and drains go to tracks of their own channels, joined by met3 straps.
+   * - model
+     - Every logic threshold of the first model divided by V(vdd, vss). The first Newton step of the operating point starts from zero volts, so the model returned NaN and the operating point failed.
+     - Thresholds divide by max(V(vdd, vss), 0.1 V).
+   * - model
+     - At the default trtol the trapezoidal rule stepped 25 ns across the reset pulse, and the latch states rang between -0.8 and 1.75. $bound_step compiles under OpenVAF but did not change a single step in ngspice.
+     - Model runs take the project's reltol = 1e-5 and trtol = 1 (or method = gear), which the wrapper states.
+   * - model
+     - A comparator whose tanh spread was a hundredth of its hysteresis had a loop gain near 50. The solver then took steps of picoseconds through each trip, 480,000 time points for 20 us.
+     - A spread of a quarter of the hysteresis, a loop gain near 2.
+   * - model
+     - The one-shot's timer was cleared as soon as the latch fell below half, which is also where the latch holds. The pulse relaxed between 0.5 and 1 for good.
+     - The timer runs while the latch is above 0.5 and clears only below 0.2.
+   * - model
+     - Gates made of tanh leak through their tails. With por low, the reset gate still drew 75 pA from the ramp, and the model at 5 nA ran 0.84% slower than C dV / I + t_d.
+     - Gates are smoothsteps, flat outside their range. The 5 nA half period is now within 0.035% of C dV / I + t_d.
+   * - model bench
+     - The OTA figures came first from the OTA's own block deck, whose AC sweeps took 82 of the bench's 136 s.
+     - benches/model/ota.sp holds only the operating point and the transconductance sweep.
 
 Drawn input mirror
 ------------------
@@ -565,6 +583,91 @@ The block benches and the function bench were run once outside CI at four crossi
 
 Every block kept working at every point run. Three figures of the mirror miss there, all targets of the plan whose rows hold at the three corners. With its samples drawn at the slow corner the 2 uA ratio error reads -0.227%. At 125 C the 20 nA ratio error reads 0.547%, since the mirror's junction leakage is a larger share of 20 nA there, and the switch drop at 2 uA and 1.62 V reads 0.54 mV. The rows these feed hold in CI on the extracted core: the low end at 125 C within 0.86% of its line, the gain drift at most 0.44%, and the residual at most 0.11%. The three stay in signoff/pending as mirror_crossings. At ff, 125 C and a hot reset sum is still 5.2 to 5.7 mV from int_ref when the pulse ends. That offset starts every ramp from the same place, so it moves the gain at that corner by about 1%, and the gain drift row, which compares each corner with itself at 27 C, sees it (0.44% at most in CI). The function bench's spread is the capacitor's, 1.769 to 2.246 pF. The one-shot's width at the crossings is in the table under Timing path. The input pin through the select reaches 0.555 V at ss_cold, 6.4 mV above the mirror's own input. The mirror now settles at 20 nA in 153 us, against 110 us before its upper devices went to L = 4.
 
+Verilog-A model
+---------------
+
+model/converter.va models the converter with six continuous states, one node each. ``make model`` compiles it with OpenVAF into build/model/converter.osdi, which the [spice] osdi key loads. The ramp u is the capacitor's charge as a share of C dV. The comparator c is a tanh with hysteresis on a state of its own. The one-shot is a smooth latch p that a timer w clears after t_d, and the divide-by-2 is a master-slave pair m, q of smooth latches clocked by p. Nothing in it uses cross, timer, transition, idtmod or absdelay. With tau = 0.2 ns, h = 0.1% of the swing, H(x) = (1 + tanh x) / 2 and S a smoothstep that is flat outside 0 to 1, the states follow
+
+.. math::
+
+   C\,dV \frac{du}{dt} = I + I_{leak} - r\,C\,dV \frac{u}{\tau}, \qquad r = 1 - \left(1 - S\!\left(\tfrac{p - 0.2}{0.6}\right)\right)(1 - por)
+
+   \tau \frac{dc}{dt} = H\!\left(\frac{u - 1 + h\,c}{h/4}\right) - c
+
+   \tau \frac{dp}{dt} = H\!\left(\frac{c + p - 2e - 0.5}{0.15}\right) - p, \qquad e = H\!\left(\frac{w - 1}{0.005}\right)
+
+   t_d \frac{dw}{dt} = S\!\left(\frac{p - 0.5}{0.3}\right) - S\!\left(\frac{0.2 - p}{0.1}\right) \frac{t_d}{\tau} w
+
+   \tau \frac{dm}{dt} = S\!\left(\frac{0.3 - p}{0.2}\right)(1 - q - m), \qquad \tau \frac{dq}{dt} = S\!\left(\frac{p - 0.7}{0.2}\right)(m - q) - por\;q
+
+so that the half period is C dV / (I + I_leak) + t_d. fout is q, or in test mode p for its first ``width``, driven through 1 kOhm into the pin's load. por holds the ramp in reset and clears p, w and q. The pins iin and itest sink their current at 0.35 V through 1 kOhm. The ramp is reset for the whole dead time, so the model matches the transistors in its period and edges, not in the ramp's waveform during the dead time. model/converter_model.spice wraps the instance as ``converter_model_top`` with the same ports as the transistor subcircuit. The model needs reltol = 1e-5 and trtol = 1, which the project's [spice] options give, or method = gear. In a scratch run of the fixture with C dV = 1 pC and t_d = 30 ns, its own two-point line read 0.99972 pC and 30.27 ns, and its half period at 5 nA lay 0.035% from C dV / I + t_d.
+
+The bench ``model`` (measure/model.py) runs five block decks on the netlists that signoff hands over, writes the parameters to parameters.spice in its run folder, runs the model at 200 nA and 2 uA and at 5 nA, and runs benches/twopoint.sp on the transistors. Each parameter comes from these block figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Parameter
+     - Meaning
+     - Block runs
+   * - cdv
+     - Input charge of one ramp, C times the swing over the mirror ratio.
+     - C from benches/blocks/front_cap.sp, the swing 0.5 V plus the comparator's rising threshold above 0.9 V (benches/blocks/timing_comparator.sp) less the OTA's offset as a buffer (benches/model/ota.sp), the ratio the harmonic mean of the mirror's two phases, averaged over 200 nA and 2 uA (benches/model/summing.sp).
+   * - td
+     - Dead time of one ramp.
+     - The comparator's delay at 1 V/us, the one-shot's trip-to-pulse delay and width (benches/blocks/timing_oneshot.sp), and C/Gm, since sum sits I/Gm below int_ref while the ramp runs to comp_ref (Gm at 2 uA from benches/model/ota.sp).
+   * - leakage
+     - Current drawn from sum at zero input, positive in the direction of the input current.
+     - The mirror's output at zero input, extrapolated from 5 and 20 nA, plus what the open reset switch draws with ramp at 0.65 V (benches/model/summing.sp).
+   * - width
+     - Pulse on fout in test mode.
+     - The one-shot's width.
+
+The model's defaults are the tt figures. Each row below is one run of ``signoff sim signoff/converter.toml model --corner C`` on the extracted core, which also runs the row low_end_model at 85 C. The transistor columns are the two-point line of the same bench's transistor run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cdv
+     - Transistors' C dV
+     - td
+     - Transistors' t_d
+     - leakage
+     - error_pct
+     - low_end_error_pct at 85 C
+   * - tt
+     - 999.79 fC
+     - 996.17 fC
+     - 33.23 ns
+     - 34.20 ns
+     - 0.99 pA
+     - 0.317
+     - 0.214
+   * - ss_cold
+     - 1124.5 fC
+     - 1122.7 fC
+     - 33.37 ns
+     - 34.02 ns
+     - 0.65 pA
+     - 0.125
+     - 0.187
+   * - ff_hot
+     - 883.29 fC
+     - 879.95 fC
+     - 32.94 ns
+     - 33.94 ns
+     - 13.8 pA
+     - 0.325
+     - 0.276
+
+At every corner the model's C dV sits 0.2 to 0.4% above the transistors' and its t_d 0.6 to 1.0 ns below. The bench does not separate the sources of that difference. The switch's charge injection and the mirror's exchange charge are not among the parameters. At 85 C the leakage reads 10.6 pA at tt, 9.3 pA at ss_cold and 13.8 pA at ff_hot, and the model's 5 nA reading lies 0.19 to 0.28% off its own line.
+
+``make model-records`` runs the model bench at tt, ss_cold and ff_hot, keeps each corner's parameters as build/records/parameters_CORNER.spice, and writes the model's transfer at 14 currents from 5 nA to 2 uA as build/records/transfer_CORNER.csv, with the line fitted from 20 nA up and the residual of each reading. It also writes build/records/load_step.csv, the frequency of each fout period at tt while the input steps from 200 nA to 2 uA at 40 us. It prints the run behind each file.
+
+The fault tests/faults/oneshot_timer_capacitor.patch sizes the one-shot's timing capacitor at W = 2.2 in the schematic and the layout alike. That is 1.67 scaled by the 1.33 by which the schematic alone runs short (12.4 to 12.9 ns against 16.8 ns), the slip of sizing the timer without the 9.6 fF of its drawn node. It was checked in a scratch copy of the project with the patch applied and ``make model layout``. There ``signoff sim -j 2 signoff/converter.toml timing_oneshot --corner tt`` read a width of 19.55 ns against 16.77 ns on the clean design, so row oneshot_width missed its limit of 18.75 ns. The model bench on the same copy (``signoff sim -j 2 signoff/converter.toml model --corner tt``) read a td of 36.01 ns against 33.23 ns and still agreed with the transistors to 0.317%. ``signoff run signoff/converter.toml --only faults -j 2 --out build/signoff/faults_check`` then ran each fault's row in its own patched copy. oneshot_width read 18.44 to 20.23 ns over the three corners and failed, and function_typical read 96.2% under the half capacitor and failed. That command also starts a run of every row on the clean design, which was stopped, so it reached no verdict on the faults check.
+
 Bench run times
 ---------------
 
@@ -609,3 +712,6 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
    * - timing_chain
      - one transient of the timing blocks alone
      - 140 (194 at ss_cold)
+   * - model
+     - five block decks, three model runs, the transistors' two-point deck
+     - 94 at tt, 97 at ff_hot, 61 of them the transistors' deck (extracted core)

@@ -81,7 +81,8 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | Command | What it does |
 |---|---|
 | `make transfer` | runs the main job, the converter's transfer at eight currents at the typical corner, and prints its residual, gain and t_d |
-| `make test` | passes the tests: the measurement code's known-answer tests, then the layout from its script, then `signoff run` on every configuration in signoff/, then prints the pending list |
+| `make test` | passes the tests: the measurement code's known-answer tests, then the Verilog-A model from its source, then the layout from its script, then `signoff run` on every configuration in signoff/, then prints the pending list |
+| `make model-records` | runs the model bench at tt, ss_cold and ff_hot, then writes the model's transfer from 5 nA to 2 uA at each corner and a load step from 200 nA to 2 uA as CSV files under build/records/, outside CI |
 
 `signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also names the parts not built yet. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last.
 
