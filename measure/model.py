@@ -35,41 +35,28 @@ BLOCKS = {
     "summing": "benches/model/summing.sp",
 }
 
-MODEL_LINE = """.param iset=200n itest_set=0 supply_start=1 supply_ramp=1n
-vtm tm 0 0
-vpor por 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-.save v(fout) i(vpin)
-
-.control
-set wr_singlescale
-set wr_vecnames
-alterparam iset = 200n
-reset
-tran 25n 44u
-wrdata point_0.dat v(fout) i(vpin)
-
-alterparam iset = 2u
-reset
-tran 3n 5.7u
-wrdata point_1.dat v(fout) i(vpin)
-.endc
-.end
+MODEL = """.include {wrapper}
+.include {parameters}
+.subckt converter vdd vss iin itest tm int_ref comp_ref ibias por fout
+xmodel vdd vss iin itest tm int_ref comp_ref ibias por fout converter_model_top
++ cdv={{model_cdv}} td={{model_td}} leakage={{model_leakage}} width={{model_width}}
+.ends
 """
 
-# 5 nA takes 200 us a ramp, so four ramps after por
-MODEL_LOW = """.param iset=5n itest_set=0 supply_start=1 supply_ramp=1n
+LOW = """.include {fixture}
+.param iset={current} itest_set=0 supply_start=1 supply_ramp=1n
 vtm tm 0 0
-vpor por 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vpor por 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 .save v(fout) i(vpin)
-
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100n 1.7m
+tran {step:.4g} {stop:.4g}
 wrdata point_0.dat v(fout) i(vpin)
 .endc
 .end
 """
+LOW_CURRENT = 5e-9
 
 
 @dataclass
@@ -141,24 +128,33 @@ def mirror_outputs(log_text, source):
     return outputs
 
 
-def block_deck(path, header, netlist):
+def deck(path, header, netlist):
+    """A project deck on signoff's header and netlist, its includes made absolute."""
     lines = (ROOT / path).read_text().splitlines()
     return f"{lines[0]}\n{header}\n.include {netlist}\n{include_paths(chr(10).join(lines[1:]))}\n"
 
 
-def model_deck(title, header, parameters_file, control):
-    return (
-        f"{title}\n{header}\n.include {WRAPPER}\n.include {parameters_file}\n"
-        ".subckt converter vdd vss iin itest tm int_ref comp_ref ibias por fout\n"
-        "xmodel vdd vss iin itest tm int_ref comp_ref ibias por fout converter_model_top"
-        " cdv={model_cdv} td={model_td} leakage={model_leakage} width={model_width}\n.ends\n"
-        f".include {ROOT / 'benches' / 'fixture.spice'}\n{control}"
-    )
+def model_deck(title, header, parameters_file, body):
+    """The converter model in place of the transistors, on signoff's header."""
+    model = MODEL.format(wrapper=WRAPPER, parameters=parameters_file)
+    return f"{title}\n{header}\n{model}{body}"
 
 
-def transistor_deck(header, netlist):
-    lines = (ROOT / "benches" / "twopoint.sp").read_text().splitlines()
-    return f"{lines[0]}\n{header}\n.include {netlist}\n{include_paths(chr(10).join(lines[1:]))}\n"
+def line_body():
+    """The transistors' two-point deck without its title and its converter."""
+    converter = f".include {ROOT / 'cells' / 'converter.spice'}\n"
+    body = include_paths("\n".join((ROOT / "benches" / "twopoint.sp").read_text().splitlines()[1:])) + "\n"
+    if body.count(converter) != 1:
+        raise MeasureError("benches/twopoint.sp does not include cells/converter.spice once")
+    return body.replace(converter, "")
+
+
+def low_body(parameters):
+    if LOW_CURRENT + parameters.leakage < LOW_CURRENT / 2:
+        raise MeasureError(f"a leakage of {parameters.leakage:.3g} A takes half the {LOW_CURRENT:.3g} A input")
+    # por, then seven ramps, which hold the four rising edges that the period needs
+    stop = 1e-6 + 7.5 * (parameters.cdv / (LOW_CURRENT + parameters.leakage) + parameters.td)
+    return LOW.format(fixture=ROOT / "benches" / "fixture.spice", current=LOW_CURRENT, step=stop / 4000, stop=stop)
 
 
 def derive(blocks):
@@ -237,7 +233,7 @@ def run(folder, header, netlist, corner, temp, vdd):
     level = float(vdd) / 2
     blocks = {}
     for name, path in BLOCKS.items():
-        log_text = simulate(folder / name, block_deck(path, header, netlist))
+        log_text = simulate(folder / name, deck(path, header, netlist))
         blocks[name] = figures(log_text, BLOCK_FIGURES[name], f"{folder / name}/run.log")
         if name == "summing":
             blocks["mirror"] = mirror_outputs(log_text, f"{folder / name}/run.log")
@@ -245,9 +241,9 @@ def run(folder, header, netlist, corner, temp, vdd):
     parameters_file = folder / "parameters.spice"
     parameters_file.write_text(f"* corner {corner} temp {temp} vdd {vdd}\n" + parameters.spice())
 
-    simulate(folder / "model_line", model_deck("model at 200 nA and 2 uA", header, parameters_file, MODEL_LINE), model=True)
-    simulate(folder / "model_low", model_deck("model at 5 nA", header, parameters_file, MODEL_LOW), model=True)
-    simulate(folder / "transistors", transistor_deck(header, netlist))
+    simulate(folder / "model_line", model_deck("model at 200 nA and 2 uA", header, parameters_file, line_body()), model=True)
+    simulate(folder / "model_low", model_deck("model at 5 nA", header, parameters_file, low_body(parameters)), model=True)
+    simulate(folder / "transistors", deck("benches/twopoint.sp", header, netlist))
 
     line = operating_points(folder / "model_line", skip=1, count=2, expected=2, level=level)
     low = operating_points(folder / "model_low", skip=1, count=2, expected=1, level=level)

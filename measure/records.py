@@ -13,7 +13,7 @@ import numpy as np
 
 from measure.edges import crossings
 from measure.fit import fit_line
-from measure.model import OSDI, ROOT, WRAPPER, simulate
+from measure.model import MODEL, OSDI, ROOT, WRAPPER, simulate
 from measure.post import operating_points
 from measure.waveform import MeasureError, load
 
@@ -21,16 +21,11 @@ CURRENTS = np.logspace(np.log10(5e-9), np.log10(2e-6), 14)
 FIT_LEAST = 20e-9
 STEP = (200e-9, 2e-6, 40e-6, 80e-6)
 
+# the project's [spice] options, which the model needs
 HEADER = """.options reltol=1e-5 trtol=1
 .temp {temp}
 .param vdd={vdd}
-.include {wrapper}
-.include {parameters}
-.subckt converter vdd vss iin itest tm int_ref comp_ref ibias por fout
-xmodel vdd vss iin itest tm int_ref comp_ref ibias por fout converter_model_top
-+ cdv={{model_cdv}} td={{model_td}} leakage={{model_leakage}} width={{model_width}}
-.ends
-.include {fixture}
+{model}.include {fixture}
 vtm tm 0 0
 vpor por 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 .save v(fout) i(vpin)
@@ -48,9 +43,8 @@ def conditions(parameters):
 
 
 def header(parameters, temp, vdd):
-    return HEADER.format(
-        temp=temp, vdd=vdd, wrapper=WRAPPER, parameters=parameters, fixture=ROOT / "benches" / "fixture.spice"
-    )
+    model = MODEL.format(wrapper=WRAPPER, parameters=parameters)
+    return HEADER.format(temp=temp, vdd=vdd, model=model, fixture=ROOT / "benches" / "fixture.spice")
 
 
 def transfer(folder, parameters):

@@ -134,3 +134,15 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_low_end_refuses_a_leakage_that_cancels_the_input():
+    with pytest.raises(MeasureError):
+        model.low_body(model.Parameters(cdv=1e-12, td=30e-9, leakage=-3e-9, width=16e-9))
+
+
+def test_model_runs_the_transistors_deck_without_its_converter():
+    body = model.line_body()
+    assert "converter.spice" not in body
+    assert "fixture.spice" in body
+    assert body.count("tran ") == 2
