@@ -178,7 +178,7 @@ Failures met and their fixes
      - Every logic threshold of the first model divided by V(vdd, vss). The first Newton step of the operating point starts from zero volts, so the model returned NaN and the operating point failed.
      - Thresholds divide by max(V(vdd, vss), 0.1 V).
    * - model
-     - At the default trtol the trapezoidal rule stepped 25 ns across the reset pulse, and the latch states rang between -0.8 and 1.75. $bound_step compiles under OpenVAF but did not change a single step in ngspice.
+     - At the default trtol the trapezoidal rule stepped 25 ns across the reset pulse, and the latch states rang between -0.8 and 1.75. $bound_step compiles under OpenVAF, but ngspice gave the same result to the last digit with it.
      - Model runs take the project's reltol = 1e-5 and trtol = 1 (or method = gear), which the wrapper states.
    * - model
      - A comparator whose tanh spread was a hundredth of its hysteresis had a loop gain near 50. The solver then took steps of picoseconds through each trip, 480,000 time points for 20 us.
@@ -189,6 +189,9 @@ Failures met and their fixes
    * - model
      - Gates made of tanh leak through their tails. With por low, the reset gate still drew 75 pA from the ramp, and the model at 5 nA ran 0.84% slower than C dV / I + t_d.
      - Gates are smoothsteps, flat outside their range. The 5 nA half period is now within 0.035% of C dV / I + t_d.
+   * - model
+     - ngspice shortened the step only where Newton failed, at the trip, and not at the end of the pulse. A step of 50 ns ran the ramp on through the end of the 33 ns pulse, and the model's period at 795 nA came out 2.6% short. With the step held at 20 ns or less it was within 0.04% of C dV / I + t_d at 5 nA, 200 nA, 795 nA and 2 uA.
+     - Every model run caps the step at 20 ns, and the wrapper says so.
    * - model bench
      - The OTA figures came first from the OTA's own block deck, whose AC sweeps took 82 of the bench's 136 s.
      - benches/model/ota.sp holds only the operating point and the transconductance sweep.
@@ -600,7 +603,7 @@ model/converter.va models the converter with six continuous states, one node eac
 
    \tau \frac{dm}{dt} = S\!\left(\frac{0.3 - p}{0.2}\right)(1 - q - m), \qquad \tau \frac{dq}{dt} = S\!\left(\frac{p - 0.7}{0.2}\right)(m - q) - por\;q
 
-so that the half period is C dV / (I + I_leak) + t_d. fout is q, or in test mode p for its first ``width``, driven through 1 kOhm into the pin's load. por holds the ramp in reset and clears p, w and q. The pins iin and itest sink their current at 0.35 V through 1 kOhm. The ramp is reset for the whole dead time, so the model matches the transistors in its period and edges, not in the ramp's waveform during the dead time. model/converter_model.spice wraps the instance as ``converter_model_top`` with the same ports as the transistor subcircuit. The model needs reltol = 1e-5 and trtol = 1, which the project's [spice] options give, or method = gear. In a scratch run of the fixture with C dV = 1 pC and t_d = 30 ns, its own two-point line read 0.99972 pC and 30.27 ns, and its half period at 5 nA lay 0.035% from C dV / I + t_d.
+so that the half period is C dV / (I + I_leak) + t_d. fout is q, or in test mode p for its first ``width``, driven through 1 kOhm into the pin's load. por holds the ramp in reset and clears p, w and q. The pins iin and itest sink their current at 0.35 V through 1 kOhm. The ramp is reset for the whole dead time, so the model matches the transistors in its period and edges, not in the ramp's waveform during the dead time. model/converter_model.spice wraps the instance as ``converter_model_top`` with the same ports as the transistor subcircuit. The model needs reltol = 1e-5 and trtol = 1, which the project's [spice] options give, or method = gear, and a step of at most 20 ns. In a scratch run of the fixture with C dV = 1 pC and t_d = 30 ns, its own two-point line read 0.99972 pC and 30.27 ns, and its half period at 5 nA lay 0.035% from C dV / I + t_d.
 
 The bench ``model`` (measure/model.py) runs five block decks on the netlists that signoff hands over, writes the parameters to parameters.spice in its run folder, runs the model at 200 nA and 2 uA and at 5 nA, and runs benches/twopoint.sp on the transistors. Each parameter comes from these block figures.
 

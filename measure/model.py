@@ -51,12 +51,16 @@ vpor por 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step:.4g} {stop:.4g}
+tran {step:.4g} {stop:.4g} 0 {maximum:.4g}
 wrdata point_0.dat v(fout) i(vpin)
 .endc
 .end
 """
 LOW_CURRENT = 5e-9
+
+# ngspice does not shorten the step at the end of the model's pulse, so a step longer than the dead
+# time lets the ramp run on through it. Steps of 50 ns put 2.6% on the period at 795 nA.
+MAXIMUM_STEP = 20e-9
 
 
 @dataclass
@@ -146,7 +150,10 @@ def line_body():
     body = include_paths("\n".join((ROOT / "benches" / "twopoint.sp").read_text().splitlines()[1:])) + "\n"
     if body.count(converter) != 1:
         raise MeasureError("benches/twopoint.sp does not include cells/converter.spice once")
-    return body.replace(converter, "")
+    body, count = re.subn(r"(?m)^tran (\S+) (\S+)$", rf"tran \1 \2 0 {MAXIMUM_STEP:.4g}", body.replace(converter, ""))
+    if count != 2:
+        raise MeasureError(f"benches/twopoint.sp has {count} plain tran lines, expected two")
+    return body
 
 
 def low_body(parameters):
@@ -154,7 +161,9 @@ def low_body(parameters):
         raise MeasureError(f"a leakage of {parameters.leakage:.3g} A takes half the {LOW_CURRENT:.3g} A input")
     # por, then seven ramps, which hold the four rising edges that the period needs
     stop = 1e-6 + 7.5 * (parameters.cdv / (LOW_CURRENT + parameters.leakage) + parameters.td)
-    return LOW.format(fixture=ROOT / "benches" / "fixture.spice", current=LOW_CURRENT, step=stop / 4000, stop=stop)
+    return LOW.format(
+        fixture=ROOT / "benches" / "fixture.spice", current=LOW_CURRENT, step=stop / 4000, stop=stop, maximum=MAXIMUM_STEP
+    )
 
 
 def derive(blocks):

@@ -13,7 +13,7 @@ import numpy as np
 
 from measure.edges import crossings
 from measure.fit import fit_line
-from measure.model import MODEL, OSDI, ROOT, WRAPPER, simulate
+from measure.model import MAXIMUM_STEP, MODEL, OSDI, ROOT, WRAPPER, simulate
 from measure.post import operating_points
 from measure.waveform import MeasureError, load
 
@@ -54,7 +54,8 @@ def transfer(folder, parameters):
     for index, current in enumerate(CURRENTS):
         # por, then seven ramps, which hold the four rising edges that the period needs
         stop = 1e-6 + 7.5 * (values["cdv"] / current + values["td"])
-        lines += [f"alterparam iset = {current:.6g}", "reset", f"tran {stop / 4000:.4g} {stop:.4g}"]
+        step = min(stop / 4000, MAXIMUM_STEP)
+        lines += [f"alterparam iset = {current:.6g}", "reset", f"tran {step:.4g} {stop:.4g} 0 {MAXIMUM_STEP:.4g}"]
         lines.append(f"wrdata point_{index:02d}.dat v(fout) i(vpin)")
     lines += [".endc", ".end", ""]
     simulate(folder, "\n".join(lines), model=True)

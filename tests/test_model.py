@@ -145,4 +145,4 @@ def test_model_runs_the_transistors_deck_without_its_converter():
     body = model.line_body()
     assert "converter.spice" not in body
     assert "fixture.spice" in body
-    assert body.count("tran ") == 2
+    assert body.count(" 0 2e-08\n") == 2
