@@ -190,7 +190,7 @@ Failures met and their fixes
      - Gates made of tanh leak through their tails. With por low, the reset gate still drew 75 pA from the ramp, and the model at 5 nA ran 0.84% slower than C dV / I + t_d.
      - Gates are smoothsteps, flat outside their range. The 5 nA half period is now within 0.035% of C dV / I + t_d.
    * - model
-     - ngspice shortened the step only where Newton failed, at the trip, and not at the end of the pulse. A step of 50 ns ran the ramp on through the end of the 33 ns pulse, and the model's period at 795 nA came out 2.6% short. With the step held at 20 ns or less it was within 0.04% of C dV / I + t_d at 5 nA, 200 nA, 795 nA and 2 uA.
+     - ngspice shortened the step at the trip but not at the end of the pulse. A step of 50 ns ran the ramp on through the end of the 33 ns pulse, and the model's period at 795 nA came out 2.6% short. With the step held at 20 ns or less it was within 0.04% of C dV / I + t_d at 5 nA, 200 nA, 795 nA and 2 uA.
      - Every model run caps the step at 20 ns, and the wrapper says so.
    * - model bench
      - The OTA figures came first from the OTA's own block deck, whose AC sweeps took 82 of the bench's 136 s.
