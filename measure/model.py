@@ -22,6 +22,7 @@ WRAPPER = ROOT / "model" / "converter_model.spice"
 OSDI = ROOT / "build" / "model" / "converter.osdi"
 
 SWING = 0.5
+COMPARE_LEVEL = 0.9
 MIRROR_CURRENTS = {"5n": 5e-9, "20n": 20e-9, "200n": 200e-9, "2u": 2e-6}
 RATIO_CURRENTS = ("200n", "2u")
 LEAKAGE_CURRENTS = ("5n", "20n")
@@ -169,7 +170,7 @@ def low_body(parameters):
 def derive(blocks):
     """Model parameters and their parts from the block figures."""
     capacitance = blocks["capacitor"]["c_pf"] * 1e-12
-    comparator_offset = blocks["comparator"]["rising_threshold"] - 0.9
+    comparator_offset = blocks["comparator"]["rising_threshold"] - COMPARE_LEVEL
     ota_offset = blocks["ota"]["offset_mv"] * 1e-3
 
     # The swapped mirror spends one ramp in each phase, so its ratio is the harmonic mean of the two.
