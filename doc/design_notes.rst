@@ -627,7 +627,7 @@ The bench ``model`` (measure/model.py) runs five block decks on the netlists tha
      - Pulse on fout in test mode.
      - The one-shot's width.
 
-The model's defaults are the tt figures. Each row below is one run of ``signoff sim signoff/converter.toml model --corner C`` on the extracted core, which also runs the row low_end_model at 85 C. The transistor columns are the two-point line of the same bench's transistor run.
+The model's defaults are the tt figures. Each row below is one run of ``signoff sim signoff/converter.toml model --corner C`` at commit 4efb278 on the extracted core, as ``make model-records`` runs it. Each run also ran the row low_end_model at 85 C. The transistor columns are the two-point line of the same bench's transistor run.
 
 .. list-table::
    :header-rows: 1
@@ -667,7 +667,7 @@ The model's defaults are the tt figures. Each row below is one run of ``signoff 
 
 At every corner the model's C dV sits 0.2 to 0.4% above the transistors' and its t_d 0.6 to 1.0 ns below. The bench does not separate the sources of that difference. The switch's charge injection and the mirror's exchange charge are not among the parameters. At 85 C the leakage reads 10.6 pA at tt, 9.3 pA at ss_cold and 13.8 pA at ff_hot, and the model's 5 nA reading lies 0.19 to 0.28% off its own line.
 
-``make model-records`` runs the model bench at tt, ss_cold and ff_hot, keeps each corner's parameters as build/records/parameters_CORNER.spice, and writes the model's transfer at 14 currents from 5 nA to 2 uA as build/records/transfer_CORNER.csv, with the line fitted from 20 nA up and the residual of each reading. It also writes build/records/load_step.csv, the frequency of each fout period at tt while the input steps from 200 nA to 2 uA at 40 us. It prints the run behind each file.
+``make model-records`` runs the model bench at tt, ss_cold and ff_hot, keeps each corner's parameters as build/records/parameters_CORNER.spice, and writes the model's transfer at 14 currents from 5 nA to 2 uA as build/records/transfer_CORNER.csv, with the line fitted from 20 nA up and the residual of each reading. It also writes build/records/load_step.csv, the frequency of each fout period at tt while the input steps from 200 nA to 2 uA at 40 us. It prints the run behind each file. At commit 4efb278 the model's own line from 20 nA up read 500.26, 444.78 and 566.34 kHz/uA with t_d of 33.53, 33.67 and 33.34 ns at tt, ss_cold and ff_hot, and its 5 nA reading lay 0.024, 0.018 and 0.26% off that line. In the load step the first whole period after the step already reads the 2 uA frequency, 937.65 kHz.
 
 The fault tests/faults/oneshot_timer_capacitor.patch sizes the one-shot's timing capacitor at W = 2.2 in the schematic and the layout alike. That is 1.67 scaled by the 1.33 by which the schematic alone runs short (12.4 to 12.9 ns against 16.8 ns), the slip of sizing the timer without the 9.6 fF of its drawn node. It was checked in a scratch copy of the project with the patch applied and ``make model layout``. There ``signoff sim -j 2 signoff/converter.toml timing_oneshot --corner tt`` read a width of 19.55 ns against 16.77 ns on the clean design, so row oneshot_width missed its limit of 18.75 ns. The model bench on the same copy (``signoff sim -j 2 signoff/converter.toml model --corner tt``) read a td of 36.01 ns against 33.23 ns and still agreed with the transistors to 0.317%. ``signoff run signoff/converter.toml --only faults -j 2 --out build/signoff/faults_check`` then ran each fault's row in its own patched copy. oneshot_width read 18.44 to 20.23 ns over the three corners and failed, and function_typical read 96.2% under the half capacitor and failed. That command also starts a run of every row on the clean design, which was stopped, so it reached no verdict on the faults check.
 
@@ -717,4 +717,4 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
      - 140 (194 at ss_cold)
    * - model
      - five block decks, three model runs, the transistors' two-point deck
-     - 94 at tt, 97 at ff_hot, 61 of them the transistors' deck (extracted core)
+     - 97 at ff_hot, 61 of them the transistors' deck (extracted core)
