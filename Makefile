@@ -15,7 +15,7 @@ setup:
 	@if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
 		apt-get update -qq && apt-get install -y -qq make patch >/dev/null; fi
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice magic netgen klayout $(SIGNOFF); do \
+	@for tool in ngspice openvaf magic netgen klayout $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "the sky130A kit is not under PDK_ROOT"; exit 1; }
 

@@ -76,7 +76,7 @@ The table below is build/signoff/converter/spec/table.md as `signoff run signoff
 
 ## Use
 
-A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and the sign-off command `signoff`, which the project needs and does not install. The Makefile installs the rest (Debian and Python packages).
+A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngspice, OpenVAF, Magic, Netgen, KLayout and the sign-off command `signoff`, which the project needs and does not install. The Makefile installs the rest (Debian and Python packages).
 
 | Command | What it does |
 |---|---|
