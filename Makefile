@@ -8,7 +8,7 @@ DRAWN := $(shell sed -n 's/^foreach block {\(.*\)} {$$/\1/p' layout/core.tcl)
 
 MODEL_SOURCE := model/converter.va
 
-.PHONY: setup transfer test known-answer model model-records layout counter pictures signoff pending blocks crossings drift-mismatch flow flow-picture clean
+.PHONY: setup transfer test known-answer model model-records layout counter pictures signoff pending blocks crossings drift-mismatch flow flow-picture datasheet clean
 
 # system and python packages; the kit, ngspice and signoff come with the machine
 setup:
@@ -68,6 +68,11 @@ signoff:
 	@status=0; for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
 		$(SIGNOFF) run $$config || status=1; echo; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# plots of the last sign-off run and the model's records, for doc/datasheet.rst
+datasheet:
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r doc/requirements.txt
+	PYTHONPATH=. $(PYTHON) doc/figures.py
 
 BLOCK_BENCHES = $(shell awk '/^\[\[bench\]\]/ {bench = 1; next} bench && /^name = / {gsub(/"/, "", $$3); print $$3; bench = 0}' signoff/fragments/blocks_*.toml)
 

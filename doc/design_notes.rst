@@ -742,7 +742,7 @@ sdo and frame come from flip-flops on the rising edge of clk and are read at the
 
 The self-checking bench runs the converter's Verilog-A model in ngspice (benches/counter/counter.sp, with the sources of the function bench) and the counter in Icarus through d_cosim. Its wrapper, benches/counter/counter_bench.sv, makes the 1 MHz clock, receives the frames, and logs fout's edges, por, its own window ends and each frame. ``python3 -m measure.counter`` runs the cases of tests/cases/counter.csv, three at once, and splits each log at the releases of por. From the logged edges it builds the frame sequences that the handshake allows. A code holds the edges after the last load edge up to the third edge after its window end, saturated at 8191, and a window end whose request has not come back gives a zero. An fout edge within 1 ns of a window end, and a load edge less than 3 us before the next window end, may fall either way, and both readings are accepted. A frame that falls due within 14 us of the end of a run or of a por may be missing. Every other missing, extra or wrong code is a failure, as is a frame of other than 13 cycles or an unknown frame level. ngspice also counts fout's rising edges on the analog side while por is low. A pulse lost between ngspice and Icarus would drop out of the counter and the reference alike, so any difference from the edges that reached Icarus is a failure, save one edge in the last 200 ns of a run. The bench prints each case's codes, the expected codes and ``failures = N``. Known-answer tests in tests/test_counter.py feed the checker synthetic logs, among them a code one edge off, a missing, extra or short frame, two merged windows and an edge lost before Icarus, and each must fail.
 
-Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus shim then prints ``Error: time reversal``. The bench accepts that line and fails on any other error. Inputs then reach Icarus up to one step late, 89 ns at most in the run below, and the log holds the times that Icarus saw. fout's edges reach Icarus at ngspice's time points, up to one 100 ns step apart with the stand-in model.
+Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus shim then prints ``Error: time reversal``. The bench accepts that line and fails on any other error. Inputs then reach Icarus up to one step late, 89 ns at most in the run below, and the log holds the times that Icarus saw. fout's edges reach Icarus at ngspice's time points, up to one 100 ns step apart.
 
 .. list-table::
    :header-rows: 1
@@ -756,36 +756,36 @@ Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus s
      - 44 41 41
    * - steady_200n
      - 200 nA
-     - 410 407 406
+     - 413 410 410
    * - steady_2u
      - 2 uA
-     - 3831 3828 3828
-   * - overload_10u
-     - 10 uA, about 15,170 edges a window
+     - 4025 4026 4024
+   * - overload_5u
+     - 5 uA, above 8191 edges a window
      - 8191 8191 8191
    * - idle_20n
      - 20 nA, idle from 6.1 ms for three windows
      - 44 0 0 20 21 41
    * - idle_200n
      - 200 nA, idle from 6.1 ms for two windows
-     - 410 0 198 209 406
+     - 413 0 200 210 410
    * - idle_2u
      - 2 uA, idle from 6.1 ms for two windows
-     - 3831 0 1864 1964 3828
-   * - idle_10u
-     - 10 uA, idle from 6.1 ms for two windows
-     - 8191 0 7389 7781 8191
+     - 4025 0 1960 2064 4025
+   * - idle_5u
+     - 5 uA, idle from 6.1 ms for two windows
+     - 8191 0 4693 4950 8191
    * - queue_after_zero_2u
      - 2 uA, idle from 6.1 ms to 1 us after the third window end
-     - 3831 0 1864 3827, the zero and the late code back to back
+     - 4025 0 1960 4023, the zero and the late code back to back
    * - queue_after_late_2u
      - 2 uA, idle from 6.1 ms to 10 us before the third window end
-     - 3831 1864 9 3828, the late code and the next code back to back
+     - 4025 1960 10 4024, the late code and the next code back to back
    * - reset_2u
      - 2 uA, por again from 6.1 ms for 20 us
-     - 3831, then 3831 3828 after the second release
+     - 4025, then 4027 4025 after the second release
 
-The first code of each run is about three edges longer than the rest because it runs from the release of por to the third edge after the window end. On commit 8451462 ``signoff sim signoff/converter.toml counter --corner tt`` printed failures = 0 and unknown_outputs = 0 in 32 s of wall time and 84 s of CPU, with every code as expected. model/converter.va had not landed on this branch, so that run used a stand-in Verilog-A model with the same ports, kept under build/ and not committed. Its fout follows f = I/(2 (C dV + I t_d)) with C dV = 1.0 pC and t_d = 35 ns from a phase state. The codes above are the stand-in's and are no measure of the converter's window-to-window scatter.
+The first code of each run is about three edges longer than the rest because it runs from the release of por to the third edge after the window end. The table is from ``signoff sim signoff/converter.toml counter --corner tt`` on the merge of the model, counter and flow with the cases above (5 uA in place of the first draft's 10 uA), which printed failures = 0 and unknown_outputs = 0 in 352 s of wall time and 15 minutes of CPU, 6.6 of them in the kernel. The model runs here at its default parameters (tt) with the deck's 100 ns step and the simulator's default tolerances, not at the 20 ns step and tolerances that its agreement with the transistors needs, so its fout runs about 5% fast at 2 uA (4025 edges a window against the 3842 of its line). The check compares each code with the model's own edges and does not depend on that. With the model's tolerances the run took more than three times as long and was stopped. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
 
 The reset test, benches/counter/reset_test.sv in Icarus, starts por unknown, raises it at 100 ns and holds fout low through reset. After the release fout stays low for two and a half windows and then runs at 200 kHz for two windows. sdo and frame are watched from 5 ns after por rises, and ``unknown_outputs`` counts those that were ever X or Z. In scratch copies without the asynchronous clear of the count, of the shift register or of frame, one at a time, it printed unknown_outputs = 1 each time.
 
@@ -940,8 +940,8 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
      - the stock OpenROAD flow on four threads, Magic DRC and two timing runs
      - 126
    * - counter
-     - eleven cosimulations with the stand-in model, three at once, and the reset test
-     - 32 (84 of CPU)
+     - eleven cosimulations with the model, three at once, and the reset test
+     - 352 (900 of CPU)
    * - model
      - five block decks, three model runs, the transistors' two-point deck
      - 97 at ff_hot, 61 of them the transistors' deck (extracted core)

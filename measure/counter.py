@@ -58,8 +58,8 @@ def simulate(folder, case, bench, model):
     shutil.copy(bench, folder / "counter_bench.vvp")
     shutil.copy(DECK, folder / "run.sp")
     parameters = " ".join(f"{key}={case[key]}" for key in ("iload", "idle_start", "idle_end", "reset_start", "reset_end"))
-    # The print step is also ngspice's largest step. 100 ns stays under the 135 ns half
-    # period at 10 uA and gave the same edges as 20 ns at a third of the CPU time.
+    # The print step is also ngspice's largest step. 100 ns stays under the half period at
+    # 5 uA and gave the same edges as 20 ns at a third of the CPU time.
     (folder / "case.sp").write_text(f".param {parameters}\n.tran 100n {case['stop']}\n")
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

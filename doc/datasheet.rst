@@ -1,0 +1,451 @@
+SylChargeCounter current-to-frequency converter
+===============================================
+
+SylChargeCounter turns a 1:10,000 replica of a regulator's load current, 20 nA to 2 uA, into a square wave whose frequency is proportional to the current, and counts that wave in windows of 4096 cycles of a 1 MHz clock for the fuel gauge's charge counter. The analog core is a reset integrator on SKY130 (sky130A, 1.8 V devices). The counter is synthesised to sky130_fd_sc_hd cells.
+
+Operation
+---------
+
+The replica current enters iin and is copied at 1:1 into the summing node sum of an integrator. The integrator's OTA holds sum at int_ref (0.4 V), so the current charges the 2 pF MIM capacitor and ramp rises from int_ref. When ramp reaches comp_ref (0.9 V) the comparator trips, and the one-shot closes the reset switch across the capacitor for about 17 ns. The reset discharges the capacitor to int_ref, and the next ramp starts. Each reset pulse toggles a divide-by-2 flip-flop, so fout is square and one fout period holds two ramps:
+
+.. math::
+
+   f = \frac{I}{2\,(C\,\Delta V + I\,t_d)}
+
+C dV is 1 pC at the nominal capacitor, which gives a nominal gain of 500 kHz/uA, and t_d is the dead time of the comparator, one-shot, reset and logic, about 35 ns. The transfer bends by I t_d / (C dV), 7% at 2 uA. The bend is systematic and is removed by the two-parameter line that the fuel gauge applies, and what remains is the residual below.
+
+The input mirror is swapped. Its two ratio-setting devices change places between the input and output sides at every reset pulse, while the reset switch holds sum. One fout period therefore holds one ramp with each device on the output side, and the period averages their mismatch. The gauge must read whole fout periods, which the counter does.
+
+While tm is high, the current at itest replaces iin and fout carries the undivided reset pulse, so the switch's on-time can be measured at the pin. The tm select is retimed on the falling edge of the pulse, so fout never carries a runt at a mode change. por holds the reset switch closed and clears the one-shot, divider and output select.
+
+Ports
+-----
+
+.. list-table:: Converter
+   :header-rows: 1
+   :widths: 14 12 30 44
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - one domain
+   * - iin
+     - input
+     - 20 nA to 2 uA sourced in, pin at 0.17 to 0.55 V
+     - replica of the regulator's load current
+   * - itest
+     - input
+     - as iin
+     - test pad, selected while tm is high
+   * - tm
+     - input
+     - CMOS
+     - test mode
+   * - int_ref
+     - input
+     - 0.4 V through at most 1 kOhm
+     - integrator reference and reset level
+   * - comp_ref
+     - input
+     - 0.9 V through at most 1 kOhm
+     - comparator threshold
+   * - ibias
+     - input
+     - 2 uA sourced in
+     - every bias current is mirrored from it
+   * - por
+     - input
+     - CMOS, active high, at least 1 us
+     - power-on reset
+   * - fout
+     - output
+     - CMOS into 1 pF
+     - divided output, or the reset pulse in test mode
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.62
+     - 1.98
+     - V
+   * - junction temperature
+     - -40
+     - 125
+     - C
+   * - input current
+     - 0.02
+     - 2
+     - uA
+   * - clock clk (counter)
+     - 1
+     - 1
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+Each figure below is the worst over the runs named in its row, from the sign-off run ``signoff run signoff/converter.toml`` of the CI run given under Sources. The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated from their extracted netlists with capacitance. input_select, divider, output_mux and bias are not drawn and are simulated from their schematics with estimated wire loads, so these rows are marked "extracted core". The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 12 12 8 12
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Limit
+     - Unit
+     - Netlist
+   * - gain, fitted
+     - tt, ss_cold, ff_hot
+     - 502.2, 445.6, 568.6
+     -
+     - kHz/uA
+     - extracted core
+   * - dead time t_d, fitted
+     - tt, ss_cold, ff_hot
+     - 34.8, 34.7, 34.6
+     -
+     - ns
+     - extracted core
+   * - dead time t_d at 2 uA
+     - three corners at -40 C and 125 C
+     - 38.4
+     - 60
+     - ns
+     - extracted core
+   * - dead time under mismatch
+     - tt, 125 C, 10 samples
+     - 38.4
+     - 60
+     - ns
+     - extracted core
+   * - residual of reading after the fit
+     - 20 nA to 2 uA, three corners
+     - 0.106
+     - 1
+     - %
+     - extracted core
+   * - residual under mismatch
+     - tt, 10 samples
+     - 0.089
+     - 1
+     - %
+     - extracted core
+   * - gain against 500 kHz/uA, before correction
+     - tt, 30 samples
+     - 3.56
+     - 8
+     - %
+     - extracted core
+   * - gain drift from 27 C and 1.8 V
+     - three corners, -40 and 125 C, 1.62 and 1.98 V
+     - 0.44
+     - 1.5
+     - %
+     - extracted core
+   * - gain drift under mismatch
+     - tt, -40 and 125 C, 1.62 V, 10 samples
+     - 0.29
+     - 1.5
+     - %
+     - extracted core
+   * - 20 nA against the line fitted at 125 C
+     - three corners at 125 C
+     - 0.86
+     - 5
+     - %
+     - extracted core
+   * - 20 nA against the line at 125 C, under mismatch
+     - tt, 125 C, 30 samples
+     - 0.74
+     - 5
+     - %
+     - extracted core
+   * - frequency against I/(2 C dV) from power-on
+     - 200 nA, tt
+     - 0.30
+     - 3
+     - %
+     - extracted core
+   * - frequency against I/(2 C dV) from power-on
+     - 200 nA, three corners, capacitor spread included
+     - 12.8
+     - 15
+     - %
+     - extracted core
+   * - first fout edge after por
+     - supply ramp, 200 nA, three corners
+     - 5.6
+     - 20
+     - us
+     - extracted core
+   * - OTA phase margin in reset
+     - three corners
+     - 67.3
+     - 60 min
+     - deg
+     - extracted core
+   * - integration loop phase margin
+     - 20 nA and 2 uA, three corners
+     - 67.1
+     - 60 min
+     - deg
+     - extracted core
+   * - test-mode pulse width against the switch gate
+     - itest at 2 uA, three corners
+     - 0.66
+     - 5
+     - ns
+     - extracted core
+   * - shortest fout pulse while tm moves
+     - three corners
+     - 7.7
+     - 5 min
+     - ns
+     - extracted core
+   * - supply current
+     - 2 uA, tt
+     - 107.0
+     - 160
+     - uA
+     - extracted core
+   * - model frequency against the transistors
+     - worse of 200 nA and 2 uA, three corners
+     - 0.325
+     - 2
+     - %
+     - model against extracted core
+   * - model at 5 nA against its line
+     - three corners at 85 C
+     - 0.276
+     - 5
+     - %
+     - model
+
+The dead time meets the specification's 60 ns but not its stretch goal of 30 ns at every corner.
+
+Curves
+------
+
+The transfer at the three corners, with the two-parameter line fitted at each, from the transfer bench of the sign-off run (eight currents spaced evenly in log):
+
+.. image:: figures/transfer.png
+
+The residual of each reading against its corner's line:
+
+.. image:: figures/residual.png
+
+The dead time from the two-point runs at 200 nA and 2 uA at -40 C and 125 C (circles, deadtime bench), and from the eight-point fit at each corner's own temperature (squares, transfer bench):
+
+.. image:: figures/dead_time.png
+
+The gain against the nominal 500 kHz/uA over the 30 mismatch samples of the gain bench at tt:
+
+.. image:: figures/gain_mismatch.png
+
+Model
+-----
+
+model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_leak) + t_d. The model bench takes the parameters at each corner from block runs of the extracted core (the capacitor, the comparator's threshold and delay, the one-shot's delay and width, the OTA's offset and transconductance, and the mirror's ratio and leakage) and runs the model and the transistors at 200 nA and 2 uA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns.
+
+.. list-table:: Model parameters and agreement
+   :header-rows: 1
+   :widths: 16 14 14 14 20 22
+
+   * - Corner
+     - cdv (fC)
+     - td (ns)
+     - leakage at the corner's temperature (pA)
+     - frequency against the transistors (%)
+     - 5 nA against the model's line at 85 C (%)
+   * - tt
+     - 999.8
+     - 33.23
+     - 0.99
+     - 0.317
+     - 0.214
+   * - ss_cold
+     - 1124.5
+     - 33.37
+     - 0.65
+     - 0.125
+     - 0.187
+   * - ff_hot
+     - 883.3
+     - 32.94
+     - 13.8
+     - 0.325
+     - 0.276
+
+The model's transfer from 5 nA to 2 uA at each corner, against the line fitted to it from 20 nA up (dashed line), from ``make model-records``:
+
+.. image:: figures/model_transfer.png
+
+A load step from 200 nA to 2 uA at tt, each point one fout period, from the same records. The converter has no filter, so the first whole period after the step reads the new current.
+
+.. image:: figures/load_step.png
+
+Counter
+-------
+
+The counter (rtl/counter.sv) turns fout into one 13-bit code for each window of 4096 cycles of the 1 MHz clock, 4.096 ms. It counts the rising edges of fout in a domain clocked by fout, so no clock has to sample a signal as fast as fout. At each window end the clock domain toggles a request, which reaches the fout domain through a two-stage synchroniser. The fout edge that sees it closes the window, loads the count into a holding register and starts the next count. The acknowledge returns through a second two-stage synchroniser, and the code is then shifted out. A code saturates at 8191, about 2 MHz of fout averaged over the window.
+
+fout stops when the load is idle, so a window end whose request is still unanswered sends a zero code and holds the request. When fout runs again, the pending code is sent as a frame of its own, late. Each window end gives exactly one frame, and below saturation the codes sum to the fout edges, so the gauge loses no charge across an idle spell. por clears every register of both domains asynchronously.
+
+.. list-table:: Counter ports
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - input
+     - 1 MHz clock
+   * - por
+     - input
+     - power-on reset, active high, asynchronous
+   * - fout
+     - input
+     - the converter's output
+   * - sdo
+     - output
+     - serial code, MSB first, changes on the rising edge of clk
+   * - frame
+     - output
+     - high for the 13 clk cycles of a code
+
+.. list-table:: Frame format
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - clk cycle of the frame
+     - frame
+     - sdo
+   * - 1
+     - high
+     - bit 12 (MSB)
+   * - 2 to 12
+     - high
+     - bits 11 to 1
+   * - 13
+     - high
+     - bit 0
+   * - after the frame
+     - low for at least one cycle
+     - low
+
+A code reaches sdo a few fout periods after its window end, up to 300 us at 20 nA. At most two frames fall due within one frame's time (a zero and a late code, or a late code and the next window's code), and the second follows the first after one low cycle of frame.
+
+The counter is checked by a self-checking testbench that runs the converter's Verilog-A model in ngspice and the counter in Icarus through d_cosim. Its eleven cases cover steady inputs of 20 nA, 200 nA and 2 uA, an overload at 5 uA past saturation, a load that goes idle inside a window and returns two or three windows later at four currents, frames that queue back to back, and por in the middle of a window. Every frame is compared with the fout edges that the model sent over that frame's window. A reset test in Icarus holds fout low through por and counts the outputs still unknown after it.
+
+The counter is placed and routed by the stock OpenROAD flow on sky130hd and timed at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each delay derated by 5% either way. clk is constrained at 1000 ns and fout at 100 ns, and the two domains meet only in the synchronisers and the held code.
+
+.. list-table:: Counter results
+   :header-rows: 1
+   :widths: 50 20 15 15
+
+   * - Figure
+     - Value
+     - Limit
+     - Unit
+   * - frames that differ from the edges sent (counter_bench)
+     - 0
+     - 0
+     -
+   * - outputs unknown after por (counter_reset)
+     - 0
+     - 0
+     -
+   * - routing violations, antenna nets and Magic DRC errors
+     - 0
+     - 0
+     -
+   * - worst setup or hold slack at slow and fast
+     - 0.109
+     - 0 min
+     - ns
+   * - setup slack at slow, fast
+     - 7.418, 9.191
+     -
+     - ns
+   * - hold slack at slow, fast
+     - 0.598, 0.109
+     -
+     - ns
+   * - cells besides taps and fillers, of them flip-flops
+     - 297, 77
+     -
+     -
+   * - die
+     - 92.7 x 92.7
+     -
+     - um
+
+The routed counter:
+
+.. image:: layout/counter.png
+
+Noise
+-----
+
+No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, and no .noise estimate of the period jitter has been run.
+
+Layout
+------
+
+The six blocks of the analog core are drawn in Magic by layout/core.tcl. The input mirror's and the OTA's pairs are common-centroid with dummies, the capacitor's bottom plate is on ramp, and sum is kept short. Each block passes DRC in Magic and KLayout and matches its schematic in Netgen.
+
+.. image:: figures/core.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - Width
+     - Height
+     - Unit
+   * - input_mirror
+     - 117.8
+     - 85.3
+     - um
+   * - integrator_ota
+     - 119.1
+     - 72.1
+     - um
+   * - integrator_cap
+     - 17.2
+     - 67.6
+     - um
+   * - reset_switch
+     - 47.9
+     - 44.7
+     - um
+   * - comparator
+     - 38.0
+     - 50.4
+     - um
+   * - oneshot
+     - 56.2
+     - 69.7
+     - um
+
+Sources
+-------
+
+The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it.

@@ -76,32 +76,42 @@ The table below is build/signoff/converter/spec/table.md as `signoff run signoff
 
 ## Use
 
-A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngspice, OpenVAF, Magic, Netgen, KLayout and the sign-off command `signoff`, which the project needs and does not install. The Makefile installs the rest (Debian and Python packages).
+A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngspice, OpenVAF, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which the project needs and does not install. The Makefile installs the rest (Debian and Python packages).
 
 | Command | What it does |
 |---|---|
 | `make transfer` | runs the main job, the converter's transfer at eight currents at the typical corner, and prints its residual, gain and t_d |
-| `make test` | passes the tests: the measurement code's known-answer tests, then the Verilog-A model from its source, then the layout from its script, then `signoff run` on every configuration in signoff/, then prints the pending list |
-| `make model-records` | runs the model bench at tt, ss_cold and ff_hot, then writes the model's transfer from 5 nA to 2 uA at each corner and a load step from 200 nA to 2 uA as CSV files under build/records/, outside CI |
+| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list |
 
-`signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also names the parts not built yet. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last.
+`signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last. The converter's configuration also runs the model bench, the counter's bench and reset test, and the counter's flow, each as a command bench.
 
 | Other target | What it does |
 |---|---|
+| `make model` | compiles model/converter.va with OpenVAF into build/model/converter.osdi |
+| `make counter` | compiles the counter's benches in Icarus and reads rtl/counter.sv in Yosys |
+| `make flow` | takes the counter through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners (flow/run.sh) |
 | `make layout` | draws the core's blocks from layout/core.tcl in Magic, into build/layout |
 | `make pictures` | renders each drawn block to doc/layout/BLOCK.png |
+| `make flow-picture` | renders the routed counter to doc/layout/counter.png |
+| `make model-records` | runs the model bench at tt, ss_cold and ff_hot, then writes the model's transfer from 5 nA to 2 uA at each corner and a load step from 200 nA to 2 uA under build/records/, outside CI |
+| `make datasheet` | draws the datasheet's plots in doc/figures/ from the last sign-off run and the model's records |
 | `make blocks` | runs every block bench at one corner (`CORNER=ss_cold`, for example) |
 | `make crossings` | runs the block benches and the function bench at the crossings of the ranges, outside CI |
 | `make drift-mismatch` | gain drift of 30 mismatch samples at every point of gain_drift, outside CI |
+
+The counter's self-checking bench runs the Verilog-A model in ngspice and the counter in Icarus through ngspice's d_cosim, so the counter sees the model's own fout.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, and converter.spice, which wires them |
-| benches/ | the converter's testbenches, one plain ngspice deck per figure, and block benches in benches/blocks/ |
+| benches/ | the converter's testbenches, one plain ngspice deck per figure, block benches in benches/blocks/, the model's block decks in benches/model/, and the counter's benches in benches/counter/ |
 | layout/ | core.tcl, the Magic script that draws the core's blocks, and picture.py, which renders them |
-| measure/ | edge timing, frequency and the fit, used by the benches' post steps and the drift bench |
+| measure/ | edge timing, frequency and the fit, used by the benches' post steps, and the command benches of drift, the model and the counter |
+| model/ | the converter's Verilog-A model and its SPICE wrapper |
+| rtl/ | the counter in SystemVerilog |
+| flow/ | the counter's flow script, its settings, constraints and timing script |
 | signoff/ | one configuration per drawn block and the converter's, the locked limits and the pending list; shared parts in signoff/fragments/, and the crossings' configuration, run outside CI, in signoff/crossings/ |
-| tests/ | known-answer tests of measure/, and planted faults in tests/faults/ |
-| doc/ | design review, design notes and the pictures of the drawn blocks |
+| tests/ | known-answer tests of measure/, the counter bench's cases in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes, the datasheet's plots and their script, and the pictures of the drawn blocks |
