@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure.fit import two_point
-from measure.post import operating_points
+from measure.post import operating_points, report
 from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -285,9 +285,7 @@ def main():
     except (MeasureError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(results)
 
 
 if __name__ == "__main__":

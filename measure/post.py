@@ -134,6 +134,12 @@ BENCHES = {
 }
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -146,9 +152,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures)
 
 
 if __name__ == "__main__":
