@@ -353,6 +353,8 @@ A code reaches sdo a few fout periods after its window end, up to 300 us at 20 n
 
 The counter is checked by a self-checking testbench that runs the converter's Verilog-A model in ngspice and the counter in Icarus through d_cosim. Its eleven cases cover steady inputs of 20 nA, 200 nA and 2 uA, an overload at 5 uA past saturation, a load that goes idle inside a window and returns two or three windows later at four currents, frames that queue back to back, and por in the middle of a window. Every frame is compared with the fout edges that the model sent over that frame's window. A reset test in Icarus holds fout low through por and counts the outputs still unknown after it.
 
+At a steady input the bench's codes after the first differ by at most two from window to window (41 41 at 20 nA, 410 410 at 200 nA and 4026 4024 at 2 uA), which is the quantisation of a window against fout's phase. The first code is about three edges longer, since it runs from the release of por. The model runs there at a 100 ns step, so its fout is about 5% fast at 2 uA. This does not touch the check, which compares each code with the model's own edges, but these codes are not a measure of the converter's gain.
+
 The counter is placed and routed by the stock OpenROAD flow on sky130hd and timed at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each delay derated by 5% either way. clk is constrained at 1000 ns and fout at 100 ns, and the two domains meet only in the synchronisers and the held code.
 
 .. list-table:: Counter results
