@@ -450,4 +450,19 @@ The six blocks of the analog core are drawn in Magic by layout/core.tcl. The inp
 Sources
 -------
 
-The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Content
+     - Run
+   * - electrical characteristics, curves of the transistors, model parameters and agreement, counter and flow results
+     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit a8a63cb, which ended in SIGNOFF PASS. The model's parameters are those its bench printed in that run.
+   * - the model's transfer from 5 nA to 2 uA and the load step
+     - ``make model-records`` on commit a8a63cb
+   * - the counter bench's codes
+     - the counter bench of the same CI run, whose codes were the same as those in doc/design_notes.rst
+   * - block sizes
+     - the bounding boxes of build/layout/BLOCK.gds from ``make layout``, whose script is the same as at commit a8a63cb
+
+The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run above.

@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.image as image
 import matplotlib.pyplot as plot
 import numpy as np
+from PIL import Image
 
 from measure.fit import fit_line, two_point
 from measure.post import NOMINAL_GAIN, operating_points
@@ -106,6 +107,8 @@ def core(layouts, target):
         axes.set_title(block, fontsize=8)
         axes.axis("off")
     save(fig, target / "core.png")
+    # the layout pictures hold a few flat colours, so a palette keeps the file small
+    Image.open(target / "core.png").convert("RGB").quantize(colors=64).save(target / "core.png", optimize=True)
 
 
 def table(path):

@@ -6,6 +6,8 @@ SylChargeCounter is a current-to-frequency converter for a SKY130 power-manageme
 
 where t_d is the dead time of the comparator, one-shot and logic. The gain and t_d are found per corner by a fit that minimises the error relative to each reading.
 
+The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fout's rising edges in windows of 4096 cycles of a 1 MHz clock and shifts out a 13-bit code for each window. The Verilog-A model (model/converter.va, compiled by OpenVAF) stands in for the transistors in system simulation, with its parameters taken from block runs at each corner. doc/datasheet.rst is the datasheet, and doc/design_notes.rst holds the reasons for the design and the failures met on the way.
+
 ```
  iin ───┐                                   ┌──── integrator_cap 2 pF ────┐
         ├─ input_select ─ input_mirror ─ sum┤                             ├─ ramp ─ comparator ─ trip ─ oneshot ─ pulse ─┬─ divider ─ half ─┐
@@ -30,7 +32,9 @@ where t_d is the dead time of the comparator, one-shot and logic. The gain and t
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 5f4ccbd, with an empty HOME, before only the documents changed. That run took 39 minutes of wall time and 248 minutes of CPU on 8 cores, while other simulations of the design notes shared the machine. The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The rows not measured belong to the model, the counter and its flow, which are not built yet. Each drawn block's own configuration in signoff/ ended in SIGNOFF PASS in the same run, with DRC clean in KLayout and Magic and LVS matched.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit a8a63cb, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched and every planted fault caught. The run took 2544 s (42 minutes) of wall time on 8 cores, and for its first 10 minutes `make model-records` shared the machine.
+
+The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -40,18 +44,18 @@ The table below is build/signoff/converter/spec/table.md as `signoff run signoff
 | gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 3.5619 | % | tt sample 17 | 0.16478 | 3.5619 | met on the schematic |
 | gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.4354 | % | ff_hot temp=125 vdd=1.62 | 0.04882 | 0.4354 | met on the schematic |
 | frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.85765 | % | ff_hot temp=125 | 0.65505 | 0.85765 | met on the schematic |
-| model: frequency at 5 nA against the fitted line at 85 C | at most 5 |  | % |  |  |  | not measured (stretch) |
+| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.27632 | % | ff_hot temp=85 | 0.18719 | 0.27632 | met on the schematic (stretch) |
 | output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.66014 | ns | ss_cold | 0.21956 | 0.66014 | met on the schematic |
 | average supply current at 2 uA input | at most 160 | 107.02 | uA | tt | 107.02 | 107.02 | met on the schematic |
 | whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.30044 | % | tt | 0.30044 | 0.30044 | met on the schematic |
 | whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.773 | % | ff_hot | 0.30044 | 12.773 | met on the schematic |
 | integrator OTA as a unity-gain buffer during reset, with its real loads | at least 60 | 67.259 | deg | ss_cold | 67.259 | 67.902 | met on the schematic |
 | time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5706 | us | ss_cold | 4.3946 | 5.5706 | met on the schematic |
-| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 |  | % |  |  |  | not measured |
-| self-checking bench of the counter around the converter model | at most 0 |  |  |  |  |  | not measured |
-| outputs still unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing violations of the counter after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup and hold slack of the routed counter at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.32495 | % | ff_hot | 0.12472 | 0.32495 | met on the schematic |
+| self-checking bench of the counter around the converter model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing violations of the counter after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup and hold slack of the routed counter at the slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
 | comparator delay change between ramps of 0.1 and 1 V/us | at most 10 | 7.721 | ns | ss_cold | 0.11 | 7.721 | met |
 | one-shot width, 15 ns +-25% and at least 10 times the reset switch's R_on C of 1.5 ns | at least 15, at most 18.75 | 15.746 | ns | ff_hot | 15.746 | 17.644 | met |
 | one-shot width at the crossing of slow process, -40 C and 1.98 V | at least 15, at most 18.75 | 16.843 | ns | ss_cold vdd=1.98 | 16.843 | 16.843 | met |
