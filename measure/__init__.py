@@ -1,5 +1,3 @@
-"""Edge timing, frequency and transfer fit for the converter benches."""
-
 from measure.edges import crossings, pulse_widths
 from measure.fit import LineFit, fit_line, two_point
 from measure.frequency import mean_current, period

@@ -1,8 +1,3 @@
-"""Edge counts and pulse widths of the timing_chain bench.
-
-The post step of that bench is `python3 -m measure.post timing_chain`.
-"""
-
 from pathlib import Path
 
 from measure.edges import crossings, every_width, pulse_widths

@@ -1,10 +1,3 @@
-"""Gain drift bench: the same process corner at 27 C and 1.8 V and at the row's point.
-
-Runs as a signoff command bench. Both runs use the two-point deck of the gain
-and dead-time benches on the netlist that signoff hands over, and the figure is
-the change of the two-point gain.
-"""
-
 import os
 import re
 import subprocess

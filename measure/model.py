@@ -1,10 +1,3 @@
-"""Model bench: the Verilog-A model's parameters from block runs, then the model against the transistors.
-
-Runs as a signoff command bench at the corner it is given. The block decks run on
-the netlist that signoff hands over, the parameters go to parameters.spice in the
-run folder, and the model and the transistors run the same two-point fixture.
-"""
-
 import os
 import re
 import subprocess

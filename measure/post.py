@@ -1,9 +1,3 @@
-"""Figures of the converter benches from the tables that their decks write.
-
-Run as `python3 -m measure.post BENCH [folder]` after a deck; the folder
-defaults to $SIGNOFF_DIR. Each figure is printed as `name = number`.
-"""
-
 import argparse
 import os
 import sys

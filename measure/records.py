@@ -1,9 +1,3 @@
-"""Records of the converter model that are too long for the transistors, as CSV for the datasheet.
-
-Run as `python3 -m measure.records RECORDS CORNER...` after the model bench has left
-parameters_CORNER.spice in RECORDS for each corner (make model-records does both).
-"""
-
 import argparse
 import re
 import sys

@@ -1,10 +1,3 @@
-"""Table of one figure over the mismatch samples of a signoff sim run.
-
-Run as `python3 -m measure.sweep FOLDER FIGURE LIMIT`, where FOLDER holds one
-folder per run named POINT_sample_N, each with the command.log or run.log that
-the bench wrote. Prints an reStructuredText table, one line per point.
-"""
-
 import argparse
 import math
 import re
