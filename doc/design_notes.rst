@@ -171,6 +171,9 @@ Failures met and their fixes
    * - input_margin bench
      - The deck read each device's Vdsat by its schematic name. The converter configuration simulates the drawn mirror, whose extracted netlist renumbers the devices, so mirror_saturation failed there.
      - Each kind of mirror device has a copy of its size in the deck, held by controlled sources at the voltages of the mirror's labelled nets, and the copy's Vds - Vdsat is read. On the old schematic the copies gave the by-name margins to the microvolt (31.16 mV at tt and -40 C). On the drawn mirror the least margin is 17.5 mV, at ss_cold and 125 C (lower devices).
+   * - input_mirror switches
+     - Switches widened from W = 4 to 5 um dropped 0.529 mV at ff, 125 C and 1.62 V, against 0.540 mV at 4 um. The kit's nfet_01v8 is binned in W at L = 0.15, and 5 um sits on the edge of the 3 to 5 um bin.
+     - Two fingers of 4/0.15 per switch, 0.270 mV on the schematic. Not drawn yet (Input mirror at the crossings).
    * - counter flow
      - The flow merged the cells from the platform's own copy of the library's GDS. Magic's full deck found six licon.8a errors in the routed counter, two in each of its three clkdlybuf4s15_1 cells. In that copy a2111oi_0, buf_16 and clkdlybuf4s18_1 break the same rule, and the kit's GDS has none of them.
      - GDS_FILES names the kit's GDS, and flow/run.sh counts Magic's errors in route_violations.
@@ -600,6 +603,180 @@ The block benches and the function bench were run once outside CI at four crossi
      - 18.5 mV
 
 Every block kept working at every point run. Three figures of the mirror miss there, all targets of the plan whose rows hold at the three corners. With its samples drawn at the slow corner the 2 uA ratio error reads -0.227%. At 125 C the 20 nA ratio error reads 0.547%, since the mirror's junction leakage is a larger share of 20 nA there, and the switch drop at 2 uA and 1.62 V reads 0.54 mV. The rows these feed hold in CI on the extracted core: the low end at 125 C within 0.86% of its line, the gain drift at most 0.44%, and the residual at most 0.11%. The three stay in signoff/pending as mirror_crossings. At ff, 125 C and a hot reset sum is still 5.2 to 5.7 mV from int_ref when the pulse ends. That offset starts every ramp from the same place, so it moves the gain at that corner by about 1%, and the gain drift row, which compares each corner with itself at 27 C, sees it (0.44% at most in CI). The function bench's spread is the capacitor's, 1.769 to 2.246 pF. The one-shot's width at the crossings is in the table under Timing path. The input pin through the select reaches 0.555 V at ss_cold, 6.4 mV above the mirror's own input. The mirror now settles at 20 nA in 153 us, against 110 us before its upper devices went to L = 4.
+
+Input mirror at the crossings
+-----------------------------
+
+The three misses of mirror_crossings were rerun on the schematic as a baseline, and five sizings were tried against them, each in a scratch copy of cells/input_mirror.spice with the copies in benches/blocks/input_margin.sp sized to match. Neither the cell nor the drawing was changed. Every figure below comes from one of the four runs in the first table, made for the baseline and for each attempt with the project's fixed seeds, at most three simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Run
+     - Command
+   * - ss_cold
+     - ``signoff sim signoff/converter.toml input_mirror input_margin --corner ss_cold --schematic --samples 30``
+   * - ff, 125 C, 1.62 V
+     - ``signoff sim signoff/converter.toml input_mirror input_margin --corner ff_hot --at temp=125 --at vdd=1.62 --schematic --samples 30``
+   * - tt
+     - ``signoff sim signoff/converter.toml input_mirror input_margin --corner tt --schematic --samples 30``
+   * - ff_hot
+     - ``signoff sim signoff/converter.toml input_mirror input_margin --corner ff_hot --schematic --samples 0``
+
+The analysis also used nominal runs of the input_mirror decks that signoff wrote for ff, 125 C and 1.62 V and for ss, -40 C and 1.62 V, run again with ``ngspice -b run.sp`` after its cells.spice was replaced by a variant. These are marked nominal below.
+
+The 20 nA ratio error at ff and 125 C (0.525% at mean + 3 sigma on the schematic, 0.464% nominal) is mostly junction leakage of the upper devices' drains. Out sits at 0.4 V and in at 0.171 V, so the output drain leaks more than the input drain, and the difference adds to the output current. The nominal error falls to 0.189% with the upper devices' junction areas set to zero, to 0.444% with those of the lower devices and the switches set to zero, and to 0.177% with all of them set to zero. What remains is the drain-induced offset between x and y, which grows with out - in (0.134% with the output at 0.3 V and no junctions), and which the lower devices turn into current because they sit only 18 mV past Vdsat there. The 30 samples add about 0.06% at 3 sigma. Even a mirror without junctions would therefore read about 0.24%, so no sizing of the junctions alone meets 0.2%. The drain area can be halved by letting two fingers of one device share a drain, which the ABBA order already puts side by side. A stronger upper device raises x but adds drain area in proportion. A longer lower device at the same W/L weakens the conversion of the offset but raises the exchange charge, since that charge is the lower devices' drain capacitance carried across the offset. Lower fingers of 20.74/18 on attempt 2 below gave 1.96 fC at 20 nA (nominal, ff, 125 C) and 2.00 fC at 2 uA (nominal, ss, -40 C), against 1 fC.
+
+The 2 uA ratio error at ss_cold (-0.213% at mean - 3 sigma on the schematic) has a nominal part of -0.119% and a sigma of 0.031%. In sits 0.149 V above out, the drain-induced barrier lowering of the upper devices leaves y below x, and the lower devices near the edge of saturation turn that into the mean. The spread is the upper pair's threshold mismatch, which the exchange leaves in place, so it falls as 1/sqrt(WL) of the upper devices. A longer upper device at the same W/L cuts both, at the cost of area and capacitance on in and of drain junction, which feeds the 20 nA figure. A stronger upper device cuts the mean but pulls in down at 20 nA, ff and 125 C, where the input pin has 1.0 mV to its 0.17 V limit, and the input pin has 1.1 mV to its 0.55 V limit at ss_cold and -40 C.
+
+The switch drop is 2 uA through one closed nfet_01v8 switch of W/L = 4/0.15 with 1.62 V on its gate and 0.13 V on its source, 270 Ohm at ff and 125 C. It is worse at ss, 125 C and 1.62 V, 0.669 mV on the schematic, a point that the ss_cold run prints at 125 C and that no row holds. A wider switch adds junction on a, b, x and y, which leaks at 125 C and adds to the exchange charge, and loads the phase generator. The kit's nfet_01v8 is binned in W at L = 0.15 (3 to 5 um and 5 to 7 um among others), and the drop does not fall evenly with W (nominal operating points at 2 uA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switches
+     - 4 um
+     - 5 um
+     - 6 um
+     - 7 um
+     - 8 um
+     - two fingers of 4 um
+   * - Drop at 2 uA, ff, 125 C, 1.62 V (nominal)
+     - 0.540 mV
+     - 0.542 mV
+     - 0.400 mV
+     - 0.328 mV
+     - 0.288 mV
+     - 0.270 mV
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Attempt
+     - Change
+     - Reason
+   * - 1
+     - Switches from W = 4 to 5 um.
+     - On-resistance in proportion, for the switch drop.
+   * - 2
+     - Upper devices' drains shared in pairs of fingers, drain area 26.68 um2 and perimeter 186.32 um a device against 53.36 um2 and 368.58 um, size unchanged.
+     - Drain leakage, for the 20 nA error at 125 C.
+   * - 3
+     - Each switch as two fingers of 4/0.15.
+     - Attempt 1 found the 5 um switch no stronger than the 4 um one. Two fingers stay in the bin of the 4 um device and halve the resistance.
+   * - 4
+     - Upper devices at 368/8 (sixteen 23/8 fingers a side), drains shared as in attempt 2.
+     - Same W/L at twice the length, for half the barrier lowering and half the threshold spread, for the 2 uA error. Shared drains hold the drain area at the baseline's.
+   * - 5
+     - Upper devices at 336/8 (sixteen 21/8 fingers a side), drains shared, lower fingers from 10.37 to 10.15 um, switches as in attempt 3.
+     - Attempt 4 widened the input range past 380 mV. A weaker upper device narrows it, the lower fingers centre it, and the switches of attempt 3 meet the drop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - Figure (run)
+     - Limit
+     - Baseline
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - Ratio error at 2 uA, mean - 3 sigma of 30 (ss_cold)
+     - -0.2%
+     - -0.213%
+     - -0.212%
+     - -0.213%
+     - -0.211%
+     - -0.147%
+     - -0.158%
+   * - Ratio error at 20 nA, mean + 3 sigma of 30 (ff, 125 C, 1.62 V)
+     - 0.2%
+     - 0.525%
+     - 0.523%
+     - 0.371%
+     - 0.550%
+     - 0.480%
+     - 0.470%
+   * - Switch drop at 2 uA (ff, 125 C, 1.62 V)
+     - 0.5 mV
+     - 0.540 mV
+     - 0.529 mV
+     - 0.540 mV
+     - 0.270 mV
+     - 0.541 mV
+     - 0.270 mV
+   * - Switch drop at 2 uA, 125 C (ss_cold)
+     - no row
+     - 0.669 mV
+     - 0.526 mV
+     - 0.669 mV
+     - 0.334 mV
+     - 0.672 mV
+     - 0.335 mV
+   * - Ratio error at 20 nA, mean + 3 sigma of 30 (tt)
+     - 0.2%
+     - 0.132%
+     - 0.132%
+     - 0.132%
+     - 0.132%
+     - 0.096%
+     - 0.100%
+   * - Ratio error at 2 uA, mean - 3 sigma of 30 (tt)
+     - -0.2%
+     - -0.147%
+     - -0.147%
+     - -0.147%
+     - -0.146%
+     - -0.095%
+     - -0.103%
+   * - Highest input pin, -40 C (ss_cold)
+     - 0.55 V
+     - 0.54886 V
+     - 0.54885 V
+     - 0.54886 V
+     - 0.54884 V
+     - 0.54854 V
+     - 0.54973 V
+   * - Lowest input pin, 125 C (ff_hot)
+     - 0.17 V
+     - 0.17100 V
+     - 0.17090 V
+     - 0.17453 V
+     - 0.17059 V
+     - 0.16839 V
+     - 0.17014 V
+   * - Least Vds - Vdsat (all four runs)
+     - 0 V
+     - 17.9 mV
+     - 18.0 mV
+     - 17.9 mV
+     - 18.2 mV
+     - 22.6 mV
+     - 19.8 mV
+   * - Largest exchange charge, 20 nA and 125 C (ff_hot)
+     - 1 fC
+     - 0.639 fC
+     - 0.677 fC
+     - 0.609 fC
+     - 0.785 fC
+     - 0.513 fC
+     - 0.564 fC
+   * - Gate area of the upper pair
+     - none
+     - 1,472 um2
+     - 1,472 um2
+     - 1,472 um2
+     - 1,472 um2
+     - 5,888 um2
+     - 5,376 um2
+
+Attempt 5 meets the 2 uA error at ss_cold and the switch drop on the schematic, and keeps every other row of the mirror at the points run. It leaves the input pin 0.14 mV above 0.17 V and 0.27 mV below 0.55 V, against 1.0 and 1.1 mV for the baseline, multiplies the upper pair's gate area by 3.65, raises the exchange charge at 2 uA and -40 C from 0.516 to 0.529 fC (ss_cold), and slows the mirror. At tt its 20 nA step settles in 348 us rising and 187 us falling, against 140 and 71 us for the baseline (``signoff sim signoff/converter.toml input_settle --corner tt --schematic --samples 0``). The converter benches wait for the mirror to settle before they count edges, so their waits would have to grow with it. Attempt 3 meets the drop alone and costs 0.025% on the 20 nA error at 125 C and 0.15 fC of exchange charge. Attempt 4 meets the 2 uA error alone and breaks the input pin's low limit (0.16839 V). No attempt meets the 20 nA error at ff and 125 C. The best is attempt 2 at 0.371%. The analysis above puts a mirror without any junction at about 0.24%, and the offset that remains is bounded by the exchange charge through the lower devices and by the input range through the upper ones. Attempt 4's longer upper devices moved the nominal figure only from 0.464% to 0.444%. The figure is therefore out of reach of the mirror's sizing.
+
+Not run: any attempt drawn or extracted, which would move the input range by up to 0.6 mV as the drawn fingers did before, the crossings ss_cold_rc_low and ff_hot_rc_high, mismatch at ff_hot and 1.98 V, input_select, input_settle other than for the baseline and attempt 5 at tt, and the converter benches (function, low_end_hot, drift) with any variant.
 
 Verilog-A model
 ---------------
