@@ -457,7 +457,7 @@ Sources
    * - Content
      - Run
    * - electrical characteristics, curves of the transistors, model parameters and agreement, counter and flow results
-     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit a8a63cb, which ended in SIGNOFF PASS. The model's parameters are those its bench printed in that run.
+     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit a8a63cb, which ended in SIGNOFF PASS. The model's parameters are those its bench printed in that run. The run on commit 1f4f7e7 gave the same figures and codes.
    * - the model's transfer from 5 nA to 2 uA and the load step
      - ``make model-records`` on commit a8a63cb
    * - the counter bench's codes

@@ -32,7 +32,7 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit a8a63cb, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched and every planted fault caught. The run took 2544 s (42 minutes) of wall time on 8 cores, and for its first 10 minutes `make model-records` shared the machine.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 1f4f7e7, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched and every planted fault caught. The run took 2223 s (37 minutes) of wall time and 248 minutes of CPU on 8 cores, with nothing else running. An earlier run on commit a8a63cb gave the same table.
 
 The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing.
 
