@@ -1,28 +1,19 @@
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from measure.deck import ROOT, SPICEINIT, environment, include_paths
 from measure.fit import two_point
 from measure.post import operating_points
 from measure.waveform import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "twopoint.sp"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # threshold shift of one bias device, printed by both runs of a sample; the bias block stays
 # schematic, so its device names hold when the drawn blocks are extracted
 PROBE = "@m.xdut.xbias.xinlow.msky130_fd_pr__nfet_01v8[delvto]"
 PROBE_LINES = f"let mismatch_probe = 1000*{PROBE}\necho \"mismatch_probe_mv = $&mismatch_probe\"\n"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def deck(header, netlist, temp, vdd):
@@ -32,7 +23,7 @@ def deck(header, netlist, temp, vdd):
         raise MeasureError("the header sets no .temp or no vdd")
     body = DECK.read_text().splitlines()
     title, body = body[0], "\n".join(body[1:])
-    body = re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {ROOT / match.group(1)}", body)
+    body = include_paths(body)
     if body.count("\n.endc") != 1:
         raise MeasureError(f"{DECK.name} has no single .endc for the mismatch probe")
     body = body.replace("\n.endc", "\n" + PROBE_LINES + ".endc")

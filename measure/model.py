@@ -1,16 +1,14 @@
-import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from measure.deck import ROOT, SPICEINIT, environment, include_paths
 from measure.fit import two_point
 from measure.post import operating_points, report
 from measure.waveform import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 WRAPPER = ROOT / "model" / "converter_model.spice"
 OSDI = ROOT / "build" / "model" / "converter.osdi"
 
@@ -69,17 +67,6 @@ class Parameters:
             f".param model_cdv={self.cdv:.9g} model_td={self.td:.9g}"
             f" model_leakage={self.leakage:.9g} model_width={self.width:.9g}\n"
         )
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
-def include_paths(body):
-    return re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {ROOT / match.group(1)}", body)
 
 
 def simulate(folder, text, model=False):
