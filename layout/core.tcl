@@ -3,10 +3,6 @@
 snap internal
 set out build/layout
 
-proc um {value} {
-    return [expr {int(round($value * 200))}]
-}
-
 # place a kit device by its generator at x y and flatten it into the edit cell; returns its bounding box
 proc device {name generator x y args} {
     box $x $y $x $y
@@ -27,25 +23,40 @@ proc area {layer x1 y1 x2 y2} {
     return $bounds
 }
 
-# a one-finger transistor in its own guard ring, gate contact below for an nfet and above for a pfet,
-# or the other way round when inward; returns the device's bounds and the contacts of source, drain,
-# gate and ring
-proc mos {name model x y w l {inward 0}} {
+# a transistor of nf fingers, each w wide, in its own guard ring or in none; gate contacts below for an
+# nfet and above for a pfet, or the other way round when inward, and never interleaved, since the
+# stubs pass below them; returns the device's bounds, the contacts of its sources and drains, its gate
+# contact and its ring's
+proc mos {name model x y w l nf guard inward} {
     if {[string match *pfet* $model]} {
-        set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc [expr {!$inward}] botc $inward]
+        set bounds [device $name $model $x $y w $w l $l nf $nf min_allc 0 guard $guard topc [expr {!$inward}] botc $inward]
         set contact pdiffc
-        set tap nsubdiffcont
     } else {
-        set bounds [device $name $model $x $y w $w l $l nf 1 guard 1 topc $inward botc [expr {!$inward}]]
+        set bounds [device $name $model $x $y w $w l $l nf $nf min_allc 0 guard $guard topc $inward botc [expr {!$inward}]]
         set contact ndiffc
-        set tap psubdiffcont
     }
     lassign $bounds x1 y1 x2 y2
-    set middle [expr {($x1 + $x2) / 2}]
-    set terminals [dict create bounds $bounds]
-    dict set terminals s [area $contact [expr {$x1 + 80}] [expr {$y1 + 80}] $middle [expr {$y2 - 80}]]
-    dict set terminals d [area $contact $middle [expr {$y1 + 80}] [expr {$x2 - 80}] [expr {$y2 - 80}]]
-    dict set terminals g [area polycont [expr {$x1 + 80}] [expr {$y1 + 80}] [expr {$x2 - 80}] [expr {$y2 - 80}]]
+    set inset [expr {$guard ? 80 : 0}]
+    set inner [list [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]]
+    set terminals [dict create bounds $bounds s {} d {}]
+
+    # the diffusion stripes alternate source and drain, one contact column of 34 units each
+    lassign [area $contact {*}$inner] cx1 cy1 cx2 cy2
+    set pitch [expr {($cx2 - $cx1 - 34) / $nf}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set left [expr {$cx1 + $i * $pitch}]
+        dict lappend terminals [expr {$i % 2 ? "d" : "s"}] [list $left $cy1 [expr {$left + 34}] $cy2]
+    }
+    dict set terminals g [area polycont {*}$inner]
+
+    # the generator leaves the fingers' gate contacts apart, so bars of poly, li and met1 join them
+    if {$nf > 1} {
+        lassign [dict get $terminals g] gx1 gy1 gx2 gy2
+        foreach {layer grow_x grow_y} {poly 10 16 li 0 0 metal1 12 6} {
+            box [expr {$gx1 - $grow_x}] [expr {$gy1 - $grow_y}] [expr {$gx2 + $grow_x}] [expr {$gy2 + $grow_y}]
+            paint $layer
+        }
+    }
     dict set terminals ring [list [expr {$x1 + 36}] [expr {$y1 + 36}] [expr {$x1 + 70}] [expr {$y2 - 36}]]
     return $terminals
 }
@@ -54,11 +65,7 @@ proc mos {name model x y w l {inward 0}} {
 proc stub {contact y} {
     lassign $contact x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2}]
-    if {$y > $y2} {
-        box [expr {$x - 17}] $y1 [expr {$x + 17}] $y
-    } else {
-        box [expr {$x - 17}] $y [expr {$x + 17}] $y2
-    }
+    box [expr {$x - 17}] [expr {min($y, $y1)}] [expr {$x + 17}] [expr {max($y, $y2)}]
     paint metal1
     box [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
     paint via1
@@ -117,9 +124,8 @@ proc columns {x nets {step 150}} {
 }
 
 # a port label on a shape already drawn in the top cell
-proc pin {name layer x y} {
-    box $x $y [expr {$x + 20}] [expr {$y + 20}]
-    label $name c $layer
+proc pin {net layer x y} {
+    name $net $layer $x $y
     port make
 }
 
@@ -144,27 +150,41 @@ proc integrator_cap {} {
     pin bottom met3 [expr {$x2 - 150}] [expr {$y2 - 400}]
 }
 
-# a row of transistors, each given as name model w l drain gate source, placed side by side from x;
-# every drain and source is stubbed to its net's track in the channel named middle, every gate and
-# ring to the one in the channel named outer; returns the x of the vias by net and channel
+# one transistor given as name model w l drain gate source, w as the finger width and count (6x4) for
+# several fingers, and source as a list of nets for a series stack whose fingers share a gate; each
+# source and drain is stubbed to its net's track in the channel named middle and the gate to the one
+# in the channel named outer, or the other way round when flipped
+proc place {name model w l drain gate source x y middle outer guard flip} {
+    upvar tracks tracks vias vias
+    lassign [split ${w}x1 x] w nf
+    set terminals [mos $name $model $x $y $w $l $nf $guard $flip]
+    if {$flip} {lassign [list $outer $middle] sides gates} else {lassign [list $middle $outer] sides gates}
+    foreach {terminal nets} [list s $source d $drain] {
+        set contacts [dict get $terminals $terminal]
+        if {[llength $nets] == 1} {set nets [lrepeat [llength $contacts] $nets]}
+        foreach contact $contacts net $nets {
+            dict lappend vias "$net $sides" [stub $contact [dict get $tracks $net $sides]]
+        }
+    }
+    dict lappend vias "$gate $gates" [stub [dict get $terminals g] [dict get $tracks $gate $gates]]
+
+    # a dummy's source and drain vias sit closer than metal spacing, so they are joined
+    if {$source eq $drain} {
+        lassign [lrange [dict get $vias "$source $sides"] end-1 end] left right
+        set height [dict get $tracks $source $sides]
+        box [expr {$left - 32}] [expr {$height - 32}] [expr {$right + 32}] [expr {$height + 32}]
+        paint metal1
+        paint metal2
+    }
+    return $terminals
+}
+
+# a row of transistors side by side from x, each in its own guard ring tied to the ring net's track
+# in the outer channel; returns the x of the vias by net and channel
 proc row {devices x y middle outer tracks ring vias {inward {}}} {
     foreach {name model w l drain gate source} $devices {
-        set flip [expr {$name in $inward}]
-        set terminals [mos $name $model $x $y $w $l $flip]
-        if {$flip} {lassign [list $outer $middle] sides gates} else {lassign [list $middle $outer] sides gates}
-        foreach {terminal net channel} [list s $source $sides d $drain $sides g $gate $gates] {
-            dict lappend vias "$net $channel" [stub [dict get $terminals $terminal] [dict get $tracks $net $channel]]
-        }
+        set terminals [place $name $model $w $l $drain $gate $source $x $y $middle $outer 1 [expr {$name in $inward}]]
         dict lappend vias "$ring $outer" [tie [dict get $terminals ring] [dict get $tracks $ring $outer]]
-
-        # a dummy's source and drain vias sit closer than metal spacing, so they are joined
-        if {$source eq $drain} {
-            lassign [lrange [dict get $vias "$source $sides"] end-1 end] left right
-            set height [dict get $tracks $source $sides]
-            box [expr {$left - 32}] [expr {$height - 32}] [expr {$right + 32}] [expr {$height + 32}]
-            paint metal1
-            paint metal2
-        }
 
         # the next ring starts where this one's bounds end
         lassign [dict get $terminals bounds] x1 - x2 -
@@ -173,9 +193,42 @@ proc row {devices x y middle outer tracks ring vias {inward {}}} {
     return $vias
 }
 
-# each net's tracks, reaching its strap where it has one
-proc wire {tracks vias straps} {
-    set heights [dict create]
+# a matched row in one guard ring, its end fingers dummies; the ring starts at x
+proc group {devices x y middle outer tracks ring vias} {
+    set pfet [string match *pfet* [lindex $devices 1]]
+    set x [expr {$x + 160}]
+    set first {}
+    foreach {name model w l drain gate source} $devices {
+        set bounds [dict get [place $name $model $w $l $drain $gate $source $x $y $middle $outer 0 0] bounds]
+        if {$first eq {}} {set first $bounds}
+        set x [expr {[lindex $bounds 2] + 60 + $x - [lindex $bounds 0]}]
+    }
+
+    # ring contacts 85 units outside the devices' diffusion and poly, a pfet's well 36 inside its bounds
+    lassign $first x1 y1 - y2
+    set x2 [lindex $bounds 2]
+    set cx [expr {($x1 + $x2) / 2}]
+    set cy [expr {($y1 + $y2) / 2}]
+    set half_w [expr {($x2 - $x1 + 1) / 2 + 85 - ($pfet ? 36 : 0)}]
+    set half_h [expr {($y2 - $y1 + 1) / 2 + 85 - ($pfet ? 36 : 0)}]
+    if {$pfet} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+        box [expr {$cx - $half_w - 53}] [expr {$cy - $half_h - 53}] [expr {$cx + $half_w + 53}] [expr {$cy + $half_h + 53}]
+        paint nwell
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type pwell}
+    }
+    box $cx $cy $cx $cy
+    sky130::guard_ring [expr {$half_w / 100.0}] [expr {$half_h / 100.0}] [dict merge $sky130::ruleset $types]
+    set left [list [expr {$cx - $half_w - 17}] [expr {$cy - $half_h - 17}] [expr {$cx - $half_w + 17}] [expr {$cy + $half_h + 17}]]
+    dict lappend vias "$ring $outer" [tie $left [dict get $tracks $ring $outer]]
+    return $vias
+}
+
+# each net's tracks, reaching its strap where it has one, and the straps, with more heights to reach
+# given by net in extra
+proc wire {tracks vias straps {extra {}}} {
+    set heights $extra
     dict for {key xs} $vias {
         lassign $key net channel
         set y [dict get $tracks $net $channel]
@@ -185,17 +238,18 @@ proc wire {tracks vias straps} {
         }
         track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
-    return $heights
+    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
 }
 
 proc reset_switch {} {
     # met2 tracks in four channels: nfet gates below the nfets, nfet sources and drains above them,
     # pfet sources and drains below the pfets, pfet gates above them
+    # sum runs between vss and int_ref in both inner channels, so that no gate drive lies beside it
     set tracks [stack {
         below -400 -120 {vss pulse por gate_p gate_n}
-        lower 3000  120 {vss gate_p gate_n sum mid ramp int_ref}
-        upper 4000  120 {gate_p gate_n sum mid ramp norx vdd}
-        above 7500  120 {pulse por gate_p gate_n vdd}
+        lower 3000  120 {gate_p gate_n vss sum int_ref mid ramp}
+        upper 4000  120 {gate_p gate_n int_ref sum vss mid ramp norx vdd}
+        above 7700  120 {pulse por gate_p gate_n vdd}
     }]
 
     # nfets: the nor and inverter of the gate drive, then the switch; outer gate halves as two fingers
@@ -219,19 +273,24 @@ proc reset_switch {} {
         xpouter2 sky130_fd_pr__pfet_01v8_lvt 10 0.35 mid   gate_p ramp
         xpouter3 sky130_fd_pr__pfet_01v8_lvt 10 0.35 mid   gate_p ramp
         xpouter4 sky130_fd_pr__pfet_01v8_lvt 10 0.35 mid   gate_p ramp
-    } 0 5000 upper above $tracks vdd $vias]
+    } 0 5200 upper above $tracks vdd $vias]
 
     # straps joining the channels, the control inputs left of the rows and the rest right of them,
-    # sum last before the capacitor and away from pulse
-    set straps [dict merge [columns -300 {pulse por} -150] [columns 3800 {gate_p gate_n vdd mid ramp sum vss}]]
-    set heights [wire $tracks $vias $straps]
+    # sum between int_ref and vss before the capacitor and away from pulse
+    set straps [dict merge [columns -300 {pulse por} -150] [columns 3800 {gate_p gate_n vdd mid ramp int_ref sum vss}]]
+
+    # the quiet tracks run past both ends of sum's
+    set start [expr {min([lindex [dict get $vias "sum lower"] 0], [lindex [dict get $vias "sum upper"] 0]) - 100}]
+    set end [expr {[dict get $straps sum] + 100}]
+    foreach key {{vss lower} {int_ref lower} {vss upper} {int_ref upper}} {
+        dict lappend vias $key $start $end
+    }
 
     # 650 fF from sum to vss: bottom plate on the vss strap in met3, top plate to the sum strap in met4
     lassign [device xcomp sky130_fd_pr__cap_mim_m3_1 [expr {[dict get $straps vss] + 450}] 0 w 17.8 l 17.8] x1 y1 x2 y2
     set low [expr {$y1 + 600}]
     box [dict get $straps vss] [expr {$low - 37}] [expr {$x1 + 20}] [expr {$low + 37}]
     paint metal3
-    dict lappend heights vss $low
     set centre [expr {($x1 + $x2) / 2}]
     set high [expr {$y2 + 300}]
     box [expr {$centre - 100}] [expr {$y2 - 400}] [expr {$centre + 100}] [expr {$high + 100}]
@@ -243,8 +302,7 @@ proc reset_switch {} {
     paint metal3
     box [expr {$x_sum - 38}] [expr {$high - 38}] [expr {$x_sum + 38}] [expr {$high + 38}]
     paint via3
-    dict lappend heights sum $high
-    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
+    wire $tracks $vias $straps [dict create vss $low sum $high]
 
     # ports on the tracks, and the gate drive named for the test-mode bench
     foreach {net channel} {sum lower ramp lower int_ref lower pulse below por below vdd above vss below} {
@@ -326,8 +384,7 @@ proc input_mirror {} {
     }
     set straps [dict merge [columns -300 {in x y vss} -150] \
         [columns [expr {$x + 300}] {swap swap_n phase_a phase_b nora norb delaya delayb vdd}]]
-    set heights [wire $tracks $vias $straps]
-    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
+    wire $tracks $vias $straps
 
     # ports on the tracks, inner nets named for the bench's probes
     foreach {net channel} {in upper_gates out upper_drains swap lower_gates vdd pfet_gates vss upper_gates} {
@@ -337,7 +394,6 @@ proc input_mirror {} {
         mark $tracks $vias $net $channel name
     }
 }
-
 
 # bounds of everything drawn so far
 proc bounds {} {
@@ -377,19 +433,25 @@ proc integrator_ota {} {
         above 13000  120 {pcas vdd ibias tail inp inn}
     }]
 
-    # nfets: bias diodes, then the sinks and the cascodes, each pair of halves as A B B A
-    set nfets {
+    # nfets: bias diodes, the sinks in one ring between dummies, then the cascodes, each pair of halves
+    # as A B B A
+    set vias [row {
         xnnc sky130_fd_pr__nfet_01v8 0.5 5 ncas ncas vss
         xnnr sky130_fd_pr__nfet_01v8 1   4 nref nref vss
         xnpc sky130_fd_pr__nfet_01v8 1   4 pcas nref vss
-    }
-    lappend nfets {*}[centroid 4 \
+    } 0 0 lower below $tracks vss {}]
+    lassign [bounds] - - x2 -
+    set sinks [list xdsink1 sky130_fd_pr__nfet_01v8 4 0.8 vss vss vss]
+    lappend sinks {*}[centroid 4 \
         {xnsink1 sky130_fd_pr__nfet_01v8 4 0.8 fold1 mirror vss} \
         {xnsink2 sky130_fd_pr__nfet_01v8 4 0.8 fold2 mirror vss}]
-    lappend nfets {*}[centroid 4 \
+    lappend sinks xdsink2 sky130_fd_pr__nfet_01v8 4 0.8 vss vss vss
+    set vias [group [unique $sinks] $x2 0 lower below $tracks vss $vias]
+    lassign [bounds] - - x2 -
+    set cascodes [centroid 4 \
         {xncas1 sky130_fd_pr__nfet_01v8 8 1 mirror ncas fold1} \
         {xncas2 sky130_fd_pr__nfet_01v8 8 1 out ncas fold2}]
-    set vias [row [unique $nfets] 0 0 lower below $tracks vss {}]
+    set vias [row [unique $cascodes] [expr {$x2 + 60}] 0 lower below $tracks vss $vias]
 
     # pfets on vdd: bias, tail, sources and their cascodes
     set pfets {
@@ -409,18 +471,19 @@ proc integrator_ota {} {
         {xpcas2 sky130_fd_pr__pfet_01v8 8 0.5 out pcas top2}]
     set vias [row [unique $pfets] 0 5400 upper above $tracks vdd $vias]
 
-    # the input pair in a well of its own, tied to the tail, past the well spacing
+    # the input pair in one ring and a well of its own, tied to the tail, past the well spacing
     lassign [bounds] - - x2 -
-    set pair [centroid 16 \
+    set pair [list xdpin1 sky130_fd_pr__pfet_01v8_lvt 20 0.5 tail tail tail]
+    lappend pair {*}[centroid 16 \
         {xpin1 sky130_fd_pr__pfet_01v8_lvt 20 0.5 fold1 inp tail} \
         {xpin2 sky130_fd_pr__pfet_01v8_lvt 20 0.5 fold2 inn tail}]
-    set vias [row [unique $pair] [expr {$x2 + 600}] 5400 upper above $tracks tail $vias]
+    lappend pair xdpin2 sky130_fd_pr__pfet_01v8_lvt 20 0.5 tail tail tail
+    set vias [group [unique $pair] [expr {$x2 + 600}] 5400 upper above $tracks tail $vias]
 
     # straps right of the rows
     lassign [bounds] - - x2 -
     set straps [columns [expr {$x2 + 400}] {vss ncas nref mirror pcas fold1 fold2 out vdd ibias tail}]
-    set heights [wire $tracks $vias $straps]
-    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
+    wire $tracks $vias $straps
 
     # ports on their tracks
     foreach {net channel} {inp above inn above out lower ibias above vdd above vss below} {
@@ -428,111 +491,36 @@ proc integrator_ota {} {
     }
 }
 
-
-# met2 tracks for two rows, one per net and channel in order of first use: nfet gates and the vss
-# ring below the nfets, nfet sources and drains above them, pfet sources and drains below the
-# pfets, pfet gates and the vdd ring above them. A device named in inward is turned over, gate
-# to the inner channel and source and drain to the outer one. Returns the tracks and the pfet
-# row's height.
-proc channels {nfets pfets inward close} {
-    set widest_n 0
-    set uses [dict create below {} lower {} upper {} above {}]
-    foreach {devices middle outer ring} [list $nfets lower below vss $pfets upper above vdd] {
-        set widest 0
-        foreach {name model w l drain gate source} $devices {
-            if {$name in $inward} {lassign [list $outer $middle] sides gates} else {lassign [list $middle $outer] sides gates}
-            foreach {net channel} [list $drain $sides $source $sides $gate $gates $ring $outer] {
-                if {$net ni [dict get $uses $channel]} {dict lappend uses $channel $net}
-            }
-            set widest [expr {max($widest, $w)}]
-        }
-        if {$middle eq "lower"} {set widest_n $widest} else {set widest_p $widest}
-    }
-
-    # nets named in close take the tracks nearest the devices, which keeps their stubs short
-    dict for {channel nets} $uses {
-        set near_rows [lmap net $nets {expr {$net in $close ? $net : [continue]}}]
-        set rest [lmap net $nets {expr {$net in $close ? [continue] : $net}}]
-        if {$channel eq "upper"} {set nets [concat $rest $near_rows]} else {set nets [concat $near_rows $rest]}
-        dict set uses $channel $nets
-    }
-
-    # tracks at 1.5 times the metal pitch, to keep the coupling between neighbours low
-    set pitch 180
-    set lower [expr {[um $widest_n] + 800}]
-    set upper [expr {$lower + $pitch * [llength [dict get $uses lower]] + 400}]
-    set row_p [expr {$upper + $pitch * [llength [dict get $uses upper]] + 500}]
-    set above [expr {$row_p + [um $widest_p] + 900}]
-    set tracks [stack [list \
-        below -400   -$pitch [dict get $uses below] \
-        lower $lower $pitch  [dict get $uses lower] \
-        upper $upper $pitch  [dict get $uses upper] \
-        above $above $pitch  [dict get $uses above]]]
-    return [list $tracks $row_p]
-}
-
-# an nfet row and a pfet row wired by their tracks, every net in more than one channel joined by a
-# met3 strap, and each port labelled on its first track
-proc transistors {nfets pfets ports {inward {}} {close {}}} {
-    lassign [channels $nfets $pfets $inward $close] tracks row_p
-    set vias [row $nfets 0 0 lower below $tracks vss {} $inward]
-    set vias [row $pfets 0 $row_p upper above $tracks vdd $vias $inward]
-
-    # each strap at the middle of its net's vias, so that no track runs further than its net
-    # reaches; straps that would meet are moved right to keep met3 spacing
-    set centres {}
-    dict for {net channels} $tracks {
-        if {[dict size $channels] < 2} continue
-        set xs {}
-        dict for {key positions} $vias {
-            if {[lindex $key 0] eq $net} {lappend xs {*}$positions}
-        }
-        lappend centres [list $net [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]]
-    }
-    set straps [dict create]
-    set x -1000000
-    foreach centre [lsort -integer -index 1 $centres] {
-        lassign $centre net middle
-        set x [expr {max($middle, $x + 150)}]
-        dict set straps $net $x
-    }
-    set heights [wire $tracks $vias $straps]
-    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
-
-    # a strap's via beside a stub's via of its net leaves a notch narrower than metal spacing,
-    # so the two are joined
-    dict for {key xs} $vias {
-        lassign $key net channel
-        if {![dict exists $straps $net]} continue
-        set strap_x [dict get $straps $net]
-        set y [dict get $tracks $net $channel]
-        foreach x $xs {
-            if {abs($x - $strap_x) < 120} {
-                box [expr {min($x, $strap_x) - 37}] [expr {$y - 37}] [expr {max($x, $strap_x) + 37}] [expr {$y + 37}]
-                paint metal2
-            }
-        }
-    }
-
-    foreach net $ports {
-        mark $tracks $vias $net [lindex [dict keys [dict get $tracks $net]] 0]
-    }
-}
-
 proc comparator {} {
-    # input pair as two fingers each in the order a b b a, with the loads and mirrors beside it
-    # in mirrored order, so both sides see the same neighbours; no device is wider than 4 um,
-    # which keeps the straps short. The first inverter is turned over, so that second stays in
-    # the inner channels, and second and sense take the tracks nearest the rows. Their wiring
-    # set the delay at 0.1 V/us when second also reached both outer channels.
-    transistors {
+    # met2 tracks at 1.5 times the metal pitch: nfet gates and the vss ring below the nfets, their
+    # sources and drains above them, pfet sources and drains below the pfets, pfet gates and the vdd
+    # ring above them. second and sense take the tracks nearest the rows.
+    set tracks [stack {
+        below -400 -180 {sense nbias vss inp inn turn drive}
+        lower 1600  180 {second nbias vss tail near far turn feedback drive out}
+        upper 3800  180 {ibias vdd nbias turn near far drive out second}
+        above 7620  180 {sense ibias vdd near far drive}
+    }]
+
+    # the input pair as two fingers each in the order a b b a, between dummies in one ring, with
+    # the loads and mirrors above it in mirrored order, so both sides see the same neighbours. The
+    # first inverter is turned over, so that second stays in the inner channels. Their wiring set the
+    # delay at 0.1 V/us when second also reached both outer channels.
+    set vias [row {
         xmb2 sky130_fd_pr__nfet_01v8     1   1    nbias    nbias    vss
-        xmta sky130_fd_pr__nfet_01v8     4   1    tail     nbias    vss
-        xmtb sky130_fd_pr__nfet_01v8     4   1    tail     nbias    vss
-        xm1a sky130_fd_pr__nfet_01v8_lvt 2   0.5  near     inp      tail
-        xm2a sky130_fd_pr__nfet_01v8_lvt 2   0.5  far      inn      tail
-        xm2b sky130_fd_pr__nfet_01v8_lvt 2   0.5  far      inn      tail
-        xm1b sky130_fd_pr__nfet_01v8_lvt 2   0.5  near     inp      tail
+        xmt  sky130_fd_pr__nfet_01v8     4x2 1    tail     nbias    vss
+    } 0 0 lower below $tracks vss {}]
+    lassign [bounds] - - x2 -
+    set vias [group {
+        xdpair1 sky130_fd_pr__nfet_01v8_lvt 2 0.5 vss  vss vss
+        xm1a    sky130_fd_pr__nfet_01v8_lvt 2 0.5 near inp tail
+        xm2a    sky130_fd_pr__nfet_01v8_lvt 2 0.5 far  inn tail
+        xm2b    sky130_fd_pr__nfet_01v8_lvt 2 0.5 far  inn tail
+        xm1b    sky130_fd_pr__nfet_01v8_lvt 2 0.5 near inp tail
+        xdpair2 sky130_fd_pr__nfet_01v8_lvt 2 0.5 vss  vss vss
+    } $x2 0 lower below $tracks vss $vias]
+    lassign [bounds] - - x2 -
+    set vias [row {
         xm7  sky130_fd_pr__nfet_01v8     2   1    turn     turn     vss
         xm10 sky130_fd_pr__nfet_01v8     2   1    second   turn     vss
         xm9  sky130_fd_pr__nfet_01v8     1   1    feedback nbias    vss
@@ -540,11 +528,10 @@ proc comparator {} {
         xn10 sky130_fd_pr__nfet_01v8     0.5 0.15 sense    second   vss
         xn11 sky130_fd_pr__nfet_01v8     1   0.15 drive    sense    vss
         xn12 sky130_fd_pr__nfet_01v8     2   0.15 out      drive    vss
-    } {
-        xmb0a sky130_fd_pr__pfet_01v8    2   1    ibias    ibias    vdd
-        xmb0b sky130_fd_pr__pfet_01v8    2   1    ibias    ibias    vdd
-        xmb1a sky130_fd_pr__pfet_01v8    2   1    nbias    ibias    vdd
-        xmb1b sky130_fd_pr__pfet_01v8    2   1    nbias    ibias    vdd
+    } [expr {$x2 + 60}] 0 lower below $tracks vss $vias xn10]
+    set vias [row {
+        xmb0 sky130_fd_pr__pfet_01v8     2x2 1    ibias    ibias    vdd
+        xmb1 sky130_fd_pr__pfet_01v8     2x2 1    nbias    ibias    vdd
         xm5  sky130_fd_pr__pfet_01v8_lvt 4   1    turn     near     vdd
         xm3  sky130_fd_pr__pfet_01v8_lvt 1   1    near     near     vdd
         xm3x sky130_fd_pr__pfet_01v8_lvt 0.7 1    near     far      vdd
@@ -553,21 +540,34 @@ proc comparator {} {
         xm6  sky130_fd_pr__pfet_01v8_lvt 4   1    second   far      vdd
         xp10 sky130_fd_pr__pfet_01v8     1   0.15 sense    second   vdd
         xp11 sky130_fd_pr__pfet_01v8     2   0.15 drive    sense    vdd
-        xp12a sky130_fd_pr__pfet_01v8    2   0.15 out      drive    vdd
-        xp12b sky130_fd_pr__pfet_01v8    2   0.15 out      drive    vdd
-    } {inp inn out ibias vdd vss} {xn10 xp10} {second sense}
+        xp12 sky130_fd_pr__pfet_01v8     2x2 0.15 out      drive    vdd
+    } 0 5920 upper above $tracks vdd $vias xp10]
+
+    # straps near the middle of each net's vias
+    set straps {ibias 797 nbias 2506 near 2960 turn 3125 vdd 3275 vss 3577 far 3727 second 4912 sense 5623 drive 6045 out 6446}
+    wire $tracks $vias $straps
+    foreach {net channel} {inp below inn below out lower ibias upper vdd upper vss below} {
+        mark $tracks $vias $net $channel
+    }
 }
 
 proc oneshot {} {
-    # The timer's devices come first in both rows, and xmd and xcap are turned over, gate to
-    # the inner channel and source and drain to the outer one, so that the timing node stays
-    # off the outer channels and its strap is short. Every femtofarad there lengthens the pulse
-    # by about 3%. The drivers' wide devices are fingers of 6 um.
-    transistors {
+    # tracks as in the comparator. The timer's devices come first in both rows, and xmd and xcap are
+    # turned over, gate to the inner channel and source and drain to the outer one, so that the timing
+    # node stays off the outer channels and its strap is short. Every femtofarad there lengthens the
+    # pulse by about 3%. The por inverter is turned over too, which keeps por in the inner channels
+    # and its met3 strap short, inside the antenna limit at the gate of xpor_n.
+    set tracks [stack {
+        below -400 -180 {armed_n vss sensed expired expired_n armed trip por_n drive}
+        lower 2000  180 {timer vss lower expired vdd expired_n hold foot armed_n por armed drive pulse}
+        upper 4740  180 {timer starved vdd ibias sensed upper expired vss expired_n stack armed_n por armed drive pulse}
+        above 10040 180 {vdd armed_n ibias sensed expired expired_n armed trip por_n drive}
+    }]
+    set inward {xmd xcap xpor_n xpor_p}
+    set vias [row {
         xmr     sky130_fd_pr__nfet_01v8     0.42 0.5  timer     armed_n   vss
         xmd     sky130_fd_pr__nfet_01v8_lvt 0.84 2.5  sensed    timer     vss
-        xns1    sky130_fd_pr__nfet_01v8     0.5  0.15 lower     sensed    vss
-        xns2    sky130_fd_pr__nfet_01v8     0.5  0.15 expired   sensed    lower
+        xns     sky130_fd_pr__nfet_01v8     0.5x2 0.15 lower    sensed    {vss expired}
         xns3    sky130_fd_pr__nfet_01v8     0.42 0.15 lower     expired   vdd
         xne     sky130_fd_pr__nfet_01v8     0.5  0.15 expired_n expired   vss
         xna3    sky130_fd_pr__nfet_01v8     1    0.15 hold      expired_n foot
@@ -577,18 +577,15 @@ proc oneshot {} {
         xpor_n  sky130_fd_pr__nfet_01v8     0.5  0.15 por_n     por       vss
         xnd1    sky130_fd_pr__nfet_01v8     0.75 0.15 armed     armed_n   vss
         xnd2    sky130_fd_pr__nfet_01v8     4    0.15 drive     armed     vss
-        xnd3a   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
-        xnd3b   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
-        xnd3c   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
-        xnd3d   sky130_fd_pr__nfet_01v8     6    0.15 pulse     drive     vss
-    } {
+        xnd3    sky130_fd_pr__nfet_01v8     6x4  0.15 pulse     drive     vss
+    } 0 0 lower below $tracks vss {} $inward]
+    set vias [row {
         xcap    sky130_fd_pr__pfet_01v8_lvt 1.67 1.5  vdd       timer     vdd
         xms     sky130_fd_pr__pfet_01v8     1    0.15 timer     armed_n   starved
         xmc     sky130_fd_pr__pfet_01v8     4    1    starved   ibias     vdd
         xmb0    sky130_fd_pr__pfet_01v8     4    1    ibias     ibias     vdd
         xml     sky130_fd_pr__pfet_01v8     2    0.5  sensed    ibias     vdd
-        xps1    sky130_fd_pr__pfet_01v8     1    0.15 upper     sensed    vdd
-        xps2    sky130_fd_pr__pfet_01v8     1    0.15 expired   sensed    upper
+        xps     sky130_fd_pr__pfet_01v8     1x2  0.15 upper     sensed    {vdd expired}
         xps3    sky130_fd_pr__pfet_01v8     0.42 0.15 upper     expired   vss
         xpe     sky130_fd_pr__pfet_01v8     1    0.15 expired_n expired   vdd
         xpa3    sky130_fd_pr__pfet_01v8     2    0.15 stack     expired_n vdd
@@ -597,23 +594,25 @@ proc oneshot {} {
         xclear  sky130_fd_pr__pfet_01v8     1    0.15 armed_n   por_n     vdd
         xpor_p  sky130_fd_pr__pfet_01v8     1    0.15 por_n     por       vdd
         xpd1    sky130_fd_pr__pfet_01v8     1.5  0.15 armed     armed_n   vdd
-        xpd2a   sky130_fd_pr__pfet_01v8     4    0.15 drive     armed     vdd
-        xpd2b   sky130_fd_pr__pfet_01v8     4    0.15 drive     armed     vdd
-        xpd3a   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
-        xpd3b   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
-        xpd3c   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
-        xpd3d   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
-        xpd3e   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
-        xpd3f   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
-        xpd3g   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
-        xpd3h   sky130_fd_pr__pfet_01v8     6    0.15 pulse     drive     vdd
-    } {trip por pulse ibias vdd vss} {xmd xcap}
+        xpd2    sky130_fd_pr__pfet_01v8     4x2  0.15 drive     armed     vdd
+        xpd3    sky130_fd_pr__pfet_01v8     6x8  0.15 pulse     drive     vdd
+    } 0 7940 upper above $tracks vdd $vias $inward]
+
+    # straps near the middle of each net's vias
+    set straps {timer 583 ibias 1829 sensed 2082 expired 2793 armed_n 3258 expired_n 3426 vss 3762 vdd 4040 trip 4459 por_n 5114 armed 5264 por 5414 drive 6602 pulse 6961}
+    wire $tracks $vias $straps
+    foreach {net channel} {trip below por lower pulse lower ibias upper vdd lower vss below} {
+        mark $tracks $vias $net $channel
+    }
 }
 
+# blocks, each written to its own GDS
+set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot}
 file mkdir $out
-foreach block {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot} {
+foreach block $blocks {
     load $block -silent
     $block
     gds write $out/$block.gds
 }
+
 quit -noprompt

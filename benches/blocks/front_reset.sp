@@ -9,7 +9,8 @@ rcmp cmp_src comp_ref 1k
 ibias vdd ibias 2u
 * por, then one reset pulse of 12 ns, shorter than any the one-shot gives now
 vpulse pulse 0 pwl(0 0 700n 0 701n {vdd} 713n {vdd} 714n 0)
-vpor por 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+vpor por_drive 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+rpor por_drive por 1k
 * input current as a Norton source of 1 TOhm and 1 pF
 iin vdd sel 2u
 rin vdd sel 1t
