@@ -7,6 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from measure.deck import check_fallback
 from measure.waveform import MeasureError
 
 CASES = Path("tests/cases/counter.csv")
@@ -15,7 +16,17 @@ BENCH = Path("benches/counter/counter_bench.sv")
 RESET_TEST = Path("benches/counter/reset_test.sv")
 RTL = Path("rtl/counter.sv")
 MODEL = Path("build/model/converter.osdi")
-PARALLEL = 3
+CARD = Path("benches/counter/converter_tt.spice")
+PARALLEL = 4
+
+# The print step is also ngspice's largest step. The model bounds its own step around each reset,
+# and at 100 ns with the default tolerances its frequency at 2 uA stays within 1% of what it gives
+# at the model bench's settings; check_step prints that figure.
+SETTINGS = ".tran 100n {stop}\n"
+BENCH_SETTINGS = ".options reltol=1e-5 trtol=1\n.tran 20n {stop} 0 20n\n"
+CHECK = {"name": "step_2u", "iload": "2u", "idle_start": "1", "idle_end": "2", "reset_start": "3", "reset_end": "4",
+         "stop": "50u"}
+CHECK_PERIODS = 30
 
 FULL_SCALE = 8191
 FRAME_BITS = 13
@@ -52,15 +63,14 @@ def compile_bench(folder, top, sources):
     return target
 
 
-def simulate(folder, case, bench, model):
+def simulate(folder, case, bench, model, settings=SETTINGS, measures=""):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {model}\n")
     shutil.copy(bench, folder / "counter_bench.vvp")
     shutil.copy(DECK, folder / "run.sp")
+    shutil.copy(CARD, folder / CARD.name)
     parameters = " ".join(f"{key}={case[key]}" for key in ("iload", "idle_start", "idle_end", "reset_start", "reset_end"))
-    # The print step is also ngspice's largest step. 100 ns stays under the half period at
-    # 5 uA and gave the same edges as 20 ns at a third of the CPU time.
-    (folder / "case.sp").write_text(f".param {parameters}\n.tran 100n {case['stop']}\n")
+    (folder / "case.sp").write_text(f".param {parameters}\n" + settings.format(stop=case["stop"]) + measures)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text()
@@ -69,13 +79,14 @@ def simulate(folder, case, bench, model):
     for line in text.splitlines():
         if re.search(r"(?i)\berror\b", line) and not SHIM_NOTE.search(line):
             raise MeasureError(f"ngspice reported an error in {folder}/run.log: {line[:200]}")
+    check_fallback(text, f"{folder}/run.log")
     found = re.findall(r"(?m)^analog_edges (\S+)$", text)
     last = re.findall(r"(?m)^last_rise\s+=\s+(\S+)", text)
     if len(found) != 1 or len(last) != 1:
         raise MeasureError(f"no count of analog edges in {folder}/run.log")
     # an edge this close to the end may not have reached Icarus when the run stops
     late = seconds(case["stop"]) - float(last[0]) < END_NS * 1e-9
-    return folder / "counter_events.txt", round(float(found[0])), late
+    return folder / "counter_events.txt", round(float(found[0])), late, text
 
 
 def read_events(path):
@@ -210,12 +221,31 @@ def run_bench(folder, cases):
     bench = compile_bench(folder, "counter_bench", [BENCH, RTL])
 
     def one(case):
-        events, analog_edges, late = simulate(folder / case["name"], case, bench, model)
+        events, analog_edges, late, _ = simulate(folder / case["name"], case, bench, model)
         return case["name"], events, analog_edges, late, seconds(case["stop"]) * 1e9
 
+    # heaviest first, as the resets go with the current times the run's length
+    order = sorted(cases, key=lambda case: seconds(case["iload"]) * seconds(case["stop"]), reverse=True)
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = list(pool.map(one, cases))
+        runs = list(pool.map(one, order))
     return sum(check_case(*run) for run in runs)
+
+
+def check_step(folder):
+    """Model frequency at 2 uA with the bench's step and tolerances against the model bench's, in percent."""
+    model = MODEL.resolve()
+    bench = compile_bench(folder, "counter_bench", [BENCH, RTL])
+    measures = f".meas tran first_rise when v(fout)=0.9 rise=3\n.meas tran check_rise when v(fout)=0.9 rise={3 + CHECK_PERIODS}\n"
+    frequencies = []
+    for name, settings in (("step_counter", SETTINGS), ("step_model_bench", BENCH_SETTINGS)):
+        *_, text = simulate(folder / name, CHECK, bench, model, settings, measures)
+        # ngspice prints each measure of the netlist twice in batch mode
+        values = [set(re.findall(rf"(?m)^{edge}\s+=\s+(\S+)", text)) for edge in ("first_rise", "check_rise")]
+        if any(len(found) != 1 for found in values):
+            raise MeasureError(f"no single period of fout in {folder / name}/run.log")
+        first, last = (float(found.pop()) for found in values)
+        frequencies.append(CHECK_PERIODS / (last - first))
+    return abs(frequencies[0] / frequencies[1] - 1) * 100
 
 
 def run_reset_test(folder):
@@ -239,7 +269,9 @@ def main():
         if len(cases) != len(chosen):
             raise MeasureError(f"unknown case among {chosen}")
     unknown = run_reset_test(folder)
+    step_error = check_step(folder)
     failures = run_bench(folder, cases)
+    print(f"model_step_error_pct = {step_error:.4g}")
     print(f"unknown_outputs = {unknown}")
     print(f"failures = {failures}")
 

@@ -1,12 +1,12 @@
 import re
-import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
-from measure.deck import ROOT, SPICEINIT, environment, include_paths
+from measure.deck import ROOT, environment, include_paths
+from measure.deck import simulate as deck_simulate
 from measure.fit import two_point
-from measure.post import operating_points, report
+from measure.post import SETTLED, operating_points, report
 from measure.waveform import MeasureError
 
 WRAPPER = ROOT / "model" / "converter_model.spice"
@@ -16,7 +16,8 @@ SWING = 0.5
 COMPARE_LEVEL = 0.9
 MIRROR_CURRENTS = {"5n": 5e-9, "20n": 20e-9, "200n": 200e-9, "2u": 2e-6}
 RATIO_CURRENTS = ("200n", "2u")
-LEAKAGE_CURRENTS = ("5n", "20n")
+PIN_CURRENTS = ("20n", "2u")
+LEAKAGE_CURRENT = "20n"
 OTA_CURRENT = 2e-6
 
 BLOCKS = {
@@ -26,29 +27,15 @@ BLOCKS = {
     "ota": "benches/model/ota.sp",
     "summing": "benches/model/summing.sp",
 }
+LINE_DECK = "benches/twopoint.sp"
+LOW_DECK = "benches/model/low.sp"
 
 MODEL = """.include {wrapper}
 .include {parameters}
 .subckt converter vdd vss iin itest tm int_ref comp_ref ibias por fout
 xmodel vdd vss iin itest tm int_ref comp_ref ibias por fout converter_model_top
-+ cdv={{model_cdv}} td={{model_td}} leakage={{model_leakage}} width={{model_width}}
 .ends
 """
-
-LOW = """.include {fixture}
-.param iset={current} itest_set=0 supply_start=1 supply_ramp=1n
-vtm tm 0 0
-vpor por 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
-.save v(fout) i(vpin)
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step:.4g} {stop:.4g} 0 {maximum:.4g}
-wrdata point_0.dat v(fout) i(vpin)
-.endc
-.end
-"""
-LOW_CURRENT = 5e-9
 
 # ngspice does not shorten the step at the end of the model's pulse, so a step longer than the dead
 # time lets the ramp run on through it. Steps of 50 ns put 2.6% on the period at 795 nA.
@@ -58,31 +45,31 @@ MAXIMUM_STEP = 20e-9
 @dataclass
 class Parameters:
     cdv: float
+    swing: float
     td: float
-    leakage: float
+    delay_fast: float
+    delay_slow: float
+    excess_5n: float
+    excess_20n: float
+    excess_200n: float
+    excess_2u: float
     width: float
+    vpin: float
+    rpin: float
+    hysteresis: float
 
     def spice(self):
-        return (
-            f".param model_cdv={self.cdv:.9g} model_td={self.td:.9g}"
-            f" model_leakage={self.leakage:.9g} model_width={self.width:.9g}\n"
-        )
+        values = " ".join(f"{field.name}={getattr(self, field.name):.9g}" for field in fields(self))
+        return f".model converter_card converter_model {values}\n"
+
+
+PARAMETER_NAMES = [field.name for field in fields(Parameters)]
 
 
 def simulate(folder, text, model=False):
     """Run one deck in its own folder and return the log."""
-    folder.mkdir(parents=True, exist_ok=True)
     # signoff's header does not load the model, so the model runs load it here
-    (folder / ".spiceinit").write_text(SPICEINIT + (f"osdi '{OSDI}'\n" if model else ""))
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text()
-    if result.returncode:
-        raise MeasureError(f"ngspice failed in {folder} with status {result.returncode}")
-    if re.search(r"(?mi)^\s*error", log_text):
-        raise MeasureError(f"ngspice reported an error in {folder}/run.log")
-    return log_text
+    return deck_simulate(folder, text, init=f"osdi '{OSDI}'\n" if model else "")
 
 
 def figures(log_text, names, source):
@@ -99,24 +86,24 @@ def figures(log_text, names, source):
     return values
 
 
-def mirror_outputs(log_text, source):
-    """Mirror output current by current label and phase, from the summing deck's echo lines."""
-    outputs = {}
-    for label, swap, value in re.findall(r"(?m)^mirror at (\S+) swap (\S+) = (\S+)$", log_text):
+def phases(log_text, name, source):
+    """Values of `NAME at CURRENT swap LEVEL = VALUE` by current label and phase, from the summing deck."""
+    values = {}
+    for label, swap, value in re.findall(rf"(?m)^{name} at (\S+) swap (\S+) = (\S+)$", log_text):
         phase = 0 if float(swap) == 0 else 1
-        if (label, phase) in outputs:
-            raise MeasureError(f"{source}: mirror at {label} in phase {phase} appears twice")
-        outputs[label, phase] = float(value)
+        if (label, phase) in values:
+            raise MeasureError(f"{source}: {name} at {label} in phase {phase} appears twice")
+        values[label, phase] = float(value)
     wanted = {(label, phase) for label in MIRROR_CURRENTS for phase in (0, 1)}
-    if set(outputs) != wanted:
-        raise MeasureError(f"{source}: mirror outputs {sorted(outputs)}, expected {sorted(wanted)}")
-    return outputs
+    if set(values) != wanted:
+        raise MeasureError(f"{source}: {name} points {sorted(values)}, expected {sorted(wanted)}")
+    return values
 
 
-def deck(path, header, netlist):
+def deck(path, header, netlist, parameters=""):
     """A project deck on signoff's header and netlist, its includes made absolute."""
     lines = (ROOT / path).read_text().splitlines()
-    return f"{lines[0]}\n{header}\n.include {netlist}\n{include_paths(chr(10).join(lines[1:]))}\n"
+    return f"{lines[0]}\n{header}\n{parameters}.include {netlist}\n{include_paths(chr(10).join(lines[1:]))}\n"
 
 
 def model_deck(title, header, parameters_file, body):
@@ -125,67 +112,74 @@ def model_deck(title, header, parameters_file, body):
     return f"{title}\n{header}\n{model}{body}"
 
 
-def line_body():
-    """The transistors' two-point deck without its title and its converter."""
+def model_body(path):
+    """A transistors' deck without its title and its converter, each tran capped at the model's step."""
     converter = f".include {ROOT / 'cells' / 'converter.spice'}\n"
-    body = include_paths("\n".join((ROOT / "benches" / "twopoint.sp").read_text().splitlines()[1:])) + "\n"
+    body = include_paths("\n".join((ROOT / path).read_text().splitlines()[1:])) + "\n"
     if body.count(converter) != 1:
-        raise MeasureError("benches/twopoint.sp does not include cells/converter.spice once")
-    body, count = re.subn(r"(?m)^tran (\S+) (\S+)$", rf"tran \1 \2 0 {MAXIMUM_STEP:.4g}", body.replace(converter, ""))
-    if count != 2:
-        raise MeasureError(f"benches/twopoint.sp has {count} plain tran lines, expected two")
+        raise MeasureError(f"{path} does not include cells/converter.spice once")
+    body, count = re.subn(r"(?m)^(\s*)tran (\S+) (\S+)$", rf"\1tran \2 \3 0 {MAXIMUM_STEP:.4g}", body.replace(converter, ""))
+    if count != 1:
+        raise MeasureError(f"{path} has {count} plain tran lines, expected one in its loop over the points")
     return body
 
 
-def low_body(parameters):
-    if LOW_CURRENT + parameters.leakage < LOW_CURRENT / 2:
-        raise MeasureError(f"a leakage of {parameters.leakage:.3g} A takes half the {LOW_CURRENT:.3g} A input")
-    # por, then seven ramps, which hold the four rising edges that the period needs
-    stop = 1e-6 + 7.5 * (parameters.cdv / (LOW_CURRENT + parameters.leakage) + parameters.td)
-    return LOW.format(
-        fixture=ROOT / "benches" / "fixture.spice", current=LOW_CURRENT, step=stop / 4000, stop=stop, maximum=MAXIMUM_STEP
-    )
+def harmonic(outputs, label, draw):
+    """Mean current of the two phases as the period sees it, one ramp in each."""
+    return 2 / sum(1 / (outputs[label, phase] + draw) for phase in (0, 1))
 
 
 def derive(blocks):
     """Model parameters and their parts from the block figures."""
     capacitance = blocks["capacitor"]["c_pf"] * 1e-12
-    comparator_offset = blocks["comparator"]["rising_threshold"] - COMPARE_LEVEL
+    comparator = blocks["comparator"]
+    comparator_offset = comparator["rising_threshold"] - COMPARE_LEVEL
     ota_offset = blocks["ota"]["offset_mv"] * 1e-3
 
-    # The swapped mirror spends one ramp in each phase, so its ratio is the harmonic mean of the two.
+    # The mirror output and the open switch's draw both act on sum. The line's ratio is the mean of
+    # 200 nA and 2 uA, and the excess at each current is what the input would need beyond the line.
+    draw = blocks["summing"]["switch_draw"]
     mirror = blocks["mirror"]
-    ratios = []
-    for label in RATIO_CURRENTS:
-        phases = [mirror[label, phase] / MIRROR_CURRENTS[label] for phase in (0, 1)]
-        ratios.append(2 / (1 / phases[0] + 1 / phases[1]))
-    ratio = sum(ratios) / len(ratios)
+    ratio = sum(harmonic(mirror, label, draw) / MIRROR_CURRENTS[label] for label in RATIO_CURRENTS) / len(RATIO_CURRENTS)
+    excess = {label: harmonic(mirror, label, draw) / ratio - current for label, current in MIRROR_CURRENTS.items()}
 
-    # leakage as the intercept of the mirror output at zero input, plus what the open switch draws
-    low, high = (MIRROR_CURRENTS[label] for label in LEAKAGE_CURRENTS)
-    low_out, high_out = (sum(mirror[label, phase] for phase in (0, 1)) / 2 for label in LEAKAGE_CURRENTS)
-    intercept = low_out - low * (high_out - low_out) / (high - low)
-    leakage = intercept + blocks["summing"]["switch_draw"]
+    # the pin as a voltage behind a resistance, through its levels at 20 nA and 2 uA
+    pin = {label: sum(blocks["pin"][label, phase] for phase in (0, 1)) / 2 for label in PIN_CURRENTS}
+    low, high = (MIRROR_CURRENTS[label] for label in PIN_CURRENTS)
+    rpin = (pin[PIN_CURRENTS[1]] - pin[PIN_CURRENTS[0]]) / (high - low)
+    if rpin <= 0:
+        raise MeasureError(f"the input pin falls from {low:.3g} A to {high:.3g} A")
 
     # sum sits I/Gm below int_ref while the ramp runs to comp_ref, which acts as C/Gm of dead time
     ota_share = capacitance * blocks["ota"]["input_for_2ua_mv"] * 1e-3 / OTA_CURRENT
-    comparator_delay = blocks["comparator"]["delay_fast_ns"] * 1e-9
     oneshot_delay = blocks["oneshot"]["trip_to_pulse_ns"] * 1e-9
     oneshot_width = blocks["oneshot"]["width_ns"] * 1e-9
 
     swing = SWING + comparator_offset - ota_offset
     parameters = Parameters(
         cdv=capacitance * swing / ratio,
-        td=comparator_delay + oneshot_delay + oneshot_width + ota_share,
-        leakage=leakage,
+        swing=swing,
+        td=oneshot_delay + oneshot_width + ota_share,
+        delay_fast=comparator["delay_fast_ns"] * 1e-9,
+        delay_slow=comparator["delay_slow_ns"] * 1e-9,
+        excess_5n=excess["5n"],
+        excess_20n=excess["20n"],
+        excess_200n=excess["200n"],
+        excess_2u=excess["2u"],
         width=oneshot_width,
+        vpin=pin[PIN_CURRENTS[0]] - rpin * low,
+        rpin=rpin,
+        hysteresis=comparator["hysteresis_mv"] * 1e-3,
     )
     parts = {
         "capacitance_pf": capacitance * 1e12,
         "comparator_offset_mv": comparator_offset * 1e3,
         "ota_offset_mv": ota_offset * 1e3,
         "mirror_error_pct": (ratio - 1) * 100,
-        "comparator_delay_ns": comparator_delay * 1e9,
+        **{f"mirror_error_{label}_pct": (harmonic(mirror, label, draw) / current - 1) * 100
+           for label, current in MIRROR_CURRENTS.items()},
+        **{f"excess_{label}_pa": value * 1e12 for label, value in excess.items()},
+        "switch_draw_pa": draw * 1e12,
         "oneshot_delay_ns": oneshot_delay * 1e9,
         "oneshot_width_ns": oneshot_width * 1e9,
         "ota_share_ns": ota_share * 1e9,
@@ -195,7 +189,7 @@ def derive(blocks):
 
 BLOCK_FIGURES = {
     "capacitor": ["c_pf"],
-    "comparator": ["delay_fast_ns", "rising_threshold"],
+    "comparator": ["delay_fast_ns", "delay_slow_ns", "rising_threshold", "hysteresis_mv"],
     "oneshot": ["width_ns", "trip_to_pulse_ns"],
     "ota": ["input_for_2ua_mv", "offset_mv"],
     "summing": ["switch_draw"],
@@ -203,7 +197,7 @@ BLOCK_FIGURES = {
 
 
 def compare(model_points, transistor_points):
-    """Worse frequency error of the model at the transistors' two points, in percent of reading."""
+    """Worse frequency error of the model at the transistors' points, in percent of reading."""
     errors = []
     for (model_current, model_half), (current, half) in zip(zip(*model_points), zip(*transistor_points)):
         model_gain = 1 / (2 * model_half * model_current)
@@ -213,42 +207,62 @@ def compare(model_points, transistor_points):
 
 
 def low_end(line_points, low_points):
-    """Model at its lowest current against the line through its own upper two points, in percent."""
+    """Lowest current of low_points against the line through the two points of line_points, in percent."""
     line = two_point(*line_points)
     current, half = low_points[0][0], low_points[1][0]
     return abs((line.charge / current + line.dead_time) / half - 1) * 100
+
+
+def point(points, index):
+    """One operating point of a pair of arrays, kept as a pair of arrays."""
+    return points[0][index : index + 1], points[1][index : index + 1]
 
 
 def run(folder, header, netlist, corner, temp, vdd):
     level = float(vdd) / 2
     blocks = {}
     for name, path in BLOCKS.items():
-        log_text = simulate(folder / name, deck(path, header, netlist))
+        offset = f".param ota_offset={blocks['ota']['offset_mv'] * 1e-3:.6g}\n" if name == "summing" else ""
+        log_text = simulate(folder / name, deck(path, header, netlist, offset))
         blocks[name] = figures(log_text, BLOCK_FIGURES[name], f"{folder / name}/run.log")
         if name == "summing":
-            blocks["mirror"] = mirror_outputs(log_text, f"{folder / name}/run.log")
+            blocks["mirror"] = phases(log_text, "mirror", f"{folder / name}/run.log")
+            blocks["pin"] = phases(log_text, "pin", f"{folder / name}/run.log")
     parameters, parts = derive(blocks)
     parameters_file = folder / "parameters.spice"
     parameters_file.write_text(f"* corner {corner} temp {temp} vdd {vdd}\n" + parameters.spice())
 
-    simulate(folder / "model_line", model_deck("model at 200 nA and 2 uA", header, parameters_file, line_body()), model=True)
-    simulate(folder / "model_low", model_deck("model at 5 nA", header, parameters_file, low_body(parameters)), model=True)
-    simulate(folder / "transistors", deck("benches/twopoint.sp", header, netlist))
+    line_body, low_body = model_body(LINE_DECK), model_body(LOW_DECK)
+    simulate(folder / "model_line", model_deck("model at 200 nA and 2 uA", header, parameters_file, line_body), model=True)
+    simulate(folder / "model_low", model_deck("model at 20 nA and 5 nA", header, parameters_file, low_body), model=True)
+    simulate(folder / "transistors", deck(LINE_DECK, header, netlist))
+    simulate(folder / "transistors_low", deck(LOW_DECK, header, netlist))
 
-    line = operating_points(folder / "model_line", skip=1, count=2, expected=2, level=level)
-    low = operating_points(folder / "model_low", skip=1, count=2, expected=1, level=level)
-    transistors = operating_points(folder / "transistors", skip=1, count=2, expected=2, level=level)
+    line = operating_points(folder / "model_line", expected=2, level=level, **SETTLED)
+    low = operating_points(folder / "model_low", skip=0, count=1, expected=2, level=level)
+    transistors = operating_points(folder / "transistors", expected=2, level=level, **SETTLED)
+    transistors_low = operating_points(folder / "transistors_low", skip=0, count=1, expected=2, level=level)
     measured = two_point(*transistors)
 
     results = {
         "cdv_fc": parameters.cdv * 1e15,
+        "swing_mv": parameters.swing * 1e3,
         "td_ns": parameters.td * 1e9,
-        "leakage_pa": parameters.leakage * 1e12,
+        "delay_fast_ns": parameters.delay_fast * 1e9,
+        "delay_slow_ns": parameters.delay_slow * 1e9,
+        "leakage_pa": parameters.excess_20n * 1e12,
+        "width_ns": parameters.width * 1e9,
+        "vpin_mv": parameters.vpin * 1e3,
+        "rpin_kohm": parameters.rpin * 1e-3,
+        "hysteresis_mv": parameters.hysteresis * 1e3,
         **parts,
         "transistor_cdv_fc": measured.charge * 1e15,
         "transistor_td_ns": measured.dead_time * 1e9,
         "error_pct": compare(line, transistors),
+        "error_20n_pct": compare(point(low, 1), point(transistors_low, 1)),
+        "error_5n_pct": compare(point(low, 0), point(transistors_low, 0)),
         "low_end_error_pct": low_end(line, low),
+        "transistor_low_end_pct": low_end(transistors, transistors_low),
     }
     return results
 

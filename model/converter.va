@@ -5,22 +5,37 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
     electrical vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, fout;
     electrical ramp, trip, pulse, elapsed, master, half;
 
-    // input charge of one ramp, dead time of one ramp, and leakage drawn from the summing node,
-    // positive in the direction of the input current; defaults from the model bench at tt
-    parameter real cdv = 999.79e-15 from (0:inf);
-    parameter real td = 33.233e-9 from (0:inf);
-    parameter real leakage = 0.99e-12;
-    parameter real width = 16.774e-9 from (0:inf);
+    // Every parameter comes from the model bench's block runs. The defaults lie outside the
+    // ranges or are refused below, so an instance that leaves one out does not run.
+    parameter real cdv = 0 from (0:inf);
+    parameter real swing = 0 from (0:inf);
+    parameter real td = 0 from (0:inf);
+    parameter real delay_fast = 0 from (0:inf);
+    parameter real delay_slow = 0 from (0:inf);
+    parameter real excess_5n = 0;
+    parameter real excess_20n = 0;
+    parameter real excess_200n = 0;
+    parameter real excess_2u = 0;
+    parameter real width = 0 from (0:inf);
+    parameter real vpin = 0;
+    parameter real rpin = 0 from (0:inf);
+    parameter real hysteresis = 0 from (0:0.1);
 
-    parameter real vpin = 0.35;
-    parameter real rpin = 1e3 from (0:inf);
-    parameter real rbias = 300e3 from (0:inf);
-    parameter real rout = 1e3 from (0:inf);
-    parameter real hysteresis = 1e-3 from (0:0.1);
-    parameter real settling = 0.2e-9 from (0:inf);
+    // model constants: bias pin load, output drive and the states' time constant
+    localparam real rbias = 300e3;
+    localparam real rout = 1e3;
+    localparam real settling = 0.2e-9;
 
     real g, supply, test, clear, selected, reset, expired, shown;
+    real level, excess, slope, dead, share;
     real ramp_level, tripped, pulsed, time_share, master_level, half_level;
+
+    // straight line through (x0, y0) and (x1, y1), held at y0 below x0
+    analog function real segment;
+        input x, x0, x1, y0, y1;
+        real x, x0, x1, y0, y1;
+        segment = y0 + (y1 - y0) * max(x - x0, 0) / (x1 - x0);
+    endfunction
 
     analog function real high;
         input x, spread;
@@ -39,6 +54,12 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
     endfunction
 
     analog begin
+        if (!($param_given(cdv) && $param_given(swing) && $param_given(td) && $param_given(delay_fast)
+              && $param_given(delay_slow) && $param_given(excess_5n) && $param_given(excess_20n)
+              && $param_given(excess_200n) && $param_given(excess_2u) && $param_given(width)
+              && $param_given(vpin) && $param_given(rpin) && $param_given(hysteresis)))
+            $fatal(1, "converter_model: every parameter must be given, from the model bench");
+
         // The logic states are levels from 0 to 1 on nodes of 1 mS, so that their
         // currents stand far above abstol.
         g = 1e-3;
@@ -64,32 +85,58 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
         I(tm, vss) <+ 1e-12 * V(tm, vss);
         I(por, vss) <+ 1e-12 * V(por, vss);
 
+        // mirror excess, piecewise linear in log current between the four block points
+        level = log(max(selected, 1e-12));
+        if (level < log(20e-9))
+            excess = segment(level, log(5e-9), log(20e-9), excess_5n, excess_20n);
+        else if (level < log(200e-9))
+            excess = segment(level, log(20e-9), log(200e-9), excess_20n, excess_200n);
+        else if (level < log(2e-6))
+            excess = segment(level, log(200e-9), log(2e-6), excess_200n, excess_2u);
+        else
+            excess = excess_2u;
+
+        // comparator delay as a power of the ramp's slope through its values at 1 and 0.1 V/us
+        slope = max(swing * (selected + excess) / cdv, 1e3);
+        dead = td + delay_fast * pow(slope / 1e6, -log(delay_slow / delay_fast) / log(10));
+
         // ramp as a share of the swing, reset while the pulse or por is high
         // The last term floors the ramp at -0.6, where the OTA would saturate with no input.
+        share = hysteresis / swing;
         reset = 1 - (1 - step((pulsed - 0.2) / 0.6)) * (1 - clear);
-        I(ramp) <+ cdv * ddt(ramp_level) - (selected + leakage) + reset * cdv * ramp_level / settling
+        I(ramp) <+ cdv * ddt(ramp_level) - (selected + excess) + reset * cdv * ramp_level / settling
                    + g * 0.5 * (sqrt((ramp_level + 0.6) * (ramp_level + 0.6) + 1e-12) - (ramp_level + 0.6));
 
         // comparator, its threshold lowered by the hysteresis once tripped
         // A spread of a quarter of the hysteresis keeps the loop gain near 2, which trips cleanly
         // without steps of picoseconds.
         I(trip) <+ g * settling * ddt(tripped)
-                   + g * (tripped - (1 - clear) * high(ramp_level - 1 + hysteresis * tripped, hysteresis / 4));
+                   + g * (tripped - (1 - clear) * high(ramp_level - 1 + share * tripped, share / 4));
 
         // one-shot as a latch set by the trip and cleared once its timer has run for td
         expired = high(time_share - 1, 0.005);
         I(pulse) <+ g * settling * ddt(pulsed)
                     + g * (pulsed - (1 - clear) * high(tripped + pulsed - 2 * expired - 0.5, 0.15));
-        I(elapsed) <+ g * td * ddt(time_share)
-                      - g * (step((pulsed - 0.5) / 0.3) - step((0.2 - pulsed) / 0.1) * time_share * td / settling);
+        I(elapsed) <+ g * dead * ddt(time_share)
+                      - g * (step((pulsed - 0.5) / 0.3) - step((0.2 - pulsed) / 0.1) * time_share * dead / settling);
 
         // divide by two, the master open while the pulse is low and the slave while it is high
         I(master) <+ g * settling * ddt(master_level) + g * step((0.3 - pulsed) / 0.2) * (master_level - (1 - half_level));
         I(half) <+ g * settling * ddt(half_level) + g * step((pulsed - 0.7) / 0.2) * (half_level - master_level)
                    + g * clear * half_level;
 
+        // Trapezoidal steps much longer than settling make the stiff states ring on, and a step
+        // across the trip misplaces it. The step is held to an eighth of the dead time from the
+        // trip until the timer is clear, which damps the ringing within the pulse, and before that
+        // to the time left to the trip. The period then holds within 0.1% at 2 uA with ngspice's
+        // default tolerances and a 100 ns step.
+        if (tripped > 0.01 || pulsed > 0.01 || abs(time_share) > 0.01)
+            $bound_step(dead / 8);
+        else if (selected + excess > 0)
+            $bound_step(max((1 - ramp_level) * cdv / (selected + excess), dead / 8));
+
         // output, in test mode the first width of the pulse
-        shown = pulsed * step((width / td - time_share) / 0.02 + 0.5);
+        shown = pulsed * step((width / dead - time_share) / 0.02 + 0.5);
         I(fout, vss) <+ (V(fout, vss) - supply * (test * shown + (1 - test) * half_level)) / rout;
     end
 endmodule

@@ -1,3 +1,6 @@
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -7,29 +10,37 @@ from measure.waveform import MeasureError
 CAPACITANCE = 2e-12
 
 
-def blocks(mirror_error=0.0, leakage=0.0, swap_error=0.0, switch_draw=0.0, input_mv=5.0):
+def blocks(mirror_error=0.0, leakage=0.0, swap_error=0.0, switch_draw=0.0, input_mv=5.0, low_error=0.0):
     """Block figures of a converter whose parameters are known in closed form."""
-    mirror = {}
+    mirror, pin = {}, {}
     for label, current in model.MIRROR_CURRENTS.items():
+        error = mirror_error + (low_error if label == "5n" else 0.0)
         for phase, sign in ((0, 1), (1, -1)):
-            mirror[label, phase] = current * (1 + mirror_error + sign * swap_error) + leakage
+            mirror[label, phase] = current * (1 + error + sign * swap_error) + leakage
+            pin[label, phase] = 0.3 + 50e3 * current
     return {
         "capacitor": {"c_pf": CAPACITANCE * 1e12},
-        "comparator": {"delay_fast_ns": 10.0, "rising_threshold": 0.902},
+        "comparator": {"delay_fast_ns": 10.0, "delay_slow_ns": 17.7, "rising_threshold": 0.902, "hysteresis_mv": 1.2},
         "oneshot": {"width_ns": 16.0, "trip_to_pulse_ns": 1.0},
         "ota": {"input_for_2ua_mv": input_mv, "offset_mv": 1.0},
         "summing": {"switch_draw": switch_draw},
         "mirror": mirror,
+        "pin": pin,
     }
 
 
 def test_parameters_of_a_known_converter():
     parameters, parts = model.derive(blocks())
     assert parameters.cdv == pytest.approx(CAPACITANCE * (0.5 + 0.002 - 0.001), rel=1e-9)
-    assert parameters.td == pytest.approx((10 + 1 + 16 + 2e-12 * 5e-3 / 2e-6 * 1e9) * 1e-9, rel=1e-9)
-    assert parameters.td == pytest.approx(32e-9, rel=1e-9)
-    assert parameters.leakage == pytest.approx(0, abs=1e-18)
+    assert parameters.swing == pytest.approx(0.501, rel=1e-9)
+    assert parameters.td == pytest.approx((1 + 16 + 2e-12 * 5e-3 / 2e-6 * 1e9) * 1e-9, rel=1e-9)
+    assert parameters.td == pytest.approx(22e-9, rel=1e-9)
+    assert (parameters.delay_fast, parameters.delay_slow) == pytest.approx((10e-9, 17.7e-9))
+    for label in model.MIRROR_CURRENTS:
+        assert getattr(parameters, f"excess_{label}") == pytest.approx(0, abs=1e-18)
     assert parameters.width == pytest.approx(16e-9)
+    assert (parameters.vpin, parameters.rpin) == pytest.approx((0.3, 50e3), rel=1e-9)
+    assert parameters.hysteresis == pytest.approx(1.2e-3)
     assert parts["ota_share_ns"] == pytest.approx(5.0)
 
 
@@ -37,6 +48,7 @@ def test_a_stronger_mirror_lowers_the_charge():
     parameters, parts = model.derive(blocks(mirror_error=0.01))
     assert parameters.cdv == pytest.approx(CAPACITANCE * 0.501 / 1.01, rel=1e-9)
     assert parts["mirror_error_pct"] == pytest.approx(1.0, rel=1e-9)
+    assert parameters.excess_20n == pytest.approx(0, abs=1e-18)
 
 
 def test_swapped_phases_take_the_harmonic_mean():
@@ -44,15 +56,43 @@ def test_swapped_phases_take_the_harmonic_mean():
     assert parts["mirror_error_pct"] == pytest.approx((1 - 0.04**2 - 1) * 100, rel=1e-6)
 
 
+def test_the_excess_follows_the_mirror_at_each_current():
+    parameters, parts = model.derive(blocks(low_error=0.1))
+    assert parameters.excess_5n == pytest.approx(0.5e-9, rel=1e-9)
+    assert parameters.excess_20n == pytest.approx(0, abs=1e-18)
+    assert parts["mirror_error_5n_pct"] == pytest.approx(10, rel=1e-9)
+    assert parts["mirror_error_20n_pct"] == pytest.approx(0, abs=1e-9)
+
+
 @pytest.mark.parametrize("leakage", [40e-12, -40e-12])
-def test_leakage_keeps_its_sign(leakage):
+def test_leakage_is_the_excess_at_20_na_and_keeps_its_sign(leakage):
     parameters, _ = model.derive(blocks(leakage=leakage))
-    assert parameters.leakage == pytest.approx(leakage, rel=1e-6)
+    ratio = ((200e-9 + leakage) / 200e-9 + (2e-6 + leakage) / 2e-6) / 2
+    assert parameters.excess_20n == pytest.approx((20e-9 + leakage) / ratio - 20e-9, rel=1e-9)
+    assert parameters.excess_20n * leakage > 0
 
 
-def test_switch_draw_adds_to_the_mirror_leakage():
-    parameters, _ = model.derive(blocks(leakage=30e-12, switch_draw=-10e-12))
-    assert parameters.leakage == pytest.approx(20e-12, rel=1e-6)
+def test_switch_draw_adds_to_the_mirror_excess():
+    with_draw, _ = model.derive(blocks(leakage=30e-12, switch_draw=-10e-12))
+    alone, _ = model.derive(blocks(leakage=20e-12))
+    assert with_draw.excess_20n == pytest.approx(alone.excess_20n, rel=1e-9)
+    assert with_draw.excess_5n == pytest.approx(alone.excess_5n, rel=1e-9)
+
+
+def test_a_falling_pin_is_refused():
+    figures = blocks()
+    for phase in (0, 1):
+        figures["pin"]["2u", phase] = 0.2
+    with pytest.raises(MeasureError):
+        model.derive(figures)
+
+
+def test_the_card_gives_every_parameter_once():
+    parameters, _ = model.derive(blocks())
+    card = parameters.spice()
+    assert card.startswith(".model converter_card converter_model ")
+    for name in model.PARAMETER_NAMES:
+        assert card.count(f" {name}=") == 1
 
 
 def points(charge, dead_time, currents):
@@ -107,27 +147,28 @@ def test_figures_refuses_a_missing_repeated_or_garbled_value(log):
         model.figures(log, ["c_pf", "width_ns"], "log")
 
 
-def mirror_log(skip=None, repeat=None):
+def phase_log(name, skip=None, repeat=None):
     lines = []
     for label in model.MIRROR_CURRENTS:
         for swap in ("0", "1.8"):
             if (label, swap) == skip:
                 continue
-            lines.append(f"mirror at {label} swap {swap} = 1e-9")
+            lines.append(f"{name} at {label} swap {swap} = 1e-9")
             if (label, swap) == repeat:
                 lines.append(lines[-1])
     return "\n".join(lines) + "\n"
 
 
-def test_mirror_outputs_by_current_and_phase():
-    outputs = model.mirror_outputs(mirror_log(), "log")
-    assert set(outputs) == {(label, phase) for label in model.MIRROR_CURRENTS for phase in (0, 1)}
+@pytest.mark.parametrize("name", ["mirror", "pin"])
+def test_phases_by_current_and_phase(name):
+    values = model.phases(phase_log(name) + phase_log("other"), name, "log")
+    assert set(values) == {(label, phase) for label in model.MIRROR_CURRENTS for phase in (0, 1)}
 
 
-@pytest.mark.parametrize("log", [mirror_log(skip=("2u", "1.8")), mirror_log(repeat=("5n", "0"))])
-def test_mirror_outputs_refuse_a_missing_or_repeated_point(log):
+@pytest.mark.parametrize("log", [phase_log("mirror", skip=("2u", "1.8")), phase_log("mirror", repeat=("5n", "0"))])
+def test_phases_refuse_a_missing_or_repeated_point(log):
     with pytest.raises(MeasureError):
-        model.mirror_outputs(log, "log")
+        model.phases(log, "mirror", "log")
 
 
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
@@ -136,13 +177,81 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_low_end_refuses_a_leakage_that_cancels_the_input():
-    with pytest.raises(MeasureError):
-        model.low_body(model.Parameters(cdv=1e-12, td=30e-9, leakage=-3e-9, width=16e-9))
-
-
-def test_model_runs_the_transistors_deck_without_its_converter():
-    body = model.line_body()
+@pytest.mark.parametrize("path", [model.LINE_DECK, model.LOW_DECK])
+def test_model_runs_the_transistors_decks_without_their_converter(path):
+    body = model.model_body(path)
     assert "converter.spice" not in body
     assert "fixture.spice" in body
-    assert body.count(" 0 2e-08\n") == 2
+    assert body.count(" 0 2e-08\n") == 1
+
+
+@pytest.mark.parametrize("lines", ["", "  tran $steps[$i] $stops[$i]\n  tran 1u 2u\n"])
+def test_a_deck_without_its_one_tran_line_is_refused(tmp_path, lines):
+    deck = tmp_path / "two.sp"
+    text = (model.ROOT / model.LOW_DECK).read_text()
+    deck.write_text(text.replace("  tran $steps[$i] $stops[$i]\n", lines))
+    with pytest.raises(MeasureError, match="tran lines"):
+        model.model_body(deck)
+
+
+KNOWN_CARD = {
+    "cdv": 1e-12, "swing": 0.5, "td": 20e-9, "delay_fast": 10e-9, "delay_slow": 17.7e-9, "excess_5n": 0,
+    "excess_20n": 0, "excess_200n": 0, "excess_2u": 0, "width": 16e-9, "vpin": 0.3, "rpin": 50e3, "hysteresis": 1.2e-3,
+}
+
+MODEL_DECK = """model at 2 uA
+.options reltol=1e-5 trtol=1
+.model converter_card converter_model {card}
+vsupply vdd 0 1.8
+vint int_ref 0 0.4
+vcomp comp_ref 0 0.9
+vtm tm 0 0
+ibias 0 ibias dc 2u
+vtest itest 0 0
+iin 0 iin dc 2u
+cin iin 0 1p
+vpor por 0 pwl(0 1.8 1u 1.8 1.001u 0)
+nconverter vdd 0 iin itest tm int_ref comp_ref ibias por fout converter_card
+cload fout 0 1p
+.control
+tran 20n 8u 0 20n
+meas tran first when v(fout)=0.9 rise=2
+meas tran last when v(fout)=0.9 rise=5
+let half = (last - first) / 6
+echo "half_period = $&half"
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    result = subprocess.run(["openvaf", str(model.ROOT / "model" / "converter.va"), "-o", str(folder / "converter.osdi")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {folder / 'converter.osdi'}\n")
+    return folder
+
+
+def run_card(folder, card):
+    text = " ".join(f"{name}={value:.9g}" for name, value in card.items())
+    (folder / "run.sp").write_text(MODEL_DECK.format(card=text))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("left_out", [list(KNOWN_CARD), ["hysteresis"], ["excess_5n"]])
+def test_an_instance_without_its_parameters_does_not_run(compiled, left_out):
+    status, log = run_card(compiled, {name: value for name, value in KNOWN_CARD.items() if name not in left_out})
+    assert status != 0
+    assert re.search(r"is out of bounds|every parameter must be given", log)
+    assert not re.search(r"(?m)^half_period = \S", log)
+
+
+def test_a_full_card_gives_the_half_period_of_its_equation(compiled):
+    status, log = run_card(compiled, KNOWN_CARD)
+    assert status == 0, log
+    # at 2 uA the ramp rises at 1 V/us, where the comparator takes delay_fast
+    half = model.figures(log, ["half_period"], "log")["half_period"]
+    assert half == pytest.approx(1e-12 / 2e-6 + 20e-9 + 10e-9, rel=2e-3)

@@ -23,8 +23,9 @@ vpin source iin 0
 * por high from power-on, released at 10.05 us between clock edges, and pulsed again from reset_start to reset_end
 vpor por 0 pwl(0 {vdd} 10u {vdd} 10.1u 0 {reset_start} 0 {reset_start+0.1u} {vdd} {reset_end} {vdd} {reset_end+0.1u} 0)
 
-.model converter converter_model
-nconverter vdd 0 iin itest tm int_ref comp_ref ibias por fout converter
+* the model's card at tt, as the model bench writes it
+.include converter_tt.spice
+nconverter vdd 0 iin itest tm int_ref comp_ref ibias por fout converter_card
 cload fout 0 1p
 
 * one threshold at mid supply, since an unknown state between two thresholds is a posedge in Verilog

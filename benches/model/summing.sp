@@ -1,15 +1,20 @@
-model: mirror ratio in both phases, and leakage into the summing node
+model: mirror output and input pin in both phases, and leakage into the summing node
 vsupply vdd 0 {vdd}
-iin 0 in 200n
-cpin in 0 1p
+iin 0 pin 200n
+cpin pin 0 1p
+rtest test 0 1t
 vswap swap 0 0
+xselect pin test 0 in vdd 0 input_select
 xmirror in out swap vdd 0 input_mirror
-vout out 0 0.4
+
+* sum where the integrating OTA holds it, its offset above int_ref
+* The model bench gives ota_offset from benches/model/ota.sp.
+vout out 0 {0.4 + ota_offset}
 
 * reset switch open, ramp at the middle of its swing, guard at int_ref
 vint int_ref 0 0.4
 vramp ramp 0 0.65
-vsum sum 0 0.4
+vsum sum 0 {0.4 + ota_offset}
 xreset sum ramp int_ref 0 0 vdd 0 reset_switch
 
 .control
@@ -22,6 +27,7 @@ foreach current 5n 20n 200n 2u
     op
     let output = -i(vout)
     echo "mirror at $current swap $phase = $&output"
+    echo "pin at $current swap $phase = $&v(pin)"
   end
 end
 let switch = -i(vsum)
