@@ -23,3 +23,7 @@ vbias_pin bias_source ibias 0
 
 xdut vdd 0 iin itest tm int_ref comp_ref ibias por fout converter
 cload fout 0 1p
+
+* por and tm from logic drivers of 1 kOhm, the decks giving their edges
+rpor por_drive por 1k
+rtm tm_drive tm 1k

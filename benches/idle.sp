@@ -2,8 +2,8 @@ converter with no input current, ramp slope from leakage alone
 .include cells/converter.spice
 .include benches/fixture.spice
 .param iset=0 itest_set=0 supply_start=1 supply_ramp=1n
-vtm tm 0 0
-vpor por 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vtm tm_drive 0 0
+vpor por_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 .save v(xdut.ramp) v(xdut.sum) v(xdut.sel) v(fout)
 
 .control

@@ -14,7 +14,8 @@ isource vdd sel dc 2u
 rsource vdd sel 1t
 csource vdd sel 1p
 vpulse pulse 0 {vdd}
-vpor por 0 0
+vpor por_drive 0 0
+rpor por_drive por 1k
 
 * leaf blocks wired as in converter.spice, the OTA's inn pin behind the probe
 xmirror sel sum vss vdd vss input_mirror $ swap held low, as no divider runs here

@@ -2,8 +2,8 @@ converter supply current at 2 uA
 .include cells/converter.spice
 .include benches/fixture.spice
 .param iset=2u itest_set=0 supply_start=1 supply_ramp=1n
-vtm tm 0 0
-vpor por 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vtm tm_drive 0 0
+vpor por_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 .save v(fout) i(vsupply)
 
 .control

@@ -1,11 +1,10 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from measure.deck import ROOT, SPICEINIT, environment, include_paths
+from measure.deck import ROOT, environment, include_paths, simulate
 from measure.fit import two_point
-from measure.post import operating_points
+from measure.post import SETTLED, operating_points
 from measure.waveform import MeasureError
 
 DECK = ROOT / "benches" / "twopoint.sp"
@@ -30,22 +29,21 @@ def deck(header, netlist, temp, vdd):
     return f"{title}\n{header}\n.include {netlist}\n{body}\n"
 
 
-def simulate(folder, text, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode:
-        raise MeasureError(f"ngspice failed in {folder} with status {result.returncode}")
-    log_text = (folder / "run.log").read_text()
-    if re.search(r"(?mi)^\s*error", log_text):
-        raise MeasureError(f"ngspice reported an error in {folder}/run.log")
+def run(folder, text, vdd):
+    log_text = simulate(folder, text)
     probe = re.findall(r"(?m)^mismatch_probe_mv = (\S+)$", log_text)
     if len(probe) != 1:
         raise MeasureError(f"{folder}/run.log holds {len(probe)} mismatch probe lines, expected one")
-    line = two_point(*operating_points(folder, skip=1, count=2, expected=2, level=float(vdd) / 2))
+    line = two_point(*operating_points(folder, expected=2, level=float(vdd) / 2, **SETTLED))
     return line, float(probe[0])
+
+
+def same_mismatch(reference_probe, point_probe):
+    """The two runs of a sample must draw the same mismatch, or the drift compares two parts."""
+    if reference_probe != point_probe:
+        raise MeasureError(
+            f"the mismatch probe reads {reference_probe:g} mV in the reference and {point_probe:g} mV at the point"
+        )
 
 
 def main():
@@ -54,8 +52,9 @@ def main():
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist = environment("SIGNOFF_NETLIST")
         temp, vdd = environment("SIGNOFF_TEMP"), environment("SIGNOFF_VDD")
-        reference, reference_probe = simulate(folder / "reference", deck(header, netlist, 27, 1.8), 1.8)
-        point, point_probe = simulate(folder / "point", deck(header, netlist, temp, vdd), vdd)
+        reference, reference_probe = run(folder / "reference", deck(header, netlist, 27, 1.8), 1.8)
+        point, point_probe = run(folder / "point", deck(header, netlist, temp, vdd), vdd)
+        same_mismatch(reference_probe, point_probe)
     except (MeasureError, OSError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1

@@ -6,12 +6,17 @@ from pathlib import Path
 import numpy as np
 
 from measure import chain
+from measure.deck import check_fallback
 from measure.edges import crossings, every_width, pulse_widths
 from measure.fit import fit_line, two_point
 from measure.frequency import mean_current, period
 from measure.waveform import MeasureError, load
 
 NOMINAL_GAIN = 500e3 / 1e-6
+
+# Settled periods repeat within a part per million, so one period after one settling period is
+# read. The decks stop at the rising edge that ends it.
+SETTLED = {"skip": 1, "count": 1}
 
 
 def threshold():
@@ -38,7 +43,7 @@ def operating_points(folder, skip, count, expected=None, level=None):
 
 
 def transfer(folder):
-    currents, half_periods = operating_points(folder, skip=1, count=2, expected=8)
+    currents, half_periods = operating_points(folder, expected=8, **SETTLED)
     line = fit_line(currents, half_periods)
     return {
         "residual_pct": line.residual_pct,
@@ -48,17 +53,17 @@ def transfer(folder):
 
 
 def deadtime(folder):
-    line = two_point(*operating_points(folder, skip=1, count=2, expected=2))
+    line = two_point(*operating_points(folder, expected=2, **SETTLED))
     return {"td_ns": line.dead_time * 1e9}
 
 
 def gain(folder):
-    line = two_point(*operating_points(folder, skip=1, count=2, expected=2))
+    line = two_point(*operating_points(folder, expected=2, **SETTLED))
     return {"error_pct": abs(line.gain / NOMINAL_GAIN - 1) * 100, "gain_hz_per_ua": line.gain * 1e-6}
 
 
 def leakage(folder):
-    currents, half_periods = operating_points(folder, skip=1, count=2, expected=3)
+    currents, half_periods = operating_points(folder, expected=3, **SETTLED)
     line = two_point(currents[1:], half_periods[1:])
     predicted = line.charge / currents[0] + line.dead_time
     return {"error_pct": abs(predicted / half_periods[0] - 1) * 100}
@@ -89,10 +94,38 @@ def startup(folder):
     return {"first_edge_us": (edges[0] - por_ends[0]) * 1e6}
 
 
+def reset_period(path, column, level):
+    """Mean reset period over two whole periods after the first pulse."""
+    wave = load(path)
+    return period(wave.time, wave[column], level, skip=1, count=2)[0]
+
+
+def retime_sweep(folder, direction, level, count=21):
+    """Phase of each run's tm step from the nearest fall of the delayed clock, and the fout widths of all runs."""
+    files = sorted(Path(folder).glob(f"retime_{direction}_*.dat"))
+    if len(files) != count:
+        raise MeasureError(f"{len(files)} runs with tm stepping to {direction} around the delayed clock, expected {count}")
+    phases, widths = [], []
+    for path in files:
+        wave = load(path)
+        steps = crossings(wave.time, wave["v(tm)"], level, direction)
+        clock = crossings(wave.time, wave["v(xdut.xmux.delayed)"], level, "fall")
+        if steps.size != 1 or not clock.size:
+            raise MeasureError(f"{path}: {steps.size} tm edges and {clock.size} falls of the delayed clock")
+        phases.append(steps[0] - clock[np.argmin(abs(clock - steps[0]))])
+        widths += every_width(wave.time, wave["v(fout)"], level)
+    phases = np.array(phases)
+    # the runs must put tm on both sides of the retiming edge, or the sweep missed the flip-flop
+    if phases.min() > -1.9e-9 or phases.max() < 1.9e-9:
+        raise MeasureError(f"tm {direction} steps span {phases.min() * 1e9:.3g} to {phases.max() * 1e9:.3g} ns of the delayed clock")
+    return phases, widths
+
+
 def testmode(folder):
-    """Worst width error against the switch gate, and the shortest fout pulse when tm moves."""
+    """Width error against the switch gate, the test-mode period, and the shortest fout pulse when tm moves."""
     level = threshold()
-    wave = load(Path(folder) / "testmode.dat")
+    folder = Path(folder)
+    wave = load(folder / "testmode.dat")
     # the first pulse after por enters test mode, and fout holds the divider's level until the select is retimed
     gate = pulse_widths(wave.time, wave["gate"], level)[1:]
     output = pulse_widths(wave.time, wave["v(fout)"], level)
@@ -106,13 +139,36 @@ def testmode(folder):
         errors.append(abs(following[0] - width))
     figures = {"width_error_ns": max(errors) * 1e9}
 
+    # itest is half of iin, so a select that feeds the wrong input, or both, moves this ratio far from 2
+    test_period = reset_period(folder / "testmode.dat", "gate", level)
+    normal_period = reset_period(folder / "normal.dat", "gate", level)
+    figures["test_period_us"] = test_period * 1e6
+    figures["normal_period_us"] = normal_period * 1e6
+    figures["test_period_ratio"] = test_period / normal_period
+
     shortest = []
-    for path in sorted(Path(folder).glob("phase_*.dat")):
+    for path in sorted(folder.glob("phase_*.dat")):
         phase = load(path)
         shortest += every_width(phase.time, phase["v(fout)"], level)
-    if shortest:
-        figures["min_pulse_ns"] = min(shortest) * 1e9
+    if not shortest:
+        raise MeasureError("no phase table holds a whole fout pulse")
+    figures["phase_min_pulse_ns"] = min(shortest) * 1e9
+
+    rise, rise_widths = retime_sweep(folder, "rise", level)
+    fall, fall_widths = retime_sweep(folder, "fall", level)
+    retimed = rise_widths + fall_widths
+    if not retimed:
+        raise MeasureError("no run around the delayed clock holds a whole fout pulse")
+    figures["retime_phase_least_ns"] = min(rise.min(), fall.min()) * 1e9
+    figures["retime_phase_greatest_ns"] = max(rise.max(), fall.max()) * 1e9
+    figures["retime_min_pulse_ns"] = min(retimed) * 1e9
+    figures["min_pulse_ns"] = min(shortest + retimed) * 1e9
     return figures
+
+
+def log(folder):
+    """Nothing beyond the check of the simulator's log, for decks that print their own figures."""
+    return {}
 
 
 BENCHES = {
@@ -125,6 +181,7 @@ BENCHES = {
     "startup": startup,
     "testmode": testmode,
     "timing_chain": lambda folder: chain.figures(folder, threshold()),
+    "log": log,
 }
 
 
@@ -142,6 +199,10 @@ def main(argv=None):
     if not args.folder:
         parser.error("no folder given and SIGNOFF_DIR is not set")
     try:
+        run_log = Path(args.folder) / "run.log"
+        if not run_log.is_file():
+            raise MeasureError(f"{run_log}: missing")
+        check_fallback(run_log.read_text(errors="replace"), str(run_log))
         figures = BENCHES[args.bench](args.folder)
     except MeasureError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)

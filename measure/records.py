@@ -7,7 +7,7 @@ import numpy as np
 
 from measure.edges import crossings
 from measure.fit import fit_line
-from measure.model import MAXIMUM_STEP, MODEL, OSDI, ROOT, WRAPPER, simulate
+from measure.model import MAXIMUM_STEP, MODEL, OSDI, PARAMETER_NAMES, ROOT, WRAPPER, simulate
 from measure.post import operating_points
 from measure.waveform import MeasureError, load
 
@@ -27,12 +27,14 @@ vpor por 0 pwl(0 {{vdd}} 1u {{vdd}} 1.001u 0)
 
 
 def conditions(parameters):
-    """Corner, temperature and supply that the model bench wrote above its parameters."""
+    """Corner, temperature, supply and card values that the model bench wrote in its parameter file."""
     text = Path(parameters).read_text()
     found = re.search(r"(?m)^\* corner (\S+) temp (\S+) vdd (\S+)$", text)
-    values = dict(re.findall(r"model_(\w+)=(\S+)", text))
-    if not found or set(values) != {"cdv", "td", "leakage", "width"}:
-        raise MeasureError(f"{parameters}: no conditions line or not the four model parameters")
+    cards = re.findall(r"(?m)^\.model converter_card converter_model (.*)$", text)
+    pairs = re.findall(r"(\w+)=(\S+)", cards[0]) if len(cards) == 1 else []
+    values = dict(pairs)
+    if not found or len(pairs) != len(values) or set(values) != set(PARAMETER_NAMES):
+        raise MeasureError(f"{parameters}: no conditions line, or not one card with each model parameter once")
     return found.group(1), float(found.group(2)), float(found.group(3)), {k: float(v) for k, v in values.items()}
 
 
@@ -47,7 +49,7 @@ def transfer(folder, parameters):
     lines += [".param supply_start=1 supply_ramp=1n", ".control", "set wr_singlescale", "set wr_vecnames"]
     for index, current in enumerate(CURRENTS):
         # por, then seven ramps, which hold the four rising edges that the period needs
-        stop = 1e-6 + 7.5 * (values["cdv"] / current + values["td"])
+        stop = 1e-6 + 7.5 * (values["cdv"] / current + values["td"] + values["delay_slow"])
         step = min(stop / 4000, MAXIMUM_STEP)
         lines += [f"alterparam iset = {current:.6g}", "reset", f"tran {step:.4g} {stop:.4g} 0 {MAXIMUM_STEP:.4g}"]
         lines.append(f"wrdata point_{index:02d}.dat v(fout) i(vpin)")

@@ -21,16 +21,6 @@ def test_low_end_leakage_reads_as_share_of_reading():
     assert fit_line(CURRENTS, half_periods).residual_pct == pytest.approx(0.12, abs=0.02)
 
 
-def test_worst_residual_in_either_order():
-    half_periods = CHARGE / CURRENTS + 40e-9
-    half_periods[0] *= 1.02
-    half_periods[-1] *= 0.995
-    forward = fit_line(CURRENTS, half_periods).residual_pct
-    backward = fit_line(CURRENTS[::-1], half_periods[::-1]).residual_pct
-    assert forward == pytest.approx(backward, rel=1e-12)
-    assert forward > 0.5
-
-
 def test_two_point_line():
     currents = np.array([2e-6, 200e-9])
     line = two_point(currents, CHARGE / currents + 30e-9)

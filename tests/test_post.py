@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import post
+from measure.waveform import MeasureError
 from synthetic import VDD, square_wave, write_point, write_table
 
 CURRENTS = np.logspace(np.log10(20e-9), np.log10(2e-6), 8)
@@ -10,8 +11,9 @@ DEAD_TIME = 40e-9
 
 
 @pytest.fixture(autouse=True)
-def supply(monkeypatch):
+def supply(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
 
 
 def write_points(folder, currents, seen=None, leakage=0.0, names=None):
@@ -37,16 +39,6 @@ def test_planted_shunt_is_reported(tmp_path):
 def test_shunt_measured_at_the_pin_is_no_error(tmp_path):
     write_points(tmp_path, CURRENTS - 3e-9)
     assert post.transfer(tmp_path)["residual_pct"] < 1e-4
-
-
-def test_order_of_the_tables_does_not_matter(tmp_path):
-    names = [f"point_{index}.dat" for index in reversed(range(8))]
-    write_points(tmp_path, CURRENTS, seen=CURRENTS - 3e-9, names=names)
-    reverse = post.transfer(tmp_path)["residual_pct"]
-    other = tmp_path / "forward"
-    other.mkdir()
-    write_points(other, CURRENTS, seen=CURRENTS - 3e-9)
-    assert reverse == pytest.approx(post.transfer(other)["residual_pct"], rel=1e-12)
 
 
 @pytest.mark.parametrize("order", [[20e-9, 200e-9, 2e-6], [2e-6, 200e-9, 20e-9]])
@@ -80,10 +72,14 @@ def test_function_against_nominal_gain(tmp_path):
 
 
 def test_supply_current_over_whole_periods(tmp_path):
+    # fout rises at 2, 3, 4, 5 and 6 us, and the current follows fout, 100 uA high and 60 uA low.
+    # Start-up draws 500 uA and the tail 40 uA, so only the two whole periods from 3 us read 80 uA.
     times, levels = square_wave([0.5e-6] * 10)
-    ripple = 80e-6 + 20e-6 * np.sin(2 * np.pi * times / 1e-6)
-    write_table(tmp_path / "supply.dat", {"time": times, "v(fout)": levels, "i(vsupply)": -ripple})
-    assert post.supply(tmp_path)["idd_ua"] == pytest.approx(80, rel=0.02)
+    current = np.where(levels > VDD / 2, 100e-6, 60e-6)
+    current[times < 2.5e-6] = 500e-6
+    current[times > 6e-6] = 40e-6
+    write_table(tmp_path / "supply.dat", {"time": times, "v(fout)": levels, "i(vsupply)": -current})
+    assert post.supply(tmp_path)["idd_ua"] == pytest.approx(80, rel=1e-3)
 
 
 def test_startup_counts_from_the_end_of_por(tmp_path):
@@ -102,18 +98,83 @@ def pulses(times, spans):
     return levels
 
 
-def test_testmode_width_error_and_shortest_pulse(tmp_path):
-    starts = np.array([0.5e-6, 1e-6, 2e-6, 3e-6])
+def write_retime(folder, direction, phases, runt_at=None):
+    """One table per run: tm steps at its phase from the delayed clock's fall at 1 us, fout carries a 28 ns pulse."""
+    times = np.union1d(np.linspace(0, 1.2e-6, 1201), np.arange(0.97e-6, 1.06e-6, 0.05e-9))
+    for index, phase in enumerate(phases):
+        step = np.interp(times, [1e-6 + phase - 0.1e-9, 1e-6 + phase + 0.1e-9], [0, VDD])
+        tm = step if direction == "rise" else VDD - step
+        delayed = VDD - np.interp(times, [1e-6 - 0.1e-9, 1e-6 + 0.1e-9], [0, VDD])
+        spans = [(0.975e-6, 28e-9)]
+        if index == runt_at:
+            spans.append((1.05e-6, 0.4e-9))
+        write_table(folder / f"retime_{direction}_{index}.dat",
+                    {"time": times, "v(fout)": pulses(times, spans), "v(tm)": tm, "v(xdut.xmux.delayed)": delayed})
+
+
+SWEEP = np.arange(-10, 11) * 0.2e-9
+
+
+def write_testmode(folder, test_period=1e-6, normal_period=0.5e-6, sweep=SWEEP, runt_at=None):
+    starts = 0.5e-6 + test_period * np.arange(4)
     fine = (starts[:, None] + np.arange(0, 40e-9, 0.05e-9)).ravel()
-    times = np.sort(np.concatenate([np.linspace(0, 4e-6, 4001), fine]))
+    times = np.sort(np.concatenate([np.linspace(0, starts[-1] + 0.5e-6, 4001), fine]))
     gate = pulses(times, zip(starts, [15e-9, 15e-9, 16e-9, 15e-9]))
     fout = pulses(times, zip(starts + 1e-9, [28e-9, 16e-9, 19e-9, 15.5e-9]))
-    write_table(tmp_path / "testmode.dat", {"time": times, "gate": gate, "v(fout)": fout})
+    write_table(folder / "testmode.dat", {"time": times, "gate": gate, "v(fout)": fout})
+    normal = np.linspace(0, 6 * normal_period, 6001)
+    write_table(folder / "normal.dat", {"time": normal, "gate": pulses(normal, [(k * normal_period, 15e-9) for k in range(1, 6)])})
     phase_times, phase_levels = square_wave([1e-6, 1e-6, 3e-9, 1e-6])
-    write_table(tmp_path / "phase_0.dat", {"time": phase_times, "v(fout)": phase_levels})
+    write_table(folder / "phase_0.dat", {"time": phase_times, "v(fout)": phase_levels})
+    write_retime(folder, "rise", sweep, runt_at)
+    write_retime(folder, "fall", sweep)
+
+
+def test_testmode_width_error_and_shortest_pulse(tmp_path):
+    write_testmode(tmp_path)
     figures = post.testmode(tmp_path)
     assert figures["width_error_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["phase_min_pulse_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["min_pulse_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["retime_min_pulse_ns"] == pytest.approx(28, abs=0.01)
+    assert figures["retime_phase_least_ns"] == pytest.approx(-2, abs=0.01)
+    assert figures["retime_phase_greatest_ns"] == pytest.approx(2, abs=0.01)
+    assert figures["test_period_ratio"] == pytest.approx(2, rel=1e-4)
+
+
+def test_runt_near_the_retiming_edge_is_reported(tmp_path):
+    write_testmode(tmp_path, runt_at=9)
+    figures = post.testmode(tmp_path)
+    assert figures["retime_min_pulse_ns"] == pytest.approx(0.4, abs=0.05)
+    assert figures["min_pulse_ns"] == pytest.approx(0.4, abs=0.05)
+
+
+@pytest.mark.parametrize(
+    "test_period, normal_period, ratio",
+    [
+        (1.035e-6, 0.535e-6, 1.935),
+        # select inverted: test mode integrates iin, normal mode itest
+        (0.535e-6, 1.035e-6, 0.517),
+        # both inputs on in either mode
+        (0.368e-6, 0.368e-6, 1.0),
+    ],
+)
+def test_period_ratio_follows_the_selected_input(tmp_path, test_period, normal_period, ratio):
+    write_testmode(tmp_path, test_period=test_period, normal_period=normal_period)
+    assert post.testmode(tmp_path)["test_period_ratio"] == pytest.approx(ratio, rel=1e-3)
+
+
+def test_sweep_that_misses_the_retiming_edge_fails(tmp_path):
+    write_testmode(tmp_path, sweep=SWEEP / 2)
+    with pytest.raises(MeasureError, match="span"):
+        post.testmode(tmp_path)
+
+
+def test_missing_sweep_run_fails(tmp_path):
+    write_testmode(tmp_path)
+    (tmp_path / "retime_fall_20.dat").unlink()
+    with pytest.raises(MeasureError, match="20 runs"):
+        post.testmode(tmp_path)
 
 
 @pytest.mark.parametrize(

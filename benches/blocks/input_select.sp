@@ -1,6 +1,8 @@
 input select drop, park level and off leakage
 vsup vdd 0 {vdd}
-vtm tm 0 0
+* tm from a logic driver of 1 kOhm
+vtm tm_drive 0 0
+rtm tm_drive tm 1k
 * drop: both pins fed by current, sel loaded by the mirror
 iin 0 iin 2u
 itest 0 itest 2u

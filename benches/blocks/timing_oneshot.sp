@@ -3,7 +3,9 @@ one-shot width, trip-to-pulse delay and current into the pulse load
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 ibias bias 0 dc 2u
-vpor por 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+* por from a logic driver of 1 kOhm
+vpor por_drive 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+rpor por_drive por 1k
 
 * three 3 ns trips with 1 ns edges, as the comparator gives them
 vtrip trip 0 pulse(0 {vdd} 0.3u 1n 1n 3n 0.4u)

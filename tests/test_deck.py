@@ -1,0 +1,114 @@
+import shutil
+
+import pytest
+
+from measure import deck, drift, post, two_point
+from measure.waveform import MeasureError
+
+# ngspice-45's notes when gmin and source stepping fail and a transient start takes over
+FALLBACK_LOG = """Warning: singular matrix:  check node 1
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+CLEAN_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+"""
+
+# a current source into a capacitor has no operating point, so ngspice falls back
+SINGULAR_DECK = """no operating point
+i1 0 1 1
+c1 1 0 1n
+r2 2 0 1k
+v2 2 0 1
+.tran 1n 10n
+.control
+run
+.endc
+.end
+"""
+
+RESISTOR_DECK = """plain divider
+v1 1 0 1
+r1 1 2 1k
+r2 2 0 1k
+.tran 1n 10n
+.control
+run
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed", "Note: Transient op started"])
+def test_each_fallback_line_fails(line):
+    with pytest.raises(MeasureError, match="transient start"):
+        deck.check_log(f"Circuit: x\n{line}\n", "run.log")
+
+
+def test_completed_gmin_stepping_passes():
+    deck.check_log(CLEAN_LOG, "run.log")
+
+
+def test_error_line_fails():
+    with pytest.raises(MeasureError, match="error"):
+        deck.check_log("Error: no such vector v(fout)\n", "run.log")
+
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_simulator_fallback_fails_a_command_bench(tmp_path):
+    with pytest.raises(MeasureError, match="transient start"):
+        deck.simulate(tmp_path / "singular", SINGULAR_DECK)
+    assert "Transient op started" in (tmp_path / "singular" / "run.log").read_text()
+
+
+@needs_ngspice
+def test_clean_deck_runs(tmp_path):
+    assert "Initial Transient Solution" in deck.simulate(tmp_path / "plain", RESISTOR_DECK)
+
+
+def test_fallback_in_a_deck_log_fails_its_post(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    assert post.main(["log", str(tmp_path)]) == 1
+    assert "transient start" in capsys.readouterr().err
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    assert post.main(["log", str(tmp_path)]) == 0
+
+
+def test_missing_deck_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["log", str(tmp_path)]) == 1
+
+
+def test_drift_fails_on_differing_mismatch_probes():
+    drift.same_mismatch(-0.551743, -0.551743)
+    with pytest.raises(MeasureError, match="mismatch probe"):
+        drift.same_mismatch(-0.551743, 0.212)
+
+
+def test_drift_bench_fails_when_its_runs_differ(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                        "SIGNOFF_TEMP": "125", "SIGNOFF_VDD": "1.62"}.items():
+        monkeypatch.setenv(name, str(value))
+    line = two_point([2e-6, 200e-9], [0.5e-6 + 35e-9, 5e-6 + 35e-9])
+    probes = iter([-0.551743, -0.60012])
+    monkeypatch.setattr(drift, "run", lambda folder, text, vdd: (line, next(probes)))
+    assert drift.main() == 1
+    assert "mismatch probe" in capsys.readouterr().err
+
+
+@needs_ngspice
+def test_model_bench_simulate_fails_on_fallback(tmp_path):
+    from measure import model
+
+    with pytest.raises(MeasureError, match="transient start"):
+        model.simulate(tmp_path / "singular", SINGULAR_DECK)
