@@ -4,11 +4,11 @@ CONFIG := signoff/converter.toml
 CORNER ?= tt
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := $(shell sed -n 's/^foreach block {\(.*\)} {$$/\1/p' layout/core.tcl)
+DRAWN := $(shell sed -n 's/^set blocks {\(.*\)}$$/\1/p' layout/core.tcl)
 
 MODEL_SOURCE := model/converter.va
 
-.PHONY: setup transfer test known-answer model model-records layout counter pictures signoff pending blocks crossings drift-mismatch flow flow-picture datasheet clean
+.PHONY: setup transfer test known-answer model model-records records-temperature layout counter pictures signoff pending blocks crossings drift-mismatch flow flow-picture datasheet clean
 
 # system and python packages; the kit, ngspice and signoff come with the machine
 setup:
@@ -20,8 +20,11 @@ setup:
 	@test -d "$$PDK_ROOT/sky130A" || { echo "the sky130A kit is not under PDK_ROOT"; exit 1; }
 	@test -f "$$FLOW_HOME/Makefile" || { echo "the OpenROAD flow is not under FLOW_HOME"; exit 1; }
 
-transfer: setup model
-	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER)
+# the main job builds the model and the drawn blocks it simulates; SAMPLES=10 adds the mismatch samples
+SAMPLES ?= 0
+
+transfer: setup model layout
+	$(SIGNOFF) sim $(CONFIG) transfer --corner $(CORNER) --samples $(SAMPLES)
 
 test: setup known-answer model layout counter signoff
 
@@ -49,6 +52,9 @@ layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@for block in $(DRAWN); do test -s build/layout/$$block.gds || { echo "layout: $$block.gds was not written"; exit 1; }; done
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antenna.tcl > build/layout/antenna.log 2>&1 || { tail -20 build/layout/antenna.log; exit 1; }
+	@grep -A2 'Antenna violation' build/layout/antenna.log; status=0; for block in $(DRAWN); do \
+		grep -qx "antenna violations of $$block: 0" build/layout/antenna.log || { echo "layout: $$block fails or misses the antenna check"; status=1; }; done; exit $$status
 
 # the counter read by Icarus and by Yosys, and its two benches compiled
 COUNTER_BENCHES := counter_bench reset_test
@@ -88,6 +94,11 @@ crossings: setup model layout
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=125 --at vdd=1.62 || exit 1; \
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner ss_cold_rc_low || exit 1; \
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner ff_hot_rc_high || exit 1; done
+
+# zero-input rate and dead time at four temperatures at every corner, and the noise estimate, for the datasheet, outside CI
+records-temperature: setup model layout
+	$(SIGNOFF) sim $(CONFIG) idle deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125 --samples 0 --out build/records/temperature
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --out build/records/noise
 
 # gain drift of 30 mismatch samples at every point of gain_drift, outside CI
 drift-mismatch: setup model

@@ -110,14 +110,14 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - Unit
      - Netlist
    * - gain, fitted
-     - tt, ss_cold, ff_hot
-     - 502.2, 445.6, 568.6
+     - tt, ss_cold, ff_hot, at -40 C and 85 C
+     - 500.5 and 500.9, 444.7 and 445.4, 567.1 and 566.7
      -
      - kHz/uA
      - extracted core
    * - dead time t_d, fitted
-     - tt, ss_cold, ff_hot
-     - 34.8, 34.7, 34.6
+     - tt, ss_cold, ff_hot, at -40 C and 85 C
+     - 32.9 and 36.1, 34.7 and 37.9, 31.3 and 34.5
      -
      - ns
      - extracted core
@@ -129,13 +129,13 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - extracted core
    * - dead time under mismatch
      - tt, 125 C, 10 samples
-     - 38.4
+     - 37.7
      - 60
      - ns
      - extracted core
    * - residual of reading after the fit
-     - 20 nA to 2 uA, three corners
-     - 0.106
+     - 20 nA to 2 uA, three corners at -40 C and 85 C
+     - 0.105
      - 1
      - %
      - extracted core
@@ -147,19 +147,19 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - extracted core
    * - gain against 500 kHz/uA, before correction
      - tt, 30 samples
-     - 3.56
+     - 3.52
      - 8
      - %
      - extracted core
    * - gain drift from 27 C and 1.8 V
      - three corners, -40 and 125 C, 1.62 and 1.98 V
-     - 0.44
+     - 0.40
      - 1.5
      - %
      - extracted core
    * - gain drift under mismatch
      - tt, -40 and 125 C, 1.62 V, 10 samples
-     - 0.29
+     - 0.23
      - 1.5
      - %
      - extracted core
@@ -177,13 +177,13 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - extracted core
    * - frequency against I/(2 C dV) from power-on
      - 200 nA, tt
-     - 0.30
+     - 0.56
      - 3
      - %
      - extracted core
    * - frequency against I/(2 C dV) from power-on
      - 200 nA, three corners, capacitor spread included
-     - 12.8
+     - 12.4
      - 15
      - %
      - extracted core
@@ -194,62 +194,111 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - us
      - extracted core
    * - OTA phase margin in reset
-     - three corners
-     - 67.3
+     - three corners, -40 C and 125 C
+     - 65.7
      - 60 min
      - deg
      - extracted core
    * - integration loop phase margin
-     - 20 nA and 2 uA, three corners
-     - 67.1
+     - 20 nA and 2 uA, three corners, -40 C and 125 C
+     - 66.0
      - 60 min
      - deg
      - extracted core
    * - test-mode pulse width against the switch gate
-     - itest at 2 uA, three corners
+     - itest at 1 uA, three corners
      - 0.66
      - 5
      - ns
      - extracted core
    * - shortest fout pulse while tm moves
-     - three corners
+     - three corners, around the fall of pulse and within 2 ns of the retiming clock's fall
      - 7.7
      - 5 min
      - ns
      - extracted core
    * - supply current
      - 2 uA, tt
-     - 107.0
+     - 106.9
      - 160
      - uA
      - extracted core
    * - model frequency against the transistors
      - worse of 200 nA and 2 uA, three corners
-     - 0.325
+     - 0.164
      - 2
      - %
      - model against extracted core
    * - model at 5 nA against its line
      - three corners at 85 C
-     - 0.276
+     - 0.299
      - 5
      - %
      - model
+   * - model frequency against the transistors at 20 nA
+     - three corners at 125 C
+     - 0.218
+     - 2
+     - %
+     - model against extracted core
+   * - transistors at 5 nA against their line through 200 nA and 2 uA
+     - three corners at 85 C
+     - 0.379
+     - 5
+     - %
+     - extracted core
+   * - model frequency against the transistors at 5 nA
+     - three corners at 85 C
+     - 0.086
+     - 2
+     - %
+     - model against extracted core
+   * - test-mode reset period with itest at 1 uA over the normal one with iin at 2 uA
+     - three corners
+     - 1.930 to 1.945
+     - 1.8 to 2
+     -
+     - extracted core
 
-The dead time meets the specification's 60 ns but not its stretch goal of 30 ns at every corner.
+The dead time meets the specification's 60 ns but not its stretch goal of 30 ns at every corner. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``make records-temperature`` (``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit e65423d.
+
+.. list-table:: Dead time t_d at 2 uA against temperature, ns
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Temperature
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -40 C
+     - 32.3
+     - 34.0
+     - 30.7
+   * - 27 C
+     - 34.2
+     - 35.9
+     - 32.6
+   * - 85 C
+     - 35.5
+     - 37.3
+     - 33.9
+   * - 125 C
+     - 36.6
+     - 38.4
+     - 34.9
 
 Curves
 ------
 
-The transfer at the three corners, with the two-parameter line fitted at each, from the transfer bench of the sign-off run (eight currents spaced evenly in log):
+The transfer at the three corners at -40 C (open circles, dashed lines) and 85 C (filled circles, solid lines), with the two-parameter line fitted at each, from the transfer bench of the sign-off run (eight currents spaced evenly in log):
 
 .. image:: figures/transfer.png
 
-The residual of each reading against its corner's line:
+The residual of each reading against its own corner's and temperature's line:
 
 .. image:: figures/residual.png
 
-The dead time from the two-point runs at 200 nA and 2 uA at -40 C and 125 C (circles, deadtime bench), and from the eight-point fit at each corner's own temperature (squares, transfer bench):
+The dead time from the two-point runs at 200 nA and 2 uA at -40 C and 125 C (circles, deadtime bench), and from the eight-point fit at -40 C and 85 C (squares, transfer bench):
 
 .. image:: figures/dead_time.png
 
@@ -260,36 +309,42 @@ The gain against the nominal 500 kHz/uA over the 30 mismatch samples of the gain
 Model
 -----
 
-model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_leak) + t_d. The model bench takes the parameters at each corner from block runs of the extracted core (the capacitor, the comparator's threshold and delay, the one-shot's delay and width, the OTA's offset and transconductance, and the mirror's ratio and leakage) and runs the model and the transistors at 200 nA and 2 uA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns.
+model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio, given at 5, 20 and 200 nA and 2 uA, and t_d(I) holds the comparator's delay as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 20 nA and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.39% from them.
 
-.. list-table:: Model parameters and agreement
+.. list-table:: Model parameters and agreement, signoff sim -j 2 signoff/converter.toml model --corner C at commit 8341247
    :header-rows: 1
-   :widths: 16 14 14 14 20 22
+   :widths: 14 12 12 14 16 16 16
 
    * - Corner
      - cdv (fC)
-     - td (ns)
-     - leakage at the corner's temperature (pA)
-     - frequency against the transistors (%)
-     - 5 nA against the model's line at 85 C (%)
+     - td + delay_fast (ns)
+     - leakage, excess at 20 nA, at 125 C (pA)
+     - frequency against the transistors, 200 nA and 2 uA (%)
+     - frequency against the transistors at 20 nA and 125 C (%)
+     - frequency against the transistors at 5 nA and 85 C (%)
    * - tt
      - 999.8
      - 33.23
-     - 0.99
-     - 0.317
-     - 0.214
+     - 136.1
+     - 0.268
+     - 0.113
+     - 0.249
    * - ss_cold
      - 1124.5
      - 33.37
-     - 0.65
-     - 0.125
-     - 0.187
+     - 127.8
+     - 0.171
+     - 0.033
+     - 0.128
    * - ff_hot
      - 883.3
      - 32.94
-     - 13.8
-     - 0.325
-     - 0.276
+     - 152.8
+     - 0.219
+     - 0.118
+     - 0.358
+
+At 5 nA and 85 C the transistors lie 0.323, 0.304 and 0.380% from their line through 200 nA and 2 uA at tt, ss_cold and ff_hot (row low_end_transistors, stretch, at most 5%), and the model 0.262, 0.299 and 0.249% from its own (low_end_model). The design notes give every parameter at 27, 85 and 125 C.
 
 The model's transfer from 5 nA to 2 uA at each corner, against the line fitted to it from 20 nA up (dashed line), from ``make model-records``:
 
@@ -305,6 +360,35 @@ Counter
 The counter (rtl/counter.sv) turns fout into one 13-bit code for each window of 4096 cycles of the 1 MHz clock, 4.096 ms. It counts the rising edges of fout in a domain clocked by fout, so no clock has to sample a signal as fast as fout. At each window end the clock domain toggles a request, which reaches the fout domain through a two-stage synchroniser. The fout edge that sees it closes the window, loads the count into a holding register and starts the next count. The acknowledge returns through a second two-stage synchroniser, and the code is then shifted out. A code saturates at 8191, about 2 MHz of fout averaged over the window.
 
 fout stops when the load is idle, so a window end whose request is still unanswered sends a zero code and holds the request. When fout runs again, the pending code is sent as a frame of its own, late. Each window end gives exactly one frame, and below saturation the codes sum to the fout edges, so the gauge loses no charge across an idle spell. por clears every register of both domains asynchronously.
+
+The edges of a window in which fout stops are counted in the fout domain and go out in the first code after fout runs again. If fout never resumes, those edges are never reported. With no input current at all the converter does not stop outright, since the leakage into sum keeps it running slowly. The table gives that zero-input rate of fout from the idle bench, which takes the ramp's slope over 40 us with iin open.
+
+.. list-table:: Zero-input rate of fout
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Temperature
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -40 C
+     - 2.5 Hz
+     - 2.0 Hz
+     - 3.2 Hz
+   * - 27 C
+     - 4.2 Hz
+     - 3.2 Hz
+     - 6.0 Hz
+   * - 85 C
+     - 102 Hz
+     - 78 Hz
+     - 141 Hz
+   * - 125 C
+     - 1714 Hz
+     - 1389 Hz
+     - 2146 Hz
+
+At 125 C the idle converter sends 6 to 9 counts a window, which reads as 2.8 to 4.3 nA of input. At 85 C it sends one count in two to three windows, and at 27 C and below one count in 40 or more windows, so the gauge sees a stopped fout there. The rates come from ``make records-temperature`` (``signoff sim signoff/converter.toml idle --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit e65423d. Rates under 10 Hz rest on a ramp change of under 0.2 mV in the bench's 40 us and are good to about a factor of two.
 
 .. list-table:: Counter ports
    :header-rows: 1
@@ -353,7 +437,7 @@ A code reaches sdo a few fout periods after its window end, up to 300 us at 20 n
 
 The counter is checked by a self-checking testbench that runs the converter's Verilog-A model in ngspice and the counter in Icarus through d_cosim. Its eleven cases cover steady inputs of 20 nA, 200 nA and 2 uA, an overload at 5 uA past saturation, a load that goes idle inside a window and returns two or three windows later at four currents, frames that queue back to back, and por in the middle of a window. Every frame is compared with the fout edges that the model sent over that frame's window. A reset test in Icarus holds fout low through por and counts the outputs still unknown after it.
 
-At a steady input the bench's codes after the first differ by at most two from window to window (41 41 at 20 nA, 410 410 at 200 nA and 4026 4024 at 2 uA), which is the quantisation of a window against fout's phase. The first code is about three edges longer, since it runs from the release of por. The model runs there at a 100 ns step, so its fout is about 5% fast at 2 uA. This does not touch the check, which compares each code with the model's own edges, but these codes are not a measure of the converter's gain.
+At a steady input the bench's codes after the first differ by at most two from window to window (41 41 at 20 nA, 408 407 at 200 nA and 3854 3855 at 2 uA), which is the quantisation of a window against fout's phase. The first code is about three edges longer, since it runs from the release of por. The model runs there on its card at tt with a 100 ns step, where its fout at 2 uA lies within 0.39% of the model bench's. The check compares each code with the model's own edges, and these codes are not a measure of the converter's gain.
 
 The counter is placed and routed by the stock OpenROAD flow on sky130hd and timed at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each delay derated by 5% either way. clk is constrained at 1000 ns and fout at 100 ns, and the two domains meet only in the synchronisers and the held code.
 
@@ -405,12 +489,41 @@ The routed counter:
 Noise
 -----
 
-No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, and no .noise estimate of the period jitter has been run.
+The figures below are an estimate from .noise, since ngspice has no periodic noise analysis. benches/noise.sp holds the input select, the mirror in one of its phases, the OTA, the capacitor, the open switch and the comparator at the integration operating point, and refers the noise at ramp to the input current. measure/noise.py sums each block's devices and weights the input-referred density by the window's average, the squared sinc of a 4096 us window, from 0.1 Hz to 10 MHz, to give the spread of one window's count. The mirror's exchange, which chops part of its flicker noise, and the noise sampled at each reset and trip are not in the estimate. At every current the spread is far below the one count of the window's quantisation.
+
+.. list-table:: Input-referred current noise at 1 kHz and the count spread of one 4096 us window, tt
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Input
+     - mirror
+     - OTA
+     - count spread, mirror
+     - count spread, all
+   * - 20 nA
+     - 140 fA/rtHz
+     - 8.2 fA/rtHz
+     - 0.0049
+     - 0.0099
+   * - 200 nA
+     - 434 fA/rtHz
+     - 8.3 fA/rtHz
+     - 0.035
+     - 0.035
+   * - 2 uA
+     - 1608 fA/rtHz
+     - 10.3 fA/rtHz
+     - 0.32
+     - 0.32
+
+At ss_cold and ff_hot the spread of all sources is 0.0098 and 0.0101 counts at 20 nA, 0.038 and 0.033 at 200 nA, and 0.34 and 0.31 at 2 uA. The OTA's share, 0.008 counts at 20 nA, is its voltage noise on ramp at the window's ends, and grows with the analysis's upper frequency. The figures come from ``make records-temperature`` (``signoff sim signoff/converter.toml noise --corner tt,ss_cold,ff_hot``) on commit e65423d.
 
 Layout
 ------
 
-The six blocks of the analog core are drawn in Magic by layout/core.tcl. The input mirror's and the OTA's pairs are common-centroid with dummies, the capacitor's bottom plate is on ramp, and sum is kept short. Each block passes DRC in Magic and KLayout and matches its schematic in Netgen.
+The six blocks of the analog core are drawn in Magic by layout/core.tcl. The matched rows are common-centroid, and each has a tied-off dummy finger at either end. The OTA's input pair, the OTA's sink mirror and the comparator's pair each sit in one guard ring. In the reset switch sum's tracks run between int_ref and vss. The capacitor's bottom plate is on ramp, and sum is kept short. Each block passes DRC in Magic and KLayout, matches its schematic in Netgen and passes Magic's antenna check.
+
+The pictures are drawn by ``make pictures`` from layout/core.tcl at commit d475320.
 
 .. image:: figures/core.png
 
@@ -427,7 +540,7 @@ The six blocks of the analog core are drawn in Magic by layout/core.tcl. The inp
      - 85.3
      - um
    * - integrator_ota
-     - 119.1
+     - 112.4
      - 72.1
      - um
    * - integrator_cap
@@ -435,16 +548,16 @@ The six blocks of the analog core are drawn in Magic by layout/core.tcl. The inp
      - 67.6
      - um
    * - reset_switch
-     - 47.9
-     - 44.7
+     - 48.6
+     - 45.7
      - um
    * - comparator
-     - 38.0
+     - 34.0
      - 50.4
      - um
    * - oneshot
-     - 56.2
-     - 69.7
+     - 41.6
+     - 67.9
      - um
 
 Sources
@@ -456,13 +569,13 @@ Sources
 
    * - Content
      - Run
-   * - electrical characteristics, curves of the transistors, model parameters and agreement, counter and flow results
-     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit a8a63cb, which ended in SIGNOFF PASS. The model's parameters are those its bench printed in that run. The run on commit 1f4f7e7 gave the same figures and codes.
+   * - electrical characteristics, curves of the transistors, counter and flow results
+     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit ea20112, which ended in SIGNOFF PASS.
    * - the model's transfer from 5 nA to 2 uA and the load step
-     - ``make model-records`` on commit a8a63cb
+     - ``make model-records`` on commit ea20112
    * - the counter bench's codes
-     - the counter bench of the same CI run, whose codes were the same as those in doc/design_notes.rst
-   * - block sizes
-     - the bounding boxes of build/layout/BLOCK.gds from ``make layout``, whose script is the same as at commit a8a63cb
+     - the counter bench's run on commit 8341247 (model section). The CI run's events at 2 uA equal those of a run on commit 4b5190c, and were not compared with 8341247's
+   * - block sizes and layout pictures
+     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit d475320
 
 The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run above.

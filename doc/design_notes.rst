@@ -781,23 +781,27 @@ Not run: any attempt drawn or extracted, which would move the input range by up 
 Verilog-A model
 ---------------
 
-model/converter.va models the converter with six continuous states, one node each. ``make model`` compiles it with OpenVAF into build/model/converter.osdi, which the [spice] osdi key loads. The ramp u is the capacitor's charge as a share of C dV. The comparator c is a tanh with hysteresis on a state of its own. The one-shot is a smooth latch p that a timer w clears after t_d, and the divide-by-2 is a master-slave pair m, q of smooth latches clocked by p. Nothing in it uses cross, timer, transition, idtmod or absdelay. With tau = 0.2 ns, h = 0.1% of the swing, H(x) = (1 + tanh x) / 2 and S a smoothstep that is flat outside 0 to 1, the states follow
+model/converter.va models the converter with six continuous states, one node each. ``make model`` compiles it with OpenVAF into build/model/converter.osdi, which the [spice] osdi key loads. The ramp u is the capacitor's charge as a share of C dV. The comparator c is a tanh with hysteresis on a state of its own. The one-shot is a smooth latch p that a timer w clears after the dead time, and the divide-by-2 is a master-slave pair m, q of smooth latches clocked by p. Nothing in it uses cross, timer, transition, idtmod or absdelay. With tau = 0.2 ns, h the hysteresis as a share of the swing, H(x) = (1 + tanh x) / 2 and S a smoothstep that is flat outside 0 to 1, the states follow
 
 .. math::
 
-   C\,dV \frac{du}{dt} = I + I_{leak} - r\,C\,dV \frac{u}{\tau}, \qquad r = 1 - \left(1 - S\!\left(\tfrac{p - 0.2}{0.6}\right)\right)(1 - por)
+   C\,dV \frac{du}{dt} = I + I_x(I) - r\,C\,dV \frac{u}{\tau}, \qquad r = 1 - \left(1 - S\!\left(\tfrac{p - 0.2}{0.6}\right)\right)(1 - por)
 
    \tau \frac{dc}{dt} = H\!\left(\frac{u - 1 + h\,c}{h/4}\right) - c
 
    \tau \frac{dp}{dt} = H\!\left(\frac{c + p - 2e - 0.5}{0.15}\right) - p, \qquad e = H\!\left(\frac{w - 1}{0.005}\right)
 
-   t_d \frac{dw}{dt} = S\!\left(\frac{p - 0.5}{0.3}\right) - S\!\left(\frac{0.2 - p}{0.1}\right) \frac{t_d}{\tau} w
+   t_d(I) \frac{dw}{dt} = S\!\left(\frac{p - 0.5}{0.3}\right) - S\!\left(\frac{0.2 - p}{0.1}\right) \frac{t_d(I)}{\tau} w
 
    \tau \frac{dm}{dt} = S\!\left(\frac{0.3 - p}{0.2}\right)(1 - q - m), \qquad \tau \frac{dq}{dt} = S\!\left(\frac{p - 0.7}{0.2}\right)(m - q) - por\;q
 
-so that the half period is C dV / (I + I_leak) + t_d. fout is q, or in test mode p for its first ``width``, driven through 1 kOhm into the pin's load. por holds the ramp in reset and clears p, w and q. The pins iin and itest sink their current at 0.35 V through 1 kOhm. The ramp is reset for the whole dead time, so the model matches the transistors in its period and edges, not in the ramp's waveform during the dead time. model/converter_model.spice wraps the instance as ``converter_model_top`` with the same ports as the transistor subcircuit. The model needs reltol = 1e-5 and trtol = 1, which the project's [spice] options give, or method = gear, and a step of at most 20 ns. In a scratch run of the fixture with C dV = 1 pC and t_d = 30 ns, its own two-point line read 0.99972 pC and 30.27 ns, and its half period at 5 nA lay 0.035% from C dV / I + t_d.
+so that the half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the line's mirror ratio. It is given at 5, 20 and 200 nA and 2 uA and runs straight between them in log I, held at its end values outside. The dead time is t_d(I) = td + d_fast (s / 1 V/us)^(-k), with the ramp's slope s = swing (I + I_x) / C dV and k = log10(d_slow / d_fast), so that the comparator's delay passes through its values at 1 and 0.1 V/us. fout is q, or in test mode p for its first ``width``, driven through 1 kOhm into the pin's load. por holds the ramp in reset and clears p, w and q. The pins iin and itest sink (V - vpin) / rpin. The ramp is reset for the whole dead time, so the model matches the transistors in its period and edges, not in the ramp's waveform during the dead time. model/converter_model.spice wraps the instance as ``converter_model_top`` with the same ports as the transistor subcircuit, and takes its card, ``converter_card``, from the caller.
 
-The bench ``model`` (measure/model.py) runs five block decks on the netlists that signoff hands over, writes the parameters to parameters.spice in its run folder, runs the model at 200 nA and 2 uA and at 5 nA, and runs benches/twopoint.sp on the transistors. Each parameter comes from these block figures.
+The model has no defaults. Each parameter's default lies outside its range or is refused by ``$param_given``, so a card that leaves one out stops the run with "is out of bounds" or "every parameter must be given". The known-answer tests in tests/test_model.py compile the model and run it with an empty card, a card without hysteresis and one without excess_5n, and each must fail. A full card must give the half period of its equation at 2 uA within 0.2%.
+
+The model bounds its own time step. The trapezoidal rule rings on a stiff state when its step is much longer than the state's time constant, so with a 100 ns step the ramp's reset and the timer's clear did not settle, and a step across the trip misplaced it. The model holds the step to an eighth of the dead time from the trip until the timer is clear, and before that to the time left to the trip. The model bench still runs it at reltol = 1e-5, trtol = 1 and a step of at most 20 ns, as the project's [spice] options give.
+
+The bench ``model`` (measure/model.py) runs five block decks on the netlists that signoff hands over and writes the card to parameters.spice in its run folder. It then runs the model and the transistors at 200 nA and 2 uA (benches/twopoint.sp) and at 20 nA and 5 nA (benches/model/low.sp). The low deck measures the first whole period of fout, the second and third ramps. Starting from the operating point at its input, the mirror has settled by then, and at tt and 27 C that period matched the next one to within 1e-6 (the deck's first runs, with five ramps). The bench runs at each corner's own temperature and at 85 and 125 C, where its rows are. Each parameter comes from these block figures.
 
 .. list-table::
    :header-rows: 1
@@ -808,58 +812,170 @@ The bench ``model`` (measure/model.py) runs five block decks on the netlists tha
      - Block runs
    * - cdv
      - Input charge of one ramp, C times the swing over the mirror ratio.
-     - C from benches/blocks/front_cap.sp, the swing 0.5 V plus the comparator's rising threshold above 0.9 V (benches/blocks/timing_comparator.sp) less the OTA's offset as a buffer (benches/model/ota.sp), the ratio the harmonic mean of the mirror's two phases, averaged over 200 nA and 2 uA (benches/model/summing.sp).
+     - C from benches/blocks/front_cap.sp. The mirror ratio is the mean over 200 nA and 2 uA of each current's harmonic mean over the mirror's two phases, with the open switch's draw added (benches/model/summing.sp).
+   * - swing
+     - Ramp swing.
+     - 0.5 V plus the comparator's rising threshold above 0.9 V (benches/blocks/timing_comparator.sp) less the OTA's offset as a buffer (benches/model/ota.sp).
    * - td
-     - Dead time of one ramp.
-     - The comparator's delay at 1 V/us, the one-shot's trip-to-pulse delay and width (benches/blocks/timing_oneshot.sp), and C/Gm, since sum sits I/Gm below int_ref while the ramp runs to comp_ref (Gm at 2 uA from benches/model/ota.sp).
-   * - leakage
-     - Current drawn from sum at zero input, positive in the direction of the input current.
-     - The mirror's output at zero input, extrapolated from 5 and 20 nA, plus what the open reset switch draws with ramp at 0.65 V (benches/model/summing.sp).
+     - Dead time of one ramp less the comparator's delay.
+     - The one-shot's trip-to-pulse delay and width (benches/blocks/timing_oneshot.sp), and C/Gm, since sum sits I/Gm below int_ref while the ramp runs to comp_ref (Gm at 2 uA from benches/model/ota.sp).
+   * - delay_fast, delay_slow
+     - The comparator's delay at 1 and 0.1 V/us.
+     - benches/blocks/timing_comparator.sp.
+   * - excess_5n, excess_20n, excess_200n, excess_2u
+     - Current that sum takes beyond the line's ratio at each input, positive in the direction of the input current. excess_20n is the leakage that the bench prints.
+     - The mirror's output in both phases and the open switch's draw, with sum held at int_ref plus the OTA's offset and ramp at 0.65 V (benches/model/summing.sp), divided by the ratio, less the input.
    * - width
      - Pulse on fout in test mode.
      - The one-shot's width.
+   * - vpin, rpin
+     - The input pin as a voltage behind a resistance.
+     - The line through the pin's level at 20 nA and 2 uA, through the input select and the mirror (benches/model/summing.sp).
+   * - hysteresis
+     - The comparator's hysteresis.
+     - benches/blocks/timing_comparator.sp, on a 10 mV/us triangle.
 
-The model's defaults are the tt figures. Each row below is one run of ``signoff sim signoff/converter.toml model --corner C`` at commit 4efb278 on the extracted core, as ``make model-records`` runs it. Each run also ran the row low_end_model at 85 C. The transistor columns are the two-point line of the same bench's transistor run.
+Each row below is one run of ``signoff sim -j 2 signoff/converter.toml model --corner C`` at commit 8341247 on the extracted core. The bench ran at the corner's own temperature and at 85 and 125 C, and each temperature gives its own parameters. The transistor columns are the two-point line of the same bench's transistor run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - cdv
-     - Transistors' C dV
-     - td
-     - Transistors' t_d
-     - leakage
-     - error_pct
-     - low_end_error_pct at 85 C
-   * - tt
-     - 999.79 fC
-     - 996.17 fC
-     - 33.23 ns
-     - 34.20 ns
-     - 0.99 pA
-     - 0.317
+   * - Corner, temperature
+     - cdv (fC)
+     - Transistors' C dV (fC)
+     - td + delay_fast (ns)
+     - Transistors' t_d (ns)
+     - delay_slow (ns)
+     - Leakage, excess at 20 nA (pA)
+     - Excess at 5 nA (pA)
+   * - tt, 27 C
+     - 999.78
+     - 996.17
+     - 33.23
+     - 34.20
+     - 12.29
+     - 20.4
+     - 9.9
+   * - tt, 85 C
+     - 999.17
+     - 996.14
+     - 34.64
+     - 35.58
+     - 12.13
+     - 20.7
+     - 12.9
+   * - tt, 125 C
+     - 998.39
+     - 996.38
+     - 35.46
+     - 36.66
+     - 11.62
+     - 136.1
+     - 532.8
+   * - ss_cold, -40 C
+     - 1124.51
+     - 1122.70
+     - 33.37
+     - 34.02
+     - 16.56
+     - 19.9
+     - 8.3
+   * - ss_cold, 85 C
+     - 1122.81
+     - 1120.64
+     - 36.74
+     - 37.28
+     - 14.52
+     - 21.4
+     - 12.8
+   * - ss_cold, 125 C
+     - 1121.84
+     - 1120.35
+     - 37.60
+     - 38.42
+     - 13.87
+     - 127.8
+     - 376.0
+   * - ff_hot, 85 C
+     - 883.30
+     - 879.95
+     - 32.94
+     - 33.94
+     - 10.76
+     - 19.7
+     - 13.7
+   * - ff_hot, 125 C
+     - 882.58
+     - 881.07
+     - 33.69
+     - 34.98
+     - 9.79
+     - 152.8
+     - 773.5
+
+The same runs gave these agreements, each the frequency of one reading against another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Model against transistors, worse of 200 nA and 2 uA (%)
+     - Model against transistors at 20 nA (%)
+     - Model against transistors at 5 nA (%)
+     - Model at 5 nA against its line (%)
+     - Transistors at 5 nA against their line (%)
+   * - tt, 27 C
+     - 0.268
+     - 0.305
+     - 0.312
      - 0.214
-   * - ss_cold
-     - 1124.5 fC
-     - 1122.7 fC
-     - 33.37 ns
-     - 34.02 ns
-     - 0.65 pA
-     - 0.125
-     - 0.187
-   * - ff_hot
-     - 883.29 fC
-     - 879.95 fC
-     - 32.94 ns
-     - 33.94 ns
-     - 13.8 pA
-     - 0.325
-     - 0.276
+     - 0.247
+   * - tt, 85 C
+     - 0.180
+     - 0.232
+     - 0.249
+     - 0.262
+     - 0.323
+   * - tt, 125 C
+     - 0.030
+     - 0.113
+     - 0.368
+     - 10.62
+     - 10.99
+   * - ss_cold, -40 C
+     - 0.171
+     - 0.156
+     - 0.152
+     - 0.266
+     - 0.241
+   * - ss_cold, 85 C
+     - 0.123
+     - 0.124
+     - 0.128
+     - 0.299
+     - 0.304
+   * - ss_cold, 125 C
+     - 0.014
+     - 0.033
+     - 0.143
+     - 7.52
+     - 7.67
+   * - ff_hot, 85 C
+     - 0.219
+     - 0.320
+     - 0.358
+     - 0.249
+     - 0.380
+   * - ff_hot, 125 C
+     - 0.093
+     - 0.118
+     - 0.636
+     - 15.39
+     - 16.17
 
-At every corner the model's C dV sits 0.2 to 0.4% above the transistors' and its t_d 0.6 to 1.0 ns below. The bench does not separate the sources of that difference. The switch's charge injection and the mirror's exchange charge are not among the parameters. At 85 C the leakage reads 10.6 pA at tt, 9.3 pA at ss_cold and 13.8 pA at ff_hot, and the model's 5 nA reading lies 0.19 to 0.28% off its own line.
+The rows that these feed are model_agreement (corner temperatures), model_agreement_hot (125 C, at most 2%), low_end_model and low_end_transistors (85 C, stretch, at most 5%) and low_end_model_agreement (85 C, stretch, at most 2%). All are met at every corner. The model's C dV sits 0.1 to 0.4% above the transistors' and its dead time at 2 uA 0.5 to 1.3 ns below. The bench does not separate the sources of that difference. The switch's charge injection and the mirror's exchange charge are not among the parameters. At 125 C the excess at 5 nA is 7.5 to 15.5% of the input, so 5 nA lies far off the line there at every corner, in the model and in the transistors alike. No row holds 5 nA at 125 C, which is below the specification's range.
 
-``make model-records`` runs the model bench at tt, ss_cold and ff_hot, keeps each corner's parameters as build/records/parameters_CORNER.spice, and writes the model's transfer at 14 currents from 5 nA to 2 uA as build/records/transfer_CORNER.csv, with the line fitted from 20 nA up and the residual of each reading. It also writes build/records/load_step.csv, the frequency of each fout period at tt while the input steps from 200 nA to 2 uA at 40 us. It prints the run behind each file. At commit 4efb278 the model's own line from 20 nA up read 500.26, 444.78 and 566.34 kHz/uA with t_d of 33.53, 33.67 and 33.34 ns at tt, ss_cold and ff_hot, and its 5 nA reading lay 0.024, 0.018 and 0.26% off that line. In the load step the first whole period after the step already reads the 2 uA frequency, 937.65 kHz.
+``make model-records`` runs the model bench at tt, ss_cold and ff_hot, keeps each corner's parameters as build/records/parameters_CORNER.spice, and writes the model's transfer at 14 currents from 5 nA to 2 uA as build/records/transfer_CORNER.csv, with the line fitted from 20 nA up and the residual of each reading. It also writes build/records/load_step.csv, the frequency of each fout period at tt while the input steps from 200 nA to 2 uA at 40 us. It prints the run behind each file. At commit 8341247 ``python3 -m measure.records build/records tt ss_cold ff_hot`` was run on the cards of the model bench runs above, copied to build/records, in place of ``make model-records``, which would have run the model bench again. The model's own line from 20 nA up read 500.60, 444.72 and 566.97 kHz/uA with t_d of 34.27, 34.67 and 33.87 ns at tt, ss_cold and ff_hot, and its 5 nA reading lay 0.197, 0.232 and 0.241% off that line. The line's t_d lies above the model's td + delay_fast because the comparator's delay grows as the ramp slows. In the load step the first whole period after the step already reads the 2 uA frequency, 937.66 kHz against 937.70 kHz settled. The datasheet's plots of the model were not redrawn from these records.
 
 The fault tests/faults/oneshot_timer_capacitor.patch sizes the one-shot's timing capacitor at W = 2.2 in the schematic and the layout alike. That is 1.67 scaled by the 1.33 by which the schematic alone runs short (12.4 to 12.9 ns against 16.8 ns), the slip of sizing the timer without the 9.6 fF of its drawn node. It was checked in a scratch copy of the project with the patch applied and ``make model layout``. There ``signoff sim -j 2 signoff/converter.toml timing_oneshot --corner tt`` read a width of 19.55 ns against 16.77 ns on the clean design, so row oneshot_width missed its limit of 18.75 ns. The model bench on the same copy (``signoff sim -j 2 signoff/converter.toml model --corner tt``) read a td of 36.01 ns against 33.23 ns and still agreed with the transistors to 0.317%. ``signoff run signoff/converter.toml --only faults -j 2 --out build/signoff/faults_check`` then ran each fault's row in its own patched copy. oneshot_width read 18.44 to 20.23 ns over the three corners and failed, and function_typical read 96.2% under the half capacitor and failed. That command also starts a run of every row on the clean design, which was stopped, so it reached no verdict on the faults check.
 
@@ -933,10 +1049,10 @@ Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus s
      - 44 41 41
    * - steady_200n
      - 200 nA
-     - 413 410 410
+     - 410 408 407
    * - steady_2u
      - 2 uA
-     - 4025 4026 4024
+     - 3857 3854 3855
    * - overload_5u
      - 5 uA, above 8191 edges a window
      - 8191 8191 8191
@@ -945,24 +1061,24 @@ Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus s
      - 44 0 0 20 21 41
    * - idle_200n
      - 200 nA, idle from 6.1 ms for two windows
-     - 413 0 200 210 410
+     - 410 0 199 209 407
    * - idle_2u
      - 2 uA, idle from 6.1 ms for two windows
-     - 4025 0 1960 2064 4025
+     - 3857 0 1877 1977 3855
    * - idle_5u
      - 5 uA, idle from 6.1 ms for two windows
-     - 8191 0 4693 4950 8191
+     - 8191 0 4315 4544 8191
    * - queue_after_zero_2u
      - 2 uA, idle from 6.1 ms to 1 us after the third window end
-     - 4025 0 1960 4023, the zero and the late code back to back
+     - 3857 0 1877 3853, the zero and the late code back to back
    * - queue_after_late_2u
      - 2 uA, idle from 6.1 ms to 10 us before the third window end
-     - 4025 1960 10 4024, the late code and the next code back to back
+     - 3857 1877 9 3855, the late code and the next code back to back
    * - reset_2u
      - 2 uA, por again from 6.1 ms for 20 us
-     - 4025, then 4027 4025 after the second release
+     - 3857, then 3857 3854 after the second release
 
-The first code of each run is about three edges longer than the rest because it runs from the release of por to the third edge after the window end. The table is from ``signoff sim signoff/converter.toml counter --corner tt`` on the merge of the model, counter and flow with the cases above (5 uA in place of the first draft's 10 uA), which printed failures = 0 and unknown_outputs = 0 in 352 s of wall time and 15 minutes of CPU, 6.6 of them in the kernel. The model runs here at its default parameters (tt) with the deck's 100 ns step and the simulator's default tolerances, not at the 20 ns step and tolerances that its agreement with the transistors needs, so its fout runs about 5% fast at 2 uA (4025 edges a window against the 3842 of its line). The check compares each code with the model's own edges and does not depend on that. With the model's tolerances the run took more than three times as long and was stopped. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
+The first code of each run is about three edges longer than the rest because it runs from the release of por to the third edge after the window end. The table is from ``python3 -m measure.counter`` with its PARALLEL set to 2, run on the tree of commit 8341247 with SIGNOFF_DIR=build/counter_run, which printed failures = 0, unknown_outputs = 0 and model_step_error_pct = 0.3885 in 17.3 minutes of wall time and 31 minutes of CPU, 13 of them in the kernel. The earlier table, on the merge of the model, counter and flow, took 352 s of wall time and 15 minutes of CPU at three at once. The model runs here on the card that the model bench wrote at tt (benches/counter/converter_tt.spice) with the deck's 100 ns step and the simulator's default tolerances. Its step bound keeps its fout at 2 uA within 0.39% of what the same card gives at the model bench's settings, and the bench prints that figure as model_step_error_pct (row counter_model_step, at most 1%). Before the bound the model ran about 5% fast there on its old defaults, and 10.6% fast on the block-derived card (see Model repairs). The check compares each code with the model's own edges and does not depend on either. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
 
 The reset test, benches/counter/reset_test.sv in Icarus, starts por unknown, raises it at 100 ns and holds fout low through reset. After the release fout stays low for two and a half windows and then runs at 200 kHz for two windows. sdo and frame are watched from 5 ns after por rises, and ``unknown_outputs`` counts those that were ever X or Z. In scratch copies without the asynchronous clear of the count, of the shift register or of frame, one at a time, it printed unknown_outputs = 1 each time.
 
@@ -1122,3 +1238,206 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
    * - model
      - five block decks, three model runs, the transistors' two-point deck
      - 97 at ff_hot, 61 of them the transistors' deck (extracted core)
+
+Bench repairs for findings 22 to 26
+-----------------------------------
+
+testmode feeds itest 1 uA and iin 2 uA. It runs the converter with tm high throughout, which gives the switch-gate width check of row test_pulse and the test-mode reset period, and with tm low throughout, which gives the normal-mode period. Beside the ten steps of tm around the third fall of pulse, it now sweeps tm across the fall of the output mux's delayed clock, which is the edge where the select flip-flop samples tm. Each sweep is 21 runs at offsets of -2 to +2 ns in 0.2 ns steps, measured at the tm pin. tm rises at the first delayed fall after por, and falls at the third in test mode, both while half is high. Each run is timed from the run without a step, so its pulses are the same up to the step. The tm pin lags its driver by the 1 kOhm and the pin's load, so the lag is measured in the first of today's steps in each direction and taken off. The post step reads the phase that each run actually gave and fails the bench unless the steps reach -1.9 and +1.9 ns in both directions. Row test_mode_runt takes the shortest fout pulse of all these runs.
+
+Row test_mode_input takes the test-mode reset period over the normal one. With the select right it is 2 less the dead time's share, 1.93 to 1.94. A select that feeds the wrong input gives about 0.52, and one that feeds both gives 1, so the row's limits are 1.8 and 2. The planted bug tests/faults/inverted_select.patch inverts the select. In a copy of commit 627293f (``git archive``, build/layout and build/model copied, the patch applied with ``patch -p1``) ``signoff sim signoff/converter.toml testmode --corner tt --samples 0`` read 0.516 and missed the row, while test_pulse and test_mode_runt still passed. The patch is not a fault of the configuration, because each fault would run the ten-minute testmode bench again at every corner.
+
+timing_chain now runs the converter itself at 2 uA from an operating point, with no ideal switch, capacitor or ramp source. Its trip is held by a dip of comp_ref to 0.3 V for 120 ns in the first ramp, so that the ramp, reset to int_ref, stays above comp_ref. The post step fails the bench if trip is held less than 50 ns. Row one_pulse_per_trip counts the pulses from that trip up to the next one. The fast divider's output carries the mirror's exchange input, an output mux and 5 fF of wire, as half does in cells/converter.spice. The eight phases of a mux on an ideal test pulse were removed, since testmode now steps tm on the converter. The deck prints the period in place of a dead time, which assumed an ideal 2 pF capacitor.
+
+por and tm come from a driver of 1 kOhm in every deck of benches/ and benches/blocks/, with the decks' 1 ns edges. The decks of benches/model/ and benches/counter/ and the model bench's 5 nA deck in measure/model.py belong to other work and were not changed.
+
+A deck run that falls back to a transient operating point now fails. measure/deck.py holds one ``simulate`` for the command benches, which fails on an error line and on ngspice-45's "source stepping failed" and "Transient op started". The model bench and drift use it, and the counter's bench applies the same check to its log. Every plain deck has a post step that checks its run.log, ``python3 -m measure.post log`` where the deck prints its own figures. drift fails when the reference and the point print different mismatch probes. tests/test_deck.py checks each of these, among them a real ngspice run of a current source into a capacitor, which has no operating point.
+
+Two tests that could not fail were removed or changed. The input-order tests of the least-squares fit went, because a least-squares fit does not see the order of its points. The supply test had a ripple with fout's period, so a mean over any whole ripple periods passed it. Its current now follows fout and differs during start-up and after the timed periods, so only the two whole periods that the post step takes read 80 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - test_mode_runt, shortest fout pulse, at least 5 ns
+     - 12.49 ns
+     - 17.84 ns
+     - 7.66 ns
+   * - shortest fout pulse of the sweep around the delayed clock
+     - 12.49 ns
+     - 17.84 ns
+     - 7.66 ns
+   * - tm steps reached, from the delayed clock's fall
+     - -2.001 to 1.997 ns
+     - -2.010 to 1.994 ns
+     - -2.001 to 1.995 ns
+   * - test_mode_input, period ratio, 1.8 to 2
+     - 1.937
+     - 1.944
+     - 1.930
+   * - test_pulse, width error, at most 5 ns
+     - 0.30 ns
+     - 0.66 ns
+     - 0.22 ns
+   * - one_pulse_per_trip, pulses, 2
+     - 2
+     - 2
+     - 2
+   * - trip held by the dip of comp_ref
+     - 112.4 ns
+     - 95.9 ns
+     - 115.6 ns
+   * - divider_short_pulses, misses, 0
+     - 0
+     - 0
+     - 0
+   * - trip to pulse
+     - 0.57 ns
+     - 0.85 ns
+     - 0.45 ns
+   * - retiming delay after the fall of pulse
+     - 12.1 ns
+     - 24.0 ns
+     - 7.4 ns
+
+The testmode figures come from ``signoff sim signoff/converter.toml testmode --corner C --samples 0`` at commit 35eb613, the timing_chain figures from ``signoff sim signoff/converter.toml timing_chain --corner C --samples 0`` at commit 627293f. testmode took 9.5 to 9.7 minutes at each corner and timing_chain 2.3 minutes.
+
+In the sweep at tt the select changed at the sampled edge when tm reached the pin 0.2 ns or more before the delayed clock fell. Later steps left it for the next edge, after the end of the run 400 ns on. A falling tm at 0 ns still changed it at the sampled edge, with a gap 0.07 ns longer. The shortest pulse at each corner is the gap that leaving test mode while half is high leaves between the fall of pulse and the change of the select (output_mux under Circuit choices), and no step gave a shorter one.
+
+The other decks whose por and tm now come through 1 kOhm, or which gained the log check, were run once at tt on the decks of commit 780c84e with ``signoff sim signoff/converter.toml BENCH --corner tt --samples 0`` and kept their rows: startup 4.97 us, supply 107.0 uA, function 0.300%, deadtime 32.4 and 36.7 ns at -40 and 125 C, model 0.317%, idle 4.18 Hz, stability 66.4 and 66.7 degrees at -40 C, and the block benches of the timing, front-end and input paths. drift ran with ``--samples 2`` and printed equal mismatch probes in both runs of each sample. transfer and leakage, and these decks at ss_cold and ff_hot, were not run.
+
+Failures met while repairing the benches, none of them in the design:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Bench
+     - Failure
+     - Fix
+   * - testmode
+     - In the first sweep every run stepped tm at the same time, 229 ns before the delayed clock, because vectors made with ``let`` live in the plot of one run and were gone after the next ``tran``.
+     - Values that outlive a run are kept with ``set``. The post step now fails unless the steps reach 1.9 ns on both sides of the edge.
+   * - testmode
+     - Copies of the output mux for one run only, in an ``.if`` block, made ngspice evaluate the kit's RDL capacitor models and stop on their undefined parameters. Copies present in every run made the other runs five times slower.
+     - One run of the whole converter for each step.
+   * - timing_chain
+     - A dip of comp_ref of 60 ns held trip 52 ns at tt, and one of 80 ns only 56 ns at ss_cold, because the comparator is slow this far below its common mode.
+     - A dip of 120 ns, which holds trip 96 to 116 ns.
+   * - timing_chain
+     - At ff_hot the retiming delay read -466 ns, because the edge was taken from the pulse before the measured one.
+     - Each edge of a measured pulse is looked for after that pulse's rise.
+
+Model repairs
+-------------
+
+These notes cover findings 19 to 21 of the review and the counter bench's model step. Each figure names its run. The model bench runs are ``signoff sim -j 2 signoff/converter.toml model --corner C`` at commit 8341247, and their figures are under Verilog-A model.
+
+The leakage was the zero-input intercept of the mirror's output through 5 and 20 nA, 997 pA at ff and 125 C by the review. The mirror is not linear there, so the intercept said nothing about what acts at 20 nA. The bench now holds sum at int_ref plus the OTA's offset, where the integrator holds it, and gives the model the mirror's excess over its line ratio at each of 5, 20 and 200 nA and 2 uA, the open switch's draw included. At ff and 125 C the excess at 20 nA reads 152.8 pA, 127.6 pA of it the switch's draw with the OTA's offset across its guard, and the excess at 5 nA reads 773.5 pA. The model then agrees with the transistors within 0.118% at 20 nA and 0.636% at 5 nA there.
+
+The model carried tt defaults for every parameter, so an instance without a card ran silently at tt, and the counter bench did so. It now has no defaults (under Verilog-A model). The pin, typed in as 0.35 V behind 1 kOhm, reads 168 to 379 mV behind 88 to 129 kOhm across the corners and temperatures run. The hysteresis, typed in as 0.1% of the swing (0.5 mV), reads 1.38 to 1.95 mV. The comparator's delay at 0.1 V/us reads 9.8 to 16.6 ns against 8.8 to 11.0 ns at 1 V/us.
+
+On the block-derived card the old model ran 10.6% fast at 2 uA with ngspice's default tolerances and a 100 ns step, in a deck of the counter bench's sources without the cosimulation (build/step, not committed). Other tolerances moved the error between 2 and 26% without converging, until reltol = 3e-5 or less with trtol = 1, or 1e-5 with trtol of 3 or less, at eight to eleven times the CPU. A probe of the states showed the cause. The trapezoidal rule rang on the ramp's stiff reset, whose time constant is 0.2 ns, and the ramp left some pulses at 0.61 or 0.36 of its swing. The model now bounds its step from the trip until the timer is clear and before the trip (under Verilog-A model). With that the same deck read 0.058% at 2 uA, and the counter bench prints 0.3885% with its cosimulation. The model's runs at the model bench's settings are unchanged by the bound to the printed digits (937,698 Hz at 2 uA on the tt card). The cost is the steps that the pulses now take. The counter bench took 17.3 minutes of wall time at two cases at once and 31 minutes of CPU, against 352 s and 15 minutes before. Holding the step to a quarter or a sixth of the dead time saved under 7% of the steps and read 0.18 and 0.67% in the deck, and leaving out the bound before the trip read 2.1%.
+
+The transistors at 20 nA and 5 nA run one whole period of fout each, from the second to the third ramp, in benches/model/low.sp. In the deck's first runs with five ramps at tt, 85 and 125 C, that period matched the next one to within 1e-5, and to 1.2e-4 at 5 nA and 125 C. The deck takes about 19 s of the bench's run at each temperature, where five ramps took 40 s. Each model bench run takes 90 to 115 s of CPU at a point, against 75 to 97 s before, and ff_hot runs its 85 C point twice, once for its own temperature and once for the rows at 85 C.
+
+The fault tests/faults/oneshot_timer_capacitor.patch is still caught. In a copy of commit 8341247 from ``git archive`` with the patch applied and ``make model layout``, ``signoff sim -j 2 signoff/converter.toml timing_oneshot`` missed oneshot_width at 18.44 to 20.23 ns over the three corners and its three crossing rows. The model bench on the same copy at tt read td 26.14 ns against 23.36 ns on the clean design, and the transistors' t_d 36.96 ns against 34.20 ns, and still agreed within 0.269%. ``signoff run --only faults`` was not run, since it also runs the counter bench twice with three cases at once.
+
+Layout repairs of findings 15 to 18
+-----------------------------------
+
+layout/core.tcl now draws each matched row with a tied-off dummy finger at either end, in one guard ring round the group. The OTA's input pair has sixteen fingers between two dummies on tail, in one well and ring on tail. The OTA's sink mirror has four fingers between two dummies on vss, and the comparator's pair four fingers between two dummies on vss, each in one ring. Every other device keeps its own ring. The extracted netlists list the dummies as devices with all four terminals on tail or vss, which Netgen drops before matching, as it does the mirror's.
+
+In the reset switch sum's tracks run between vss and int_ref in both inner channels, and int_ref gets a strap beside sum's. Both quiet tracks run past each end of sum's track, so gate_n no longer lies beside it. The extracted coupling from gate_n to sum fell from 2.02 fF to 0.47 fF, against 0.46 fF from gate_p. Row switch_injection in signoff/reset_switch.toml now holds front_switch's injection_fc to the plan's 2 fC at the three corners.
+
+The comparator and the one-shot have explicit track tables, as the reset switch has, and explicit strap positions. The procs channels and transistors are gone. The drivers and the bias and tail devices are multi-finger devices with shared diffusion (the one-shot's pulse and drive inverters, the comparator's output inverter, tail and bias mirrors). The Schmitt stage's two series pairs are two-finger stacks that share their middle diffusion and their gate. The other logic stays as single devices. A stack whose fingers have different gates needs its gate contacts on both sides of the diffusion at L = 0.15 um, and a contact on the stubs' side leaves no met1 spacing for them. The script is 618 lines, against 619.
+
+The one-shot's por inverter is turned over, so that por runs in the inner channels and its met3 strap is 15.5 um long rather than 68 um. Magic's antenna check read an effective ratio of 513 against 400 at the gate of xpor_n before and finds no violation on any block now. ``make layout`` runs it through layout/antenna.tcl on each written GDS and fails on any violation or on a block that it did not check.
+
+Each figure below was run on the commit named, the Before column in a copy of commit e87a7d6 (``git archive`` under build/) with its own ``make model layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 26
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - Comparator delay at 1 V/us
+     - 9.87, 8.84, 10.87 ns
+     - 10.00, 8.93, 11.00 ns
+     - ``signoff sim signoff/converter.toml timing_comparator --corner C`` at tt, ss_cold and ff_hot, after on 164f0b4
+   * - Comparator delay change from 0.1 to 1 V/us
+     - 2.42, 7.72, 0.11 ns
+     - 2.41, 7.78, 0.12 ns
+     - the same runs
+   * - Comparator hysteresis
+     - 1.42, 1.38, 1.74 mV
+     - 1.43, 1.39, 1.75 mV
+     - the same runs
+   * - One-shot width
+     - 16.77, 17.64, 15.75 ns
+     - 16.64, 17.59, 15.59 ns
+     - ``signoff sim signoff/converter.toml timing_oneshot --corner C`` at tt, ss_cold and ff_hot, after on 878fc6d
+   * - One-shot width at ss_cold, 125 C and 1.62 V
+     - 18.61 ns
+     - 18.50 ns
+     - the ss_cold run
+   * - One-shot width at ff_hot, 125 C and 1.62 V
+     - 16.82 ns
+     - 16.70 ns
+     - the ff_hot run
+   * - One-shot width at ff_hot and -40 C, no row
+     - 15.22 ns
+     - 15.07 ns
+     - ``--corner ff_hot --at temp=-40``, after on 878fc6d
+   * - Switch injection, injection_fc
+     - 4.17, 3.22, 4.98 fC
+     - 1.34, 0.68, 1.86 fC
+     - ``signoff run signoff/reset_switch.toml``, tt, ss_cold and ff_hot, after on 5df2d2e
+   * - OTA phase margin as a unity-gain buffer
+     - 65.7 to 66.4 deg
+     - 66.0 to 66.7 deg
+     - ``signoff run signoff/integrator_ota.toml``, after on 5df2d2e
+   * - t_d at 2 uA, tt, -40 and 125 C
+     - 32.36, 36.66 ns
+     - 32.33, 36.62 ns
+     - ``signoff sim signoff/converter.toml deadtime --corner tt --samples 0``, after on 5df2d2e
+   * - Whole converter at 200 nA against I/(2 C dV), tt
+     - 0.300%
+     - 0.564%
+     - ``signoff sim signoff/converter.toml function --corner tt``, after on 5df2d2e
+   * - t_d at 2 uA, tt and 125 C, 10 mismatch samples
+     - 35.85 to 38.35 ns
+     - 35.63 to 37.69 ns
+     - before from the README's CI run of 1f4f7e7, after ``signoff sim -j 2 signoff/converter.toml deadtime --corner tt --samples 10 --at temp=125`` on 2673f10
+   * - 20 nA against the line at 125 C, tt, 30 mismatch samples
+     - 0.712 to 0.738%
+     - 0.710 to 0.742%
+     - before from the README's CI run of 1f4f7e7, after ``signoff sim -j 2 signoff/converter.toml leakage --corner tt --samples 30 --at temp=125`` on 2673f10
+
+The comparator delay moves by 0.1 ns at each corner. The one-shot's pulse is 0.1 to 0.15 ns shorter, since the Schmitt stacks carry less junction on their inner nodes, and the timing node carries 9.54 fF against 9.58 fF. The function figure moves by the switch alone. The same copy of e87a7d6 with only the new reset_switch.gds read 0.561%. Each reset used to leave 3 to 5 fC on sum, which shortened every ramp by about 0.3% of C dV and hid part of the I t_d term at 200 nA. The fit takes the gain and t_d per corner, so the residual rows do not see it.
+
+The failures met on the way were these.
+
+- With more than one finger the kit's generator leaves the gate contacts apart, and below L = 0.26 um it puts every other contact on the far side of the diffusion, where the source and drain stubs run. The first multi-finger one-shot shorted pulse to vdd and vss. The script now asks for contacts on one side (min_allc 0) and joins them with bars of poly, li and met1.
+- The first strap table of the one-shot put the vss strap 150 units from expired's. expired carried 3 fF more and the pulse at ss_cold, 125 C and 1.62 V read 18.68 ns against 18.75 ns. The vss strap moved away and the figure came back to 18.60 ns, and to 18.50 ns with the stacks.
+- Magic's antenna check finds nothing on the cells that core.tcl still holds in memory, and without ``antennacheck debug`` it prints no violation, only marks it. layout/antenna.tcl therefore reads each GDS, runs with debug and counts the marks. Run on the GDS of commit e87a7d6 it reports the 513 at xpor_n.
+- signoff 1.6c rejects a pending row keyed oneshot:antenna, since antenna is none of its checks. It accepts oneshot:drc:antenna but notes that nothing fails under it and that it should be removed. A row with a key of the project's own, such as layout_antenna, passes without a note.
+
+Not run here: the converter's other benches on the redrawn core, the other corners of deadtime and function, and CI.
+
+Run time of the converter benches
+---------------------------------
+
+A transfer run at tt and 85 C spent about 23 s on each of its eight points whatever the current, because nine in ten of its 10,900 time points fall within a few nanoseconds of each reset, where the comparator, one-shot, divider and mirror phases switch in steps of 1 to 10 ps. A run's cost is therefore its count of resets, and a larger step across the ramp saves little (the 20 nA point with a 1 us or 2.5 us bound in place of 250 ns took 5 to 7% less). Looser tolerances saved 25% at most (trtol 3, or reltol 3e-5), and were not taken, since they move every edge.
+
+The settled periods of fout repeat within 1 ppm at every point of that run, and the first period after the settling one within 10 ppm. The posts of transfer, deadtime, gain, leakage, drift and the model bench now read one settled period after one settling period, and the decks stop at the third rising edge of fout with ngspice's ``stop when`` and ``resume``, so a run no longer carries the margin for a capacitor 15% high. On the transfer bench at tt, -40 and 85 C, the residual moved from 0.085447 and 0.092226% to 0.085404 and 0.092218%, gain and t_d were the same to five digits, and the CPU time fell by 42%. ngspice logs each stop as "Too many iterations without convergence" and "simulation interrupted", and the decks say so beside their loops.
+
+The mismatch rows moved into a fragment that signoff reads right after the specification's rows, so their 53 sample runs start ahead of the block benches. The counter bench runs four of its cases at once, heaviest first, since its idle and overload cases at 5 uA take about 9 minutes each (``signoff sim signoff/converter.toml counter --corner tt`` on commit 4b5190c, 14 minutes with three at once in case order).
+
+The clean-clone CI run of commit ea20112 took 59 minutes of wall time and 302 minutes of user CPU, against 37 minutes and 248 minutes before this work, so the aim of about 30 minutes is not met. The converter's rows took 33 minutes, with the new temperatures of the residual and margins, the test-mode bench's 42 steps around the retiming clock (about 10 minutes a corner, alone in one ngspice process) and the counter bench, whose model now bounds its step at each reset (9 to 11 minutes for its two cases at 5 uA). The planted faults then took 23 minutes, of which the inverted-select fault reruns the test-mode bench at all three corners and the unheld-request fault reruns the counter bench. No sample, point or corner was cut. Splitting the test-mode sweep into decks of its own, which could run side by side, is the next step for CI time, and was not done here.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands. Rows 12 to 14 come from the review of the amendment after the first cut, which swapped the input mirror and set a 50 ns dead-time target.
+The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands. Rows 12 to 14 come from the review of the amendment after the first cut, which swapped the input mirror and set a 50 ns dead-time target. Rows 15 to 27 come from the review of the built converter, which read the netlists, the layout script and its GDS, the model, the counter and every bench, and probed one cycle on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan of the converter was reviewed before design work, and the cases below w
      - Guarding the reset switch was credited with two decades, but at 125 C a 6 mV offset leaves 16% of the unguarded leakage.
      - medium
      - The inner gate is sized for the unguarded leakage at ff and 125 C, and the leakage budget is held at a 3 sigma offset.
-     - Block bench front_switch at ff 125 C with 6 mV across the inner gate. The 30-seed leakage run at 125 C is not run yet.
+     - Block bench front_switch at ff 125 C with 6 mV across the inner gate. Row low_end_hot_mismatch, the leakage bench at tt and 125 C over 30 mismatch samples in CI, with the OTA's offset across the guarded switch.
    * - 6
      - tm arrives asynchronously, so a tm edge near the falling edge of pulse leaves a runt on fout.
      - medium
@@ -82,3 +82,68 @@ The plan of the converter was reviewed before design work, and the cases below w
      - medium
      - The off switches see only the millivolts between the midpoints. With no input the input node falls to 1.8 mV, yet 3.9 nA still leaves sum at tt and 125 C, 1.7 nA of it at the drain of the mirror's output upper device, so the idle output runs near 1.9 kHz, and 1.7 kHz from 3.4 nA in the final core (bench idle). It does not add to a real input, since low_end_hot is met.
      - Rows low_end_hot and low_end_hot_mismatch at 125 C. Bench idle at tt and 125 C, with its rate recorded in the design notes.
+   * - 15
+     - The OTA's input pair, its sink mirror and the comparator's pair were drawn with no end dummies, so each end finger sat at the edge of its row and well, a systematic offset that no extraction or mismatch sample carries.
+     - high
+     - Each of the three matched rows has a tied-off dummy finger at either end, in the same well, and one guard ring round the group. The extracted netlists list the dummies with every terminal on tail or vss.
+     - DRC, LVS and each block's own configuration. Rows low_end_hot_mismatch and dead_time_mismatch on the redrawn core in CI.
+   * - 16
+     - In the reset switch sum's tracks ran beside gate_n, 2.02 fF against 0.45 fF from gate_p, so each edge put about 2.8 fC of unbalanced charge on sum.
+     - medium
+     - sum's tracks run between vss and int_ref in both inner channels. The extracted coupling from gate_n to sum is 0.47 fF, and the injected charge fell from 3.2 to 5.0 fC to 0.7 to 1.9 fC over the three corners.
+     - Row switch_injection (front_switch, at most 2 fC) in the reset switch's configuration at the three corners.
+   * - 17
+     - por reached the one-shot's xpor_n gate through a 68 um metal3 strap, an antenna ratio of 513 against 400 that signoff does not check.
+     - high (tape-out)
+     - The por inverter is turned over, so por's metal3 strap is 15.5 um long. make layout runs Magic's antenna check on every drawn block (layout/antenna.tcl) and fails on any violation.
+     - make layout in CI, no violation on any block. It stands in for signoff, which runs no antenna rules, under the pending row layout_antenna.
+   * - 18
+     - The layout script derived track order, straps and device lists through the procs channels and transistors, a router in all but name.
+     - medium
+     - The comparator and the one-shot have explicit track and strap tables like the reset switch's, and the procs are gone. Drivers, tails and bias devices are multi-finger with shared diffusion. The script has 618 lines against 619.
+     - DRC, LVS and the own rows of each redrawn block (comparator, oneshot, reset_switch, integrator_ota).
+   * - 19
+     - The model took leakage as the zero-input intercept of the mirror's output through 5 and 20 nA, 997 pA at ff and 125 C, where about 223 pA acts at 20 nA.
+     - high
+     - The summing deck holds sum at int_ref plus the OTA's offset and gives the model the mirror's excess at 5, 20 and 200 nA and 2 uA, interpolated in log current. The excess at 20 nA reads 152.8 pA at ff and 125 C.
+     - Row model_agreement_hot, the model against the transistors at 20 nA and 125 C at every corner.
+   * - 20
+     - low_end_model compared the model at 5 nA only with the model's own line, and no run compared the model with the transistors below 200 nA.
+     - medium
+     - The model bench runs the extracted core at 20 nA and 5 nA (benches/model/low.sp) beside the model.
+     - Rows low_end_transistors (the transistors at 5 nA against their line at 85 C, stretch) and low_end_model_agreement (the model against them there, stretch).
+   * - 21
+     - The model carried typed-in tt values for every parameter, so an instance without a card ran silently, with vpin, hysteresis and the comparator delay far from the block runs.
+     - medium
+     - The model has no defaults and stops when a parameter is missing. vpin, rpin, hysteresis and the comparator's delay at 0.1 and 1 V/us come from block runs, and the delay follows a power law of the slope between them.
+     - Known-answer tests in tests/test_model.py that an empty card and a card without one parameter fail. Rows model_agreement and model_agreement_hot at every corner, and counter_model_step.
+   * - 22
+     - The test-mode runt row stepped tm around the fall of pulse, while the retiming flip-flop samples tm on the fall of the delayed pulse, 12 to 24 ns later.
+     - high
+     - testmode measures the fall of the mux's delayed clock and steps tm across plus and minus 2 ns of it in 0.2 ns steps, rising and falling, beside the ten earlier steps. Its post step fails unless the steps reach 1.9 ns on both sides.
+     - Row test_mode_runt at every corner.
+   * - 23
+     - The test-mode bench fed iin and itest the same 2 uA, so a select of inverted polarity, or with both inputs on, passed.
+     - medium
+     - itest carries 1 uA and iin 2 uA, and the test-mode reset period is taken over the normal one, 1.93 to 1.94 when right, 0.52 with the wrong input and 1 with both.
+     - Row test_mode_input (1.8 to 2) at every corner. tests/faults/inverted_select.patch missed it at 0.516 in a copy run outside CI.
+   * - 24
+     - The timing-chain bench stood an ideal switch, capacitor and source in for the integrator, started from .ic, loaded the fast divider with 10 fF, and por and tm came from ideal sources in every deck.
+     - medium
+     - timing_chain runs the converter itself from an operating point, trip held by a 120 ns dip of comp_ref, and the fast divider loaded as half is. por and tm come through 1 kOhm with 1 ns edges in every deck.
+     - Rows one_pulse_per_trip and divider_short_pulses at every corner.
+   * - 25
+     - The residual row ran only at each corner's own temperature, and the OTA's phase margin never at 125 C.
+     - medium
+     - The locked rows run the residual at -40 and 85 C and the OTA's margin at -40 and 125 C at every corner, and integration_phase_margin follows.
+     - Rows residual, ota_phase_margin and integration_phase_margin as locked.
+   * - 26
+     - A failed operating point fell back to a transient start without an error, and drift printed its two mismatch probes without comparing them.
+     - low
+     - Every deck's post step and every command bench fail on a log line of the fallback, and drift fails when its two probes differ.
+     - Known-answer tests in tests/test_deck.py, one of them a real ngspice run of a circuit with no operating point.
+   * - 27
+     - When fout stops inside a window, that window's edges go out in the first code after fout resumes, and are never reported if it does not resume.
+     - low
+     - Said in the datasheet under Counter, with the zero-input output rate at 27, 85 and 125 C at the three corners.
+     - Row counter_bench with its idle cases, and the idle bench for the datasheet's table.

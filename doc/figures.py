@@ -13,11 +13,11 @@ import numpy as np
 from PIL import Image
 
 from measure.fit import fit_line, two_point
-from measure.post import NOMINAL_GAIN, operating_points
+from measure.post import NOMINAL_GAIN, SETTLED, operating_points
 from measure.waveform import MeasureError
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
-TEMPERATURES = {"tt": 27, "ss_cold": -40, "ff_hot": 85}
+TRANSFER_TEMPERATURES = {-40: "--", 85: "-"}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 BLOCKS = ["input_mirror", "integrator_ota", "integrator_cap", "reset_switch", "comparator", "oneshot"]
 SIZE = (4.8, 3.2)
@@ -38,31 +38,35 @@ def save(fig, path):
 def transfer_points(spec):
     points = {}
     for corner, vdd in CORNERS.items():
-        currents, half_periods = operating_points(spec / "transfer" / corner, 1, 2, expected=8, level=vdd / 2)
-        points[corner] = (currents, half_periods, fit_line(currents, half_periods))
+        for temperature in TRANSFER_TEMPERATURES:
+            folder = spec / "transfer" / f"{corner}_temp_{temperature}"
+            currents, half_periods = operating_points(folder, expected=8, level=vdd / 2, **SETTLED)
+            points[corner, temperature] = (currents, half_periods, fit_line(currents, half_periods))
     return points
 
 
 def transfer(points, target):
     fig, axes = figure()
     line_currents = np.geomspace(15e-9, 2.5e-6, 200)
-    for corner, (currents, half_periods, line) in points.items():
-        axes.loglog(currents * 1e9, 1e-3 / (2 * half_periods), "o", color=COLOURS[corner], markersize=4, label=corner)
+    for (corner, temperature), (currents, half_periods, line) in points.items():
+        axes.loglog(currents * 1e9, 1e-3 / (2 * half_periods), "o", color=COLOURS[corner], markersize=3,
+                    fillstyle="full" if temperature > 0 else "none", label=f"{corner}, {temperature} C")
         fitted = 1 / (2 * (line.charge / line_currents + line.dead_time))
-        axes.loglog(line_currents * 1e9, fitted * 1e-3, "-", color=COLOURS[corner], linewidth=0.8)
+        axes.loglog(line_currents * 1e9, fitted * 1e-3, TRANSFER_TEMPERATURES[temperature], color=COLOURS[corner], linewidth=0.8)
     axes.set_xlabel("input current (nA)")
     axes.set_ylabel("fout (kHz)")
-    axes.legend()
+    axes.legend(fontsize=7)
     save(fig, target / "transfer.png")
 
 
 def residual(points, target):
     fig, axes = figure()
-    for corner, (currents, _, line) in points.items():
-        axes.semilogx(currents * 1e9, line.residuals * 100, "o-", color=COLOURS[corner], markersize=4, label=corner)
+    for (corner, temperature), (currents, _, line) in points.items():
+        axes.semilogx(currents * 1e9, line.residuals * 100, "o" + TRANSFER_TEMPERATURES[temperature], color=COLOURS[corner],
+                      markersize=3, label=f"{corner}, {temperature} C")
     axes.set_xlabel("input current (nA)")
     axes.set_ylabel("residual of reading (%)")
-    axes.legend()
+    axes.legend(fontsize=7)
     save(fig, target / "residual.png")
 
 
@@ -71,12 +75,14 @@ def dead_time(spec, points, target):
     for corner, vdd in CORNERS.items():
         temperatures, values = [], []
         for temperature in (-40, 125):
-            line = two_point(*operating_points(spec / "deadtime" / f"{corner}_temp_{temperature}", 1, 2, expected=2, level=vdd / 2))
+            folder = spec / "deadtime" / f"{corner}_temp_{temperature}"
+            line = two_point(*operating_points(folder, expected=2, level=vdd / 2, **SETTLED))
             temperatures.append(temperature)
             values.append(line.dead_time * 1e9)
         axes.plot(temperatures, values, "o-", color=COLOURS[corner], markersize=4, label=f"{corner} at {vdd} V, two-point")
-        axes.plot(TEMPERATURES[corner], points[corner][2].dead_time * 1e9, "s", color=COLOURS[corner], markersize=5,
-                  fillstyle="none", label=f"{corner}, eight-point fit")
+        fitted = [points[corner, temperature][2].dead_time * 1e9 for temperature in TRANSFER_TEMPERATURES]
+        axes.plot(list(TRANSFER_TEMPERATURES), fitted, "s", color=COLOURS[corner], markersize=5, fillstyle="none",
+                  label=f"{corner}, eight-point fit")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("t_d (ns)")
     axes.legend(fontsize=7)

@@ -32,35 +32,43 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 1f4f7e7, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched and every planted fault caught. The run took 2223 s (37 minutes) of wall time and 248 minutes of CPU on 8 cores, with nothing else running. An earlier run on commit a8a63cb gave the same table.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit ea20112, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. The run took 3535 s (59 minutes) of wall time and 302 minutes of user CPU (36 more of system time) on 8 cores, with nothing else running. The converter's rows took 33 minutes and its five planted faults 23 more, most of it the test-mode bench at ss_cold under the inverted-select fault. The commits after ea20112 change only documents and the datasheet's plot script.
 
-The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing.
+The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA | at most 1 | 0.1056 | % | ff_hot | 0.086009 | 0.1056 | met on the schematic |
-| total dead time t_d at 2 uA | at most 60 | 38.425 | ns | ss_cold temp=125 | 30.759 | 38.425 | met on the schematic |
-| total dead time t_d at 2 uA, stretch | at most 30 | 38.425 | ns | ss_cold temp=125 | 30.759 | 38.425 | missed on the schematic (stretch) |
-| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 3.5619 | % | tt sample 17 | 0.16478 | 3.5619 | met on the schematic |
-| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.4354 | % | ff_hot temp=125 vdd=1.62 | 0.04882 | 0.4354 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.85765 | % | ff_hot temp=125 | 0.65505 | 0.85765 | met on the schematic |
-| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.27632 | % | ff_hot temp=85 | 0.18719 | 0.27632 | met on the schematic (stretch) |
-| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.66014 | ns | ss_cold | 0.21956 | 0.66014 | met on the schematic |
-| average supply current at 2 uA input | at most 160 | 107.02 | uA | tt | 107.02 | 107.02 | met on the schematic |
-| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.30044 | % | tt | 0.30044 | 0.30044 | met on the schematic |
-| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.773 | % | ff_hot | 0.30044 | 12.773 | met on the schematic |
-| integrator OTA as a unity-gain buffer during reset, with its real loads | at least 60 | 67.259 | deg | ss_cold | 67.259 | 67.902 | met on the schematic |
-| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5706 | us | ss_cold | 4.3946 | 5.5706 | met on the schematic |
-| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.32495 | % | ff_hot | 0.12472 | 0.32495 | met on the schematic |
+| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.10531 | % | ff_hot temp=85 | 0.085065 | 0.10531 | met on the schematic |
+| total dead time t_d at 2 uA | at most 60 | 38.406 | ns | ss_cold temp=125 | 30.714 | 38.406 | met on the schematic |
+| total dead time t_d at 2 uA, stretch | at most 30 | 38.406 | ns | ss_cold temp=125 | 30.714 | 38.406 | missed on the schematic (stretch) |
+| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 3.5185 | % | tt sample 10 | 0.026544 | 3.5185 | met on the schematic |
+| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.40411 | % | ff_hot temp=125 vdd=1.62 | 0.023976 | 0.40411 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.85711 | % | ff_hot temp=125 | 0.65467 | 0.85711 | met on the schematic |
+| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.29906 | % | ss_cold temp=85 | 0.24856 | 0.29906 | met on the schematic (stretch) |
+| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.65916 | ns | ss_cold | 0.21886 | 0.65916 | met on the schematic |
+| average supply current at 2 uA input | at most 160 | 106.85 | uA | tt | 106.85 | 106.85 | met on the schematic |
+| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.56375 | % | tt | 0.56375 | 0.56375 | met on the schematic |
+| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.399 | % | ff_hot | 0.56375 | 12.399 | met on the schematic |
+| integrator OTA as a unity-gain buffer during reset, with its real loads, -40 to 125 C | at least 60 | 65.731 | deg | ff_hot temp=-40 | 65.731 | 70.761 | met on the schematic |
+| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5825 | us | ss_cold | 4.4092 | 5.5825 | met on the schematic |
+| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.16383 | % | ff_hot | 0.073728 | 0.16383 | met on the schematic |
 | self-checking bench of the counter around the converter model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the counter after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack of the routed counter at the slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
-| comparator delay change between ramps of 0.1 and 1 V/us | at most 10 | 7.721 | ns | ss_cold | 0.11 | 7.721 | met |
-| one-shot width, 15 ns +-25% and at least 10 times the reset switch's R_on C of 1.5 ns | at least 15, at most 18.75 | 15.746 | ns | ff_hot | 15.746 | 17.644 | met |
-| one-shot width at the crossing of slow process, -40 C and 1.98 V | at least 15, at most 18.75 | 16.843 | ns | ss_cold vdd=1.98 | 16.843 | 16.843 | met |
-| one-shot width at the crossing of fast process, 125 C and 1.62 V | at least 15, at most 18.75 | 16.823 | ns | ff_hot temp=125 vdd=1.62 | 16.823 | 16.823 | met |
-| one-shot width at the crossing of slow process, 125 C and 1.62 V | at least 15, at most 18.75 | 18.608 | ns | ss_cold temp=125 vdd=1.62 | 18.608 | 18.608 | met |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.089355 | % | tt sample 4 | 0.072151 | 0.089355 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.74148 | % | tt temp=125 sample 1 | 0.70998 | 0.74148 | met on the schematic |
+| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 37.684 | ns | tt temp=125 sample 7 | 35.633 | 37.684 | met on the schematic |
+| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.23451 | % | tt temp=-40 vdd=1.62 sample 6 | 0.10889 | 0.23451 | met on the schematic |
+| Verilog-A model against the transistors at 20 nA and 125 C | at most 2 | 0.21846 | % | ff_hot temp=125 | 0.15669 | 0.21846 | met on the schematic |
+| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.37916 | % | ff_hot temp=85 | 0.30367 | 0.37916 | met on the schematic (stretch) |
+| model frequency at 2 uA at the counter bench's step and tolerances against the model bench's | at most 1 | 0.3885 | % | tt | 0.3885 | 0.3885 | met |
+| Verilog-A model against the transistors at 5 nA and 85 C | at most 2 | 0.085573 | % | ss_cold temp=85 | 0.019434 | 0.085573 | met on the schematic (stretch) |
+| comparator delay change between ramps of 0.1 and 1 V/us | at most 10 | 7.777 | ns | ss_cold | 0.116 | 7.777 | met |
+| one-shot width, 15 ns +-25% and at least 10 times the reset switch's R_on C of 1.5 ns | at least 15, at most 18.75 | 15.594 | ns | ff_hot | 15.594 | 17.585 | met |
+| one-shot width at the crossing of slow process, -40 C and 1.98 V | at least 15, at most 18.75 | 16.706 | ns | ss_cold vdd=1.98 | 16.706 | 16.706 | met |
+| one-shot width at the crossing of fast process, 125 C and 1.62 V | at least 15, at most 18.75 | 16.7 | ns | ff_hot temp=125 vdd=1.62 | 16.7 | 16.7 | met |
+| one-shot width at the crossing of slow process, 125 C and 1.62 V | at least 15, at most 18.75 | 18.495 | ns | ss_cold temp=125 vdd=1.62 | 18.495 | 18.495 | met |
 | input mirror ratio error over one fout period at 20 nA, output at 0.4 V, mean and 3 sigma over mismatch | at least -0.2, at most 0.2 | 0.15645 | % | tt, 3sigma of 30 samples | -0.044369 | 0.15645 | met |
 | input mirror ratio error over one fout period at 2 uA, output at 0.4 V, mean and 3 sigma over mismatch | at least -0.2, at most 0.2 | -0.15784 | % | tt, 3sigma of 30 samples | -0.15784 | 0.026534 | met |
 | charge into the mirror output at an exchange of the lower devices, 20 nA, output at 0.4 V | at most 1 | 0.69133 | fC | ff_hot temp=125 | 0.0208 | 0.69133 | met |
@@ -69,14 +77,11 @@ The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch
 | lowest input pin voltage of the mirror, 20 nA to 2 uA | at least 0.17 | 0.1709 | V | ff_hot temp=125 | 0.1709 | 0.38116 | met |
 | highest input pin voltage of the mirror, 20 nA to 2 uA | at most 0.55 | 0.54888 | V | ss_cold temp=-40 | 0.41688 | 0.54888 | met |
 | largest drop across a closed exchange switch at 2 uA | at most 0.5 | 0.42016 | mV | ss_cold | 0.40427 | 0.42016 | met |
-| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two | at least 60 | 67.073 | deg | ff_hot | 67.073 | 67.645 | met on the schematic |
-| shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse | at least 5 | 7.664 | ns | ff_hot | 7.664 | 17.836 | met on the schematic |
+| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two, -40 to 125 C | at least 60 | 65.992 | deg | ff_hot temp=-40 | 65.992 | 68.462 | met on the schematic |
+| shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse and within 2 ns of the retiming clock's fall | at least 5 | 7.6672 | ns | ff_hot | 7.6672 | 17.784 | met on the schematic |
+| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9446 |  | ss_cold | 1.9304 | 1.9446 | met on the schematic |
 | pulses from two trips, the first held high 50 ns, past the longest timer setting | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | divider toggles missed on a train of 5 ns clock pulses | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.28746 | % | tt temp=-40 vdd=1.62 sample 5 | 0.11786 | 0.28746 | met on the schematic |
-| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 38.354 | ns | tt temp=125 sample 5 | 35.851 | 38.354 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.73787 | % | tt temp=125 sample 1 | 0.71204 | 0.73787 | met on the schematic |
-| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.089303 | % | tt sample 10 | 0.072129 | 0.089303 | met on the schematic |
 
 ## Use
 
@@ -84,7 +89,7 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 
 | Command | What it does |
 |---|---|
-| `make transfer` | runs the main job, the converter's transfer at eight currents at the typical corner, and prints its residual, gain and t_d |
+| `make transfer` | runs the main job: builds the model and the drawn blocks, then runs the converter's transfer at eight currents at the typical corner at -40 and 85 C, and prints its residual, gain and t_d. It took 2 min 44 s on a fresh clone with an empty HOME (5 CPU-minutes). `SAMPLES=10` adds the residual row's mismatch samples |
 | `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list |
 
 `signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last. The converter's configuration also runs the model bench, the counter's bench and reset test, and the counter's flow, each as a command bench.
@@ -94,7 +99,7 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | `make model` | compiles model/converter.va with OpenVAF into build/model/converter.osdi |
 | `make counter` | compiles the counter's benches in Icarus and reads rtl/counter.sv in Yosys |
 | `make flow` | takes the counter through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners (flow/run.sh) |
-| `make layout` | draws the core's blocks from layout/core.tcl in Magic, into build/layout |
+| `make layout` | draws the core's blocks from layout/core.tcl in Magic, into build/layout, and fails on any antenna violation that Magic finds in them |
 | `make pictures` | renders each drawn block to doc/layout/BLOCK.png |
 | `make flow-picture` | renders the routed counter to doc/layout/counter.png |
 | `make model-records` | runs the model bench at tt, ss_cold and ff_hot, then writes the model's transfer from 5 nA to 2 uA at each corner and a load step from 200 nA to 2 uA under build/records/, outside CI |
@@ -102,6 +107,7 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | `make blocks` | runs every block bench at one corner (`CORNER=ss_cold`, for example) |
 | `make crossings` | runs the block benches and the function bench at the crossings of the ranges, outside CI |
 | `make drift-mismatch` | gain drift of 30 mismatch samples at every point of gain_drift, outside CI |
+| `make records-temperature` | the zero-input rate and t_d at -40, 27, 85 and 125 C, and the noise estimate, at every corner, for the datasheet, outside CI |
 
 The counter's self-checking bench runs the Verilog-A model in ngspice and the counter in Icarus through ngspice's d_cosim, so the counter sees the model's own fout.
 
@@ -111,7 +117,7 @@ The counter's self-checking bench runs the Verilog-A model in ngspice and the co
 |---|---|
 | cells/ | one SPICE subcircuit per block, and converter.spice, which wires them |
 | benches/ | the converter's testbenches, one plain ngspice deck per figure, block benches in benches/blocks/, the model's block decks in benches/model/, and the counter's benches in benches/counter/ |
-| layout/ | core.tcl, the Magic script that draws the core's blocks, and picture.py, which renders them |
+| layout/ | core.tcl, the Magic script that draws the core's blocks, antenna.tcl, which runs Magic's antenna check on each of them, and picture.py, which renders them |
 | measure/ | edge timing, frequency and the fit, used by the benches' post steps, and the command benches of drift, the model and the counter |
 | model/ | the converter's Verilog-A model and its SPICE wrapper |
 | rtl/ | the counter in SystemVerilog |
