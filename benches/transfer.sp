@@ -6,7 +6,7 @@ vtm tm_drive 0 0
 vpor por_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 .save v(fout) i(vpin)
 
-* Each run stops at the third rising edge of fout, the last that the post reads, and its
+* Each run stops at the second rising edge of fout, the last that the post reads, and its
 * tran stop time is only a bound for a run that never gets there. ngspice logs each stop as
 * "Too many iterations without convergence" and "simulation interrupted".
 .control
@@ -24,14 +24,12 @@ foreach current $currents
   reset
   stop when v(fout) > 1
   tran $steps[$i] $stops[$i]
-  repeat 2
-    delete all
-    stop when v(fout) < 0.5
-    resume
-    delete all
-    stop when v(fout) > 1
-    resume
-  end
+  delete all
+  stop when v(fout) < 0.5
+  resume
+  delete all
+  stop when v(fout) > 1
+  resume
   delete all
   wrdata point_{$point}.dat v(fout) i(vpin)
 end

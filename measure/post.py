@@ -14,9 +14,9 @@ from measure.waveform import MeasureError, load
 
 NOMINAL_GAIN = 500e3 / 1e-6
 
-# Settled periods repeat within a part per million, so one period after one settling period is
-# read. The decks stop at the rising edge that ends it.
-SETTLED = {"skip": 1, "count": 1}
+# The first period of fout after por, from its first rising edge to its second, matches the
+# later ones within 20 ppm at every corner, so it alone is read. The decks stop at its end.
+SETTLED = {"skip": 0, "count": 1}
 
 
 def threshold():
@@ -100,25 +100,32 @@ def reset_period(path, column, level):
     return period(wave.time, wave[column], level, skip=1, count=2)[0]
 
 
-def retime_sweep(folder, direction, level, count=21):
-    """Phase of each run's tm step from the nearest fall of the delayed clock, and the fout widths of all runs."""
-    files = sorted(Path(folder).glob(f"retime_{direction}_*.dat"))
+def retime(folder, count=21):
+    """Phase of each run's tm step from the nearest fall of the delayed clock, and the shortest fout pulse of all runs."""
+    level = threshold()
+    files = sorted(Path(folder).glob("retime_*.dat"))
     if len(files) != count:
-        raise MeasureError(f"{len(files)} runs with tm stepping to {direction} around the delayed clock, expected {count}")
-    phases, widths = [], []
+        raise MeasureError(f"{len(files)} runs with tm stepping around the delayed clock, expected {count}")
+    phases, widths, directions = [], [], set()
     for path in files:
         wave = load(path)
+        direction = "fall" if wave["v(tm)"][0] > level else "rise"
+        directions.add(direction)
         steps = crossings(wave.time, wave["v(tm)"], level, direction)
         clock = crossings(wave.time, wave["v(xdut.xmux.delayed)"], level, "fall")
         if steps.size != 1 or not clock.size:
             raise MeasureError(f"{path}: {steps.size} tm edges and {clock.size} falls of the delayed clock")
         phases.append(steps[0] - clock[np.argmin(abs(clock - steps[0]))])
         widths += every_width(wave.time, wave["v(fout)"], level)
+    if len(directions) != 1:
+        raise MeasureError("the runs step tm both up and down, expected one direction")
     phases = np.array(phases)
     # the runs must put tm on both sides of the retiming edge, or the sweep missed the flip-flop
     if phases.min() > -1.9e-9 or phases.max() < 1.9e-9:
-        raise MeasureError(f"tm {direction} steps span {phases.min() * 1e9:.3g} to {phases.max() * 1e9:.3g} ns of the delayed clock")
-    return phases, widths
+        raise MeasureError(f"tm {directions.pop()} steps span {phases.min() * 1e9:.3g} to {phases.max() * 1e9:.3g} ns of the delayed clock")
+    if not widths:
+        raise MeasureError("no run around the delayed clock holds a whole fout pulse")
+    return {"phase_least_ns": phases.min() * 1e9, "phase_greatest_ns": phases.max() * 1e9, "min_pulse_ns": min(widths) * 1e9}
 
 
 def testmode(folder):
@@ -152,17 +159,7 @@ def testmode(folder):
         shortest += every_width(phase.time, phase["v(fout)"], level)
     if not shortest:
         raise MeasureError("no phase table holds a whole fout pulse")
-    figures["phase_min_pulse_ns"] = min(shortest) * 1e9
-
-    rise, rise_widths = retime_sweep(folder, "rise", level)
-    fall, fall_widths = retime_sweep(folder, "fall", level)
-    retimed = rise_widths + fall_widths
-    if not retimed:
-        raise MeasureError("no run around the delayed clock holds a whole fout pulse")
-    figures["retime_phase_least_ns"] = min(rise.min(), fall.min()) * 1e9
-    figures["retime_phase_greatest_ns"] = max(rise.max(), fall.max()) * 1e9
-    figures["retime_min_pulse_ns"] = min(retimed) * 1e9
-    figures["min_pulse_ns"] = min(shortest + retimed) * 1e9
+    figures["min_pulse_ns"] = min(shortest) * 1e9
     return figures
 
 
@@ -180,6 +177,7 @@ BENCHES = {
     "supply": supply,
     "startup": startup,
     "testmode": testmode,
+    "retime": retime,
     "timing_chain": lambda folder: chain.figures(folder, threshold()),
     "log": log,
 }

@@ -108,14 +108,14 @@ def write_retime(folder, direction, phases, runt_at=None):
         spans = [(0.975e-6, 28e-9)]
         if index == runt_at:
             spans.append((1.05e-6, 0.4e-9))
-        write_table(folder / f"retime_{direction}_{index}.dat",
+        write_table(folder / f"retime_{index}.dat",
                     {"time": times, "v(fout)": pulses(times, spans), "v(tm)": tm, "v(xdut.xmux.delayed)": delayed})
 
 
 SWEEP = np.arange(-10, 11) * 0.2e-9
 
 
-def write_testmode(folder, test_period=1e-6, normal_period=0.5e-6, sweep=SWEEP, runt_at=None):
+def write_testmode(folder, test_period=1e-6, normal_period=0.5e-6):
     starts = 0.5e-6 + test_period * np.arange(4)
     fine = (starts[:, None] + np.arange(0, 40e-9, 0.05e-9)).ravel()
     times = np.sort(np.concatenate([np.linspace(0, starts[-1] + 0.5e-6, 4001), fine]))
@@ -126,27 +126,28 @@ def write_testmode(folder, test_period=1e-6, normal_period=0.5e-6, sweep=SWEEP, 
     write_table(folder / "normal.dat", {"time": normal, "gate": pulses(normal, [(k * normal_period, 15e-9) for k in range(1, 6)])})
     phase_times, phase_levels = square_wave([1e-6, 1e-6, 3e-9, 1e-6])
     write_table(folder / "phase_0.dat", {"time": phase_times, "v(fout)": phase_levels})
-    write_retime(folder, "rise", sweep, runt_at)
-    write_retime(folder, "fall", sweep)
 
 
 def test_testmode_width_error_and_shortest_pulse(tmp_path):
     write_testmode(tmp_path)
     figures = post.testmode(tmp_path)
     assert figures["width_error_ns"] == pytest.approx(3.0, abs=0.01)
-    assert figures["phase_min_pulse_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["min_pulse_ns"] == pytest.approx(3.0, abs=0.01)
-    assert figures["retime_min_pulse_ns"] == pytest.approx(28, abs=0.01)
-    assert figures["retime_phase_least_ns"] == pytest.approx(-2, abs=0.01)
-    assert figures["retime_phase_greatest_ns"] == pytest.approx(2, abs=0.01)
     assert figures["test_period_ratio"] == pytest.approx(2, rel=1e-4)
 
 
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_retime_phases_and_shortest_pulse(tmp_path, direction):
+    write_retime(tmp_path, direction, SWEEP)
+    figures = post.retime(tmp_path)
+    assert figures["min_pulse_ns"] == pytest.approx(28, abs=0.01)
+    assert figures["phase_least_ns"] == pytest.approx(-2, abs=0.01)
+    assert figures["phase_greatest_ns"] == pytest.approx(2, abs=0.01)
+
+
 def test_runt_near_the_retiming_edge_is_reported(tmp_path):
-    write_testmode(tmp_path, runt_at=9)
-    figures = post.testmode(tmp_path)
-    assert figures["retime_min_pulse_ns"] == pytest.approx(0.4, abs=0.05)
-    assert figures["min_pulse_ns"] == pytest.approx(0.4, abs=0.05)
+    write_retime(tmp_path, "rise", SWEEP, runt_at=9)
+    assert post.retime(tmp_path)["min_pulse_ns"] == pytest.approx(0.4, abs=0.05)
 
 
 @pytest.mark.parametrize(
@@ -165,16 +166,26 @@ def test_period_ratio_follows_the_selected_input(tmp_path, test_period, normal_p
 
 
 def test_sweep_that_misses_the_retiming_edge_fails(tmp_path):
-    write_testmode(tmp_path, sweep=SWEEP / 2)
+    write_retime(tmp_path, "fall", SWEEP / 2)
     with pytest.raises(MeasureError, match="span"):
-        post.testmode(tmp_path)
+        post.retime(tmp_path)
 
 
 def test_missing_sweep_run_fails(tmp_path):
-    write_testmode(tmp_path)
-    (tmp_path / "retime_fall_20.dat").unlink()
+    write_retime(tmp_path, "fall", SWEEP)
+    (tmp_path / "retime_20.dat").unlink()
     with pytest.raises(MeasureError, match="20 runs"):
-        post.testmode(tmp_path)
+        post.retime(tmp_path)
+
+
+def test_sweep_in_both_directions_fails(tmp_path):
+    write_retime(tmp_path, "fall", SWEEP)
+    rising = tmp_path / "rising"
+    rising.mkdir()
+    write_retime(rising, "rise", SWEEP)
+    (rising / "retime_20.dat").replace(tmp_path / "retime_20.dat")
+    with pytest.raises(MeasureError, match="both up and down"):
+        post.retime(tmp_path)
 
 
 @pytest.mark.parametrize(
