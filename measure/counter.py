@@ -7,8 +7,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from measure.deck import check_fallback
-from measure.waveform import MeasureError
+from measure.edges import crossings
+from measure.waveform import MeasureError, load_raw
 
 CASES = Path("tests/cases/counter.csv")
 DECK = Path("benches/counter/counter.sp")
@@ -39,12 +42,7 @@ GUARD_NS = 1.0
 # the code reaches the clock domain two to three cycles after its load edge
 HANDSHAKE_NS = 3 * CLOCK_NS
 FRAME_NS = (FRAME_BITS + 1) * CLOCK_NS
-# edges reach Icarus at ngspice's time points, up to one 100 ns step late
-END_NS = 200.0
-
-# ngspice's Icarus shim reports this when ngspice rejects a step that Icarus has passed; the
-# inputs then reach Icarus up to one step late, and the log holds the times that Icarus saw
-SHIM_NOTE = re.compile(r"Error: time reversal \(\S+\) in Icarus Shim VPI!")
+MID_SUPPLY = 0.9
 
 
 def seconds(text):
@@ -63,10 +61,10 @@ def compile_bench(folder, top, sources):
     return target
 
 
-def simulate(folder, case, bench, model, settings=SETTINGS, measures=""):
+def simulate(folder, case, model, settings=SETTINGS, measures=""):
+    """Run the model alone in ngspice and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {model}\n")
-    shutil.copy(bench, folder / "counter_bench.vvp")
     shutil.copy(DECK, folder / "run.sp")
     shutil.copy(CARD, folder / CARD.name)
     parameters = " ".join(f"{key}={case[key]}" for key in ("iload", "idle_start", "idle_end", "reset_start", "reset_end"))
@@ -77,16 +75,43 @@ def simulate(folder, case, bench, model, settings=SETTINGS, measures=""):
     if result.returncode:
         raise MeasureError(f"ngspice failed in {folder} with status {result.returncode}")
     for line in text.splitlines():
-        if re.search(r"(?i)\berror\b", line) and not SHIM_NOTE.search(line):
+        if re.search(r"(?i)\berror\b", line):
             raise MeasureError(f"ngspice reported an error in {folder}/run.log: {line[:200]}")
     check_fallback(text, f"{folder}/run.log")
+    return text
+
+
+def stimulus(wave):
+    """Lines of time in ns, fout and por, at zero and at each crossing of mid supply."""
+    fout, por = wave["v(fout)"], wave["v(por)"]
+    events = [(0.0, int(fout[0] > MID_SUPPLY), int(por[0] > MID_SUPPLY))]
+    changes = [(time, "fout", 1) for time in crossings(wave.time, fout, MID_SUPPLY, "rise")]
+    changes += [(time, "fout", 0) for time in crossings(wave.time, fout, MID_SUPPLY, "fall")]
+    changes += [(time, "por", 1) for time in crossings(wave.time, por, MID_SUPPLY, "rise")]
+    changes += [(time, "por", 0) for time in crossings(wave.time, por, MID_SUPPLY, "fall")]
+    levels = {"fout": events[0][1], "por": events[0][2]}
+    for time, name, level in sorted(changes):
+        levels[name] = level
+        events.append((time * 1e9, levels["fout"], levels["por"]))
+    return "".join(f"{time:.3f} {fout_level} {por_level}\n" for time, fout_level, por_level in events)
+
+
+def replay(folder, case, bench):
+    """Replay the model's fout and por into the counter in Icarus; the events log and the analog count."""
+    text = (folder / "run.log").read_text()
     found = re.findall(r"(?m)^analog_edges (\S+)$", text)
-    last = re.findall(r"(?m)^last_rise\s+=\s+(\S+)", text)
-    if len(found) != 1 or len(last) != 1:
+    if len(found) != 1:
         raise MeasureError(f"no count of analog edges in {folder}/run.log")
-    # an edge this close to the end may not have reached Icarus when the run stops
-    late = seconds(case["stop"]) - float(last[0]) < END_NS * 1e-9
-    return folder / "counter_events.txt", round(float(found[0])), late, text
+    # the record is large at 5 uA, so it goes once its crossings are out
+    record = folder / "analog.raw"
+    (folder / "stimulus.txt").write_text(stimulus(load_raw(record)))
+    record.unlink()
+    stop_ns = seconds(case["stop"]) * 1e9
+    result = subprocess.run(["vvp", "-n", str(bench), f"+stop_ns={stop_ns:.3f}"], cwd=folder, capture_output=True, text=True)
+    (folder / "icarus.log").write_text(result.stdout + result.stderr)
+    if result.returncode or f"replay ended at {stop_ns:.3f}" not in result.stdout:
+        raise MeasureError(f"the replay did not finish, see {folder}/icarus.log")
+    return folder / "counter_events.txt", round(float(found[0]))
 
 
 def read_events(path):
@@ -190,13 +215,12 @@ def mismatches(expected, observed):
     return count + max(0, len(observed) - len(expected))
 
 
-def check_case(name, events_path, analog_edges, late, stop_ns):
+def check_case(name, events_path, analog_edges, stop_ns):
     parts = segments(read_events(events_path), stop_ns)
     # An fout pulse lost between the analog side and Icarus would vanish from both the
     # counter and the bench's own count, so the two counts of edges are compared.
     logged_edges = sum(len(part["edges"]) for part in parts)
-    lost = analog_edges - logged_edges
-    failures = 0 if lost == 1 and late else abs(lost)
+    failures = abs(analog_edges - logged_edges)
     observed_all, expected_all = [], []
     for part in parts:
         frames = part["frames"]
@@ -209,7 +233,7 @@ def check_case(name, events_path, analog_edges, late, stop_ns):
         expected_all.append([code for code, optional in best])
     print(f"{name} codes " + " / ".join(" ".join(map(str, codes)) for codes in observed_all))
     print(f"{name} expected " + " / ".join(" ".join(map(str, codes)) for codes in expected_all))
-    print(f"{name} edges {logged_edges} in Icarus, {analog_edges} in ngspice" + (", the last at the end" if late else ""))
+    print(f"{name} edges {logged_edges} in Icarus, {analog_edges} in ngspice")
     print(f"{name} failures {failures}")
     return failures
 
@@ -221,8 +245,9 @@ def run_bench(folder, cases):
     bench = compile_bench(folder, "counter_bench", [BENCH, RTL])
 
     def one(case):
-        events, analog_edges, late, _ = simulate(folder / case["name"], case, bench, model)
-        return case["name"], events, analog_edges, late, seconds(case["stop"]) * 1e9
+        simulate(folder / case["name"], case, model)
+        events, analog_edges = replay(folder / case["name"], case, bench)
+        return case["name"], events, analog_edges, seconds(case["stop"]) * 1e9
 
     # heaviest first, as the resets go with the current times the run's length
     order = sorted(cases, key=lambda case: seconds(case["iload"]) * seconds(case["stop"]), reverse=True)
@@ -234,11 +259,10 @@ def run_bench(folder, cases):
 def check_step(folder):
     """Model frequency at 2 uA with the bench's step and tolerances against the model bench's, in percent."""
     model = MODEL.resolve()
-    bench = compile_bench(folder, "counter_bench", [BENCH, RTL])
     measures = f".meas tran first_rise when v(fout)=0.9 rise=3\n.meas tran check_rise when v(fout)=0.9 rise={3 + CHECK_PERIODS}\n"
     frequencies = []
     for name, settings in (("step_counter", SETTINGS), ("step_model_bench", BENCH_SETTINGS)):
-        *_, text = simulate(folder / name, CHECK, bench, model, settings, measures)
+        text = simulate(folder / name, CHECK, model, settings, measures)
         # ngspice prints each measure of the netlist twice in batch mode
         values = [set(re.findall(rf"(?m)^{edge}\s+=\s+(\S+)", text)) for edge in ("first_rise", "check_rise")]
         if any(len(found) != 1 for found in values):

@@ -53,3 +53,46 @@ def load(path):
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return Waveform(time, {name: table[:, index] for index, name in enumerate(names) if index})
+
+
+def load_raw(path):
+    """Read a real binary rawfile that ngspice's write wrote with filetype=binary."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    data = path.read_bytes()
+    start = data.find(b"Binary:\n")
+    if start < 0:
+        raise MeasureError(f"{path}: not a binary rawfile")
+    header = data[:start].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise MeasureError(f"{path}: cannot read variable line {line!r}")
+            names.append(parts[1].lower())
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no count of variables or points") from None
+    if fields.get("Flags", "").split() != ["real"] or len(names) != count or not names or names[0] != "time":
+        raise MeasureError(f"{path}: expected real variables starting with time, found {names}")
+    body = data[start + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} bytes of data, expected {8 * count * points}")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if points < 2 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: fewer than two samples or a value not finite")
+    time = np.abs(table[:, 0])
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return Waveform(time, {name: table[:, index] for index, name in enumerate(names) if index})

@@ -1,7 +1,9 @@
+import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.counter import check_case
+from measure.counter import check_case, stimulus
+from measure.waveform import Waveform, load_raw
 
 RELEASE = 10000.0
 WINDOWS = [4105500.0, 8201500.0, 12297500.0, 16393500.0]
@@ -32,9 +34,9 @@ def frames_of(codes, windows=WINDOWS):
     return [(window + 20000.0, code, 13) for window, code in zip(windows, codes)]
 
 
-def failures(tmp_path, edges, frames, windows=WINDOWS[:2], stop=8300000.0, analog=None, late=False, extra=()):
+def failures(tmp_path, edges, frames, windows=WINDOWS[:2], stop=8300000.0, analog=None, extra=()):
     log = write_log(tmp_path / "events.txt", edges, windows, frames, extra)
-    return check_case("case", log, len(edges) if analog is None else analog, late, stop)
+    return check_case("case", log, len(edges) if analog is None else analog, stop)
 
 
 # edges at 15 us and every 10 us after: 410 up to the first window end, and the load edge is the third after it
@@ -109,10 +111,35 @@ def test_an_edge_lost_before_icarus_fails(tmp_path):
     assert failures(tmp_path, STEADY, frames_of(STEADY_CODES), analog=len(STEADY) + 1) == 1
 
 
-def test_an_edge_at_the_end_may_miss_icarus(tmp_path):
-    assert failures(tmp_path, STEADY, frames_of(STEADY_CODES), analog=len(STEADY) + 1, late=True) == 0
-
-
 def test_an_unreadable_line_is_an_error(tmp_path):
     with pytest.raises(MeasureError):
         failures(tmp_path, STEADY, frames_of(STEADY_CODES), extra=[(100000.0, "edge")])
+
+
+def test_the_stimulus_holds_both_levels_at_each_crossing():
+    time = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6])
+    fout = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    por = np.array([1.8, 0.0, 0.0, 0.0, 0.0, 0.0])
+    lines = stimulus(Waveform(time, {"v(fout)": fout, "v(por)": por})).splitlines()
+    assert lines == ["0.000 0 1", "500.000 0 0", "1500.000 1 0", "3500.000 0 0"]
+
+
+def write_raw(path, names, table, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(table, dtype="<f8").tobytes())
+    return path
+
+
+def test_a_binary_record_is_read(tmp_path):
+    table = [[0.0, 0.0, 1.8], [1e-6, 1.8, 0.0]]
+    wave = load_raw(write_raw(tmp_path / "a.raw", ["time", "v(fout)", "v(por)"], table))
+    assert list(wave.time) == [0.0, 1e-6]
+    assert list(wave["v(por)"]) == [1.8, 0.0]
+
+
+def test_a_short_binary_record_is_an_error(tmp_path):
+    table = [[0.0, 0.0, 1.8], [1e-6, 1.8, 0.0]]
+    with pytest.raises(MeasureError):
+        load_raw(write_raw(tmp_path / "a.raw", ["time", "v(fout)", "v(por)"], table, points=3))

@@ -1,4 +1,4 @@
-counter around the converter model through d_cosim
+converter model for the counter's bench, its fout and por recorded for Icarus
 .include case.sp
 .param vdd=1.8
 
@@ -28,21 +28,16 @@ vpor por 0 pwl(0 {vdd} 10u {vdd} 10.1u 0 {reset_start} 0 {reset_start+0.1u} {vdd
 nconverter vdd 0 iin itest tm int_ref comp_ref ibias por fout converter_card
 cload fout 0 1p
 
-* one threshold at mid supply, since an unknown state between two thresholds is a posedge in Verilog
-abridge [fout por] [fout_digital por_digital] threshold
-.model threshold adc_bridge in_low=0.9 in_high=0.9
-abench [fout_digital por_digital] [sdo_digital frame_digital] bench
-.model bench d_cosim simulation="ivlng" sim_args=["counter_bench.vvp"]
-
 .save v(fout) v(por)
 .control
+set filetype=binary
 run
+write analog.raw v(fout) v(por)
 * rising edges of fout while por is low, counted on the analog side
 let high = (v(fout) gt 0.9) * (v(por) lt 0.9)
 let points = length(high)
 let rising = pos(high[1,points-1] - high[0,points-2])
 let analog_edges = mean(rising) * (points - 1)
 echo "analog_edges $&analog_edges"
-meas tran last_rise when v(fout)=0.9 rise=last
 .endc
 .end

@@ -1,14 +1,10 @@
 `timescale 1ns / 1ps
 
-module counter_bench (
-    input  logic fout,
-    input  logic por,
-    output logic sdo,
-    output logic frame
-);
+module counter_bench;
 
     localparam int WINDOW = 4096;
 
+    logic fout, por, sdo, frame;
     logic clk = 1'b0;
     logic por_buffered;
     integer log_file;
@@ -25,6 +21,27 @@ module counter_bench (
     always #500 clk = ~clk;
 
     initial log_file = $fopen("counter_events.txt", "w");
+
+    // fout and por from the model's run, a line at each crossing of mid supply
+    initial begin : replay
+        integer stimulus, fout_level, por_level;
+        real at, stop_ns;
+        if (!$value$plusargs("stop_ns=%f", stop_ns))
+            $fatal(1, "no +stop_ns");
+        stimulus = $fopen("stimulus.txt", "r");
+        if (stimulus == 0)
+            $fatal(1, "no stimulus.txt");
+        while ($fscanf(stimulus, "%f %d %d\n", at, fout_level, por_level) == 3) begin
+            #(at - $realtime);
+            fout = fout_level[0];
+            por = por_level[0];
+        end
+        if (!$feof(stimulus))
+            $fatal(1, "stimulus.txt holds a line that cannot be read");
+        #(stop_ns - $realtime);
+        $display("replay ended at %.3f", $realtime);
+        $finish;
+    end
 
     always @(posedge por_buffered or negedge por_buffered) begin
         $fdisplay(log_file, "por %.3f %0d", $realtime, por_buffered);
