@@ -1033,9 +1033,7 @@ A request is held until it is acknowledged. A window end that finds the last req
 
 sdo and frame come from flip-flops on the rising edge of clk and are read at the next rising edge. At least one low cycle of frame separates two frames, and sdo is low outside frames.
 
-The self-checking bench runs the converter's Verilog-A model in ngspice (benches/counter/counter.sp, with the sources of the function bench) and the counter in Icarus through d_cosim. Its wrapper, benches/counter/counter_bench.sv, makes the 1 MHz clock, receives the frames, and logs fout's edges, por, its own window ends and each frame. ``python3 -m measure.counter`` runs the cases of tests/cases/counter.csv, three at once, and splits each log at the releases of por. From the logged edges it builds the frame sequences that the handshake allows. A code holds the edges after the last load edge up to the third edge after its window end, saturated at 8191, and a window end whose request has not come back gives a zero. An fout edge within 1 ns of a window end, and a load edge less than 3 us before the next window end, may fall either way, and both readings are accepted. A frame that falls due within 14 us of the end of a run or of a por may be missing. Every other missing, extra or wrong code is a failure, as is a frame of other than 13 cycles or an unknown frame level. ngspice also counts fout's rising edges on the analog side while por is low. A pulse lost between ngspice and Icarus would drop out of the counter and the reference alike, so any difference from the edges that reached Icarus is a failure, save one edge in the last 200 ns of a run. The bench prints each case's codes, the expected codes and ``failures = N``. Known-answer tests in tests/test_counter.py feed the checker synthetic logs, among them a code one edge off, a missing, extra or short frame, two merged windows and an edge lost before Icarus, and each must fail.
-
-Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus shim then prints ``Error: time reversal``. The bench accepts that line and fails on any other error. Inputs then reach Icarus up to one step late, 89 ns at most in the run below, and the log holds the times that Icarus saw. fout's edges reach Icarus at ngspice's time points, up to one 100 ns step apart.
+The self-checking bench runs the converter's Verilog-A model in ngspice (benches/counter/counter.sp, with the sources of the function bench) and replays its fout and por into the counter in Icarus. The model's run writes fout and por to a binary record, and the bench lists every crossing of 0.9 V, interpolated between time points, with both levels after it. The counter drives nothing back into the converter, so a replay gives the counter the same inputs as a cosimulation would, at the exact crossing times. Its wrapper, benches/counter/counter_bench.sv, reads that list, makes the 1 MHz clock, receives the frames, and logs fout's edges, por, its own window ends and each frame. ``python3 -m measure.counter`` runs the cases of tests/cases/counter.csv, four at once, and splits each log at the releases of por. From the logged edges it builds the frame sequences that the handshake allows. A code holds the edges after the last load edge up to the third edge after its window end, saturated at 8191, and a window end whose request has not come back gives a zero. An fout edge within 1 ns of a window end, and a load edge less than 3 us before the next window end, may fall either way, and both readings are accepted. A frame that falls due within 14 us of the end of a run or of a por may be missing. Every other missing, extra or wrong code is a failure, as is a frame of other than 13 cycles or an unknown frame level. ngspice also counts fout's rising edges on its own time points while por is low. A pulse lost between ngspice and Icarus would drop out of the counter and the reference alike, so any difference from the edges that reached Icarus is a failure. The bench prints each case's codes, the expected codes and ``failures = N``. Known-answer tests in tests/test_counter.py feed the checker synthetic logs, among them a code one edge off, a missing, extra or short frame, two merged windows and an edge lost before Icarus, and each must fail.
 
 .. list-table::
    :header-rows: 1
@@ -1049,10 +1047,10 @@ Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus s
      - 44 41 41
    * - steady_200n
      - 200 nA
-     - 410 408 407
+     - 410 407 407
    * - steady_2u
      - 2 uA
-     - 3857 3854 3855
+     - 3845 3844 3844
    * - overload_5u
      - 5 uA, above 8191 edges a window
      - 8191 8191 8191
@@ -1061,24 +1059,24 @@ Icarus runs ahead of ngspice when ngspice rejects a step, and ngspice's Icarus s
      - 44 0 0 20 21 41
    * - idle_200n
      - 200 nA, idle from 6.1 ms for two windows
-     - 410 0 199 209 407
+     - 410 0 198 209 406
    * - idle_2u
      - 2 uA, idle from 6.1 ms for two windows
-     - 3857 0 1877 1977 3855
+     - 3845 0 1872 1972 3845
    * - idle_5u
      - 5 uA, idle from 6.1 ms for two windows
-     - 8191 0 4315 4544 8191
+     - 8191 0 4302 4520 8191
    * - queue_after_zero_2u
      - 2 uA, idle from 6.1 ms to 1 us after the third window end
-     - 3857 0 1877 3853, the zero and the late code back to back
+     - 3845 0 1872 3843, the zero and the late code back to back
    * - queue_after_late_2u
      - 2 uA, idle from 6.1 ms to 10 us before the third window end
-     - 3857 1877 9 3855, the late code and the next code back to back
+     - 3845 1872 9 3844, the late code and the next code back to back
    * - reset_2u
      - 2 uA, por again from 6.1 ms for 20 us
-     - 3857, then 3857 3854 after the second release
+     - 3845, then 3857 3846 after the second release
 
-The first code of each run is about three edges longer than the rest because it runs from the release of por to the third edge after the window end. The table is from ``python3 -m measure.counter`` with its PARALLEL set to 2, run on the tree of commit 8341247 with SIGNOFF_DIR=build/counter_run, which printed failures = 0, unknown_outputs = 0 and model_step_error_pct = 0.3885 in 17.3 minutes of wall time and 31 minutes of CPU, 13 of them in the kernel. The earlier table, on the merge of the model, counter and flow, took 352 s of wall time and 15 minutes of CPU at three at once. The model runs here on the card that the model bench wrote at tt (benches/counter/converter_tt.spice) with the deck's 100 ns step and the simulator's default tolerances. Its step bound keeps its fout at 2 uA within 0.39% of what the same card gives at the model bench's settings, and the bench prints that figure as model_step_error_pct (row counter_model_step, at most 1%). Before the bound the model ran about 5% fast there on its old defaults, and 10.6% fast on the block-derived card (see Model repairs). The check compares each code with the model's own edges and does not depend on either. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
+The first code after each release of por runs from the release to the third edge after the window end, so it is one to three edges longer than the steady codes, and 13 edges longer after the por pulse of reset_2u. The table is from ``signoff sim signoff/converter.toml counter --corner tt`` on commit a0b8999, which printed failures = 0, unknown_outputs = 0 and model_step_error_pct = 0.01876 in 153 s of wall time and 7.7 minutes of user CPU (1.7 more in the kernel). The model runs here on the card that the model bench wrote at tt (benches/counter/converter_tt.spice) with the deck's 100 ns step and the simulator's default tolerances. Its step bound keeps its fout at 2 uA within 0.019% of what the same card gives at the model bench's settings, and the bench prints that figure as model_step_error_pct (row counter_model_step, at most 1%). Before the bound the model ran about 5% fast there on its old defaults, and 10.6% fast on the block-derived card (see Model repairs). The check compares each code with the model's own edges and does not depend on either. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
 
 The reset test, benches/counter/reset_test.sv in Icarus, starts por unknown, raises it at 100 ns and holds fout low through reset. After the release fout stays low for two and a half windows and then runs at 200 kHz for two windows. sdo and frame are watched from 5 ns after por rises, and ``unknown_outputs`` counts those that were ever X or Z. In scratch copies without the asynchronous clear of the count, of the shift register or of frame, one at a time, it printed unknown_outputs = 1 each time.
 
@@ -1233,8 +1231,8 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
      - the stock OpenROAD flow on four threads, Magic DRC and two timing runs
      - 126
    * - counter
-     - eleven cosimulations with the model, three at once, and the reset test
-     - 352 (900 of CPU)
+     - eleven model runs replayed into Icarus, four at once, and the reset test
+     - 153 (461 of CPU), on commit a0b8999
    * - model
      - five block decks, three model runs, the transistors' two-point deck
      - 97 at ff_hot, 61 of them the transistors' deck (extracted core)
@@ -1242,9 +1240,11 @@ Times are wall-clock seconds of one ``signoff sim`` run at tt on one ngspice thr
 Bench repairs for findings 22 to 26
 -----------------------------------
 
-testmode feeds itest 1 uA and iin 2 uA. It runs the converter with tm high throughout, which gives the switch-gate width check of row test_pulse and the test-mode reset period, and with tm low throughout, which gives the normal-mode period. Beside the ten steps of tm around the third fall of pulse, it now sweeps tm across the fall of the output mux's delayed clock, which is the edge where the select flip-flop samples tm. Each sweep is 21 runs at offsets of -2 to +2 ns in 0.2 ns steps, measured at the tm pin. tm rises at the first delayed fall after por, and falls at the third in test mode, both while half is high. Each run is timed from the run without a step, so its pulses are the same up to the step. The tm pin lags its driver by the 1 kOhm and the pin's load, so the lag is measured in the first of today's steps in each direction and taken off. The post step reads the phase that each run actually gave and fails the bench unless the steps reach -1.9 and +1.9 ns in both directions. Row test_mode_runt takes the shortest fout pulse of all these runs.
+testmode feeds itest 1 uA and iin 2 uA. It runs the converter with tm high throughout, which gives the switch-gate width check of row test_pulse and the test-mode reset period, and with tm low throughout, which gives the normal-mode period. It also steps tm at ten phases around the third fall of pulse, and row test_mode_runt takes the shortest fout pulse of those runs.
 
-Row test_mode_input takes the test-mode reset period over the normal one. With the select right it is 2 less the dead time's share, 1.93 to 1.94. A select that feeds the wrong input gives about 0.52, and one that feeds both gives 1, so the row's limits are 1.8 and 2. The planted bug tests/faults/inverted_select.patch inverts the select. In a copy of commit 627293f (``git archive``, build/layout and build/model copied, the patch applied with ``patch -p1``) ``signoff sim signoff/converter.toml testmode --corner tt --samples 0`` read 0.516 and missed the row, while test_pulse and test_mode_runt still passed. The patch is not a fault of the configuration, because each fault would run the ten-minute testmode bench again at every corner.
+The deck benches/retime.sp sweeps tm across the fall of the output mux's delayed clock, which is the edge where the select flip-flop samples tm. Its row test_mode_retime_runt runs it twice at each corner, once stepping tm down from test mode (tm_first = 1) and once up from normal mode (tm_first = 0). A reference run with tm stepping late finds the edge, the third delayed fall in test mode or the first in normal mode, both while half is high, and the lag of the tm pin behind the middle of its driver's 1 ns edge, which the 1 kOhm and the pin's load set. Then 21 runs step tm at -2 to +2 ns from the edge at the pin, in 0.2 ns steps. The post step reads the phase that each run actually gave, fails the bench unless the steps reach -1.9 and +1.9 ns and all go the same way, and takes the shortest fout pulse. The two sweeps were one bench with the ten phases until the CI time was cut. Split, each runs beside the others. ``signoff sim signoff/converter.toml retime --corner tt`` on commit 2898010 read 29.06 ns stepping up and 12.50 ns stepping down, with phases from -2.00 to +2.00 ns, in 5 minutes of wall time for the longer run.
+
+Row test_mode_input takes the test-mode reset period over the normal one. With the select right it is 2 less the dead time's share, 1.93 to 1.94. A select that feeds the wrong input gives about 0.52, and one that feeds both gives 1, so the row's limits are 1.8 and 2. The planted bug tests/faults/inverted_select.patch inverts the select. In a copy of commit 627293f (``git archive``, build/layout and build/model copied, the patch applied with ``patch -p1``) ``signoff sim signoff/converter.toml testmode --corner tt --samples 0`` read 0.516 and missed the row, while test_pulse and test_mode_runt still passed. The patch is a fault of the converter's configuration, tied to row test_mode_input, and its run repeats the testmode deck at the three corners, 4.1 minutes at tt on commit 2898010.
 
 timing_chain now runs the converter itself at 2 uA from an operating point, with no ideal switch, capacitor or ramp source. Its trip is held by a dip of comp_ref to 0.3 V for 120 ns in the first ramp, so that the ramp, reset to int_ref, stays above comp_ref. The post step fails the bench if trip is held less than 50 ns. Row one_pulse_per_trip counts the pulses from that trip up to the next one. The fast divider's output carries the mirror's exchange input, an output mux and 5 fF of wire, as half does in cells/converter.spice. The eight phases of a mux on an ideal test pulse were removed, since testmode now steps tm on the converter. The deck prints the period in place of a dead time, which assumed an ideal 2 pF capacitor.
 

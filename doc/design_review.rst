@@ -120,8 +120,8 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 22
      - The test-mode runt row stepped tm around the fall of pulse, while the retiming flip-flop samples tm on the fall of the delayed pulse, 12 to 24 ns later.
      - high
-     - testmode measures the fall of the mux's delayed clock and steps tm across plus and minus 2 ns of it in 0.2 ns steps, rising and falling, beside the ten earlier steps. Its post step fails unless the steps reach 1.9 ns on both sides.
-     - Row test_mode_runt at every corner.
+     - The retime deck measures the fall of the mux's delayed clock and steps tm across plus and minus 2 ns of it in 0.2 ns steps, rising and falling, beside the ten earlier steps of testmode. Its post step fails unless the steps reach 1.9 ns on both sides.
+     - Row test_mode_retime_runt at every corner in both directions, and row test_mode_runt for the ten steps.
    * - 23
      - The test-mode bench fed iin and itest the same 2 uA, so a select of inverted polarity, or with both inputs on, passed.
      - medium

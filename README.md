@@ -109,7 +109,7 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | `make drift-mismatch` | gain drift of 30 mismatch samples at every point of gain_drift, outside CI |
 | `make records-temperature` | the zero-input rate and t_d at -40, 27, 85 and 125 C, and the noise estimate, at every corner, for the datasheet, outside CI |
 
-The counter's self-checking bench runs the Verilog-A model in ngspice and the counter in Icarus through ngspice's d_cosim, so the counter sees the model's own fout.
+The counter's self-checking bench runs the Verilog-A model in ngspice and replays the model's own fout and por into the counter in Icarus.
 
 ## Layout of the repository
 
