@@ -111,13 +111,13 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - Netlist
    * - gain, fitted
      - tt, ss_cold, ff_hot, at -40 C and 85 C
-     - 500.5 and 500.9, 444.7 and 445.4, 567.1 and 566.7
+     - 500.5 and 500.9, 444.7 and 445.5, 567.1 and 566.7
      -
      - kHz/uA
      - extracted core
    * - dead time t_d, fitted
      - tt, ss_cold, ff_hot, at -40 C and 85 C
-     - 32.9 and 36.1, 34.7 and 37.9, 31.3 and 34.5
+     - 32.9 and 36.1, 34.7 and 37.9, 31.2 and 34.5
      -
      - ns
      - extracted core
@@ -141,7 +141,7 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - extracted core
    * - residual under mismatch
      - tt, 10 samples
-     - 0.089
+     - 0.090
      - 1
      - %
      - extracted core
@@ -225,7 +225,7 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - extracted core
    * - model frequency against the transistors
      - worse of 200 nA and 2 uA, three corners
-     - 0.164
+     - 0.163
      - 2
      - %
      - model against extracted core
@@ -243,7 +243,7 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - model against extracted core
    * - transistors at 5 nA against their line through 200 nA and 2 uA
      - three corners at 85 C
-     - 0.379
+     - 0.380
      - 5
      - %
      - extracted core
@@ -260,7 +260,7 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      -
      - extracted core
 
-The dead time meets the specification's 60 ns but not its stretch goal of 30 ns at every corner. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``make records-temperature`` (``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit e65423d.
+The dead time meets the specification's 60 ns but not its stretch goal of 30 ns at every corner. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``make records-temperature`` (``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit b0a8a79.
 
 .. list-table:: Dead time t_d at 2 uA against temperature, ns
    :header-rows: 1
@@ -311,7 +311,7 @@ Model
 
 model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio, given at 5, 20 and 200 nA and 2 uA, and t_d(I) holds the comparator's delay as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 20 nA and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.019% from them.
 
-.. list-table:: Model parameters and agreement, signoff sim -j 2 signoff/converter.toml model --corner C at commit 8341247
+.. list-table:: Model parameters and agreement, the model bench in the clean-clone CI run of commit b0a8a79
    :header-rows: 1
    :widths: 14 12 12 14 16 16 16
 
@@ -324,27 +324,27 @@ model/converter.va is a Verilog-A model of the converter for system simulation, 
      - frequency against the transistors at 5 nA and 85 C (%)
    * - tt
      - 999.8
-     - 33.23
+     - 33.20
      - 136.1
-     - 0.268
-     - 0.113
-     - 0.249
+     - 0.074
+     - 0.157
+     - 0.019
    * - ss_cold
      - 1124.5
-     - 33.37
+     - 33.36
      - 127.8
-     - 0.171
-     - 0.033
-     - 0.128
+     - 0.085
+     - 0.182
+     - 0.086
    * - ff_hot
      - 883.3
-     - 32.94
+     - 32.89
      - 152.8
-     - 0.219
-     - 0.118
-     - 0.358
+     - 0.163
+     - 0.218
+     - 0.022
 
-At 5 nA and 85 C the transistors lie 0.323, 0.304 and 0.380% from their line through 200 nA and 2 uA at tt, ss_cold and ff_hot (row low_end_transistors, stretch, at most 5%), and the model 0.262, 0.299 and 0.249% from its own (low_end_model). The design notes give every parameter at 27, 85 and 125 C.
+At 5 nA and 85 C the transistors lie 0.322, 0.304 and 0.380% from their line through 200 nA and 2 uA at tt, ss_cold and ff_hot (row low_end_transistors, stretch, at most 5%), and the model 0.262, 0.299 and 0.249% from its own (low_end_model), in the same run. The design notes give every parameter at 27, 85 and 125 C, from an earlier run.
 
 The model's transfer from 5 nA to 2 uA at each corner, against the line fitted to it from 20 nA up (dashed line), from ``make model-records``:
 
@@ -388,7 +388,7 @@ The edges of a window in which fout stops are counted in the fout domain and go 
      - 1389 Hz
      - 2146 Hz
 
-At 125 C the idle converter sends 6 to 9 counts a window, which reads as 2.8 to 4.3 nA of input. At 85 C it sends one count in two to three windows, and at 27 C and below one count in 40 or more windows, so the gauge sees a stopped fout there. The rates come from ``make records-temperature`` (``signoff sim signoff/converter.toml idle --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit e65423d. Rates under 10 Hz rest on a ramp change of under 0.2 mV in the bench's 40 us and are good to about a factor of two.
+At 125 C the idle converter sends 6 to 9 counts a window, which reads as 2.8 to 4.3 nA of input. At 85 C it sends one count in two to three windows, and at 27 C and below one count in 40 or more windows, so the gauge sees a stopped fout there. The rates come from ``make records-temperature`` (``signoff sim signoff/converter.toml idle --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit b0a8a79. Rates under 10 Hz rest on a ramp change of under 0.2 mV in the bench's 40 us and are good to about a factor of two.
 
 .. list-table:: Counter ports
    :header-rows: 1
@@ -516,14 +516,14 @@ The figures below are an estimate from .noise, since ngspice has no periodic noi
      - 0.32
      - 0.32
 
-At ss_cold and ff_hot the spread of all sources is 0.0098 and 0.0101 counts at 20 nA, 0.038 and 0.033 at 200 nA, and 0.34 and 0.31 at 2 uA. The OTA's share, 0.008 counts at 20 nA, is its voltage noise on ramp at the window's ends, and grows with the analysis's upper frequency. The figures come from ``make records-temperature`` (``signoff sim signoff/converter.toml noise --corner tt,ss_cold,ff_hot``) on commit e65423d.
+At ss_cold and ff_hot the spread of all sources is 0.0098 and 0.0101 counts at 20 nA, 0.038 and 0.033 at 200 nA, and 0.34 and 0.31 at 2 uA. The OTA's share, 0.008 counts at 20 nA, is its voltage noise on ramp at the window's ends, and grows with the analysis's upper frequency. The figures come from ``make records-temperature`` (``signoff sim signoff/converter.toml noise --corner tt,ss_cold,ff_hot``) on commit b0a8a79.
 
 Layout
 ------
 
 The six blocks of the analog core are drawn in Magic by layout/core.tcl. The matched rows are common-centroid, and each has a tied-off dummy finger at either end. The OTA's input pair, the OTA's sink mirror and the comparator's pair each sit in one guard ring. In the reset switch sum's tracks run between int_ref and vss. The capacitor's bottom plate is on ramp, and sum is kept short. Each block passes DRC in Magic and KLayout, matches its schematic in Netgen and passes Magic's antenna check.
 
-The pictures are drawn by ``make pictures`` from layout/core.tcl at commit d475320.
+The pictures are drawn by ``make pictures`` from layout/core.tcl, and a run on commit b0a8a79 drew them again to the same bytes.
 
 .. image:: figures/core.png
 
@@ -570,12 +570,12 @@ Sources
    * - Content
      - Run
    * - electrical characteristics, curves of the transistors, counter and flow results
-     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit ea20112, which ended in SIGNOFF PASS.
+     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit b0a8a79, which ended in SIGNOFF PASS.
    * - the model's transfer from 5 nA to 2 uA and the load step
-     - ``make model-records`` on commit ea20112
+     - ``make model-records`` on commit b0a8a79
    * - the counter bench's codes
-     - the counter bench's run on commit 8341247 (model section). The CI run's events at 2 uA equal those of a run on commit 4b5190c, and were not compared with 8341247's
+     - ``signoff sim signoff/converter.toml counter --corner tt`` on commit a0b8999, whose model card and bench equal those of b0a8a79
    * - block sizes and layout pictures
-     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit d475320
+     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit b0a8a79
 
 The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run above.

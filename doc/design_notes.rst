@@ -213,6 +213,9 @@ Failures met and their fixes
    * - model bench
      - The OTA figures came first from the OTA's own block deck, whose AC sweeps took 82 of the bench's 136 s.
      - benches/model/ota.sp holds only the operating point and the transconductance sweep.
+   * - counter bench
+     - The adc_bridge that turned fout into a level for Icarus made ngspice take 866,093 time points in 1 ms of the model at 5 uA, the same count with or without the cosimulation behind it, against about 360,000 without the bridge. With Icarus behind it the ms took 53 s, 19 of them in the kernel, and the bench 31 minutes of CPU.
+     - The model runs alone and the bench replays its fout and por crossings into Icarus, which drives nothing back. The bench took 7.7 minutes of CPU.
 
 Drawn input mirror
 ------------------
@@ -1440,4 +1443,15 @@ The settled periods of fout repeat within 1 ppm at every point of that run, and 
 
 The mismatch rows moved into a fragment that signoff reads right after the specification's rows, so their 53 sample runs start ahead of the block benches. The counter bench runs four of its cases at once, heaviest first, since its idle and overload cases at 5 uA take about 9 minutes each (``signoff sim signoff/converter.toml counter --corner tt`` on commit 4b5190c, 14 minutes with three at once in case order).
 
-The clean-clone CI run of commit ea20112 took 59 minutes of wall time and 302 minutes of user CPU, against 37 minutes and 248 minutes before this work, so the aim of about 30 minutes is not met. The converter's rows took 33 minutes, with the new temperatures of the residual and margins, the test-mode bench's 42 steps around the retiming clock (about 10 minutes a corner, alone in one ngspice process) and the counter bench, whose model now bounds its step at each reset (9 to 11 minutes for its two cases at 5 uA). The planted faults then took 23 minutes, of which the inverted-select fault reruns the test-mode bench at all three corners and the unheld-request fault reruns the counter bench. No sample, point or corner was cut. Splitting the test-mode sweep into decks of its own, which could run side by side, is the next step for CI time, and was not done here.
+The first clean-clone CI run of the review repairs took 59 minutes of wall time and 302 minutes of user CPU, against 37 minutes and 248 minutes before them. The converter's rows took 33 minutes, with the new temperatures of the residual and margins, the test-mode bench's 42 steps around the retiming clock (about 10 minutes a corner, alone in one ngspice process) and the counter bench (9 to 11 minutes for its two cases at 5 uA). The planted faults then took 23 minutes, of which the inverted-select fault reruns the test-mode bench at all three corners and the unheld-request fault reruns the counter bench. Three changes followed, and no sample, point or corner was cut.
+
+- The settled decks (transfer, twopoint and leakage, and with twopoint the drift and model benches) read the first period of fout after por, from its first rising edge to its second, and stop there. In ``signoff sim signoff/converter.toml BENCH --corner C`` runs of transfer at tt, -40 and 85 C, and of deadtime and leakage at ss_cold and ff_hot, on the decks of commit f9eab64, which ran two periods after the first edge, the first period matched the second within 18 ppm at every point. The transfer run at tt then took 2.5 minutes of CPU on commit 2898010 against 4.1, and its residuals moved from 0.085065 and 0.091854% to 0.085064 and 0.091881%.
+- The counter bench replays the model's fout and por into Icarus (under Counter), 7.7 minutes of CPU against 31.
+- The sweep around the retiming clock is the retime deck, whose six runs start after the specification's rows rather than inside one testmode run a corner. testmode takes 4.1 minutes at tt.
+
+The clean-clone CI run of commit b0a8a79 took 35 minutes of wall time and 196 minutes of user CPU, so the aim of about 30 minutes is near but not met. The converter's rows took 23 minutes. The longest single runs were the testmode and retime decks, 5 to 7 minutes each, and the ten transfer samples of residual_mismatch at about 80 s each. The planted faults took 10 minutes, most of it the inverted-select fault's testmode runs at three corners, of which signoff started the third only when the first ended.
+
+Commits named in these notes
+----------------------------
+
+Commits 164f0b4, 2673f10, 35eb613, 4b5190c, 5df2d2e, 627293f, 780c84e, 8341247, 878fc6d and e87a7d6, named from Verilog-A model on, were made during the review repairs on a machine that was shut down before they landed. Their changes landed together as commits 5d45023 to f9eab64. A run named with one of them was not repeated on the landed commits unless a later run is named beside it. The clean-clone CI run of commit b0a8a79, whose table is in the README, gives every row's figure on the landed tree.

@@ -32,18 +32,18 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit ea20112, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. The run took 3535 s (59 minutes) of wall time and 302 minutes of user CPU (36 more of system time) on 8 cores, with nothing else running. The converter's rows took 33 minutes and its five planted faults 23 more, most of it the test-mode bench at ss_cold under the inverted-select fault. The commits after ea20112 change only documents and the datasheet's plot script.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit b0a8a79, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. The run took 2106 s (35 minutes) of wall time and 196 minutes of user CPU (6 more of system time) on 8 cores, with nothing else running. The converter's rows took 23 minutes and its four planted faults 10 more, most of it the test-mode bench at the three corners under the inverted-select fault. The commits after b0a8a79 change only documents, the datasheet's plots and the layout pictures.
 
 The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.10531 | % | ff_hot temp=85 | 0.085065 | 0.10531 | met on the schematic |
-| total dead time t_d at 2 uA | at most 60 | 38.406 | ns | ss_cold temp=125 | 30.714 | 38.406 | met on the schematic |
-| total dead time t_d at 2 uA, stretch | at most 30 | 38.406 | ns | ss_cold temp=125 | 30.714 | 38.406 | missed on the schematic (stretch) |
-| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 3.5185 | % | tt sample 10 | 0.026544 | 3.5185 | met on the schematic |
-| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.40411 | % | ff_hot temp=125 vdd=1.62 | 0.023976 | 0.40411 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.85711 | % | ff_hot temp=125 | 0.65467 | 0.85711 | met on the schematic |
+| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.10544 | % | ff_hot temp=85 | 0.085064 | 0.10544 | met on the schematic |
+| total dead time t_d at 2 uA | at most 60 | 38.41 | ns | ss_cold temp=125 | 30.71 | 38.41 | met on the schematic |
+| total dead time t_d at 2 uA, stretch | at most 30 | 38.41 | ns | ss_cold temp=125 | 30.71 | 38.41 | missed on the schematic (stretch) |
+| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 3.5187 | % | tt sample 10 | 0.0225 | 3.5187 | met on the schematic |
+| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.40458 | % | ff_hot temp=125 vdd=1.62 | 0.023981 | 0.40458 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.85646 | % | ff_hot temp=125 | 0.65454 | 0.85646 | met on the schematic |
 | model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.29906 | % | ss_cold temp=85 | 0.24856 | 0.29906 | met on the schematic (stretch) |
 | output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.65916 | ns | ss_cold | 0.21886 | 0.65916 | met on the schematic |
 | average supply current at 2 uA input | at most 160 | 106.85 | uA | tt | 106.85 | 106.85 | met on the schematic |
@@ -51,18 +51,21 @@ The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch
 | whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.399 | % | ff_hot | 0.56375 | 12.399 | met on the schematic |
 | integrator OTA as a unity-gain buffer during reset, with its real loads, -40 to 125 C | at least 60 | 65.731 | deg | ff_hot temp=-40 | 65.731 | 70.761 | met on the schematic |
 | time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5825 | us | ss_cold | 4.4092 | 5.5825 | met on the schematic |
-| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.16383 | % | ff_hot | 0.073728 | 0.16383 | met on the schematic |
+| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.16329 | % | ff_hot | 0.07365 | 0.16329 | met on the schematic |
 | self-checking bench of the counter around the converter model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the counter after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack of the routed counter at the slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
-| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.089355 | % | tt sample 4 | 0.072151 | 0.089355 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.74148 | % | tt temp=125 sample 1 | 0.70998 | 0.74148 | met on the schematic |
-| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 37.684 | ns | tt temp=125 sample 7 | 35.633 | 37.684 | met on the schematic |
-| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.23451 | % | tt temp=-40 vdd=1.62 sample 6 | 0.10889 | 0.23451 | met on the schematic |
+| shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse | at least 5 | 7.6672 | ns | ff_hot | 7.6672 | 17.784 | met on the schematic |
+| shortest fout pulse, high or low, while tm falls from test mode or rises from normal mode within 2 ns of the retiming clock's fall | at least 5 | 7.6672 | ns | ff_hot tm_first=1 | 7.6672 | 42.391 | met on the schematic |
+| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9446 |  | ss_cold | 1.9304 | 1.9446 | met on the schematic |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.089949 | % | tt sample 4 | 0.067517 | 0.089949 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.73696 | % | tt temp=125 sample 1 | 0.70967 | 0.73696 | met on the schematic |
+| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 37.689 | ns | tt temp=125 sample 7 | 35.703 | 37.689 | met on the schematic |
+| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.23283 | % | tt temp=-40 vdd=1.62 sample 6 | 0.11161 | 0.23283 | met on the schematic |
 | Verilog-A model against the transistors at 20 nA and 125 C | at most 2 | 0.21846 | % | ff_hot temp=125 | 0.15669 | 0.21846 | met on the schematic |
-| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.37916 | % | ff_hot temp=85 | 0.30367 | 0.37916 | met on the schematic (stretch) |
-| model frequency at 2 uA at the counter bench's step and tolerances against the model bench's | at most 1 | 0.3885 | % | tt | 0.3885 | 0.3885 | met |
+| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.3797 | % | ff_hot temp=85 | 0.30369 | 0.3797 | met on the schematic (stretch) |
+| model frequency at 2 uA at the counter bench's step and tolerances against the model bench's | at most 1 | 0.01876 | % | tt | 0.01876 | 0.01876 | met |
 | Verilog-A model against the transistors at 5 nA and 85 C | at most 2 | 0.085573 | % | ss_cold temp=85 | 0.019434 | 0.085573 | met on the schematic (stretch) |
 | comparator delay change between ramps of 0.1 and 1 V/us | at most 10 | 7.777 | ns | ss_cold | 0.116 | 7.777 | met |
 | one-shot width, 15 ns +-25% and at least 10 times the reset switch's R_on C of 1.5 ns | at least 15, at most 18.75 | 15.594 | ns | ff_hot | 15.594 | 17.585 | met |
@@ -78,8 +81,6 @@ The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch
 | highest input pin voltage of the mirror, 20 nA to 2 uA | at most 0.55 | 0.54888 | V | ss_cold temp=-40 | 0.41688 | 0.54888 | met |
 | largest drop across a closed exchange switch at 2 uA | at most 0.5 | 0.42016 | mV | ss_cold | 0.40427 | 0.42016 | met |
 | integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two, -40 to 125 C | at least 60 | 65.992 | deg | ff_hot temp=-40 | 65.992 | 68.462 | met on the schematic |
-| shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse and within 2 ns of the retiming clock's fall | at least 5 | 7.6672 | ns | ff_hot | 7.6672 | 17.784 | met on the schematic |
-| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9446 |  | ss_cold | 1.9304 | 1.9446 | met on the schematic |
 | pulses from two trips, the first held high 50 ns, past the longest timer setting | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | divider toggles missed on a train of 5 ns clock pulses | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
