@@ -90,8 +90,8 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 
 | Command | What it does |
 |---|---|
-| `make transfer` | runs the main job: builds the model and the drawn blocks, then runs the converter's transfer at eight currents at the typical corner at -40 and 85 C, and prints its residual, gain and t_d. It took 2 min 44 s on a fresh clone with an empty HOME (5 CPU-minutes). `SAMPLES=10` adds the residual row's mismatch samples |
-| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list |
+| `make transfer` | runs the main job: builds the model and the drawn blocks, then runs the converter's transfer at eight currents at the typical corner at -40 and 85 C, and prints its residual, gain and t_d. It took 101 s on a fresh clone of commit c5f8e64 with an empty HOME (3 CPU-minutes). `SAMPLES=10` adds the residual row's mismatch samples |
+| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list. It took 35 minutes on 8 cores in the run of the Results |
 
 `signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last. The converter's configuration also runs the model bench, the counter's bench and reset test, and the counter's flow, each as a command bench.
 
