@@ -7,25 +7,31 @@ xmb0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58
 xmb1 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* input stage, 16 uA tail
-xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* input stage, 22 uA tail
+* 6 uA above the first cut for more gm at the crossing, inside the 8 uA the supply budget leaves
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 as=3.19 ad=3.19 ps=22.58 pd=22.58
 * lvt pair keeps the tail in saturation at 0.9 V common mode, ss and -40 C
 xm1 near inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm2 far inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * diode loads hold both drains near vdd - Vsg, so no node of this stage slews
-xm3 near near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xm4 far far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The loads and the second stage's mirrors are at 0.65 um. Their gates are most of the capacitance
+* on near and far, whose time constant set 7 of the first cut's 11 ns at 1 V/us. Shorter pfets
+* turn the second stage's drain voltage difference into a systematic offset that goes from
+* +2 mV at ss and -40 C to -3.5 mV at ff and 125 C at 0.35 um, which the slow ramp turns into
+* delay change. 0.65 um keeps that change under 10 ns.
+xm3 near near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.65 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xm4 far far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.65 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Cross-coupled loads at 0.7 of the diodes cancel most of their conductance, which
 * raises the stage gain about three times without hysteresis. Above 1 the stage would
 * latch and shift the rising threshold, which the slow ramp turns into delay.
-xm3x near far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xm4x far near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xm3x near far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.65 as=0.203 ad=0.203 ps=1.98 pd=1.98
+xm4x far near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.65 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
 * second stage, each side mirrors its load four times
 * Twice the first cut's current, because the drawn second and sense nodes carry about 8 fF
 * of wiring each, which the slow ramp otherwise charges late.
-xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.65 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.65 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm7 turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 

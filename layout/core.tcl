@@ -508,7 +508,7 @@ proc comparator {} {
     # delay at 0.1 V/us when second also reached both outer channels.
     set vias [row {
         xmb2 sky130_fd_pr__nfet_01v8     1   1    nbias    nbias    vss
-        xmt  sky130_fd_pr__nfet_01v8     4x2 1    tail     nbias    vss
+        xmt  sky130_fd_pr__nfet_01v8     5.5x2 1    tail     nbias    vss
     } 0 0 lower below $tracks vss {}]
     lassign [bounds] - - x2 -
     set vias [group {
@@ -532,19 +532,19 @@ proc comparator {} {
     set vias [row {
         xmb0 sky130_fd_pr__pfet_01v8     2x2 1    ibias    ibias    vdd
         xmb1 sky130_fd_pr__pfet_01v8     2x2 1    nbias    ibias    vdd
-        xm5  sky130_fd_pr__pfet_01v8_lvt 4   1    turn     near     vdd
-        xm3  sky130_fd_pr__pfet_01v8_lvt 1   1    near     near     vdd
-        xm3x sky130_fd_pr__pfet_01v8_lvt 0.7 1    near     far      vdd
-        xm4x sky130_fd_pr__pfet_01v8_lvt 0.7 1    far      near     vdd
-        xm4  sky130_fd_pr__pfet_01v8_lvt 1   1    far      far      vdd
-        xm6  sky130_fd_pr__pfet_01v8_lvt 4   1    second   far      vdd
+        xm5  sky130_fd_pr__pfet_01v8_lvt 4   0.65 turn     near     vdd
+        xm3  sky130_fd_pr__pfet_01v8_lvt 1   0.65 near     near     vdd
+        xm3x sky130_fd_pr__pfet_01v8_lvt 0.7 0.65 near     far      vdd
+        xm4x sky130_fd_pr__pfet_01v8_lvt 0.7 0.65 far      near     vdd
+        xm4  sky130_fd_pr__pfet_01v8_lvt 1   0.65 far      far      vdd
+        xm6  sky130_fd_pr__pfet_01v8_lvt 4   0.65 second   far      vdd
         xp10 sky130_fd_pr__pfet_01v8     1   0.15 sense    second   vdd
         xp11 sky130_fd_pr__pfet_01v8     2   0.15 drive    sense    vdd
         xp12 sky130_fd_pr__pfet_01v8     2x2 0.15 out      drive    vdd
     } 0 5920 upper above $tracks vdd $vias xp10]
 
     # straps near the middle of each net's vias
-    set straps {ibias 797 nbias 2506 near 2960 turn 3125 vdd 3275 vss 3577 far 3727 second 4912 sense 5623 drive 6045 out 6446}
+    set straps {ibias 797 nbias 2506 near 2943 turn 3125 vdd 3266 vss 3577 far 3727 second 4890 sense 5623 drive 6045 out 6446}
     wire $tracks $vias $straps
     foreach {net channel} {inp below inn below out lower ibias upper vdd upper vss below} {
         mark $tracks $vias $net $channel
