@@ -33,7 +33,10 @@ xm4x far near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.65 as=0.203 ad=0.203
 xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.65 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.65 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm7 turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* xm10 is 2% wider than xm7. The drain voltages of the second stage differ at the trip point and
+* leave a systematic offset from +1.8 mV at ss and -40 C to +0.2 mV at ff and 125 C. The wider
+* device moves both down by about 0.3 mV, so the slow ramp's delay stays within 10 ns of the fast one.
+xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=1 as=0.592 ad=0.592 ps=4.66 pd=4.66
 
 * positive feedback
 * Once the output starts to rise, xm8 adds 2 uA of pull-down to the second stage and
