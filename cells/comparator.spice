@@ -8,17 +8,16 @@ xmb1 nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58
 xmb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * input stage, 22 uA tail
-* 6 uA above the first cut for more gm at the crossing, inside the 8 uA the supply budget leaves
+* 6 uA more than the 16 uA design for gm at the crossing, inside the 8 uA the supply budget allows
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=11 l=1 as=3.19 ad=3.19 ps=22.58 pd=22.58
 * lvt pair keeps the tail in saturation at 0.9 V common mode, ss and -40 C
 xm1 near inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm2 far inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * diode loads hold both drains near vdd - Vsg, so no node of this stage slews
-* The loads and the second stage's mirrors are at 0.65 um. Their gates are most of the capacitance
-* on near and far, whose time constant set 7 of the first cut's 11 ns at 1 V/us. Shorter pfets
-* turn the second stage's drain voltage difference into a systematic offset that goes from
-* +2 mV at ss and -40 C to -3.5 mV at ff and 125 C at 0.35 um, which the slow ramp turns into
-* delay change. 0.65 um keeps that change under 10 ns.
+* The loads and the second stage's mirrors are 0.65 um long. Their gates are most of the
+* capacitance on near and far, whose time constant was 7 of the 11 ns delay at 1 V/us at 1 um.
+* At 0.35 um the second stage's unequal drain voltages gave a systematic offset from +2 mV at ss
+* and -40 C to -3.5 mV at ff and 125 C, which the slow ramp turned into up to 36 ns of delay change.
 xm3 near near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.65 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm4 far far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.65 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Cross-coupled loads at 0.7 of the diodes cancel most of their conductance, which
@@ -27,22 +26,23 @@ xm4 far far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.65 as=0.29 ad=0.29 ps=2.
 xm3x near far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.65 as=0.203 ad=0.203 ps=1.98 pd=1.98
 xm4x far near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.65 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
-* second stage, each side mirrors its load four times
-* Twice the first cut's current, because the drawn second and sense nodes carry about 8 fF
-* of wiring each, which the slow ramp otherwise charges late.
-xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.65 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.65 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* second stage, each side mirrors its load three times
+* About 19 uA at the crossing, which the drawn second and sense nodes need for their 8 fF of
+* wiring each. Three rather than four takes 0.3 ns off at ss and 125 C, since the mirrors' gates
+* load near and far.
+xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.65 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.65 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xm7 turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* xm10 is 2% wider than xm7. The drain voltages of the second stage differ at the trip point and
-* leave a systematic offset from +1.8 mV at ss and -40 C to +0.2 mV at ff and 125 C. The wider
-* device moves both down by about 0.3 mV, so the slow ramp's delay stays within 10 ns of the fast one.
-xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2.04 l=1 as=0.592 ad=0.592 ps=4.66 pd=4.66
+* xm10 is 1.5% wider than xm7. The second stage's drain voltages differ at the trip point, which
+* leaves a systematic offset from +1.6 mV at ss and -40 C to +0.1 mV at ff and 125 C. The wider
+* device moves both down by about 0.25 mV and centres the delay change between those corners.
+xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2.03 l=1 as=0.589 ad=0.589 ps=4.64 pd=4.64
 
 * positive feedback
 * Once the output starts to rise, xm8 adds 2 uA of pull-down to the second stage and
 * finishes the edge. It is off while the output is low, so the rising threshold does not move.
-* With the second stage at twice the current this gives 1.0 to 1.35 mV of hysteresis, near the
-* first cut's 1.1 mV. 4 uA on the narrower stage gave 4.5 mV, and ngspice then found the
+* With about 19 uA in the second stage this gives 1.05 to 1.75 mV of hysteresis across the
+* corners. 4 uA on a stage of half the current gave 4.5 mV, and ngspice then found the
 * tripped state early on long time steps.
 xm8 second sense feedback vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm9 feedback nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

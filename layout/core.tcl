@@ -522,7 +522,7 @@ proc comparator {} {
     lassign [bounds] - - x2 -
     set vias [row {
         xm7  sky130_fd_pr__nfet_01v8     2   1    turn     turn     vss
-        xm10 sky130_fd_pr__nfet_01v8     2.04 1   second   turn     vss
+        xm10 sky130_fd_pr__nfet_01v8     2.03 1   second   turn     vss
         xm9  sky130_fd_pr__nfet_01v8     1   1    feedback nbias    vss
         xm8  sky130_fd_pr__nfet_01v8     1   0.15 second   sense    feedback
         xn10 sky130_fd_pr__nfet_01v8     0.5 0.15 sense    second   vss
@@ -532,12 +532,12 @@ proc comparator {} {
     set vias [row {
         xmb0 sky130_fd_pr__pfet_01v8     2x2 1    ibias    ibias    vdd
         xmb1 sky130_fd_pr__pfet_01v8     2x2 1    nbias    ibias    vdd
-        xm5  sky130_fd_pr__pfet_01v8_lvt 4   0.65 turn     near     vdd
+        xm5  sky130_fd_pr__pfet_01v8_lvt 3   0.65 turn     near     vdd
         xm3  sky130_fd_pr__pfet_01v8_lvt 1   0.65 near     near     vdd
         xm3x sky130_fd_pr__pfet_01v8_lvt 0.7 0.65 near     far      vdd
         xm4x sky130_fd_pr__pfet_01v8_lvt 0.7 0.65 far      near     vdd
         xm4  sky130_fd_pr__pfet_01v8_lvt 1   0.65 far      far      vdd
-        xm6  sky130_fd_pr__pfet_01v8_lvt 4   0.65 second   far      vdd
+        xm6  sky130_fd_pr__pfet_01v8_lvt 3   0.65 second   far      vdd
         xp10 sky130_fd_pr__pfet_01v8     1   0.15 sense    second   vdd
         xp11 sky130_fd_pr__pfet_01v8     2   0.15 drive    sense    vdd
         xp12 sky130_fd_pr__pfet_01v8     2x2 0.15 out      drive    vdd
