@@ -8,10 +8,12 @@ vcm ramp_r 0 0.4
 vdiff ramp_r sum_r 0.01
 xron sum_r ramp_r int_ref pon vss vdd vss reset_switch
 * injection: both sides held at 0.4 V, pulse falls with a 1 ns edge, charge into the sum source
+* int_ref has its own source here, which takes the outer gate's charge through the guard
 vpulse pinj 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 vsum_i sum_i 0 0.4
 vramp_i ramp_i 0 0.4
-xinj sum_i ramp_i int_ref pinj vss vdd vss reset_switch
+vref_i int_ref_i 0 0.4
+xinj sum_i ramp_i int_ref_i pinj vss vdd vss reset_switch
 * leakage: open, ramp at the top of its swing, sum 6 mV above int_ref (3 sigma OTA offset)
 vsum_l sum_l 0 0.406
 vramp_l ramp_l 0 0.9
@@ -54,5 +56,9 @@ meas tran q0 integ i(vsum_i) from=15n to=19n
 meas tran q1 integ i(vsum_i) from=19n to=50n
 let q_fc = abs(q1 - q0*31/4)*1e15
 echo "injection_fc = $&q_fc"
+meas tran r0 integ i(vref_i) from=15n to=19n
+meas tran r1 integ i(vref_i) from=19n to=50n
+let r_fc = abs(r1 - r0*31/4)*1e15
+echo "int_ref_charge_fc = $&r_fc"
 .endc
 .end
