@@ -79,7 +79,9 @@ def dead_time(spec, points, target):
             line = two_point(*operating_points(folder, expected=2, level=vdd / 2, **SETTLED))
             temperatures.append(temperature)
             values.append(line.dead_time * 1e9)
-        axes.plot(temperatures, values, "o-", color=COLOURS[corner], markersize=4, label=f"{corner} at {vdd} V, two-point")
+        change = values[-1] - values[0]
+        axes.plot(temperatures, values, "o-", color=COLOURS[corner], markersize=4,
+                  label=f"{corner} at {vdd} V, two-point, {change:+.1f} ns from -40 to 125 C")
         fitted = [points[corner, temperature][2].dead_time * 1e9 for temperature in TRANSFER_TEMPERATURES]
         axes.plot(list(TRANSFER_TEMPERATURES), fitted, "s", color=COLOURS[corner], markersize=5, fillstyle="none",
                   label=f"{corner}, eight-point fit")
