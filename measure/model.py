@@ -14,6 +14,9 @@ OSDI = ROOT / "build" / "model" / "converter.osdi"
 
 SWING = 0.5
 COMPARE_LEVEL = 0.9
+# the comparator bench's two ramps, in V/s
+FAST_SLOPE = 1e6
+SLOW_SLOPE = 1e5
 MIRROR_CURRENTS = {"5n": 5e-9, "20n": 20e-9, "200n": 200e-9, "2u": 2e-6}
 RATIO_CURRENTS = ("200n", "2u")
 PIN_CURRENTS = ("20n", "2u")
@@ -155,13 +158,20 @@ def derive(blocks):
     oneshot_delay = blocks["oneshot"]["trip_to_pulse_ns"] * 1e-9
     oneshot_width = blocks["oneshot"]["width_ns"] * 1e-9
 
+    # The model trips at its own threshold, which holds the comparator's offset, so its delays run
+    # from there. The bench times them from comp_ref, where an offset of -1 mV gave -1.7 ns at 0.1 V/us.
+    delay_fast = comparator["delay_fast_ns"] * 1e-9 - comparator_offset / FAST_SLOPE
+    delay_slow = comparator["delay_slow_ns"] * 1e-9 - comparator_offset / SLOW_SLOPE
+    if delay_fast <= 0 or delay_slow <= 0:
+        raise MeasureError(f"the comparator's delays from its threshold are {delay_fast:.3g} and {delay_slow:.3g} s")
+
     swing = SWING + comparator_offset - ota_offset
     parameters = Parameters(
         cdv=capacitance * swing / ratio,
         swing=swing,
         td=oneshot_delay + oneshot_width + ota_share,
-        delay_fast=comparator["delay_fast_ns"] * 1e-9,
-        delay_slow=comparator["delay_slow_ns"] * 1e-9,
+        delay_fast=delay_fast,
+        delay_slow=delay_slow,
         excess_5n=excess["5n"],
         excess_20n=excess["20n"],
         excess_200n=excess["200n"],

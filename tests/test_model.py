@@ -20,7 +20,7 @@ def blocks(mirror_error=0.0, leakage=0.0, swap_error=0.0, switch_draw=0.0, input
             pin[label, phase] = 0.3 + 50e3 * current
     return {
         "capacitor": {"c_pf": CAPACITANCE * 1e12},
-        "comparator": {"delay_fast_ns": 10.0, "delay_slow_ns": 17.7, "rising_threshold": 0.902, "hysteresis_mv": 1.2},
+        "comparator": {"delay_fast_ns": 12.0, "delay_slow_ns": 37.7, "rising_threshold": 0.902, "hysteresis_mv": 1.2},
         "oneshot": {"width_ns": 16.0, "trip_to_pulse_ns": 1.0},
         "ota": {"input_for_2ua_mv": input_mv, "offset_mv": 1.0},
         "summing": {"switch_draw": switch_draw},
@@ -29,12 +29,20 @@ def blocks(mirror_error=0.0, leakage=0.0, swap_error=0.0, switch_draw=0.0, input
     }
 
 
+def test_a_delay_before_the_threshold_is_an_error():
+    figures = blocks()
+    figures["comparator"]["delay_slow_ns"] = 15.0
+    with pytest.raises(MeasureError):
+        model.derive(figures)
+
+
 def test_parameters_of_a_known_converter():
     parameters, parts = model.derive(blocks())
     assert parameters.cdv == pytest.approx(CAPACITANCE * (0.5 + 0.002 - 0.001), rel=1e-9)
     assert parameters.swing == pytest.approx(0.501, rel=1e-9)
     assert parameters.td == pytest.approx((1 + 16 + 2e-12 * 5e-3 / 2e-6 * 1e9) * 1e-9, rel=1e-9)
     assert parameters.td == pytest.approx(22e-9, rel=1e-9)
+    # delays from the threshold, 2 mV above comp_ref, at 1 and 0.1 V/us
     assert (parameters.delay_fast, parameters.delay_slow) == pytest.approx((10e-9, 17.7e-9))
     for label in model.MIRROR_CURRENTS:
         assert getattr(parameters, f"excess_{label}") == pytest.approx(0, abs=1e-18)
