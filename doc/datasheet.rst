@@ -309,7 +309,7 @@ The gain against the nominal 500 kHz/uA over the 30 mismatch samples of the gain
 Model
 -----
 
-model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio, given at 5, 20 and 200 nA and 2 uA, and t_d(I) holds the comparator's delay as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 20 nA and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.019% from them.
+model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio, given at 5, 20 and 200 nA and 2 uA, and t_d(I) holds the comparator's delay as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 20 nA and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.007% from them.
 
 .. list-table:: Model parameters and agreement, the model bench in the clean-clone CI run of commit b0a8a79
    :header-rows: 1
@@ -437,7 +437,7 @@ A code reaches sdo a few fout periods after its window end, up to 300 us at 20 n
 
 The counter is checked by a self-checking testbench that runs the converter's Verilog-A model in ngspice and replays its fout and por, at each crossing of mid supply, into the counter in Icarus. Its eleven cases cover steady inputs of 20 nA, 200 nA and 2 uA, an overload at 5 uA past saturation, a load that goes idle inside a window and returns two or three windows later at four currents, frames that queue back to back, and por in the middle of a window. Every frame is compared with the fout edges that the model sent over that frame's window. A reset test in Icarus holds fout low through por and counts the outputs still unknown after it.
 
-At a steady input the bench's codes after the first differ by at most two from window to window (41 41 at 20 nA, 407 407 at 200 nA and 3844 3844 at 2 uA, in ``signoff sim signoff/converter.toml counter --corner tt`` on commit a0b8999), which is the quantisation of a window against fout's phase. The first code is up to three edges longer, since it runs from the release of por. The model runs there on its card at tt with a 100 ns step, where its fout at 2 uA lies within 0.019% of the model bench's. The check compares each code with the model's own edges, and these codes are not a measure of the converter's gain.
+At a steady input the bench's codes after the first differ by at most two from window to window (40 41 at 20 nA, 407 407 at 200 nA and 3877 3877 at 2 uA, in ``signoff sim signoff/converter.toml counter --corner tt`` on commit a8aea81), which is the quantisation of a window against fout's phase. The first code is up to three edges longer, since it runs from the release of por. The model runs there on its card at tt with a 100 ns step, where its fout at 2 uA lies within 0.007% of the model bench's. The check compares each code with the model's own edges, and these codes are not a measure of the converter's gain.
 
 The counter is placed and routed by the stock OpenROAD flow on sky130hd and timed at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each delay derated by 5% either way. clk is constrained at 1000 ns and fout at 100 ns, and the two domains meet only in the synchronisers and the held code.
 
@@ -574,7 +574,7 @@ Sources
    * - the model's transfer from 5 nA to 2 uA and the load step
      - ``make model-records`` on commit b0a8a79
    * - the counter bench's codes
-     - ``signoff sim signoff/converter.toml counter --corner tt`` on commit a0b8999, whose model card and bench equal those of b0a8a79
+     - ``signoff sim signoff/converter.toml counter --corner tt`` on commit a8aea81
    * - block sizes and layout pictures
      - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit b0a8a79
 

@@ -1047,39 +1047,39 @@ The self-checking bench runs the converter's Verilog-A model in ngspice (benches
      - Codes
    * - steady_20n
      - 20 nA
-     - 44 41 41
+     - 44 40 41
    * - steady_200n
      - 200 nA
-     - 410 407 407
+     - 411 407 407
    * - steady_2u
      - 2 uA
-     - 3845 3844 3844
+     - 3878 3877 3877
    * - overload_5u
      - 5 uA, above 8191 edges a window
      - 8191 8191 8191
    * - idle_20n
      - 20 nA, idle from 6.1 ms for three windows
-     - 44 0 0 20 21 41
+     - 44 0 0 20 21 39
    * - idle_200n
      - 200 nA, idle from 6.1 ms for two windows
-     - 410 0 198 209 406
+     - 411 0 199 209 407
    * - idle_2u
      - 2 uA, idle from 6.1 ms for two windows
-     - 3845 0 1872 1972 3845
+     - 3878 0 1888 1989 3877
    * - idle_5u
      - 5 uA, idle from 6.1 ms for two windows
-     - 8191 0 4302 4520 8191
+     - 8191 0 4331 4562 8191
    * - queue_after_zero_2u
      - 2 uA, idle from 6.1 ms to 1 us after the third window end
-     - 3845 0 1872 3843, the zero and the late code back to back
+     - 3878 0 1888 3876, the zero and the late code back to back
    * - queue_after_late_2u
      - 2 uA, idle from 6.1 ms to 10 us before the third window end
-     - 3845 1872 9 3844, the late code and the next code back to back
+     - 3878 1888 9 3877, the late code and the next code back to back
    * - reset_2u
      - 2 uA, por again from 6.1 ms for 20 us
-     - 3845, then 3857 3846 after the second release
+     - 3878, then 3870 3866 after the second release
 
-The first code after each release of por runs from the release to the third edge after the window end, so it is one to three edges longer than the steady codes, and 13 edges longer after the por pulse of reset_2u. The table is from ``signoff sim signoff/converter.toml counter --corner tt`` on commit a0b8999, which printed failures = 0, unknown_outputs = 0 and model_step_error_pct = 0.01876 in 153 s of wall time and 7.7 minutes of user CPU (1.7 more in the kernel). The model runs here on the card that the model bench wrote at tt (benches/counter/converter_tt.spice) with the deck's 100 ns step and the simulator's default tolerances. Its step bound keeps its fout at 2 uA within 0.019% of what the same card gives at the model bench's settings, and the bench prints that figure as model_step_error_pct (row counter_model_step, at most 1%). Before the bound the model ran about 5% fast there on its old defaults, and 10.6% fast on the block-derived card (see Model repairs). The check compares each code with the model's own edges and does not depend on either. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
+The first code after each release of por runs from the release to the third edge after the window end, so it is one to three edges longer than the steady codes, and 8 edges longer after the por pulse of reset_2u. The table is from ``signoff sim signoff/converter.toml counter --corner tt`` on commit a8aea81, which printed failures = 0, unknown_outputs = 0 and model_step_error_pct = 0.006934. The same bench on commit a0b8999, with the card of the slower comparator, took 153 s of wall time and 7.7 minutes of user CPU (1.7 more in the kernel). The model runs here on the card that the model bench wrote at tt (benches/counter/converter_tt.spice) with the deck's 100 ns step and the simulator's default tolerances. Its step bound keeps its fout at 2 uA within 0.007% of what the same card gives at the model bench's settings, and the bench prints that figure as model_step_error_pct (row counter_model_step, at most 1%). Before the bound the model ran about 5% fast there on its old defaults, and 10.6% fast on the block-derived card (see Model repairs). The check compares each code with the model's own edges and does not depend on either. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
 
 The reset test, benches/counter/reset_test.sv in Icarus, starts por unknown, raises it at 100 ns and holds fout low through reset. After the release fout stays low for two and a half windows and then runs at 200 kHz for two windows. sdo and frame are watched from 5 ns after por rises, and ``unknown_outputs`` counts those that were ever X or Z. In scratch copies without the asynchronous clear of the count, of the shift register or of frame, one at a time, it printed unknown_outputs = 1 each time.
 
@@ -1450,6 +1450,108 @@ The first clean-clone CI run of the review repairs took 59 minutes of wall time 
 - The sweep around the retiming clock is the retime deck, whose six runs start after the specification's rows rather than inside one testmode run a corner. testmode takes 4.1 minutes at tt.
 
 The clean-clone CI run of commit b0a8a79 took 35 minutes of wall time and 196 minutes of user CPU, so the aim of about 30 minutes is near but not met. The converter's rows took 23 minutes. The longest single runs were the testmode and retime decks, 5 to 7 minutes each, and the ten transfer samples of residual_mismatch at about 80 s each. The planted faults took 10 minutes, most of it the inverted-select fault's testmode runs at three corners, of which signoff started the third only when the first ended.
+
+Dead time toward 30 ns
+----------------------
+
+A probe of one cycle at ss, 125 C, 1.62 V and 2 uA on the extracted core split t_d into the comparator 10.9 ns, trip to pulse 0.8 ns, the pulse 18.8 ns and the OTA's recovery after the switch opens. Three changes were tried against the budget of the plan's amendment (comparator 7 ns, pulse 12.5 ns, recovery 4 ns). The comparator went in. The shorter pulse and the boosted OTA did not, for the reasons below, so the stretch row on t_d stays missed.
+
+The comparator's first stage was slow because the gates of its 1 um pfet loads and of the second stage's mirrors made up most of the capacitance on near and far. A probe of node crossings on the extracted block at ss_cold and 125 C put 7.27 of its 10.9 ns in the first stage, 2.81 ns in the second and 0.9 ns in the two inverters. The loads and mirrors are now 0.65 um long, the mirrors copy their loads three times rather than four, and the tail carries 22 uA rather than 16 uA. The first stage now takes 3.47 ns and the second 2.30 ns. The figures below are from ``signoff sim signoff/converter.toml timing_comparator --corner C`` on the extracted block of commit cede1f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Delay at 1 V/us
+     - Change from 0.1 to 1 V/us
+     - Hysteresis
+     - Current
+   * - tt, 27 C
+     - 5.86 ns
+     - 0.62 ns
+     - 1.31 mV
+     - 27.96 uA
+   * - ss_cold, -40 C
+     - 6.30 ns
+     - 7.64 ns
+     - 1.42 mV
+     - 32.29 uA
+   * - ss_cold, 125 C
+     - 6.66 ns
+     - 0.61 ns
+     - 1.67 mV
+     - 27.02 uA
+   * - ff_hot, 85 C
+     - 6.02 ns
+     - 5.56 ns
+     - 1.54 mV
+     - 25.11 uA
+   * - ff_hot, 125 C
+     - 5.92 ns
+     - 7.65 ns
+     - 1.74 mV
+     - 25.44 uA
+
+The comparator draws 6.9 uA more than before at tt, and the converter's supply current at 2 uA is 114.04 uA against 106.85 uA (``signoff sim signoff/converter.toml supply --corner tt`` on commit cede1f0). The row comparator_delay is now at most 7 ns. In 10 mismatch samples at tt and 125 C, which no row runs, the random offset spread from -9 to beyond +3 mV, against -9.5 to +1.7 mV before. An offset moves the trip level and with it the gain, which the rows gain_mismatch and gain_drift_mismatch run.
+
+``signoff sim signoff/converter.toml deadtime --corner C`` on commit cede1f0 gave these dead times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 125 C
+     - Change
+     - 125 C before
+   * - tt
+     - 29.11 ns
+     - 32.24 ns
+     - 3.14 ns
+     - 36.62 ns
+   * - ss_cold
+     - 31.37 ns
+     - 34.34 ns
+     - 2.97 ns
+     - 38.41 ns
+   * - ff_hot
+     - 27.08 ns
+     - 30.54 ns
+     - 3.46 ns
+     - 34.91 ns
+
+The pulse is set by the reset, not by R_on C. The reset bench now drives the switch with the one-shot's own pulse after a real trip, and rows reset_settling (three corners at 125 C) and reset_settling_fast_low_supply (ff_hot, 125 C and 1.62 V) hold sum within 1 mV of int_ref at its end. In the clean-clone CI run of commit a8aea81 they read -0.07, -0.04 and 0.19 mV at tt, ss_cold and ff_hot at 125 C, and 0.08 mV at ff_hot, 125 C and 1.62 V, at the end of pulses of 17.1, 18.6, 15.9 and 16.8 ns. The same bench gives the OTA's recovery, the time from the fall of pulse until sum stays within 1 mV of where it settles, 10.05 to 10.34 ns. The open switch's outer gate sends 10.3 to 11.1 fC into int_ref at each turn-off (front_switch's int_ref_charge_fc in the reset switch's configuration, same run).
+
+The attempts at the stretch row, each on a copy of the tree that was not kept, were these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Change
+     - Result
+   * - 1
+     - OTA with a second tail switched on by pulse, with sinks on the fold nodes taking half of the extra current, biased from an eighth-size copy.
+     - At the end of a 10 ns pulse sum read 5.16 mV at ff, 125 C and 1.62 V and 4.75 mV at ss and 125 C, against 11.4 and 11.0 mV without the boost. Any boost of the OTA's DC transconductance moves the point where the reset settles by I (1/Gm - 1/Gm_boost), 2.7 mV at 2 uA for twice the tail, and the recovery grew to 12.9 ns. t_d at ss_cold and 125 C on the schematic rose from 26.67 to 27.94 ns. Not kept.
+   * - 2
+     - One-shot with its timer at 3.25 uA rather than 2 uA, wider Schmitt, latch and drivers, and an hvt last driver stage. The pulse was 10.27 to 12.30 ns over the rows' points and trip to pulse at most 0.88 ns.
+     - t_d at ss_cold and 125 C fell to 32.70 ns with the old comparator, but the reset bench read 6.69 mV on sum at the end of the 11.43 ns pulse at ff, 125 C and 1.62 V, and reset_settling missed. A pulse long enough to settle there within 1 mV is about 15.5 ns, which saves little. Not kept.
+   * - 3
+     - The faster comparator above.
+     - Kept. The worst t_d fell from 38.41 to 34.34 ns, and its change from -40 to 125 C from 4.2 to 4.4 ns to 3.0 to 3.5 ns.
+
+The failures met on the way were these.
+
+- Comparator pfets of 0.35 um gave a systematic offset from +2 mV at ss and -40 C to -3.5 mV at ff and 125 C through the second stage's unequal drain voltages, which the slow ramp turned into up to 36 ns of delay change. They are 0.65 um long, and xm10 is 1.5% wider than xm7.
+- The comparator's longer and shorter devices moved, and three fixed straps of proc comparator landed 9 to 86 units from their own net's vias, leaving met2 notches under 0.14 um. Each strap now sits on its vias or at least 97 units from them.
+- Extra sinks on the OTA's self-biased mirror gate could not follow a boosted tail at the rise of pulse, since only pcas1's 9 uA charges that gate. The fold nodes rose to 0.5 V. The sinks were then biased from a fixed copy of the boost tail.
+- A boost tail switched at its source ran on for about 1.5 ns after pulse fell from its floating source node, and sum undershot by 20 mV. It was then switched at its drain.
+- A boost that holds a sampled copy of sum on one gate was tried to avoid the shift of the settled point. The slice's own gate kicked the held node by 120 mV, and by 40 mV with 1.2 pF holding it. Not pursued.
+- Raising the one-shot's timer current alone spread the width from 11.06 to 13.49 ns, since the drawn wiring on its small Schmitt, inverter and latch devices cost 1.8 ns at ss_cold. Widening those stages brought the ratio to 1.20.
+- A 64 um standard pfet in the one-shot's last driver stage leaked about 80 nA/um with pulse low at ff, 125 C and 1.62 V. An hvt device brought the block's idle current to 2.47 uA.
+
+The recovery is not the OTA's. With a fully settled 30 ns reset on the schematic OTA, sum still swings +12 and -15 mV as the switch opens and takes 10.4 ns to come within 1 mV at ff, 125 C and 1.62 V. With the switch's four ramp-side devices cut to a quarter of their width it took 3.5 ns in the same probe, so the switch's outer gate is the next place for t_d. A smaller outer gate raises R_on, which the inner gate sets for the most part, and lowers the charge into int_ref. That was not tried on the drawn switch.
 
 Commits named in these notes
 ----------------------------

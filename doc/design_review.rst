@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands. Rows 12 to 14 come from the review of the amendment after the first cut, which swapped the input mirror and set a 50 ns dead-time target. Rows 15 to 27 come from the review of the built converter, which read the netlists, the layout script and its GDS, the model, the counter and every bench, and probed one cycle on the extracted core.
+The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands. Rows 12 to 14 come from the review of the amendment after the first cut, which swapped the input mirror and set a 50 ns dead-time target. Rows 15 to 27 come from the review of the built converter, which read the netlists, the layout script and its GDS, the model, the counter and every bench, and probed one cycle on the extracted core. Rows 28 and 29 come from the review of the plan's amendment after the brief.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,13 @@ The plan of the converter was reviewed before design work, and the cases below w
      - low
      - Said in the datasheet under Counter, with the zero-input output rate at 27, 85 and 125 C at the three corners.
      - Row counter_bench with its idle cases, and the idle bench for the datasheet's table.
+   * - 28
+     - A pulse sized from R_on C leaves the reset unsettled. R_on C is about 0.9 ns, and the reset is limited by the OTA and the switch. A one-shot of 11.4 ns left sum 6.7 mV from int_ref at its end at ff, 125 C and 1.62 V.
+     - high
+     - The pulse's shortest width is the time in which sum settles within 1 mV of int_ref. The reset bench drives the switch with the one-shot's own pulse, so a shorter pulse fails the row. A boost of the OTA during the pulse was tried and not kept (design notes, Dead time toward 30 ns).
+     - Rows reset_settling at the three corners at 125 C and reset_settling_fast_low_supply at ff, 125 C and 1.62 V.
+   * - 29
+     - Speed bought with static current would put one channel at 170 to 190 uA, and the second channel doubles it.
+     - high
+     - Supply current at 2 uA held under 130 uA per channel. The faster comparator adds 6.9 uA at tt, and the converter draws 114 uA there.
+     - Row supply_current at tt, with the 130 uA budget checked against its figure in the README.
