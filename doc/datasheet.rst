@@ -12,7 +12,7 @@ The replica current enters iin and is copied at 1:1 into the summing node sum of
 
    f = \frac{I}{2\,(C\,\Delta V + I\,t_d)}
 
-C dV is 1 pC at the nominal capacitor, which gives a nominal gain of 500 kHz/uA, and t_d is the dead time of the comparator, one-shot, reset and logic, about 35 ns. The transfer bends by I t_d / (C dV), 7% at 2 uA. The bend is systematic and is removed by the two-parameter line that the fuel gauge applies, and what remains is the residual below.
+C dV is 1 pC at the nominal capacitor, which gives a nominal gain of 500 kHz/uA, and t_d is the dead time of the comparator, one-shot, reset and logic, about 30 ns. The transfer bends by I t_d / (C dV), 6% at 2 uA. The bend is systematic and is removed by the two-parameter line that the fuel gauge applies, and what remains is the residual below.
 
 The input mirror is swapped. Its two ratio-setting devices change places between the input and output sides at every reset pulse, while the reset switch holds sum. One fout period therefore holds one ramp with each device on the output side, and the period averages their mismatch. The gauge must read whole fout periods, which the counter does.
 
@@ -111,79 +111,79 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - Netlist
    * - gain, fitted
      - tt, ss_cold, ff_hot, at -40 C and 85 C
-     - 500.5 and 500.9, 444.7 and 445.5, 567.1 and 566.7
+     - 500.7 and 501.2, 444.7 and 445.6, 567.5 and 567.3
      -
      - kHz/uA
      - extracted core
    * - dead time t_d, fitted
      - tt, ss_cold, ff_hot, at -40 C and 85 C
-     - 32.9 and 36.1, 34.7 and 37.9, 31.2 and 34.5
+     - 29.6 and 31.9, 32.1 and 34.1, 27.6 and 30.1
      -
      - ns
      - extracted core
    * - dead time t_d at 2 uA
      - three corners at -40 C and 125 C
-     - 38.4
+     - 34.3
      - 60
      - ns
      - extracted core
    * - dead time under mismatch
      - tt, 125 C, 10 samples
-     - 37.7
+     - 33.6
      - 60
      - ns
      - extracted core
    * - residual of reading after the fit
      - 20 nA to 2 uA, three corners at -40 C and 85 C
-     - 0.105
+     - 0.097
      - 1
      - %
      - extracted core
    * - residual under mismatch
      - tt, 10 samples
-     - 0.090
+     - 0.086
      - 1
      - %
      - extracted core
    * - gain against 500 kHz/uA, before correction
      - tt, 30 samples
-     - 3.52
+     - 2.56
      - 8
      - %
      - extracted core
    * - gain drift from 27 C and 1.8 V
      - three corners, -40 and 125 C, 1.62 and 1.98 V
-     - 0.40
+     - 0.39
      - 1.5
      - %
      - extracted core
    * - gain drift under mismatch
      - tt, -40 and 125 C, 1.62 V, 10 samples
-     - 0.23
+     - 0.27
      - 1.5
      - %
      - extracted core
    * - 20 nA against the line fitted at 125 C
      - three corners at 125 C
-     - 0.86
+     - 0.83
      - 5
      - %
      - extracted core
    * - 20 nA against the line at 125 C, under mismatch
      - tt, 125 C, 30 samples
-     - 0.74
+     - 0.73
      - 5
      - %
      - extracted core
    * - frequency against I/(2 C dV) from power-on
      - 200 nA, tt
-     - 0.56
+     - 0.42
      - 3
      - %
      - extracted core
    * - frequency against I/(2 C dV) from power-on
      - 200 nA, three corners, capacitor spread included
-     - 12.4
+     - 12.6
      - 15
      - %
      - extracted core
@@ -219,48 +219,48 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - extracted core
    * - supply current
      - 2 uA, tt
-     - 106.9
+     - 114.0
      - 160
      - uA
      - extracted core
    * - model frequency against the transistors
      - worse of 200 nA and 2 uA, three corners
-     - 0.163
+     - 0.202
      - 2
      - %
      - model against extracted core
    * - model at 5 nA against its line
      - three corners at 85 C
-     - 0.299
+     - 0.301
      - 5
      - %
      - model
    * - model frequency against the transistors at 20 nA
      - three corners at 125 C
-     - 0.218
+     - 0.192
      - 2
      - %
      - model against extracted core
    * - transistors at 5 nA against their line through 200 nA and 2 uA
      - three corners at 85 C
-     - 0.380
+     - 0.354
      - 5
      - %
      - extracted core
    * - model frequency against the transistors at 5 nA
      - three corners at 85 C
-     - 0.086
+     - 0.091
      - 2
      - %
      - model against extracted core
    * - test-mode reset period with itest at 1 uA over the normal one with iin at 2 uA
      - three corners
-     - 1.930 to 1.945
+     - 1.938 to 1.949
      - 1.8 to 2
      -
      - extracted core
 
-The dead time meets the specification's 60 ns but not its stretch goal of 30 ns at every corner. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``make records-temperature`` (``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit b0a8a79.
+The dead time meets the specification's 60 ns but not its stretch goal of 30 ns at every corner. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``, as ``make records-temperature`` runs it, on commit b8f12aa.
 
 .. list-table:: Dead time t_d at 2 uA against temperature, ns
    :header-rows: 1
@@ -271,21 +271,25 @@ The dead time meets the specification's 60 ns but not its stretch goal of 30 ns 
      - ss_cold
      - ff_hot
    * - -40 C
-     - 32.3
-     - 34.0
-     - 30.7
+     - 29.1
+     - 31.4
+     - 27.1
    * - 27 C
-     - 34.2
-     - 35.9
+     - 30.4
      - 32.6
+     - 28.5
    * - 85 C
-     - 35.5
-     - 37.3
-     - 33.9
+     - 31.3
+     - 33.5
+     - 29.6
    * - 125 C
-     - 36.6
-     - 38.4
-     - 34.9
+     - 32.2
+     - 34.3
+     - 30.5
+   * - change from -40 to 125 C
+     - 3.1
+     - 3.0
+     - 3.5
 
 Curves
 ------
@@ -309,9 +313,9 @@ The gain against the nominal 500 kHz/uA over the 30 mismatch samples of the gain
 Model
 -----
 
-model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio, given at 5, 20 and 200 nA and 2 uA, and t_d(I) holds the comparator's delay as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 20 nA and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.007% from them.
+model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio, given at 5, 20 and 200 nA and 2 uA, and t_d(I) holds the comparator's delay, timed from its own threshold, as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 20 nA and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.13% from them.
 
-.. list-table:: Model parameters and agreement, the model bench in the clean-clone CI run of commit b0a8a79
+.. list-table:: Model parameters and agreement, the model bench in the clean-clone CI run of commit b8f12aa
    :header-rows: 1
    :widths: 14 12 12 14 16 16 16
 
@@ -323,28 +327,28 @@ model/converter.va is a Verilog-A model of the converter for system simulation, 
      - frequency against the transistors at 20 nA and 125 C (%)
      - frequency against the transistors at 5 nA and 85 C (%)
    * - tt
-     - 999.8
-     - 33.20
+     - 999.2
+     - 29.34
      - 136.1
-     - 0.074
-     - 0.157
-     - 0.019
+     - 0.072
+     - 0.143
+     - 0.016
    * - ss_cold
-     - 1124.5
-     - 33.36
+     - 1124.4
+     - 30.24
      - 127.8
-     - 0.085
-     - 0.182
-     - 0.086
+     - 0.202
+     - 0.184
+     - 0.091
    * - ff_hot
-     - 883.3
-     - 32.89
+     - 882.3
+     - 28.78
      - 152.8
-     - 0.163
-     - 0.218
-     - 0.022
+     - 0.120
+     - 0.192
+     - 0.030
 
-At 5 nA and 85 C the transistors lie 0.322, 0.304 and 0.380% from their line through 200 nA and 2 uA at tt, ss_cold and ff_hot (row low_end_transistors, stretch, at most 5%), and the model 0.262, 0.299 and 0.249% from its own (low_end_model), in the same run. The design notes give every parameter at 27, 85 and 125 C, from an earlier run.
+At 5 nA and 85 C the transistors lie 0.308, 0.295 and 0.354% from their line through 200 nA and 2 uA at tt, ss_cold and ff_hot (row low_end_transistors, stretch, at most 5%), and the model 0.270, 0.260 and 0.301% from its own (low_end_model), in the same run. The design notes give every parameter at 27, 85 and 125 C, from an earlier run.
 
 The model's transfer from 5 nA to 2 uA at each corner, against the line fitted to it from 20 nA up (dashed line), from ``make model-records``:
 
@@ -388,7 +392,7 @@ The edges of a window in which fout stops are counted in the fout domain and go 
      - 1389 Hz
      - 2146 Hz
 
-At 125 C the idle converter sends 6 to 9 counts a window, which reads as 2.8 to 4.3 nA of input. At 85 C it sends one count in two to three windows, and at 27 C and below one count in 40 or more windows, so the gauge sees a stopped fout there. The rates come from ``make records-temperature`` (``signoff sim signoff/converter.toml idle --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit b0a8a79. Rates under 10 Hz rest on a ramp change of under 0.2 mV in the bench's 40 us and are good to about a factor of two.
+At 125 C the idle converter sends 6 to 9 counts a window, which reads as 2.8 to 4.3 nA of input. At 85 C it sends one count in two to three windows, and at 27 C and below one count in 40 or more windows, so the gauge sees a stopped fout there. The rates come from ``make records-temperature`` (``signoff sim signoff/converter.toml idle --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit b0a8a79, before the comparator took its present sizes. Rates under 10 Hz rest on a ramp change of under 0.2 mV in the bench's 40 us and are good to about a factor of two.
 
 .. list-table:: Counter ports
    :header-rows: 1
@@ -437,7 +441,7 @@ A code reaches sdo a few fout periods after its window end, up to 300 us at 20 n
 
 The counter is checked by a self-checking testbench that runs the converter's Verilog-A model in ngspice and replays its fout and por, at each crossing of mid supply, into the counter in Icarus. Its eleven cases cover steady inputs of 20 nA, 200 nA and 2 uA, an overload at 5 uA past saturation, a load that goes idle inside a window and returns two or three windows later at four currents, frames that queue back to back, and por in the middle of a window. Every frame is compared with the fout edges that the model sent over that frame's window. A reset test in Icarus holds fout low through por and counts the outputs still unknown after it.
 
-At a steady input the bench's codes after the first differ by at most two from window to window (40 41 at 20 nA, 407 407 at 200 nA and 3877 3877 at 2 uA, in ``signoff sim signoff/converter.toml counter --corner tt`` on commit a8aea81), which is the quantisation of a window against fout's phase. The first code is up to three edges longer, since it runs from the release of por. The model runs there on its card at tt with a 100 ns step, where its fout at 2 uA lies within 0.007% of the model bench's. The check compares each code with the model's own edges, and these codes are not a measure of the converter's gain.
+At a steady input the bench's codes after the first differ by at most two from window to window (41 41 at 20 nA, 407 407 at 200 nA and 3875 3874 at 2 uA, in ``signoff sim signoff/converter.toml counter --corner tt`` on commit b8f12aa), which is the quantisation of a window against fout's phase. The first code is up to three edges longer, since it runs from the release of por. The model runs there on its card at tt with a 100 ns step, where its fout at 2 uA lies within 0.13% of the model bench's. The check compares each code with the model's own edges, and these codes are not a measure of the converter's gain.
 
 The counter is placed and routed by the stock OpenROAD flow on sky130hd and timed at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each delay derated by 5% either way. clk is constrained at 1000 ns and fout at 100 ns, and the two domains meet only in the synchronisers and the held code.
 
@@ -516,14 +520,14 @@ The figures below are an estimate from .noise, since ngspice has no periodic noi
      - 0.32
      - 0.32
 
-At ss_cold and ff_hot the spread of all sources is 0.0098 and 0.0101 counts at 20 nA, 0.038 and 0.033 at 200 nA, and 0.34 and 0.31 at 2 uA. The OTA's share, 0.008 counts at 20 nA, is its voltage noise on ramp at the window's ends, and grows with the analysis's upper frequency. The figures come from ``make records-temperature`` (``signoff sim signoff/converter.toml noise --corner tt,ss_cold,ff_hot``) on commit b0a8a79.
+At ss_cold and ff_hot the spread of all sources is 0.0098 and 0.0101 counts at 20 nA, 0.038 and 0.033 at 200 nA, and 0.34 and 0.31 at 2 uA. The OTA's share, 0.008 counts at 20 nA, is its voltage noise on ramp at the window's ends, and grows with the analysis's upper frequency. The figures come from ``make records-temperature`` (``signoff sim signoff/converter.toml noise --corner tt,ss_cold,ff_hot``) on commit b0a8a79, before the comparator took its present sizes.
 
 Layout
 ------
 
 The six blocks of the analog core are drawn in Magic by layout/core.tcl. The matched rows are common-centroid, and each has a tied-off dummy finger at either end. The OTA's input pair, the OTA's sink mirror and the comparator's pair each sit in one guard ring. In the reset switch sum's tracks run between int_ref and vss. The capacitor's bottom plate is on ramp, and sum is kept short. Each block passes DRC in Magic and KLayout, matches its schematic in Netgen and passes Magic's antenna check.
 
-The pictures are drawn by ``make pictures`` from layout/core.tcl, and a run on commit b0a8a79 drew them again to the same bytes.
+The pictures are drawn by ``make pictures`` from layout/core.tcl at commit b8f12aa.
 
 .. image:: figures/core.png
 
@@ -570,12 +574,12 @@ Sources
    * - Content
      - Run
    * - electrical characteristics, curves of the transistors, counter and flow results
-     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit b0a8a79, which ended in SIGNOFF PASS.
+     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit b8f12aa, which ended in SIGNOFF PASS.
    * - the model's transfer from 5 nA to 2 uA and the load step
-     - ``make model-records`` on commit b0a8a79
+     - ``make model-records`` on commit b8f12aa
    * - the counter bench's codes
-     - ``signoff sim signoff/converter.toml counter --corner tt`` on commit a8aea81
+     - ``signoff sim signoff/converter.toml counter --corner tt`` on commit b8f12aa
    * - block sizes and layout pictures
-     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit b0a8a79
+     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit b8f12aa
 
 The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run above.

@@ -1047,39 +1047,39 @@ The self-checking bench runs the converter's Verilog-A model in ngspice (benches
      - Codes
    * - steady_20n
      - 20 nA
-     - 44 40 41
+     - 44 41 41
    * - steady_200n
      - 200 nA
      - 411 407 407
    * - steady_2u
      - 2 uA
-     - 3878 3877 3877
+     - 3878 3875 3874
    * - overload_5u
      - 5 uA, above 8191 edges a window
      - 8191 8191 8191
    * - idle_20n
      - 20 nA, idle from 6.1 ms for three windows
-     - 44 0 0 20 21 39
+     - 44 0 0 20 21 41
    * - idle_200n
      - 200 nA, idle from 6.1 ms for two windows
-     - 411 0 199 209 407
+     - 411 0 198 208 407
    * - idle_2u
      - 2 uA, idle from 6.1 ms for two windows
-     - 3878 0 1888 1989 3877
+     - 3878 0 1888 1987 3874
    * - idle_5u
      - 5 uA, idle from 6.1 ms for two windows
-     - 8191 0 4331 4562 8191
+     - 8191 0 4356 4586 8191
    * - queue_after_zero_2u
      - 2 uA, idle from 6.1 ms to 1 us after the third window end
-     - 3878 0 1888 3876, the zero and the late code back to back
+     - 3878 0 1888 3873, the zero and the late code back to back
    * - queue_after_late_2u
      - 2 uA, idle from 6.1 ms to 10 us before the third window end
-     - 3878 1888 9 3877, the late code and the next code back to back
+     - 3878 1888 9 3874, the late code and the next code back to back
    * - reset_2u
      - 2 uA, por again from 6.1 ms for 20 us
-     - 3878, then 3870 3866 after the second release
+     - 3878, then 3878 3875 after the second release
 
-The first code after each release of por runs from the release to the third edge after the window end, so it is one to three edges longer than the steady codes, and 8 edges longer after the por pulse of reset_2u. The table is from ``signoff sim signoff/converter.toml counter --corner tt`` on commit a8aea81, which printed failures = 0, unknown_outputs = 0 and model_step_error_pct = 0.006934. The same bench on commit a0b8999, with the card of the slower comparator, took 153 s of wall time and 7.7 minutes of user CPU (1.7 more in the kernel). The model runs here on the card that the model bench wrote at tt (benches/counter/converter_tt.spice) with the deck's 100 ns step and the simulator's default tolerances. Its step bound keeps its fout at 2 uA within 0.007% of what the same card gives at the model bench's settings, and the bench prints that figure as model_step_error_pct (row counter_model_step, at most 1%). Before the bound the model ran about 5% fast there on its old defaults, and 10.6% fast on the block-derived card (see Model repairs). The check compares each code with the model's own edges and does not depend on either. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
+The first code after each release of por runs from the release to the third edge after the window end, so it is one to three edges longer than the steady codes, and 3 edges longer after the por pulse of reset_2u. The table is from ``signoff sim signoff/converter.toml counter --corner tt`` on commit b8f12aa, which printed failures = 0, unknown_outputs = 0 and model_step_error_pct = 0.1277 in 130 s of wall time. The same bench on commit a0b8999, with the card of the slower comparator, took 153 s of wall time and 7.7 minutes of user CPU (1.7 more in the kernel). The model runs here on the card that the model bench wrote at tt (benches/counter/converter_tt.spice) with the deck's 100 ns step and the simulator's default tolerances. Its step bound keeps its fout at 2 uA within 0.13% of what the same card gives at the model bench's settings, and the bench prints that figure as model_step_error_pct (row counter_model_step, at most 1%). Before the bound the model ran about 5% fast there on its old defaults, and 10.6% fast on the block-derived card (see Model repairs). The check compares each code with the model's own edges and does not depend on either. The codes differ by one or two from window to window at a steady input, which is the quantisation of a window against fout's phase.
 
 The reset test, benches/counter/reset_test.sv in Icarus, starts por unknown, raises it at 100 ns and holds fout low through reset. After the release fout stays low for two and a half windows and then runs at 200 kHz for two windows. sdo and frame are watched from 5 ns after por rises, and ``unknown_outputs`` counts those that were ever X or Z. In scratch copies without the asynchronous clear of the count, of the shift register or of frame, one at a time, it printed unknown_outputs = 1 each time.
 
@@ -1449,7 +1449,7 @@ The first clean-clone CI run of the review repairs took 59 minutes of wall time 
 - The counter bench replays the model's fout and por into Icarus (under Counter), 7.7 minutes of CPU against 31.
 - The sweep around the retiming clock is the retime deck, whose six runs start after the specification's rows rather than inside one testmode run a corner. testmode takes 4.1 minutes at tt.
 
-The clean-clone CI run of commit b0a8a79 took 35 minutes of wall time and 196 minutes of user CPU, so the aim of about 30 minutes is near but not met. The converter's rows took 23 minutes. The longest single runs were the testmode and retime decks, 5 to 7 minutes each, and the ten transfer samples of residual_mismatch at about 80 s each. The planted faults took 10 minutes, most of it the inverted-select fault's testmode runs at three corners, of which signoff started the third only when the first ended.
+The clean-clone CI run of commit b0a8a79 took 35 minutes of wall time and 196 minutes of user CPU, so the aim of about 30 minutes is near but not met. The converter's rows took 23 minutes. The longest single runs were the testmode and retime decks, 5 to 7 minutes each, and the ten transfer samples of residual_mismatch at about 80 s each. The planted faults took 10 minutes, most of it the inverted-select fault's testmode runs at three corners, of which signoff started the third only when the first ended. The clean-clone CI run of commit b8f12aa, after the comparator of Dead time toward 30 ns, took 31 minutes of wall time and 169 minutes of user CPU.
 
 Dead time toward 30 ns
 ----------------------
@@ -1549,6 +1549,7 @@ The failures met on the way were these.
 - A boost tail switched at its source ran on for about 1.5 ns after pulse fell from its floating source node, and sum undershot by 20 mV. It was then switched at its drain.
 - A boost that holds a sampled copy of sum on one gate was tried to avoid the shift of the settled point. The slice's own gate kicked the held node by 120 mV, and by 40 mV with 1.2 pF holding it. Not pursued.
 - Raising the one-shot's timer current alone spread the width from 11.06 to 13.49 ns, since the drawn wiring on its small Schmitt, inverter and latch devices cost 1.8 ns at ss_cold. Widening those stages brought the ratio to 1.20.
+- The clean-clone CI run of commit a8aea81 failed row model_agreement_hot at ff_hot and 125 C, where the model would not start. The comparator bench times its delays from the ramp's crossing of comp_ref, and with the new comparator's offset of -1.1 mV the delay at 0.1 V/us read -1.7 ns, whose logarithm the model takes. The model's swing already holds that offset, so the delays counted it twice. The model bench now times them from the comparator's own threshold, 5.8 to 7.0 ns at 1 V/us and 8.0 to 9.3 ns at 0.1 V/us over the model bench's runs, and fails on one that is not positive.
 - A 64 um standard pfet in the one-shot's last driver stage leaked about 80 nA/um with pulse low at ff, 125 C and 1.62 V. An hvt device brought the block's idle current to 2.47 uA.
 
 The recovery is not the OTA's. With a fully settled 30 ns reset on the schematic OTA, sum still swings +12 and -15 mV as the switch opens and takes 10.4 ns to come within 1 mV at ff, 125 C and 1.62 V. With the switch's four ramp-side devices cut to a quarter of their width it took 3.5 ns in the same probe, so the switch's outer gate is the next place for t_d. A smaller outer gate raises R_on, which the inner gate sets for the most part, and lowers the charge into int_ref. That was not tried on the drawn switch.

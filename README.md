@@ -32,42 +32,44 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit b0a8a79, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. The run took 2106 s (35 minutes) of wall time and 196 minutes of user CPU (6 more of system time) on 8 cores, with nothing else running. The converter's rows took 23 minutes and its four planted faults 10 more, most of it the test-mode bench at the three corners under the inverted-select fault. The commits after b0a8a79 change only documents, the datasheet's plots and the layout pictures.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit b8f12aa, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. The run took 1830 s (31 minutes) of wall time and 169 minutes of user CPU (5 more of system time) on 8 cores, with nothing else running. The converter's rows took 20 minutes and its four planted faults 9 more, most of it the test-mode bench at the three corners under the inverted-select fault. The commits after b8f12aa change only documents, the datasheet's plots and the comparator's picture.
 
-The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
+The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing. t_d moves by 3.14, 2.97 and 3.46 ns from -40 to 125 C at tt, ss_cold and ff_hot. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.10544 | % | ff_hot temp=85 | 0.085064 | 0.10544 | met on the schematic |
-| total dead time t_d at 2 uA | at most 60 | 38.41 | ns | ss_cold temp=125 | 30.71 | 38.41 | met on the schematic |
-| total dead time t_d at 2 uA, stretch | at most 30 | 38.41 | ns | ss_cold temp=125 | 30.71 | 38.41 | missed on the schematic (stretch) |
-| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 3.5187 | % | tt sample 10 | 0.0225 | 3.5187 | met on the schematic |
-| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.40458 | % | ff_hot temp=125 vdd=1.62 | 0.023981 | 0.40458 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.85646 | % | ff_hot temp=125 | 0.65454 | 0.85646 | met on the schematic |
-| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.29906 | % | ss_cold temp=85 | 0.24856 | 0.29906 | met on the schematic (stretch) |
-| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.65916 | ns | ss_cold | 0.21886 | 0.65916 | met on the schematic |
-| average supply current at 2 uA input | at most 160 | 106.85 | uA | tt | 106.85 | 106.85 | met on the schematic |
-| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.56375 | % | tt | 0.56375 | 0.56375 | met on the schematic |
-| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.399 | % | ff_hot | 0.56375 | 12.399 | met on the schematic |
-| integrator OTA as a unity-gain buffer during reset, with its real loads, -40 to 125 C | at least 60 | 65.731 | deg | ff_hot temp=-40 | 65.731 | 70.761 | met on the schematic |
-| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5825 | us | ss_cold | 4.4092 | 5.5825 | met on the schematic |
-| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.16329 | % | ff_hot | 0.07365 | 0.16329 | met on the schematic |
+| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.096742 | % | ss_cold temp=-40 | 0.079594 | 0.096742 | met on the schematic |
+| total dead time t_d at 2 uA | at most 60 | 34.344 | ns | ss_cold temp=125 | 27.081 | 34.344 | met on the schematic |
+| total dead time t_d at 2 uA, stretch | at most 30 | 34.344 | ns | ss_cold temp=125 | 27.081 | 34.344 | missed on the schematic (stretch) |
+| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 2.5629 | % | tt sample 20 | 0.024073 | 2.5629 | met on the schematic |
+| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.38669 | % | ff_hot temp=125 vdd=1.62 | 0.033569 | 0.38669 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.83331 | % | ff_hot temp=125 | 0.64929 | 0.83331 | met on the schematic |
+| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.30055 | % | ff_hot temp=85 | 0.26027 | 0.30055 | met on the schematic (stretch) |
+| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.65918 | ns | ss_cold | 0.21888 | 0.65918 | met on the schematic |
+| average supply current at 2 uA input | at most 160 | 114.04 | uA | tt | 114.04 | 114.04 | met on the schematic |
+| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.42176 | % | tt | 0.42176 | 0.42176 | met on the schematic |
+| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.648 | % | ff_hot | 0.42176 | 12.648 | met on the schematic |
+| integrator OTA as a unity-gain buffer during reset, with its real loads, -40 to 125 C | at least 60 | 65.733 | deg | ff_hot temp=-40 | 65.733 | 70.763 | met on the schematic |
+| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5797 | us | ss_cold | 4.3994 | 5.5797 | met on the schematic |
+| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.2016 | % | ss_cold | 0.07158 | 0.2016 | met on the schematic |
 | self-checking bench of the counter around the converter model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the counter after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack of the routed counter at the slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
 | shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse | at least 5 | 7.6672 | ns | ff_hot | 7.6672 | 17.784 | met on the schematic |
 | shortest fout pulse, high or low, while tm falls from test mode or rises from normal mode within 2 ns of the retiming clock's fall | at least 5 | 7.6672 | ns | ff_hot tm_first=1 | 7.6672 | 42.391 | met on the schematic |
-| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9446 |  | ss_cold | 1.9304 | 1.9446 | met on the schematic |
-| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.089949 | % | tt sample 4 | 0.067517 | 0.089949 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.73696 | % | tt temp=125 sample 1 | 0.70967 | 0.73696 | met on the schematic |
-| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 37.689 | ns | tt temp=125 sample 7 | 35.703 | 37.689 | met on the schematic |
-| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.23283 | % | tt temp=-40 vdd=1.62 sample 6 | 0.11161 | 0.23283 | met on the schematic |
-| Verilog-A model against the transistors at 20 nA and 125 C | at most 2 | 0.21846 | % | ff_hot temp=125 | 0.15669 | 0.21846 | met on the schematic |
-| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.3797 | % | ff_hot temp=85 | 0.30369 | 0.3797 | met on the schematic (stretch) |
-| model frequency at 2 uA at the counter bench's step and tolerances against the model bench's | at most 1 | 0.01876 | % | tt | 0.01876 | 0.01876 | met |
-| Verilog-A model against the transistors at 5 nA and 85 C | at most 2 | 0.085573 | % | ss_cold temp=85 | 0.019434 | 0.085573 | met on the schematic (stretch) |
-| comparator delay change between ramps of 0.1 and 1 V/us | at most 10 | 7.777 | ns | ss_cold | 0.116 | 7.777 | met |
+| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9488 |  | ss_cold | 1.9385 | 1.9488 | met on the schematic |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.086378 | % | tt sample 4 | 0.065433 | 0.086378 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.7263 | % | tt temp=125 sample 1 | 0.69896 | 0.7263 | met on the schematic |
+| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 33.587 | ns | tt temp=125 sample 7 | 31.292 | 33.587 | met on the schematic |
+| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.27143 | % | tt temp=-40 vdd=1.62 sample 1 | 0.10469 | 0.27143 | met on the schematic |
+| Verilog-A model against the transistors at 20 nA and 125 C | at most 2 | 0.19228 | % | ff_hot temp=125 | 0.14338 | 0.19228 | met on the schematic |
+| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.3543 | % | ff_hot temp=85 | 0.2952 | 0.3543 | met on the schematic (stretch) |
+| model frequency at 2 uA at the counter bench's step and tolerances against the model bench's | at most 1 | 0.1277 | % | tt | 0.1277 | 0.1277 | met |
+| Verilog-A model against the transistors at 5 nA and 85 C | at most 2 | 0.09133 | % | ss_cold temp=85 | 0.016097 | 0.09133 | met on the schematic (stretch) |
+| sum against int_ref at the end of the one-shot's own pulse, drawn OTA, switch, capacitor, comparator and one-shot, 125 C | at least -1, at most 1 | 0.187 | mV | ff_hot temp=125 | -0.0681 | 0.187 | met on the schematic |
+| sum against int_ref at the end of the one-shot's own pulse at fast process, 125 C and 1.62 V | at least -1, at most 1 | 0.0806 | mV | ff_hot temp=125 vdd=1.62 | 0.0806 | 0.0806 | met on the schematic |
+| comparator delay change between ramps of 0.1 and 1 V/us | at most 10 | 7.644 | ns | ss_cold | 0.617 | 7.644 | met |
 | one-shot width, 15 ns +-25% and at least 10 times the reset switch's R_on C of 1.5 ns | at least 15, at most 18.75 | 15.594 | ns | ff_hot | 15.594 | 17.585 | met |
 | one-shot width at the crossing of slow process, -40 C and 1.98 V | at least 15, at most 18.75 | 16.706 | ns | ss_cold vdd=1.98 | 16.706 | 16.706 | met |
 | one-shot width at the crossing of fast process, 125 C and 1.62 V | at least 15, at most 18.75 | 16.7 | ns | ff_hot temp=125 vdd=1.62 | 16.7 | 16.7 | met |
@@ -80,7 +82,7 @@ The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch
 | lowest input pin voltage of the mirror, 20 nA to 2 uA | at least 0.17 | 0.1709 | V | ff_hot temp=125 | 0.1709 | 0.38116 | met |
 | highest input pin voltage of the mirror, 20 nA to 2 uA | at most 0.55 | 0.54888 | V | ss_cold temp=-40 | 0.41688 | 0.54888 | met |
 | largest drop across a closed exchange switch at 2 uA | at most 0.5 | 0.42016 | mV | ss_cold | 0.40427 | 0.42016 | met |
-| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two, -40 to 125 C | at least 60 | 65.992 | deg | ff_hot temp=-40 | 65.992 | 68.462 | met on the schematic |
+| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two, -40 to 125 C | at least 60 | 66.004 | deg | ff_hot temp=-40 | 66.004 | 68.468 | met on the schematic |
 | pulses from two trips, the first held high 50 ns, past the longest timer setting | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | divider toggles missed on a train of 5 ns clock pulses | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
@@ -91,7 +93,7 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | Command | What it does |
 |---|---|
 | `make transfer` | runs the main job: builds the model and the drawn blocks, then runs the converter's transfer at eight currents at the typical corner at -40 and 85 C, and prints its residual, gain and t_d. It took 101 s on a fresh clone of commit c5f8e64 with an empty HOME (3 CPU-minutes). `SAMPLES=10` adds the residual row's mismatch samples |
-| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list. It took 35 minutes on 8 cores in the run of the Results |
+| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list. It took 31 minutes on 8 cores in the run of the Results |
 
 `signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last. The converter's configuration also runs the model bench, the counter's bench and reset test, and the counter's flow, each as a command bench.
 
