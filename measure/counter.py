@@ -7,8 +7,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from measure.deck import check_fallback
 from measure.edges import crossings
 from measure.waveform import MeasureError, load_raw
