@@ -32,7 +32,7 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit b8f12aa, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. The run took 1830 s (31 minutes) of wall time and 169 minutes of user CPU (5 more of system time) on 8 cores, with nothing else running. The converter's rows took 20 minutes and its four planted faults 9 more, most of it the test-mode bench at the three corners under the inverted-select fault. The commits after b8f12aa change only documents, the datasheet's plots and the comparator's picture.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit b8f12aa, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. The run took 1830 s (31 minutes) of wall time and 169 minutes of user CPU (5 more of system time) on 8 cores, with nothing else running. The converter's rows took 20 minutes and its four planted faults 9 more, most of it the test-mode bench at the three corners under the inverted-select fault. The commits after b8f12aa change only documents, the datasheet's plots, the comparator's picture and an unused import in the counter bench's script.
 
 The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing. t_d moves by 3.14, 2.97 and 3.46 ns from -40 to 125 C at tt, ss_cold and ff_hot. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
 
