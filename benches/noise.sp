@@ -24,7 +24,7 @@ vswap swap 0 0
 * leaf blocks wired as in converter.spice, switch open, one phase of the mirror
 xselect iin itest tm sel vdd vss input_select
 xmirror sel sum swap vdd vss input_mirror
-xota int_ref sum ramp ota_bias vdd vss integrator_ota
+xota int_ref sum ramp ota_bias sel vdd vss integrator_ota
 xcap sum ramp integrator_cap
 xreset sum ramp int_ref pulse por vdd vss reset_switch
 xcomp ramp comp_ref trip comp_bias vdd vss comparator

@@ -19,7 +19,7 @@ rpor por_drive por 1k
 
 * leaf blocks wired as in converter.spice, the OTA's inn pin behind the probe
 xmirror sel sum vss vdd vss input_mirror $ swap held low, as no divider runs here
-xota int_ref inn ramp ota_bias vdd vss integrator_ota
+xota int_ref inn ramp ota_bias sel vdd vss integrator_ota
 xcap sum ramp integrator_cap
 xreset sum ramp int_ref pulse por vdd vss reset_switch
 xcomp ramp comp_ref trip comp_bias vdd vss comparator

@@ -5,7 +5,7 @@ xselect iin itest tm sel vdd vss input_select
 xmirror sel sum half vdd vss input_mirror
 
 * integrator
-xota int_ref sum ramp ota_bias vdd vss integrator_ota
+xota int_ref sum ramp ota_bias sel vdd vss integrator_ota
 xcap sum ramp integrator_cap
 xreset sum ramp int_ref pulse por vdd vss reset_switch
 

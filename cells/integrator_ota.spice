@@ -1,4 +1,4 @@
-.subckt integrator_ota inp inn out ibias vdd vss
+.subckt integrator_ota inp inn out ibias copy vdd vss
 * bias from the 2 uA reference
 xpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * ncas diode: long and narrow, so the NMOS cascodes leave about 0.23 V on the sinks
@@ -23,6 +23,11 @@ xnsink2 fold2 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.8 as=2.32 ad=2.32 p
 * cascodes wide for gm, so that most of the pair's signal passes the fold nodes
 xncas1 mirror ncas fold1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xncas2 out ncas fold2 vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* copy of the input current, gated by the mirror's input. It takes the output current off the
+* pair, so sum no longer sits I/Gm below int_ref, which the ramp read as C/Gm of dead time. About
+* 1.3 times the input, since fold2 rises as out sources the current and the short sinks then
+* draw more. Its error only scales what is left of I/Gm, so a single device is enough
+xncopy fold1 copy vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=4.5 as=4.06 ad=4.06 ps=28.58 pd=28.58
 * cascoded PMOS sources, 9 uA each, long for low gm against the pair
 xptop1 top1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 as=14.5 ad=14.5 ps=100.6 pd=100.6
 xptop2 top2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 as=14.5 ad=14.5 ps=100.6 pd=100.6

@@ -427,7 +427,7 @@ proc integrator_ota {} {
     # met2 tracks in four channels: nfet gates below the nfets, nfet sources and drains above them,
     # pfet sources and drains below the pfets, pfet gates and wells above them
     set tracks [stack {
-        below -400  -120 {vss ncas nref mirror}
+        below -400  -120 {vss ncas nref mirror copy}
         lower 3000   120 {vss ncas nref mirror pcas fold1 fold2 out}
         upper 4400   120 {ncas nref mirror pcas fold1 fold2 out vdd ibias tail top1 top2}
         above 13000  120 {pcas vdd ibias tail inp inn}
@@ -452,6 +452,12 @@ proc integrator_ota {} {
         {xncas1 sky130_fd_pr__nfet_01v8 8 1 mirror ncas fold1} \
         {xncas2 sky130_fd_pr__nfet_01v8 8 1 out ncas fold2}]
     set vias [row [unique $cascodes] [expr {$x2 + 60}] 0 lower below $tracks vss $vias]
+
+    # the copy of the input current, its gate from the mirror's input
+    lassign [bounds] - - x2 -
+    set vias [row {
+        xncopy sky130_fd_pr__nfet_01v8_lvt 7x2 4.5 fold1 copy vss
+    } [expr {$x2 + 60}] 0 lower below $tracks vss $vias]
 
     # pfets on vdd: bias, tail, sources and their cascodes
     set pfets {
@@ -486,7 +492,7 @@ proc integrator_ota {} {
     wire $tracks $vias $straps
 
     # ports on their tracks
-    foreach {net channel} {inp above inn above out lower ibias above vdd above vss below} {
+    foreach {net channel} {inp above inn above out lower ibias above copy below vdd above vss below} {
         mark $tracks $vias $net $channel
     }
 }

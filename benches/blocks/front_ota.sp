@@ -9,7 +9,8 @@ cwire_bias ibias vss 20f
 vint int_src 0 0.4
 rint int_src int_ref 1k
 vin inp int_ref dc 0 ac 1
-xota inp inn out ibias vdd vss integrator_ota
+* the copy of the input current off, so the figures are the OTA's own
+xota inp inn out ibias vss vdd vss integrator_ota
 * DC feedback through a large L, inn grounded for AC; vshift sets the output level
 vshift out outs dc 0
 lfb outs inn 1g
@@ -23,7 +24,7 @@ csum sumload vss 800f
 * the input step that gives 2 uA of output sets the C/Gm share of the dead time
 vdd_gm vdd_gm 0 {vdd}
 xnsink_gm ibias_gm nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xota_gm int_ref inn_gm out_gm ibias_gm vdd_gm vss integrator_ota
+xota_gm int_ref inn_gm out_gm ibias_gm vss vdd_gm vss integrator_ota
 vinn_gm inn_gm 0 0.4
 vout_gm out_gm 0 0.4
 .control

@@ -16,7 +16,7 @@ cin vdd sel 1p
 
 * leaf blocks wired as in converter.spice, the OTA's inn pin broken out
 xmirror sel sum vss vdd vss input_mirror $ swap held low, as no divider runs here
-xota int_ref sum ramp ota_bias vdd vss integrator_ota
+xota int_ref sum ramp ota_bias sel vdd vss integrator_ota
 xcap sum ramp integrator_cap
 xreset sum ramp int_ref pulse por vdd vss reset_switch
 xcomp ramp comp_ref trip comp_bias vdd vss comparator
@@ -70,5 +70,15 @@ echo "sum_error_at_pulse_end_mv = $&sum_err_mv"
 echo "sum_within_5mv_ns = $&back_ns"
 echo "recovery_ns = $&recovery_ns"
 echo "pulse_width_ns = $&width_ns"
+
+* sum's level while integrating at 20 nA, 40 ns after por lets the switch open, against the same
+* at 2 uA after the first pulse; what the input's copy leaves of I/Gm
+alter iin dc = 20n
+tran 50p 250n
+meas tran sum_low avg v(sum) from=241n to=246n
+let level_shift_mv = (sum_low - tran1.sum_settled)*1e3
+echo "sum_low_current_v = $&sum_low"
+echo "sum_high_current_v = $&tran1.sum_settled"
+echo "sum_level_shift_mv = $&level_shift_mv"
 .endc
 .end
