@@ -61,6 +61,8 @@ def main():
     print(f"gain_reference_hz_per_ua = {reference.gain * 1e-6:.6g}")
     print(f"gain_hz_per_ua = {point.gain * 1e-6:.6g}")
     print(f"gain_drift_pct = {abs(point.gain / reference.gain - 1) * 100:.6g}")
+    print(f"td_reference_ns = {reference.dead_time * 1e9:.6g}")
+    print(f"td_ns = {point.dead_time * 1e9:.6g}")
     print(f"mismatch_probe_reference_mv = {reference_probe:.6g}")
     print(f"mismatch_probe_point_mv = {point_probe:.6g}")
     return 0

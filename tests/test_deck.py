@@ -106,6 +106,23 @@ def test_drift_bench_fails_when_its_runs_differ(tmp_path, monkeypatch, capsys):
     assert "mismatch probe" in capsys.readouterr().err
 
 
+def test_drift_bench_prints_dead_time_at_the_point(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                        "SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.98"}.items():
+        monkeypatch.setenv(name, str(value))
+    reference = two_point([2e-6, 200e-9], [0.5e-6 + 35e-9, 5e-6 + 35e-9])
+    point = two_point([2e-6, 200e-9], [0.505e-6 + 31e-9, 5.05e-6 + 31e-9])
+    lines = iter([(reference, -0.551743), (point, -0.551743)])
+    monkeypatch.setattr(drift, "run", lambda folder, text, vdd: next(lines))
+    assert drift.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["td_reference_ns"]) == pytest.approx(35, rel=1e-5)
+    assert float(figures["td_ns"]) == pytest.approx(31, rel=1e-5)
+    assert float(figures["gain_drift_pct"]) == pytest.approx(100 - 100 / 1.01, rel=1e-5)
+
+
 @needs_ngspice
 def test_model_bench_simulate_fails_on_fallback(tmp_path):
     from measure import model
