@@ -18,6 +18,8 @@ COMPARE_LEVEL = 0.9
 FAST_SLOPE = 1e6
 SLOW_SLOPE = 1e5
 MIRROR_CURRENTS = {"5n": 5e-9, "20n": 20e-9, "200n": 200e-9, "2u": 2e-6}
+# the low deck's points, two of them between the mirror's
+LOW_CURRENTS = {"5n": 5e-9, "10n": 10e-9, "20n": 20e-9, "60n": 60e-9}
 RATIO_CURRENTS = ("200n", "2u")
 PIN_CURRENTS = ("20n", "2u")
 LEAKAGE_CURRENT = "20n"
@@ -216,16 +218,25 @@ def compare(model_points, transistor_points):
     return max(errors)
 
 
-def low_end(line_points, low_points):
-    """Lowest current of low_points against the line through the two points of line_points, in percent."""
+def low_end(line_points, low_point):
+    """The one point of low_point against the line through the two points of line_points, in percent."""
     line = two_point(*line_points)
-    current, half = low_points[0][0], low_points[1][0]
+    current, half = low_point[0][0], low_point[1][0]
     return abs((line.charge / current + line.dead_time) / half - 1) * 100
 
 
-def point(points, index):
-    """One operating point of a pair of arrays, kept as a pair of arrays."""
-    return points[0][index : index + 1], points[1][index : index + 1]
+def labelled(points, currents, source):
+    """Each operating point of a pair of arrays, kept as a pair of arrays, by the label of the current it ran at."""
+    measured, halves = points
+    if len(measured) != len(currents):
+        raise MeasureError(f"{source}: {len(measured)} points, expected {len(currents)}")
+    found = {}
+    for index, (label, current) in enumerate(sorted(currents.items(), key=lambda item: item[1])):
+        # the pin's mean current is the source's to well within this
+        if abs(measured[index] / current - 1) > 0.1:
+            raise MeasureError(f"{source}: a point at {measured[index]:.4g} A where {label} was run")
+        found[label] = measured[index : index + 1], halves[index : index + 1]
+    return found
 
 
 def run(folder, header, netlist, corner, temp, vdd):
@@ -244,15 +255,17 @@ def run(folder, header, netlist, corner, temp, vdd):
 
     line_body, low_body = model_body(LINE_DECK), model_body(LOW_DECK)
     simulate(folder / "model_line", model_deck("model at 200 nA and 2 uA", header, parameters_file, line_body), model=True)
-    simulate(folder / "model_low", model_deck("model at 20 nA and 5 nA", header, parameters_file, low_body), model=True)
+    simulate(folder / "model_low", model_deck("model at 60, 20, 10 and 5 nA", header, parameters_file, low_body), model=True)
     simulate(folder / "transistors", deck(LINE_DECK, header, netlist))
     simulate(folder / "transistors_low", deck(LOW_DECK, header, netlist))
 
     line = operating_points(folder / "model_line", expected=2, level=level, **SETTLED)
-    low = operating_points(folder / "model_low", skip=0, count=1, expected=2, level=level)
+    low = operating_points(folder / "model_low", skip=0, count=1, expected=len(LOW_CURRENTS), level=level)
     transistors = operating_points(folder / "transistors", expected=2, level=level, **SETTLED)
-    transistors_low = operating_points(folder / "transistors_low", skip=0, count=1, expected=2, level=level)
+    transistors_low = operating_points(folder / "transistors_low", skip=0, count=1, expected=len(LOW_CURRENTS), level=level)
     measured = two_point(*transistors)
+    low = labelled(low, LOW_CURRENTS, folder / "model_low")
+    transistors_low = labelled(transistors_low, LOW_CURRENTS, folder / "transistors_low")
 
     results = {
         "cdv_fc": parameters.cdv * 1e15,
@@ -269,10 +282,12 @@ def run(folder, header, netlist, corner, temp, vdd):
         "transistor_cdv_fc": measured.charge * 1e15,
         "transistor_td_ns": measured.dead_time * 1e9,
         "error_pct": compare(line, transistors),
-        "error_20n_pct": compare(point(low, 1), point(transistors_low, 1)),
-        "error_5n_pct": compare(point(low, 0), point(transistors_low, 0)),
-        "low_end_error_pct": low_end(line, low),
-        "transistor_low_end_pct": low_end(transistors, transistors_low),
+        "error_20n_pct": compare(low["20n"], transistors_low["20n"]),
+        "error_5n_pct": compare(low["5n"], transistors_low["5n"]),
+        "error_10n_pct": compare(low["10n"], transistors_low["10n"]),
+        "error_60n_pct": compare(low["60n"], transistors_low["60n"]),
+        "low_end_error_pct": low_end(line, low["5n"]),
+        "transistor_low_end_pct": low_end(transistors, transistors_low["5n"]),
     }
     return results
 

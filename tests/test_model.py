@@ -144,6 +144,21 @@ def test_low_end_sees_leakage():
     assert error == pytest.approx(100 * leakage / 5e-9, rel=0.05)
 
 
+def test_low_points_by_the_current_each_ran_at():
+    currents = np.array([5.01e-9, 10.02e-9, 19.98e-9, 60.1e-9])
+    found = model.labelled((currents, 1e-12 / currents), model.LOW_CURRENTS, "log")
+    assert set(found) == set(model.LOW_CURRENTS)
+    assert found["10n"][0] == pytest.approx([10.02e-9])
+    assert found["60n"][1] == pytest.approx([1e-12 / 60.1e-9])
+
+
+@pytest.mark.parametrize("currents", [[5e-9, 10e-9, 20e-9], [5e-9, 20e-9, 20e-9, 60e-9], [5e-9, 10e-9, 20e-9, 120e-9]])
+def test_low_points_refuse_a_missing_or_misplaced_point(currents):
+    currents = np.array(currents)
+    with pytest.raises(MeasureError):
+        model.labelled((currents, 1e-12 / currents), model.LOW_CURRENTS, "log")
+
+
 def test_figures_reads_each_name_once():
     log = "c_pf = 2.0001\nother = 3\n  width_ns =  16.5\n"
     assert model.figures(log, ["c_pf", "width_ns"], "log") == {"c_pf": 2.0001, "width_ns": 16.5}

@@ -1,4 +1,4 @@
-converter at 20 nA and 5 nA, one settled period each
+converter at 60, 20, 10 and 5 nA, one settled period each
 .include cells/converter.spice
 .include benches/fixture.spice
 .param iset=20n itest_set=0 supply_start=1 supply_ramp=1n
@@ -13,9 +13,9 @@ vpor por_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 .control
 set wr_singlescale
 set wr_vecnames
-set currents = ( 20n 5n )
-set steps = ( 1u 4u )
-set stops = ( 195u 765u )
+set currents = ( 60n 20n 10n 5n )
+set steps = ( 330n 1u 2u 4u )
+set stops = ( 65u 195u 385u 765u )
 let index = 0
 foreach current $currents
   set point = $&index
