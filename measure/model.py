@@ -58,6 +58,7 @@ class Parameters:
     excess_20n: float
     excess_200n: float
     excess_2u: float
+    switch_draw: float
     width: float
     vpin: float
     rpin: float
@@ -143,6 +144,8 @@ def derive(blocks):
 
     # The mirror output and the open switch's draw both act on sum. The line's ratio is the mean of
     # 200 nA and 2 uA, and the excess at each current is what the input would need beyond the line.
+    # The draw, referred to the input as the excess is, is a parameter of its own, since the model
+    # holds it at every current and interpolates only the mirror's part.
     draw = blocks["summing"]["switch_draw"]
     mirror = blocks["mirror"]
     ratio = sum(harmonic(mirror, label, draw) / MIRROR_CURRENTS[label] for label in RATIO_CURRENTS) / len(RATIO_CURRENTS)
@@ -178,6 +181,7 @@ def derive(blocks):
         excess_20n=excess["20n"],
         excess_200n=excess["200n"],
         excess_2u=excess["2u"],
+        switch_draw=draw / ratio,
         width=oneshot_width,
         vpin=pin[PIN_CURRENTS[0]] - rpin * low,
         rpin=rpin,

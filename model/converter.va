@@ -16,6 +16,7 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
     parameter real excess_20n = 0;
     parameter real excess_200n = 0;
     parameter real excess_2u = 0;
+    parameter real switch_draw = 0;
     parameter real width = 0 from (0:inf);
     parameter real vpin = 0;
     parameter real rpin = 0 from (0:inf);
@@ -27,14 +28,21 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
     localparam real settling = 0.2e-9;
 
     real g, supply, test, clear, selected, reset, expired, shown;
-    real level, excess, slope, dead, share;
+    real level, mirror, excess, slope, dead, share;
     real ramp_level, tripped, pulsed, time_share, master_level, half_level;
 
-    // straight line through (x0, y0) and (x1, y1), held at y0 below x0
+    // power law through (x0, y0) and (x1, y1) on x = log I, held at y0 below x0
+    // Where y0 and y1 differ in sign no power law passes through both, and the line is straight.
     analog function real segment;
         input x, x0, x1, y0, y1;
-        real x, x0, x1, y0, y1;
-        segment = y0 + (y1 - y0) * max(x - x0, 0) / (x1 - x0);
+        real x, x0, x1, y0, y1, fraction;
+        begin
+            fraction = max(x - x0, 0) / (x1 - x0);
+            if (y0 * y1 > 0)
+                segment = y0 * pow(y1 / y0, fraction);
+            else
+                segment = y0 + (y1 - y0) * fraction;
+        end
     endfunction
 
     analog function real high;
@@ -56,8 +64,8 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
     analog begin
         if (!($param_given(cdv) && $param_given(swing) && $param_given(td) && $param_given(delay_fast)
               && $param_given(delay_slow) && $param_given(excess_5n) && $param_given(excess_20n)
-              && $param_given(excess_200n) && $param_given(excess_2u) && $param_given(width)
-              && $param_given(vpin) && $param_given(rpin) && $param_given(hysteresis)))
+              && $param_given(excess_200n) && $param_given(excess_2u) && $param_given(switch_draw)
+              && $param_given(width) && $param_given(vpin) && $param_given(rpin) && $param_given(hysteresis)))
             $fatal(1, "converter_model: every parameter must be given, from the model bench");
 
         // The logic states are levels from 0 to 1 on nodes of 1 mS, so that their
@@ -85,16 +93,17 @@ module converter_model(vdd, vss, iin, itest, tm, int_ref, comp_ref, ibias, por, 
         I(tm, vss) <+ 1e-12 * V(tm, vss);
         I(por, vss) <+ 1e-12 * V(por, vss);
 
-        // mirror excess, piecewise linear in log current between the four block points
+        // excess, the open switch's draw plus the mirror's part between the four block points
         level = log(max(selected, 1e-12));
         if (level < log(20e-9))
-            excess = segment(level, log(5e-9), log(20e-9), excess_5n, excess_20n);
+            mirror = segment(level, log(5e-9), log(20e-9), excess_5n - switch_draw, excess_20n - switch_draw);
         else if (level < log(200e-9))
-            excess = segment(level, log(20e-9), log(200e-9), excess_20n, excess_200n);
+            mirror = segment(level, log(20e-9), log(200e-9), excess_20n - switch_draw, excess_200n - switch_draw);
         else if (level < log(2e-6))
-            excess = segment(level, log(200e-9), log(2e-6), excess_200n, excess_2u);
+            mirror = segment(level, log(200e-9), log(2e-6), excess_200n - switch_draw, excess_2u - switch_draw);
         else
-            excess = excess_2u;
+            mirror = excess_2u - switch_draw;
+        excess = switch_draw + mirror;
 
         // comparator delay as a power of the ramp's slope through its values at 1 and 0.1 V/us
         slope = max(swing * (selected + excess) / cdv, 1e3);

@@ -87,6 +87,15 @@ def test_switch_draw_adds_to_the_mirror_excess():
     assert with_draw.excess_5n == pytest.approx(alone.excess_5n, rel=1e-9)
 
 
+def test_switch_draw_is_a_parameter_of_its_own_referred_to_the_input():
+    parameters, _ = model.derive(blocks(mirror_error=0.01, leakage=30e-12, switch_draw=-10e-12))
+    ratio = ((200e-9 * 1.01 + 20e-12) / 200e-9 + (2e-6 * 1.01 + 20e-12) / 2e-6) / 2
+    assert parameters.switch_draw == pytest.approx(-10e-12 / ratio, rel=1e-9)
+    for label, current in model.MIRROR_CURRENTS.items():
+        mirror = getattr(parameters, f"excess_{label}") - parameters.switch_draw
+        assert mirror == pytest.approx((current * 1.01 + 30e-12) / ratio - current, rel=1e-6)
+
+
 def test_a_falling_pin_is_refused():
     figures = blocks()
     for phase in (0, 1):
@@ -219,10 +228,11 @@ def test_a_deck_without_its_one_tran_line_is_refused(tmp_path, lines):
 
 KNOWN_CARD = {
     "cdv": 1e-12, "swing": 0.5, "td": 20e-9, "delay_fast": 10e-9, "delay_slow": 17.7e-9, "excess_5n": 0,
-    "excess_20n": 0, "excess_200n": 0, "excess_2u": 0, "width": 16e-9, "vpin": 0.3, "rpin": 50e3, "hysteresis": 1.2e-3,
+    "excess_20n": 0, "excess_200n": 0, "excess_2u": 0, "switch_draw": 0, "width": 16e-9, "vpin": 0.3, "rpin": 50e3,
+    "hysteresis": 1.2e-3,
 }
 
-MODEL_DECK = """model at 2 uA
+MODEL_DECK = """model at one input current
 .options reltol=1e-5 trtol=1
 .model converter_card converter_model {card}
 vsupply vdd 0 1.8
@@ -231,16 +241,16 @@ vcomp comp_ref 0 0.9
 vtm tm 0 0
 ibias 0 ibias dc 2u
 vtest itest 0 0
-iin 0 iin dc 2u
+iin 0 iin dc {current}
 cin iin 0 1p
 vpor por 0 pwl(0 1.8 1u 1.8 1.001u 0)
 nconverter vdd 0 iin itest tm int_ref comp_ref ibias por fout converter_card
 cload fout 0 1p
 .control
-tran 20n 8u 0 20n
+tran 20n {stop} 0 20n
 meas tran first when v(fout)=0.9 rise=2
-meas tran last when v(fout)=0.9 rise=5
-let half = (last - first) / 6
+meas tran last when v(fout)=0.9 rise={last_rise}
+let half = (last - first) / {halves}
 echo "half_period = $&half"
 .endc
 .end
@@ -257,14 +267,15 @@ def compiled(tmp_path_factory):
     return folder
 
 
-def run_card(folder, card):
+def run_card(folder, card, current=2e-6, stop=8e-6, periods=3):
     text = " ".join(f"{name}={value:.9g}" for name, value in card.items())
-    (folder / "run.sp").write_text(MODEL_DECK.format(card=text))
+    deck = MODEL_DECK.format(card=text, current=f"{current:.9g}", stop=f"{stop:.6g}", last_rise=2 + periods, halves=2 * periods)
+    (folder / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("left_out", [list(KNOWN_CARD), ["hysteresis"], ["excess_5n"]])
+@pytest.mark.parametrize("left_out", [list(KNOWN_CARD), ["hysteresis"], ["excess_5n"], ["switch_draw"]])
 def test_an_instance_without_its_parameters_does_not_run(compiled, left_out):
     status, log = run_card(compiled, {name: value for name, value in KNOWN_CARD.items() if name not in left_out})
     assert status != 0
@@ -278,3 +289,33 @@ def test_a_full_card_gives_the_half_period_of_its_equation(compiled):
     # at 2 uA the ramp rises at 1 V/us, where the comparator takes delay_fast
     half = model.figures(log, ["half_period"], "log")["half_period"]
     assert half == pytest.approx(1e-12 / 2e-6 + 20e-9 + 10e-9, rel=2e-3)
+
+
+# The switch draws 100 pA. The mirror's part is 800 pA at 5 nA and 50 pA at 20 nA, and changes sign
+# from 2 nA at 20 nA to -2 nA at 200 nA. With delay_slow at delay_fast the comparator's delay is
+# delay_fast at any slope.
+BENDING_CARD = {
+    **KNOWN_CARD, "delay_slow": KNOWN_CARD["delay_fast"], "excess_5n": 900e-12, "excess_20n": 2.1e-9,
+    "excess_200n": -1.9e-9, "excess_2u": 100e-12, "switch_draw": 100e-12,
+}
+
+
+@pytest.mark.parametrize(
+    "current, low, mirror",
+    [
+        # a power law through 800 and 50 pA, where a straight line in log current gives 425 pA
+        (10e-9, {"excess_5n": 900e-12, "excess_20n": 150e-12}, 200e-12),
+        # straight in log current where the sign changes, so zero midway
+        (np.sqrt(20e-9 * 200e-9), {}, 0.0),
+    ],
+)
+def test_the_mirror_excess_bends_between_its_points_and_the_draw_does_not(compiled, current, low, mirror):
+    # The model trips a little below its swing, by its hysteresis, so the excess is read from the
+    # ramp's time against the same card without any.
+    without = {name: 0 for name in ("excess_5n", "excess_20n", "excess_200n", "excess_2u", "switch_draw")}
+    ramps = []
+    for card in ({**BENDING_CARD, **low}, {**BENDING_CARD, **without}):
+        status, log = run_card(compiled, card, current=current, stop=1e-6 + 7 * 1e-12 / current, periods=1)
+        assert status == 0, log
+        ramps.append(model.figures(log, ["half_period"], "log")["half_period"] - 30e-9)
+    assert current * (ramps[1] / ramps[0] - 1) == pytest.approx(100e-12 + mirror, rel=0.02)

@@ -5,8 +5,8 @@ from measure.waveform import MeasureError
 
 VALUES = {
     "cdv": 1.1245e-12, "swing": 0.5012, "td": 2.33e-08, "delay_fast": 1.05e-08, "delay_slow": 1.82e-08,
-    "excess_5n": 3.1e-12, "excess_20n": -6.5e-13, "excess_200n": 4e-11, "excess_2u": -4e-10, "width": 1.7644e-08,
-    "vpin": 0.41, "rpin": 7.2e4, "hysteresis": 1.3e-3,
+    "excess_5n": 3.1e-12, "excess_20n": -6.5e-13, "excess_200n": 4e-11, "excess_2u": -4e-10, "switch_draw": 1.2e-10,
+    "width": 1.7644e-08, "vpin": 0.41, "rpin": 7.2e4, "hysteresis": 1.3e-3,
 }
 PARAMETERS = "* corner ss_cold temp -40 vdd 1.62\n" + model.Parameters(**VALUES).spice()
 
