@@ -291,9 +291,8 @@ def test_a_full_card_gives_the_half_period_of_its_equation(compiled):
     assert half == pytest.approx(1e-12 / 2e-6 + 20e-9 + 10e-9, rel=2e-3)
 
 
-# The switch draws 100 pA. The mirror's part is 800 pA at 5 nA and 50 pA at 20 nA, and changes sign
-# from 2 nA at 20 nA to -2 nA at 200 nA. With delay_slow at delay_fast the comparator's delay is
-# delay_fast at any slope.
+# The switch draws 100 pA, and the mirror's part changes sign from 2 nA at 20 nA to -2 nA at 200 nA.
+# With delay_slow at delay_fast the comparator's delay is delay_fast at any slope.
 BENDING_CARD = {
     **KNOWN_CARD, "delay_slow": KNOWN_CARD["delay_fast"], "excess_5n": 900e-12, "excess_20n": 2.1e-9,
     "excess_200n": -1.9e-9, "excess_2u": 100e-12, "switch_draw": 100e-12,
