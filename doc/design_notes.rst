@@ -17,8 +17,8 @@ The converter integrates the mirrored input on a 2 pF MIM capacitor from int_ref
      - Swapped self-cascode of nfet_01v8_lvt devices. The lower pair (two fingers of W/L = 10.37/9 each) trades places between the two midpoints through four nfet_01v8 switches (W/L = 4/0.15) on non-overlapping phases made inside the block from the divider's state. The upper pair (W/L = 184/4) stays on the input and output sides.
      - One fout period holds a ramp with each lower device on the output side, so the period averages their mismatch and only its square remains: the ratio sigma over a period is 0.031% at 20 nA against 1.2% for either phase. The exchange falls while the reset switch holds sum. The midpoints sit near 0.09 V at 2 uA and follow the current and temperature, so no cascode bias is needed, and W/L = 2.3 keeps the input pin between 0.17 V and 0.55 V.
    * - integrator_ota
-     - PMOS-input folded cascode with a pfet_01v8_lvt input pair (W/L = 160/0.5), its body tied to the tail, and no tail cascode. The tail carries 52 uA and each cascode branch 9 uA.
-     - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input. During integration sum sits I/Gm below int_ref, and that step costs C/Gm of dead time at every current, so Gm was raised from 0.11 mS to 0.35 mS within the supply budget. The drawn pair has eight units of W = 20 um a side in A B B A order in a well of its own, and the sinks and cascodes are split the same way.
+     - PMOS-input folded cascode with a pfet_01v8_lvt input pair (W/L = 160/0.5), its body tied to the tail, and no tail cascode. The tail carries 52 uA and each cascode branch 9 uA. An nfet_01v8_lvt copy of the input current (W/L = 14/4.5), gated by the mirror's input, draws from the first fold node.
+     - A pfet_01v8 pair needs 1.13 to 1.26 V of source-gate voltage at ss and -40 C, which leaves no headroom for the tail above a 0.4 V input. The OTA sources the input current in reset and in integration alike, so without the copy sum sits I/Gm below int_ref in both, every ramp climbs that much further, and the fit reads C/Gm (about 6 ns at 2 uA) as dead time. With the copy on fold1 the self-biased sinks carry the input current less on both sides, and out sources it with the pair balanced. The copy is 1.3 times the input, since fold2 still rises as the output cascode carries less and the short sinks then draw more (under Dead time toward 30 ns). The drawn pair has eight units of W = 20 um a side in A B B A order in a well of its own, and the sinks and cascodes are split the same way.
    * - reset_switch
      - Two lvt transmission gates in series, the midpoint clamped to int_ref while open, half-size dummies on sum, and a 650 fF MIM capacitor from sum to vss.
      - The capacitor compensates the OTA in reset. Placed on sum rather than on ramp, the shorted node lands near int_ref when the switch closes. It sits in this block because the loop is broken at the OTA's inverting input for the stability bench, and there it stays in the measured loop.
@@ -1552,7 +1552,122 @@ The failures met on the way were these.
 - The clean-clone CI run of commit a8aea81 failed row model_agreement_hot at ff_hot and 125 C, where the model would not start. The comparator bench times its delays from the ramp's crossing of comp_ref, and with the new comparator's offset of -1.1 mV the delay at 0.1 V/us read -1.7 ns, whose logarithm the model takes. The model's swing already holds that offset, so the delays counted it twice. The model bench now times them from the comparator's own threshold, 5.8 to 7.0 ns at 1 V/us and 8.0 to 9.3 ns at 0.1 V/us over the model bench's runs, and fails on one that is not positive.
 - A 64 um standard pfet in the one-shot's last driver stage leaked about 80 nA/um with pulse low at ff, 125 C and 1.62 V. An hvt device brought the block's idle current to 2.47 uA.
 
-The recovery is not the OTA's. With a fully settled 30 ns reset on the schematic OTA, sum still swings +12 and -15 mV as the switch opens and takes 10.4 ns to come within 1 mV at ff, 125 C and 1.62 V. With the switch's four ramp-side devices cut to a quarter of their width it took 3.5 ns in the same probe, so the switch's outer gate is the next place for t_d. A smaller outer gate raises R_on, which the inner gate sets for the most part, and lowers the charge into int_ref. That was not tried on the drawn switch.
+The paragraph that stood here said that the recovery after the switch opens was not the OTA's and named the switch's outer gate as the next lead. That was wrong. The OTA sources the input current through the switch during reset and through the capacitor while integrating, so sum sits I/Gm below int_ref in both phases. Every ramp then climbs I/Gm further than comp_ref less int_ref, and the fit reads C/Gm as dead time. One cycle of the extracted core of commit 7e3c5f9 at 2 uA, with the ramp fitted as a line between 0.5 and 0.8 V, gave these parts of t_d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point, 2 uA
+     - Comparator
+     - Trip to pulse
+     - Pulse
+     - Recovery
+     - Sum below int_ref while integrating
+   * - tt, -40 C, 1.8 V
+     - 5.41 ns
+     - 0.53 ns
+     - 16.65 ns
+     - 5.85 ns
+     - 5.36 mV
+   * - tt, 27 C, 1.8 V
+     - 5.88 ns
+     - 0.54 ns
+     - 16.81 ns
+     - 6.20 ns
+     - 6.02 mV
+   * - tt, 125 C, 1.8 V
+     - 6.26 ns
+     - 0.55 ns
+     - 17.13 ns
+     - 7.43 ns
+     - 6.84 mV
+   * - ss, -40 C, 1.62 V
+     - 6.56 ns
+     - 0.80 ns
+     - 17.81 ns
+     - 7.01 ns
+     - 5.15 mV
+   * - ss, 125 C, 1.62 V
+     - 6.67 ns
+     - 0.76 ns
+     - 18.67 ns
+     - 7.81 ns
+     - 6.51 mV
+   * - ff, 125 C, 1.98 V
+     - 6.01 ns
+     - 0.43 ns
+     - 15.91 ns
+     - 7.50 ns
+     - 7.31 mV
+
+The recovery runs from the fall of pulse to the next line's crossing of 0.4 V. I/Gm over the ramp's slope is 6.0 to 7.3 ns of it, so the outer gate could reach only the 0.2 to 1 ns that remain. Gm falls when hot, so C/Gm also carried about 1.5 ns of t_d's change from -40 to 125 C. Attempt 1 above failed for the same reason, since a tail boosted during the pulse alone moves the reset level against the integration level by I (1/Gm - 1/Gm_boost).
+
+Two ways to take I/Gm out of sum's level were weighed. More transconductance per current can only divide it. The present pair at three times its width (W = 480 um a side) gave 0.387 mS against 0.346 mS and 64.8 degrees of margin against 74.3 in front_ota on the schematic at tt (``signoff sim signoff/converter.toml front_ota --corner tt --schematic`` on a scratch copy of commit e5fbe2b), so a deeper weak inversion buys little. A recycling folded cascode with a mirror ratio of 3 doubles Gm at best, by analysis, which leaves about 3.3 mV at ss, 125 C and 2 uA against the 2 mV of row sum_level_with_current. It was not simulated. A copy of the input current that feeds the output current through the first fold node removes I/Gm up to the copy's error, costs only the copy's own current, and leaves the small-signal loop as it was. It was taken.
+
+The copy's size was set on the extracted core of commit 7e3c5f9 with the copy added to the reset bench's deck at fold1, in operating-point runs with the switch held closed by por. The copy's ratio is its current over the input at 2 uA, and the level shift is sum at 20 nA less sum at 2 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Ratio at 2 uA
+     - Level shift at tt, -40 / 27 / 125 C
+     - ss, -40 / 125 C
+     - ff, -40 / 125 C
+   * - none
+     - 0
+     - 4.93 / 5.52 / 6.25 mV
+     - 4.76 / 5.96 mV
+     - 5.12 / 6.64 mV
+   * - W = 10.5 um
+     - 0.95 to 0.99
+     - 0.93 / 1.05 / 1.32 mV
+     - 0.85 / 1.14 mV
+     - 1.03 / 1.59 mV
+   * - W = 12.5 um
+     - 1.14 to 1.17
+     - 0.13 / 0.16 / 0.35 mV
+     - 0.07 / 0.19 mV
+     - 0.22 / 0.59 mV
+
+A copy of the input alone left 0.85 to 1.6 mV. out sources the current through the output cascode, whose branch then carries it less, so fold2 rises about 11 mV at 2 uA whatever feeds the pair, and the sinks (L = 0.8 um, 0.26 V on their drains) draw about 0.35 uA more, as the level left and Gm give it. Their length sets the pole of the self-biased mirror's gate, so the copy is made larger instead. While integrating, out also charges its own node at the ramp's slope. In front_reset with W = 12.5 um drawn, sum's level while integrating at 2 uA still lay 1.16 mV below its level at 20 nA at tt and 125 C, and 1.40 mV at ff and 125 C, so the copy was drawn at W = 14 um (two fingers of 7 um), 1.3 times the input. sum_level_with_current then read 0.26 and -0.05 mV at tt, 125 and -40 C, and 0.49 and 0.03 mV at ff_hot (``signoff sim signoff/converter.toml front_reset --corner C`` on the tree of commit d04743d). The copy draws 2.6 uA from the supply at 2 uA input. front_ota runs the OTA alone with the copy off.
+
+With the copy, ``signoff sim signoff/converter.toml deadtime --corner C --samples 0`` on commit d04743d gave these dead times. The stretch row (30 ns) is met at every corner and temperature, and t_d's change from -40 to 125 C is half what it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 125 C
+     - Change
+     - 125 C before
+     - Change before
+   * - tt
+     - 23.59 ns
+     - 25.33 ns
+     - 1.74 ns
+     - 32.24 ns
+     - 3.14 ns
+   * - ss_cold
+     - 25.30 ns
+     - 26.70 ns
+     - 1.40 ns
+     - 34.34 ns
+     - 2.97 ns
+   * - ff_hot
+     - 21.99 ns
+     - 24.27 ns
+     - 2.28 ns
+     - 30.54 ns
+     - 3.46 ns
+
+The pulse was not shortened. The copy moves the level at which the reset settles but not the speed of the unity-gain reset, and sum at the end of today's pulse is within 0.41 mV of int_ref at its worst point (front_reset at ff_hot, -40 C and 1.98 V), so a shorter pulse would again need a faster reset.
+
+The failures met on the way were these.
+
+- The first copy drew from fold2, the output side's fold node. The output cascode then carried more current, out sank rather than sourced it, and sum fell to 11.1 mV below int_ref at tt, 125 C and 2 uA, against 6.0 mV without the copy. The copy draws from fold1, where the self-biased mirror passes it to both sinks.
+- The model bench's OTA deck gave the OTA's input step for 2 uA of output with the copy at 2 uA in both of its sweeps, so it measured the pair's Gm alone and the model's OTA share stayed at 5.7 ns, with model_agreement at 1.10% at tt. The deck now takes the zero-output input with the copy off and the 2 uA input with the copy at 2 uA, and the share reads -0.45 ns at tt. The model then agrees within 0.063% there.
 
 Commits named in these notes
 ----------------------------
