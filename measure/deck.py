@@ -26,6 +26,20 @@ def include_paths(body):
     return re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {ROOT / match.group(1)}", body)
 
 
+def printed(log_text, names, source):
+    """Values of `name = number` lines; each name must appear once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log_text)
+        if len(found) != 1:
+            raise MeasureError(f"{source}: {len(found)} values of {name}, expected one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{source}: {name} is not a number") from None
+    return values
+
+
 def check_fallback(text, source):
     found = FALLBACK.search(text)
     if found:

@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from measure.deck import ROOT, environment, include_paths
+from measure.deck import ROOT, environment, include_paths, printed
 from measure.deck import simulate as deck_simulate
 from measure.fit import two_point
 from measure.post import SETTLED, operating_points, report
@@ -14,9 +14,6 @@ OSDI = ROOT / "build" / "model" / "converter.osdi"
 
 SWING = 0.5
 COMPARE_LEVEL = 0.9
-# the comparator bench's two ramps, in V/s
-FAST_SLOPE = 1e6
-SLOW_SLOPE = 1e5
 MIRROR_CURRENTS = {"5n": 5e-9, "20n": 20e-9, "200n": 200e-9, "2u": 2e-6}
 RATIO_CURRENTS = ("200n", "2u")
 PIN_CURRENTS = ("20n", "2u")
@@ -73,20 +70,6 @@ def simulate(folder, text, model=False):
     """Run one deck in its own folder and return the log."""
     # signoff's header does not load the model, so the model runs load it here
     return deck_simulate(folder, text, init=f"osdi '{OSDI}'\n" if model else "")
-
-
-def figures(log_text, names, source):
-    """Values of `name = number` lines; each name must appear once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log_text)
-        if len(found) != 1:
-            raise MeasureError(f"{source}: {len(found)} values of {name}, expected one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{source}: {name} is not a number") from None
-    return values
 
 
 def phases(log_text, name, source):
@@ -158,10 +141,10 @@ def derive(blocks):
     oneshot_delay = blocks["oneshot"]["trip_to_pulse_ns"] * 1e-9
     oneshot_width = blocks["oneshot"]["width_ns"] * 1e-9
 
-    # The model trips at its own threshold, which holds the comparator's offset, so its delays run
-    # from there. The bench times them from comp_ref, where an offset of -1 mV gave -1.7 ns at 0.1 V/us.
-    delay_fast = comparator["delay_fast_ns"] * 1e-9 - comparator_offset / FAST_SLOPE
-    delay_slow = comparator["delay_slow_ns"] * 1e-9 - comparator_offset / SLOW_SLOPE
+    # The model trips at its own threshold, which holds the comparator's offset in the swing. The
+    # bench times its delays from that threshold too, so they carry no share of the offset.
+    delay_fast = comparator["delay_fast_ns"] * 1e-9
+    delay_slow = comparator["delay_slow_ns"] * 1e-9
     if delay_fast <= 0 or delay_slow <= 0:
         raise MeasureError(f"the comparator's delays from its threshold are {delay_fast:.3g} and {delay_slow:.3g} s")
 
@@ -234,7 +217,7 @@ def run(folder, header, netlist, corner, temp, vdd):
     for name, path in BLOCKS.items():
         offset = f".param ota_offset={blocks['ota']['offset_mv'] * 1e-3:.6g}\n" if name == "summing" else ""
         log_text = simulate(folder / name, deck(path, header, netlist, offset))
-        blocks[name] = figures(log_text, BLOCK_FIGURES[name], f"{folder / name}/run.log")
+        blocks[name] = printed(log_text, BLOCK_FIGURES[name], f"{folder / name}/run.log")
         if name == "summing":
             blocks["mirror"] = phases(log_text, "mirror", f"{folder / name}/run.log")
             blocks["pin"] = phases(log_text, "pin", f"{folder / name}/run.log")

@@ -112,3 +112,14 @@ def test_model_bench_simulate_fails_on_fallback(tmp_path):
 
     with pytest.raises(MeasureError, match="transient start"):
         model.simulate(tmp_path / "singular", SINGULAR_DECK)
+
+
+def test_printed_reads_each_name_once():
+    log = "c_pf = 2.0001\nother = 3\n  width_ns =  16.5\n"
+    assert deck.printed(log, ["c_pf", "width_ns"], "log") == {"c_pf": 2.0001, "width_ns": 16.5}
+
+
+@pytest.mark.parametrize("log", ["c_pf = 2\n", "c_pf = 2\nwidth_ns = 1\nwidth_ns = 2\n", "c_pf = 2\nwidth_ns = nan?\n"])
+def test_printed_refuses_a_missing_repeated_or_garbled_value(log):
+    with pytest.raises(MeasureError):
+        deck.printed(log, ["c_pf", "width_ns"], "log")

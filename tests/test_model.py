@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure import model
+from measure import deck, model
 from measure.waveform import MeasureError
 
 CAPACITANCE = 2e-12
@@ -20,7 +20,7 @@ def blocks(mirror_error=0.0, leakage=0.0, swap_error=0.0, switch_draw=0.0, input
             pin[label, phase] = 0.3 + 50e3 * current
     return {
         "capacitor": {"c_pf": CAPACITANCE * 1e12},
-        "comparator": {"delay_fast_ns": 12.0, "delay_slow_ns": 37.7, "rising_threshold": 0.902, "hysteresis_mv": 1.2},
+        "comparator": {"delay_fast_ns": 10.0, "delay_slow_ns": 17.7, "rising_threshold": 0.902, "hysteresis_mv": 1.2},
         "oneshot": {"width_ns": 16.0, "trip_to_pulse_ns": 1.0},
         "ota": {"input_for_2ua_mv": input_mv, "offset_mv": 1.0},
         "summing": {"switch_draw": switch_draw},
@@ -31,9 +31,18 @@ def blocks(mirror_error=0.0, leakage=0.0, swap_error=0.0, switch_draw=0.0, input
 
 def test_a_delay_before_the_threshold_is_an_error():
     figures = blocks()
-    figures["comparator"]["delay_slow_ns"] = 15.0
+    figures["comparator"]["delay_slow_ns"] = -0.5
     with pytest.raises(MeasureError):
         model.derive(figures)
+
+
+def test_the_offset_moves_the_swing_and_not_the_delays():
+    figures = blocks()
+    figures["comparator"]["rising_threshold"] = 0.897
+    parameters, parts = model.derive(figures)
+    assert parameters.swing == pytest.approx(0.496, rel=1e-9)
+    assert parts["comparator_offset_mv"] == pytest.approx(-3.0, rel=1e-9)
+    assert (parameters.delay_fast, parameters.delay_slow) == pytest.approx((10e-9, 17.7e-9))
 
 
 def test_parameters_of_a_known_converter():
@@ -42,7 +51,7 @@ def test_parameters_of_a_known_converter():
     assert parameters.swing == pytest.approx(0.501, rel=1e-9)
     assert parameters.td == pytest.approx((1 + 16 + 2e-12 * 5e-3 / 2e-6 * 1e9) * 1e-9, rel=1e-9)
     assert parameters.td == pytest.approx(22e-9, rel=1e-9)
-    # delays from the threshold, 2 mV above comp_ref, at 1 and 0.1 V/us
+    # the bench's delays at 1 and 0.1 V/us, already timed from the threshold
     assert (parameters.delay_fast, parameters.delay_slow) == pytest.approx((10e-9, 17.7e-9))
     for label in model.MIRROR_CURRENTS:
         assert getattr(parameters, f"excess_{label}") == pytest.approx(0, abs=1e-18)
@@ -142,17 +151,6 @@ def test_low_end_sees_leakage():
     low = (np.array([5e-9]), np.array([1e-12 / (5e-9 + leakage) + 30e-9]))
     error = model.low_end(line, low)
     assert error == pytest.approx(100 * leakage / 5e-9, rel=0.05)
-
-
-def test_figures_reads_each_name_once():
-    log = "c_pf = 2.0001\nother = 3\n  width_ns =  16.5\n"
-    assert model.figures(log, ["c_pf", "width_ns"], "log") == {"c_pf": 2.0001, "width_ns": 16.5}
-
-
-@pytest.mark.parametrize("log", ["c_pf = 2\n", "c_pf = 2\nwidth_ns = 1\nwidth_ns = 2\n", "c_pf = 2\nwidth_ns = nan?\n"])
-def test_figures_refuses_a_missing_repeated_or_garbled_value(log):
-    with pytest.raises(MeasureError):
-        model.figures(log, ["c_pf", "width_ns"], "log")
 
 
 def phase_log(name, skip=None, repeat=None):
@@ -261,5 +259,5 @@ def test_a_full_card_gives_the_half_period_of_its_equation(compiled):
     status, log = run_card(compiled, KNOWN_CARD)
     assert status == 0, log
     # at 2 uA the ramp rises at 1 V/us, where the comparator takes delay_fast
-    half = model.figures(log, ["half_period"], "log")["half_period"]
+    half = deck.printed(log, ["half_period"], "log")["half_period"]
     assert half == pytest.approx(1e-12 / 2e-6 + 20e-9 + 10e-9, rel=2e-3)
