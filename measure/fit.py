@@ -58,3 +58,25 @@ def two_point(currents, half_periods):
     if currents.size != 2:
         raise MeasureError("two_point takes exactly two points")
     return fit_line(currents, half_periods)
+
+
+def slope_leftover(slopes, delays):
+    """Largest leftover of delay = a + b / slope, fitted to the delays by least squares.
+
+    An offset and a delay that goes as 1/slope are gain to the converter, whose fit removes
+    them, so only this leftover bends the transfer.
+    """
+    slopes = np.asarray(slopes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if slopes.shape != delays.shape or slopes.ndim != 1:
+        raise MeasureError("slopes and delays must be one-dimensional and of equal length")
+    if np.any(~np.isfinite(slopes)) or np.any(~np.isfinite(delays)):
+        raise MeasureError("a slope or delay is not finite")
+    if np.any(slopes <= 0):
+        raise MeasureError("slopes must be positive")
+    # two slopes always fit exactly
+    if np.unique(slopes).size < 3:
+        raise MeasureError("the leftover needs three different slopes")
+    design = np.column_stack((np.ones_like(slopes), 1.0 / slopes))
+    solution, *_ = np.linalg.lstsq(design, delays, rcond=None)
+    return float(np.max(np.abs(delays - design @ solution)))

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from measure import chain
-from measure.deck import check_fallback
+from measure.deck import check_fallback, printed
 from measure.edges import crossings, every_width, pulse_widths
-from measure.fit import fit_line, two_point
+from measure.fit import fit_line, slope_leftover, two_point
 from measure.frequency import mean_current, period
 from measure.waveform import MeasureError, load
 
@@ -17,6 +17,9 @@ NOMINAL_GAIN = 500e3 / 1e-6
 # The first period of fout after por, from its first rising edge to its second, matches the
 # later ones within 20 ppm at every corner, so it alone is read. The decks stop at its end.
 SETTLED = {"skip": 0, "count": 1}
+
+# the comparator bench's delays by the slope of their ramps, in V/us
+COMPARATOR_SLOPES = {"delay_fast_ns": 1.0, "delay_slow_ns": 0.1, "delay_slowest_ns": 0.01}
 
 
 def threshold():
@@ -163,6 +166,13 @@ def testmode(folder):
     return figures
 
 
+def comparator(folder):
+    run_log = Path(folder) / "run.log"
+    delays = printed(run_log.read_text(errors="replace"), list(COMPARATOR_SLOPES), str(run_log))
+    leftover = slope_leftover(list(COMPARATOR_SLOPES.values()), [delays[name] for name in COMPARATOR_SLOPES])
+    return {"delay_leftover_ns": leftover}
+
+
 def log(folder):
     """Nothing beyond the check of the simulator's log, for decks that print their own figures."""
     return {}
@@ -179,6 +189,7 @@ BENCHES = {
     "testmode": testmode,
     "retime": retime,
     "timing_chain": lambda folder: chain.figures(folder, threshold()),
+    "comparator": comparator,
     "log": log,
 }
 

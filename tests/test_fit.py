@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, fit_line, two_point
+from measure.fit import slope_leftover
 
 CURRENTS = np.logspace(np.log10(20e-9), np.log10(2e-6), 8)
 CHARGE = 2e-12 * 0.5
@@ -42,3 +43,31 @@ def test_two_point_line():
 def test_bad_points_fail(currents, half_periods):
     with pytest.raises(MeasureError):
         fit_line(currents, half_periods)
+
+
+SLOPES = np.array([1.0, 0.1, 0.01])
+# orthogonal to both a and b / slope at these slopes, so the fit leaves all of it
+BEND = np.array([90.0, -99.0, 9.0])
+
+
+def test_offset_and_inverse_slope_leave_nothing():
+    assert slope_leftover(SLOPES, 6.0 + 0.3 / SLOPES) == pytest.approx(0, abs=1e-9)
+
+
+def test_leftover_of_a_known_bend():
+    assert slope_leftover(SLOPES, 6.0 + 0.3 / SLOPES + 0.01 * BEND) == pytest.approx(0.99, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "slopes, delays",
+    [
+        ([1.0, 0.1], [6.0, 7.0]),
+        ([1.0, 0.1, 0.1], [6.0, 7.0, 7.5]),
+        ([1.0, 0.1, 0.0], [6.0, 7.0, 7.5]),
+        ([1.0, 0.1, 0.01], [6.0, 7.0]),
+        ([1.0, 0.1, 0.01], [6.0, float("nan"), 7.5]),
+    ],
+)
+def test_leftover_refuses_bad_input(slopes, delays):
+    with pytest.raises(MeasureError):
+        slope_leftover(slopes, delays)

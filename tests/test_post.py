@@ -222,3 +222,18 @@ def test_figures_are_printed(tmp_path, capsys):
     assert post.main(["transfer", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["residual_pct", "gain_hz_per_ua", "td_ns"]
+
+
+def test_comparator_leftover_from_the_printed_delays(tmp_path, capsys):
+    # 6 + 0.3 / slope bent by 0.01 of (90, -99, 9), which the fit leaves whole
+    (tmp_path / "run.log").write_text(
+        "cross_fast = 7e-06\ndelay_fast_ns = 7.2\ndelay_slow_ns = 8.01\ndelay_slowest_ns = 36.09\ndelay_change_ns = 0.81\n"
+    )
+    assert post.main(["comparator", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "delay_leftover_ns = 0.99\n"
+
+
+def test_comparator_without_the_slowest_delay_fails(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("delay_fast_ns = 7.2\ndelay_slow_ns = 8.01\n")
+    assert post.main(["comparator", str(tmp_path)]) == 1
+    assert "delay_slowest_ns" in capsys.readouterr().err
