@@ -33,10 +33,9 @@ xm4x far near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.65 as=0.203 ad=0.203
 xm5 turn near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.65 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xm6 second far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.65 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xm7 turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* xm10 is 1.5% wider than xm7. The second stage's drain voltages differ at the trip point, which
-* leaves a systematic offset from +1.6 mV at ss and -40 C to +0.1 mV at ff and 125 C. The wider
-* device moves both down by about 0.25 mV and centres the delay change between those corners.
-xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2.03 l=1 as=0.589 ad=0.589 ps=4.64 pd=4.64
+* xm10 matches xm7. The second stage's systematic offset, -0.6 to +0.8 mV at the three corners,
+* is gain, which the converter's fit removes, and mismatch alone gives 4.7 mV sigma.
+xm10 second turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * positive feedback
 * Once the output starts to rise, xm8 adds 2 uA of pull-down to the second stage and

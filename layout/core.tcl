@@ -522,7 +522,7 @@ proc comparator {} {
     lassign [bounds] - - x2 -
     set vias [row {
         xm7  sky130_fd_pr__nfet_01v8     2   1    turn     turn     vss
-        xm10 sky130_fd_pr__nfet_01v8     2.03 1   second   turn     vss
+        xm10 sky130_fd_pr__nfet_01v8     2   1    second   turn     vss
         xm9  sky130_fd_pr__nfet_01v8     1   1    feedback nbias    vss
         xm8  sky130_fd_pr__nfet_01v8     1   0.15 second   sense    feedback
         xn10 sky130_fd_pr__nfet_01v8     0.5 0.15 sense    second   vss
