@@ -60,23 +60,26 @@ def two_point(currents, half_periods):
     return fit_line(currents, half_periods)
 
 
-def slope_leftover(slopes, delays):
+def slope_leftover(slopes, delays, half_periods=None):
     """Largest leftover of delay = a + b / slope, fitted to the delays by least squares.
 
     An offset and a delay that goes as 1/slope are gain to the converter, whose fit removes
-    them, so only this leftover bends the transfer.
+    them, so only this leftover bends the transfer. Given the half period at each slope, in the
+    delays' unit, each delay is weighed against it as the converter's fit weighs each reading,
+    and the leftover is returned as a share of it.
     """
     slopes = np.asarray(slopes, dtype=float)
     delays = np.asarray(delays, dtype=float)
-    if slopes.shape != delays.shape or slopes.ndim != 1:
-        raise MeasureError("slopes and delays must be one-dimensional and of equal length")
-    if np.any(~np.isfinite(slopes)) or np.any(~np.isfinite(delays)):
-        raise MeasureError("a slope or delay is not finite")
-    if np.any(slopes <= 0):
-        raise MeasureError("slopes must be positive")
+    scale = np.ones_like(slopes) if half_periods is None else np.asarray(half_periods, dtype=float)
+    if slopes.shape != delays.shape or slopes.shape != scale.shape or slopes.ndim != 1:
+        raise MeasureError("slopes, delays and half periods must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(slopes)) and np.all(np.isfinite(delays)) and np.all(np.isfinite(scale))):
+        raise MeasureError("a slope, delay or half period is not finite")
+    if np.any(slopes <= 0) or np.any(scale <= 0):
+        raise MeasureError("slopes and half periods must be positive")
     # two slopes always fit exactly
     if np.unique(slopes).size < 3:
         raise MeasureError("the leftover needs three different slopes")
-    design = np.column_stack((np.ones_like(slopes), 1.0 / slopes))
-    solution, *_ = np.linalg.lstsq(design, delays, rcond=None)
-    return float(np.max(np.abs(delays - design @ solution)))
+    design = np.column_stack((np.ones_like(slopes), 1.0 / slopes)) / scale[:, None]
+    solution, *_ = np.linalg.lstsq(design, delays / scale, rcond=None)
+    return float(np.max(np.abs(delays / scale - design @ solution)))

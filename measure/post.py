@@ -20,6 +20,7 @@ SETTLED = {"skip": 0, "count": 1}
 
 # the comparator bench's delays by the slope of their ramps, in V/us
 COMPARATOR_SLOPES = {"delay_fast_ns": 1.0, "delay_slow_ns": 0.1, "delay_slowest_ns": 0.01}
+RAMP_SWING = 0.5
 
 
 def threshold():
@@ -169,8 +170,14 @@ def testmode(folder):
 def comparator(folder):
     run_log = Path(folder) / "run.log"
     delays = printed(run_log.read_text(errors="replace"), list(COMPARATOR_SLOPES), str(run_log))
-    leftover = slope_leftover(list(COMPARATOR_SLOPES.values()), [delays[name] for name in COMPARATOR_SLOPES])
-    return {"delay_leftover_ns": leftover}
+    slopes = list(COMPARATOR_SLOPES.values())
+    values = [delays[name] for name in COMPARATOR_SLOPES]
+    # the ramp's half period at each slope, 0.5 V over the slope, in ns
+    half_periods = [RAMP_SWING / slope * 1e3 for slope in slopes]
+    return {
+        "delay_leftover_ns": slope_leftover(slopes, values),
+        "delay_leftover_pct": 100 * slope_leftover(slopes, values, half_periods),
+    }
 
 
 def log(folder):

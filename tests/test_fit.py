@@ -58,6 +58,30 @@ def test_leftover_of_a_known_bend():
     assert slope_leftover(SLOPES, 6.0 + 0.3 / SLOPES + 0.01 * BEND) == pytest.approx(0.99, rel=1e-9)
 
 
+# With each delay weighed against its half period, 500 ns at 1 V/us, the fit sees delay / T, whose
+# columns are slope / 500 and 1 / 500 ns, and this bend is orthogonal to both.
+HALF_PERIODS = 500.0 / SLOPES
+WEIGHTED_BEND = np.array([-0.09, 0.99, -0.9])
+
+
+def test_weighted_leftover_of_a_known_bend_as_a_share_of_the_half_period():
+    delays = 6.0 + 0.3 / SLOPES + 1e-3 * WEIGHTED_BEND * HALF_PERIODS
+    assert slope_leftover(SLOPES, delays, HALF_PERIODS) == pytest.approx(0.99e-3, rel=1e-9)
+
+
+def test_weighted_leftover_counts_a_fast_delay_more_than_a_slow_one():
+    # the same 1 ns weighs ten times more against the 500 ns half period at 1 V/us than at 0.01 V/us
+    fast = slope_leftover(SLOPES, 6.0 + 0.3 / SLOPES + np.array([1.0, 0.0, 0.0]), HALF_PERIODS)
+    slow = slope_leftover(SLOPES, 6.0 + 0.3 / SLOPES + np.array([0.0, 0.0, 1.0]), HALF_PERIODS)
+    assert fast == pytest.approx(10 * slow, rel=1e-6)
+    assert fast < 1.0 / 500.0
+
+
+def test_weighted_leftover_refuses_a_missing_half_period():
+    with pytest.raises(MeasureError):
+        slope_leftover(SLOPES, 6.0 + 0.3 / SLOPES, HALF_PERIODS[:2])
+
+
 @pytest.mark.parametrize(
     "slopes, delays",
     [

@@ -230,7 +230,9 @@ def test_comparator_leftover_from_the_printed_delays(tmp_path, capsys):
         "cross_fast = 7e-06\ndelay_fast_ns = 7.2\ndelay_slow_ns = 8.01\ndelay_slowest_ns = 36.09\ndelay_change_ns = 0.81\n"
     )
     assert post.main(["comparator", str(tmp_path)]) == 0
-    assert capsys.readouterr().out == "delay_leftover_ns = 0.99\n"
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "delay_leftover_ns = 0.99"
+    assert lines[1].startswith("delay_leftover_pct = ")
 
 
 def test_comparator_without_the_slowest_delay_fails(tmp_path, capsys):
