@@ -17,7 +17,7 @@ xm2 far inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.
 * The loads and the second stage's mirrors are 0.65 um long. Their gates are most of the
 * capacitance on near and far, whose time constant was 7 of the 11 ns delay at 1 V/us at 1 um.
 * At 0.35 um the second stage's unequal drain voltages gave a systematic offset from +2 mV at ss
-* and -40 C to -3.5 mV at ff and 125 C, which the slow ramp turned into up to 36 ns of delay change.
+* and -40 C to -3.5 mV at ff and 125 C.
 xm3 near near vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.65 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xm4 far far vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.65 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * Cross-coupled loads at 0.7 of the diodes cancel most of their conductance, which

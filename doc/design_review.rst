@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands. Rows 12 to 14 come from the review of the amendment after the first cut, which swapped the input mirror and set a 50 ns dead-time target. Rows 15 to 27 come from the review of the built converter, which read the netlists, the layout script and its GDS, the model, the counter and every bench, and probed one cycle on the extracted core. Rows 28 and 29 come from the review of the plan's amendment after the brief.
+The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands. Rows 12 to 14 come from the review of the amendment after the first cut, which swapped the input mirror and set a 50 ns dead-time target. Rows 15 to 27 come from the review of the built converter, which read the netlists, the layout script and its GDS, the model, the counter and every bench, and probed one cycle on the extracted core. Rows 28 and 29 come from the review of the plan's amendment after the specification was met. Rows 33 to 36 come from a review of the converter after the review repairs, which probed where the extracted core's dead time comes from.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 19
      - The model took leakage as the zero-input intercept of the mirror's output through 5 and 20 nA, 997 pA at ff and 125 C, where about 223 pA acts at 20 nA.
      - high
-     - The summing deck holds sum at int_ref plus the OTA's offset and gives the model the mirror's excess at 5, 20 and 200 nA and 2 uA, interpolated in log current. The excess at 20 nA reads 152.8 pA at ff and 125 C.
+     - The summing deck holds sum at int_ref plus the OTA's offset and gives the model the mirror's excess at 5, 20 and 200 nA and 2 uA, with the open switch's draw apart from it (row 36). The excess at 20 nA reads 152.8 pA at ff and 125 C.
      - Row model_agreement_hot, the model against the transistors at 20 nA and 125 C at every corner.
    * - 20
      - low_end_model compared the model at 5 nA only with the model's own line, and no run compared the model with the transistors below 200 nA.
@@ -157,3 +157,23 @@ The plan of the converter was reviewed before design work, and the cases below w
      - high
      - Supply current at 2 uA held under 130 uA per channel. The faster comparator adds 6.9 uA at tt, and the converter draws 114 uA there.
      - Row supply_current at tt, with the 130 uA budget checked against its figure in the README.
+   * - 33
+     - The ramp's recovery after reset is the OTA's DC transconductance, not the switch. The OTA sources the input current in both phases, so sum sits I/Gm below int_ref in both (6.02 mV at tt and 2 uA, 6.51 mV at ss, 125 C and 1.62 V), every ramp climbs that much further, and the fit reads C/Gm (6.0 to 7.3 ns) as dead time. Gm falls when hot, so C/Gm also carried about 1.5 ns of t_d's change from -40 to 125 C. A tail boosted during the pulse alone moves the reset level against the integration level.
+     - high
+     - A copy of the input current, gated by the mirror's input, draws from the OTA's first fold node, so the pair no longer steers the output current. Its sizing and the options weighed are in the design notes (Dead time toward 30 ns).
+     - Row sum_level_with_current (sum's level while integrating at 20 nA less its level at 2 uA, at most 2 mV) at the three corners at -40 and 125 C. Rows dead_time, dead_time_stretch, dead_time_supply and dead_time_supply_stretch. t_d's change from -40 to 125 C in the README.
+   * - 34
+     - ROW34
+     - medium
+     - FIX34
+     - TEST34
+   * - 35
+     - Each process corner runs one supply, so ff never ran at -40 C and 1.98 V, where the one-shot reads 15.07 ns against its 15 ns floor and the retime gap shrinks toward the 5 ns runt limit. reset_settling ran only at 125 C, the residual never at ss with 1.98 V or ff with 1.62 V, and drift printed no t_d.
+     - low
+     - Project rows at ff, -40 C and 1.98 V for the one-shot's width, both runt rows and reset settling, and the residual at ss with 1.98 V and at ff with 1.62 V. drift prints t_d at its reference and at each point.
+     - Rows oneshot_width_fast_cold, test_mode_runt_fast_cold, test_mode_retime_runt_fast_cold, reset_settling_fast_cold, residual_slow_high_supply, residual_fast_low_supply, and dead_time_supply on drift's t_d at its twelve points.
+   * - 36
+     - The model's low end was calibrated at 5 and 20 nA and checked only there. A straight line in log current between them gave 463 pA of excess at 10 nA at ff and 125 C, where a power law in the mirror's part gives about 254 pA, 2.1% of 10 nA.
+     - low
+     - The model takes the open switch's draw as a parameter of its own, constant in current, and follows a power law in the mirror's part of the excess between the block points where both ends have the same sign. The model bench runs the transistors at 10 and 60 nA as well.
+     - Rows model_agreement_hot_10n and model_agreement_hot_60n, the model against the transistors at 10 and 60 nA at 125 C at every corner.
