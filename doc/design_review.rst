@@ -163,10 +163,10 @@ The plan of the converter was reviewed before design work, and the cases below w
      - A copy of the input current, gated by the mirror's input, draws from the OTA's first fold node, so the pair no longer steers the output current. Its sizing and the options weighed are in the design notes (Dead time toward 30 ns).
      - Row sum_level_with_current (sum's level while integrating at 20 nA less its level at 2 uA, at most 2 mV) at the three corners at -40 and 125 C. Rows dead_time, dead_time_stretch, dead_time_supply and dead_time_supply_stretch. t_d's change from -40 to 125 C in the README.
    * - 34
-     - ROW34
+     - comparator_delay_change timed both ramps from comp_ref, so a static offset read as about 9 ns per mV, and random offset over 10 samples moved it from -80 to +27 ns. An offset and any delay in 1/slope are gain, which the fit removes. The slow ramp stopped 3 mV past comp_ref, so a part with more offset never tripped, and the 1.5% trim of xm10 was tuned to the figure from comp_ref at tt. 20 nA ramps at 0.01 V/us, which the bench did not run.
      - medium
-     - FIX34
-     - TEST34
+     - Every delay is timed from the threshold found on a 0.01 V/us triangle, a 0.01 V/us ramp is added, and every ramp runs at least 20 mV past comp_ref. What a + b/slope leaves, weighed against each ramp's half period as the converter's fit weighs each reading, is held to the residual budget's 0.25%. The trim is gone, since over the same 10 samples at tt and 125 C it moved the offset by 0.26 mV against 4.7 mV sigma and the leftover by at most 0.004 ns.
+     - Rows comparator_delay_change and comparator_delay_leftover at the three corners at -40 and 125 C, and comparator_delay_leftover_mismatch over 10 samples at tt and 125 C.
    * - 35
      - Each process corner runs one supply, so ff never ran at -40 C and 1.98 V, where the one-shot reads 15.07 ns against its 15 ns floor and the retime gap shrinks toward the 5 ns runt limit. reset_settling ran only at 125 C, the residual never at ss with 1.98 V or ff with 1.62 V, and drift printed no t_d.
      - low
