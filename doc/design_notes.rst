@@ -1669,6 +1669,104 @@ The failures met on the way were these.
 - The first copy drew from fold2, the output side's fold node. The output cascode then carried more current, out sank rather than sourced it, and sum fell to 11.1 mV below int_ref at tt, 125 C and 2 uA, against 6.0 mV without the copy. The copy draws from fold1, where the self-biased mirror passes it to both sinks.
 - The model bench's OTA deck gave the OTA's input step for 2 uA of output with the copy at 2 uA in both of its sweeps, so it measured the pair's Gm alone and the model's OTA share stayed at 5.7 ns, with model_agreement at 1.10% at tt. The deck now takes the zero-output input with the copy off and the 2 uA input with the copy at 2 uA, and the share reads -0.45 ns at tt. The model then agrees within 0.063% there.
 
+Comparator delays from the threshold
+------------------------------------
+
+comparator_delay_change timed both of its ramps from comp_ref, so a static offset read as about 9 ns of delay change per mV. An offset, and any delay that goes as 1/slope, is gain to the converter, which the fit removes, and only what a + b/slope leaves bends the transfer. The comparator bench now times every delay from the rising threshold found on its 0.01 V/us triangle, adds a 0.01 V/us ramp from 0.87 V (the 20 nA slope), and runs every ramp to 0.92 or 0.93 V, at least 20 mV past comp_ref. The threshold and the crossings are read on the source side of the bench's 1 kOhm, since the comparator kicks the ramp node back by about 30 uV at its trip, 2.85 ns on a 0.01 V/us ramp. The 0.01 V/us ramp's own delay reads zero, because the threshold found at that slope holds it, and what that takes out of the other delays goes as 1/slope. The model bench takes the delays as printed, so the offset counts once, in the model's swing.
+
+The leftover is fitted by least squares with each delay weighed against its ramp's half period (0.5 V over the slope), as the converter's fit weighs each reading, and row comparator_delay_leftover holds it, as a share of that half period, to the 0.25% that the residual's budget gives to delay change with slope. ``signoff sim signoff/converter.toml timing_comparator --corner C`` on commit dde5f4d gave these figures on the extracted comparator. The unweighted leftover is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Delay at 1 V/us
+     - Delay at 0.1 V/us
+     - Change
+     - Leftover, share of the half period
+     - Leftover, unweighted
+   * - tt, -40 C
+     - 5.50 ns
+     - 7.02 ns
+     - 1.52 ns
+     - 0.022%
+     - 1.10 ns
+   * - tt, 125 C
+     - 6.90 ns
+     - 8.57 ns
+     - 1.67 ns
+     - 0.025%
+     - 1.25 ns
+   * - ss_cold, -40 C
+     - 5.84 ns
+     - 8.98 ns
+     - 3.14 ns
+     - 0.040%
+     - 2.00 ns
+   * - ss_cold, 125 C
+     - 6.82 ns
+     - 8.52 ns
+     - 1.70 ns
+     - 0.025%
+     - 1.27 ns
+   * - ff_hot, -40 C
+     - 5.62 ns
+     - 7.00 ns
+     - 1.38 ns
+     - 0.021%
+     - 1.03 ns
+   * - ff_hot, 125 C
+     - 7.03 ns
+     - 8.99 ns
+     - 1.95 ns
+     - 0.028%
+     - 1.41 ns
+
+Over 10 mismatch samples at tt and 125 C the weighted leftover read 0.023 to 0.026% in the same runs. The comparator is slower near balance, so the delay at 0.1 V/us is 1.4 to 3.1 ns longer than at 1 V/us even from its own threshold.
+
+The 1.5% trim of xm10 is gone. Over the same 10 samples at tt and 125 C (``signoff sim signoff/converter.toml timing_comparator --corner tt --samples 10 --at temp=125``, with the trim on the tree of commit a7d9a19 and without it on fcd75f3), the trim moved every sample's offset by 0.24 to 0.27 mV against a spread of -9.0 to +5.9 mV, and the unweighted leftover by at most 0.004 ns. The figure timed from comp_ref swung from 0.3 to 80 ns over those samples from their offsets alone. The comparator's own row comparator_delay, now from the threshold, reads 6.15, 5.84 and 6.90 ns at tt, ss_cold and ff_hot (fcd75f3) against 7 ns.
+
+The failure met on the way was this.
+
+- The row first held the unweighted leftover to 1.3 ns, 0.25% of the 530 ns half period at 2 uA, and missed it at 2.00 ns at ss_cold and -40 C, 1.42 ns at ff_hot and 125 C and in 2 of 10 samples (1.31 and 1.32 ns) on commit fcd75f3. An unweighted fit spreads the leftover evenly in nanoseconds, and the limit charged the 0.1 and 0.01 V/us ramps with the half period of 2 uA, where theirs are 10 and 100 times longer. The row now holds the leftover as the converter's fit sees it, in % of reading, with the same 0.25% budget. The schematic comparator gave 1.06 ns unweighted at ss_cold and -40 C, so the drawn wiring on near and far about doubles it. On the schematic, cross-coupled loads at 0.85 of the diodes' width gave 0.89 ns there (a scratch run outside the project's benches), which is the lever if the leftover must shrink.
+
+Crossings of process, supply and temperature
+--------------------------------------------
+
+Each process corner runs one supply and temperature, so ff never ran cold at 1.98 V and ss never at 1.98 V. Project rows now run the one-shot's width, both runt rows and reset settling at ff, -40 C and 1.98 V, and the residual at ss with 1.98 V and at ff with 1.62 V, each at -40 and 85 C. drift prints t_d at its reference and at each of its points, and rows dead_time_supply and dead_time_supply_stretch hold it there. The first runs, with ``signoff sim signoff/converter.toml BENCH --corner C --at ...`` on commit 5e9604f before the OTA's copy, gave these figures. The CI run in the README gives every row on the final tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and point
+     - Figure
+     - Before, at the corner's own point
+   * - timing_oneshot, ff, -40 C, 1.98 V
+     - 15.074 ns
+     - 15.594 ns at ff, 85 C
+   * - front_reset, ff, -40 C, 1.98 V
+     - -0.41 mV at the end of a 15.27 ns pulse
+     - 0.187 mV at ff, 125 C
+   * - testmode, ff, -40 C, 1.98 V
+     - 6.661 ns
+     - 7.667 ns at ff, 85 C
+   * - retime, ff, -40 C, 1.98 V, tm rising first
+     - 6.661 ns
+     - 7.667 ns at ff, 85 C
+   * - transfer, ss, 1.98 V, -40 and 85 C
+     - 0.073 and 0.084%
+     -
+   * - transfer, ff, 1.62 V, -40 and 85 C
+     - 0.087 and 0.088%
+     -
+
+The one-shot at ff, -40 C and 1.98 V is 0.5% over its 15 ns floor, the tightest figure of these rows. The new rows cost about 17.5 CPU-minutes in CI, most of it the test-mode and retime decks.
+
+Model between its points
+------------------------
+
+The model took the mirror's excess at 5, 20 and 200 nA and 2 uA and joined the points by straight lines in log current. At ff and 125 C the excess is 773.5 pA at 5 nA and 152.8 pA at 20 nA, of which 127.6 pA is the open switch's draw, so the line gave 463 pA at 10 nA where the mirror's part, a power of -2.34 between the points, gives about 255 pA. The model now takes the switch's draw, referred to the input, as a parameter of its own (switch_draw) and holds it at every current. The mirror's part follows a power law between neighbouring points where both have the same sign and a straight line in log current where the sign changes, and is held at its end values outside 5 nA to 2 uA. The model bench runs the transistors at 10 and 60 nA as well, and rows model_agreement_hot_10n and model_agreement_hot_60n hold the model to them at 125 C at every corner. At ff_hot and 125 C the model read +1.938% at 10 nA with the old interpolation (commit 02272e7) and -0.087% with the new one (commit 5ca7e8d). At 60 nA, where the mirror's part changes sign between 20 and 200 nA, it read 0.261% with either. The two extra points add about 16 s of CPU to each model bench run.
+
 Commits named in these notes
 ----------------------------
 
