@@ -93,12 +93,16 @@ def test_drift_fails_on_differing_mismatch_probes():
         drift.same_mismatch(-0.551743, 0.212)
 
 
-def test_drift_bench_fails_when_its_runs_differ(tmp_path, monkeypatch, capsys):
+def drift_environment(tmp_path, monkeypatch, temp, vdd):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=1.8\n")
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "cells.spice",
-                        "SIGNOFF_TEMP": "125", "SIGNOFF_VDD": "1.62"}.items():
+                        "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": vdd}.items():
         monkeypatch.setenv(name, str(value))
+
+
+def test_drift_bench_fails_when_its_runs_differ(tmp_path, monkeypatch, capsys):
+    drift_environment(tmp_path, monkeypatch, "125", "1.62")
     line = two_point([2e-6, 200e-9], [0.5e-6 + 35e-9, 5e-6 + 35e-9])
     probes = iter([-0.551743, -0.60012])
     monkeypatch.setattr(drift, "run", lambda folder, text, vdd: (line, next(probes)))
@@ -107,11 +111,7 @@ def test_drift_bench_fails_when_its_runs_differ(tmp_path, monkeypatch, capsys):
 
 
 def test_drift_bench_prints_dead_time_at_the_point(tmp_path, monkeypatch, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.8\n")
-    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "cells.spice",
-                        "SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.98"}.items():
-        monkeypatch.setenv(name, str(value))
+    drift_environment(tmp_path, monkeypatch, "-40", "1.98")
     reference = two_point([2e-6, 200e-9], [0.5e-6 + 35e-9, 5e-6 + 35e-9])
     point = two_point([2e-6, 200e-9], [0.505e-6 + 31e-9, 5.05e-6 + 31e-9])
     lines = iter([(reference, -0.551743), (point, -0.551743)])
