@@ -12,7 +12,9 @@ The replica current enters iin and is copied at 1:1 into the summing node sum of
 
    f = \frac{I}{2\,(C\,\Delta V + I\,t_d)}
 
-C dV is 1 pC at the nominal capacitor, which gives a nominal gain of 500 kHz/uA, and t_d is the dead time of the comparator, one-shot, reset and logic, about 30 ns. The transfer bends by I t_d / (C dV), 6% at 2 uA. The bend is systematic and is removed by the two-parameter line that the fuel gauge applies, and what remains is the residual below.
+C dV is 1 pC at the nominal capacitor, which gives a nominal gain of 500 kHz/uA, and t_d is the dead time of the comparator, one-shot, reset and logic, about 24 ns. The transfer bends by I t_d / (C dV), 5% at 2 uA. The bend is systematic and is removed by the two-parameter line that the fuel gauge applies, and what remains is the residual below.
+
+The OTA sources the ramp's current in integration and in reset alike. A copy of the input current, taken from the mirror's input, feeds its output through its first fold node, so the OTA's input pair need not steer that current and sum sits at the same level at every input current. Without the copy, sum would sit I/Gm below int_ref and each ramp would take about C/Gm (6 ns) longer at 2 uA.
 
 The input mirror is swapped. Its two ratio-setting devices change places between the input and output sides at every reset pulse, while the reset switch holds sum. One fout period therefore holds one ramp with each device on the output side, and the period averages their mismatch. The gauge must read whole fout periods, which the counter does.
 
@@ -313,7 +315,7 @@ The gain against the nominal 500 kHz/uA over the 30 mismatch samples of the gain
 Model
 -----
 
-model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio, given at 5, 20 and 200 nA and 2 uA, and t_d(I) holds the comparator's delay, timed from its own threshold, as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 20 nA and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.13% from them.
+model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio. It is the open switch's draw, the same at every current, and the mirror's part, given at 5, 20 and 200 nA and 2 uA and joined by a power law between neighbouring points of the same sign (a straight line in log current where the sign changes). t_d(I) holds the comparator's delay, timed from its own threshold, as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 60, 20, 10 and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.13% from them.
 
 .. list-table:: Model parameters and agreement, the model bench in the clean-clone CI run of commit b8f12aa
    :header-rows: 1

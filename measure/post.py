@@ -133,7 +133,7 @@ def retime(folder, count=21):
 
 
 def testmode(folder):
-    """Width error against the switch gate, the test-mode period, and the shortest fout pulse when tm moves."""
+    """Width error against the switch gate and the test-mode period against the normal one."""
     level = threshold()
     folder = Path(folder)
     wave = load(folder / "testmode.dat")
@@ -156,15 +156,20 @@ def testmode(folder):
     figures["test_period_us"] = test_period * 1e6
     figures["normal_period_us"] = normal_period * 1e6
     figures["test_period_ratio"] = test_period / normal_period
+    return figures
 
+
+def mode_change(folder):
+    """The shortest fout pulse, high or low, over the runs in which tm moves."""
+    level = threshold()
+    folder = Path(folder)
     shortest = []
     for path in sorted(folder.glob("phase_*.dat")):
         phase = load(path)
         shortest += every_width(phase.time, phase["v(fout)"], level)
     if not shortest:
         raise MeasureError("no phase table holds a whole fout pulse")
-    figures["min_pulse_ns"] = min(shortest) * 1e9
-    return figures
+    return {"min_pulse_ns": min(shortest) * 1e9}
 
 
 def comparator(folder):
@@ -194,6 +199,7 @@ BENCHES = {
     "supply": supply,
     "startup": startup,
     "testmode": testmode,
+    "mode_change": mode_change,
     "retime": retime,
     "timing_chain": lambda folder: chain.figures(folder, threshold()),
     "comparator": comparator,

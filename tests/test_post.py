@@ -128,12 +128,21 @@ def write_testmode(folder, test_period=1e-6, normal_period=0.5e-6):
     write_table(folder / "phase_0.dat", {"time": phase_times, "v(fout)": phase_levels})
 
 
-def test_testmode_width_error_and_shortest_pulse(tmp_path):
+def test_testmode_width_error(tmp_path):
     write_testmode(tmp_path)
     figures = post.testmode(tmp_path)
     assert figures["width_error_ns"] == pytest.approx(3.0, abs=0.01)
-    assert figures["min_pulse_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["test_period_ratio"] == pytest.approx(2, rel=1e-4)
+
+
+def test_mode_change_shortest_pulse(tmp_path):
+    write_testmode(tmp_path)
+    assert post.mode_change(tmp_path) == {"min_pulse_ns": pytest.approx(3.0, abs=0.01)}
+
+
+def test_mode_change_without_a_phase_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="phase"):
+        post.mode_change(tmp_path)
 
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])
