@@ -113,61 +113,67 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - Netlist
    * - gain, fitted
      - tt, ss_cold, ff_hot, at -40 C and 85 C
-     - 500.7 and 501.2, 444.7 and 445.6, 567.5 and 567.3
+     - 500.4 and 500.9, 444.4 and 445.3, 567.2 and 566.9
      -
      - kHz/uA
      - extracted core
    * - dead time t_d, fitted
      - tt, ss_cold, ff_hot, at -40 C and 85 C
-     - 29.6 and 31.9, 32.1 and 34.1, 27.6 and 30.1
+     - 24.2 and 25.3, 26.1 and 26.8, 22.5 and 24.2
      -
      - ns
      - extracted core
    * - dead time t_d at 2 uA
-     - three corners at -40 C and 125 C
-     - 34.3
-     - 60
+     - three corners at -40 C and 125 C, and at 1.62 and 1.98 V
+     - 26.7
+     - 60, stretch 30
      - ns
      - extracted core
    * - dead time under mismatch
      - tt, 125 C, 10 samples
-     - 33.6
+     - 27.2
      - 60
      - ns
      - extracted core
    * - residual of reading after the fit
      - 20 nA to 2 uA, three corners at -40 C and 85 C
-     - 0.097
+     - 0.100
+     - 1
+     - %
+     - extracted core
+   * - residual of reading after the fit, other supply
+     - 20 nA to 2 uA, ss at 1.98 V and ff at 1.62 V, -40 C and 85 C
+     - 0.093
      - 1
      - %
      - extracted core
    * - residual under mismatch
      - tt, 10 samples
-     - 0.086
+     - 0.091
      - 1
      - %
      - extracted core
    * - gain against 500 kHz/uA, before correction
      - tt, 30 samples
-     - 2.56
+     - 2.33
      - 8
      - %
      - extracted core
    * - gain drift from 27 C and 1.8 V
      - three corners, -40 and 125 C, 1.62 and 1.98 V
-     - 0.39
+     - 0.40
      - 1.5
      - %
      - extracted core
    * - gain drift under mismatch
      - tt, -40 and 125 C, 1.62 V, 10 samples
-     - 0.27
+     - 0.31
      - 1.5
      - %
      - extracted core
    * - 20 nA against the line fitted at 125 C
      - three corners at 125 C
-     - 0.83
+     - 0.84
      - 5
      - %
      - extracted core
@@ -177,15 +183,21 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - 5
      - %
      - extracted core
+   * - sum's level at 20 nA less its level at 2 uA, while integrating
+     - three corners at -40 C and 125 C
+     - -0.10 to 0.49
+     - -2 to 2
+     - mV
+     - extracted core
    * - frequency against I/(2 C dV) from power-on
      - 200 nA, tt
-     - 0.42
+     - 0.36
      - 3
      - %
      - extracted core
    * - frequency against I/(2 C dV) from power-on
      - 200 nA, three corners, capacitor spread included
-     - 12.6
+     - 12.7
      - 15
      - %
      - extracted core
@@ -197,13 +209,13 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - extracted core
    * - OTA phase margin in reset
      - three corners, -40 C and 125 C
-     - 65.7
+     - 65.8
      - 60 min
      - deg
      - extracted core
    * - integration loop phase margin
      - 20 nA and 2 uA, three corners, -40 C and 125 C
-     - 66.0
+     - 66.1
      - 60 min
      - deg
      - extracted core
@@ -214,55 +226,67 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - ns
      - extracted core
    * - shortest fout pulse while tm moves
-     - three corners, around the fall of pulse and within 2 ns of the retiming clock's fall
-     - 7.7
+     - three corners and ff at -40 C and 1.98 V, around the fall of pulse and within 2 ns of the retiming clock's fall
+     - 6.7
      - 5 min
      - ns
      - extracted core
    * - supply current
      - 2 uA, tt
-     - 114.0
+     - 114.1
      - 160
      - uA
      - extracted core
+   * - comparator delay left by a + b/slope, share of the ramp's half period
+     - 0.01, 0.1 and 1 V/us, three corners at -40 C and 125 C
+     - 0.040
+     - 0.25
+     - %
+     - extracted comparator
    * - model frequency against the transistors
      - worse of 200 nA and 2 uA, three corners
-     - 0.202
+     - 0.208
      - 2
      - %
      - model against extracted core
    * - model at 5 nA against its line
      - three corners at 85 C
-     - 0.301
+     - 0.293
      - 5
      - %
      - model
    * - model frequency against the transistors at 20 nA
      - three corners at 125 C
-     - 0.192
+     - 0.207
+     - 2
+     - %
+     - model against extracted core
+   * - model frequency against the transistors at 10 and 60 nA
+     - three corners at 125 C
+     - 1.02 and 0.279
      - 2
      - %
      - model against extracted core
    * - transistors at 5 nA against their line through 200 nA and 2 uA
      - three corners at 85 C
-     - 0.354
+     - 0.365
      - 5
      - %
      - extracted core
    * - model frequency against the transistors at 5 nA
      - three corners at 85 C
-     - 0.091
+     - 0.102
      - 2
      - %
      - model against extracted core
    * - test-mode reset period with itest at 1 uA over the normal one with iin at 2 uA
      - three corners
-     - 1.938 to 1.949
+     - 1.951 to 1.959
      - 1.8 to 2
      -
      - extracted core
 
-The dead time meets the specification's 60 ns but not its stretch goal of 30 ns at every corner. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``, as ``make records-temperature`` runs it, on commit b8f12aa.
+The dead time meets the specification's 60 ns and its stretch goal of 30 ns at every corner, temperature and supply. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``, as ``make records-temperature`` runs it, on commit bf7e6cd. The OTA's copy of the input current halved its change from -40 to 125 C, since the OTA's transconductance, which falls when hot, no longer enters it.
 
 .. list-table:: Dead time t_d at 2 uA against temperature, ns
    :header-rows: 1
@@ -273,25 +297,25 @@ The dead time meets the specification's 60 ns but not its stretch goal of 30 ns 
      - ss_cold
      - ff_hot
    * - -40 C
-     - 29.1
-     - 31.4
-     - 27.1
+     - 23.6
+     - 25.3
+     - 22.0
    * - 27 C
-     - 30.4
-     - 32.6
-     - 28.5
+     - 24.1
+     - 25.8
+     - 22.9
    * - 85 C
-     - 31.3
-     - 33.5
-     - 29.6
+     - 24.7
+     - 26.2
+     - 23.6
    * - 125 C
-     - 32.2
-     - 34.3
-     - 30.5
+     - 25.3
+     - 26.7
+     - 24.3
    * - change from -40 to 125 C
-     - 3.1
-     - 3.0
-     - 3.5
+     - 1.7
+     - 1.4
+     - 2.3
 
 Curves
 ------
@@ -315,42 +339,50 @@ The gain against the nominal 500 kHz/uA over the 30 mismatch samples of the gain
 Model
 -----
 
-model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio. It is the open switch's draw, the same at every current, and the mirror's part, given at 5, 20 and 200 nA and 2 uA and joined by a power law between neighbouring points of the same sign (a straight line in log current where the sign changes). t_d(I) holds the comparator's delay, timed from its own threshold, as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and transconductance, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 60, 20, 10 and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.13% from them.
+model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio. It is the open switch's draw, the same at every current, and the mirror's part, given at 5, 20 and 200 nA and 2 uA and joined by a power law between neighbouring points of the same sign (a straight line in log current where the sign changes). t_d(I) holds the comparator's delay, timed from its own threshold, as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and the input step that 2 uA of output takes with the input's copy at 2 uA, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 60, 20, 10 and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.04% from them.
 
-.. list-table:: Model parameters and agreement, the model bench in the clean-clone CI run of commit b8f12aa
+.. list-table:: Model parameters and agreement, the model bench in the clean-clone CI run of commit 7dfdae7
    :header-rows: 1
-   :widths: 14 12 12 14 16 16 16
+   :widths: 10 10 10 12 12 12 12 11 11
 
    * - Corner
      - cdv (fC)
      - td + delay_fast (ns)
      - leakage, excess at 20 nA, at 125 C (pA)
      - frequency against the transistors, 200 nA and 2 uA (%)
-     - frequency against the transistors at 20 nA and 125 C (%)
-     - frequency against the transistors at 5 nA and 85 C (%)
+     - at 20 nA and 125 C (%)
+     - at 5 nA and 85 C (%)
+     - at 10 nA and 125 C (%)
+     - at 60 nA and 125 C (%)
    * - tt
-     - 999.2
-     - 29.34
+     - 999.7
+     - 23.17
      - 136.1
-     - 0.072
-     - 0.143
-     - 0.016
+     - 0.058
+     - 0.154
+     - 0.020
+     - 0.056
+     - 0.190
    * - ss_cold
-     - 1124.4
-     - 30.24
+     - 1125.0
+     - 24.15
      - 127.8
-     - 0.202
-     - 0.184
-     - 0.091
+     - 0.208
+     - 0.191
+     - 0.102
+     - 1.019
+     - 0.224
    * - ff_hot
-     - 882.3
-     - 28.78
+     - 882.8
+     - 22.86
      - 152.8
-     - 0.120
-     - 0.192
-     - 0.030
+     - 0.119
+     - 0.207
+     - 0.022
+     - 0.074
+     - 0.279
 
-At 5 nA and 85 C the transistors lie 0.308, 0.295 and 0.354% from their line through 200 nA and 2 uA at tt, ss_cold and ff_hot (row low_end_transistors, stretch, at most 5%), and the model 0.270, 0.260 and 0.301% from its own (low_end_model), in the same run. The design notes give every parameter at 27, 85 and 125 C, from an earlier run.
+At 5 nA and 85 C the transistors lie 0.317, 0.296 and 0.365% from their line through 200 nA and 2 uA at tt, ss_cold and ff_hot (row low_end_transistors, stretch, at most 5%), and the model 0.264, 0.257 and 0.293% from its own (low_end_model), in the same run. At 10 nA and ss_cold the mirror's part of the excess changes sign between 5 and 20 nA, so the model joins those points by a straight line in log current and reads 1.02% from the transistors there. The design notes give every parameter at 27, 85 and 125 C, from an earlier run.
 
 The model's transfer from 5 nA to 2 uA at each corner, against the line fitted to it from 20 nA up (dashed line), from ``make model-records``:
 
@@ -380,7 +412,7 @@ The edges of a window in which fout stops are counted in the fout domain and go 
    * - -40 C
      - 2.5 Hz
      - 2.0 Hz
-     - 3.2 Hz
+     - 3.1 Hz
    * - 27 C
      - 4.2 Hz
      - 3.2 Hz
@@ -394,7 +426,7 @@ The edges of a window in which fout stops are counted in the fout domain and go 
      - 1389 Hz
      - 2146 Hz
 
-At 125 C the idle converter sends 6 to 9 counts a window, which reads as 2.8 to 4.3 nA of input. At 85 C it sends one count in two to three windows, and at 27 C and below one count in 40 or more windows, so the gauge sees a stopped fout there. The rates come from ``make records-temperature`` (``signoff sim signoff/converter.toml idle --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit b0a8a79, before the comparator took its present sizes. Rates under 10 Hz rest on a ramp change of under 0.2 mV in the bench's 40 us and are good to about a factor of two.
+At 125 C the idle converter sends 6 to 9 counts a window, which reads as 2.8 to 4.3 nA of input. At 85 C it sends one count in two to three windows, and at 27 C and below one count in 40 or more windows, so the gauge sees a stopped fout there. The rates come from ``make records-temperature`` (``signoff sim signoff/converter.toml idle --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``) on commit bf7e6cd. Rates under 10 Hz rest on a ramp change of under 0.2 mV in the bench's 40 us and are good to about a factor of two.
 
 .. list-table:: Counter ports
    :header-rows: 1
@@ -443,7 +475,7 @@ A code reaches sdo a few fout periods after its window end, up to 300 us at 20 n
 
 The counter is checked by a self-checking testbench that runs the converter's Verilog-A model in ngspice and replays its fout and por, at each crossing of mid supply, into the counter in Icarus. Its eleven cases cover steady inputs of 20 nA, 200 nA and 2 uA, an overload at 5 uA past saturation, a load that goes idle inside a window and returns two or three windows later at four currents, frames that queue back to back, and por in the middle of a window. Every frame is compared with the fout edges that the model sent over that frame's window. A reset test in Icarus holds fout low through por and counts the outputs still unknown after it.
 
-At a steady input the bench's codes after the first differ by at most two from window to window (41 41 at 20 nA, 407 407 at 200 nA and 3875 3874 at 2 uA, in ``signoff sim signoff/converter.toml counter --corner tt`` on commit b8f12aa), which is the quantisation of a window against fout's phase. The first code is up to three edges longer, since it runs from the release of por. The model runs there on its card at tt with a 100 ns step, where its fout at 2 uA lies within 0.13% of the model bench's. The check compares each code with the model's own edges, and these codes are not a measure of the converter's gain.
+At a steady input the bench's codes after the first differ by at most two from window to window (41 41 at 20 nA, 409 409 at 200 nA and 3912 3908 at 2 uA, in ``signoff sim signoff/converter.toml counter --corner tt`` on commit bf7e6cd), which is the quantisation of a window against fout's phase. The first code is up to three edges longer, since it runs from the release of por. The model runs there on its card at tt with a 100 ns step, where its fout at 2 uA lies within 0.04% of the model bench's. The check compares each code with the model's own edges, and these codes are not a measure of the converter's gain.
 
 The counter is placed and routed by the stock OpenROAD flow on sky130hd and timed at the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each delay derated by 5% either way. clk is constrained at 1000 ns and fout at 100 ns, and the two domains meet only in the synchronisers and the held code.
 
@@ -509,27 +541,27 @@ The figures below are an estimate from .noise, since ngspice has no periodic noi
    * - 20 nA
      - 140 fA/rtHz
      - 8.2 fA/rtHz
-     - 0.0049
-     - 0.0099
+     - 0.0050
+     - 0.0112
    * - 200 nA
      - 434 fA/rtHz
      - 8.3 fA/rtHz
      - 0.035
-     - 0.035
+     - 0.037
    * - 2 uA
      - 1608 fA/rtHz
-     - 10.3 fA/rtHz
+     - 10.1 fA/rtHz
      - 0.32
      - 0.32
 
-At ss_cold and ff_hot the spread of all sources is 0.0098 and 0.0101 counts at 20 nA, 0.038 and 0.033 at 200 nA, and 0.34 and 0.31 at 2 uA. The OTA's share, 0.008 counts at 20 nA, is its voltage noise on ramp at the window's ends, and grows with the analysis's upper frequency. The figures come from ``make records-temperature`` (``signoff sim signoff/converter.toml noise --corner tt,ss_cold,ff_hot``) on commit b0a8a79, before the comparator took its present sizes.
+At ss_cold and ff_hot the spread of all sources is 0.0114 and 0.0114 counts at 20 nA, 0.039 and 0.035 at 200 nA, and 0.34 and 0.31 at 2 uA. The OTA's share, 0.010 counts at 20 nA, is its voltage noise on ramp at the window's ends, and grows with the analysis's upper frequency. The OTA's figures hold the copy of the input current, whose noise reaches the ramp only through the OTA's loop. The figures come from ``make records-temperature`` (``signoff sim signoff/converter.toml noise --corner tt,ss_cold,ff_hot``) on commit bf7e6cd.
 
 Layout
 ------
 
 The six blocks of the analog core are drawn in Magic by layout/core.tcl. The matched rows are common-centroid, and each has a tied-off dummy finger at either end. The OTA's input pair, the OTA's sink mirror and the comparator's pair each sit in one guard ring. In the reset switch sum's tracks run between int_ref and vss. The capacitor's bottom plate is on ramp, and sum is kept short. Each block passes DRC in Magic and KLayout, matches its schematic in Netgen and passes Magic's antenna check.
 
-The pictures are drawn by ``make pictures`` from layout/core.tcl at commit b8f12aa.
+The OTA's copy of the input current is one device of two fingers at the end of its nfet row, without dummies, since its error only scales what is left of I/Gm. The pictures are drawn by ``make pictures`` from layout/core.tcl at commit 7daa377.
 
 .. image:: figures/core.png
 
@@ -547,7 +579,7 @@ The pictures are drawn by ``make pictures`` from layout/core.tcl at commit b8f12
      - um
    * - integrator_ota
      - 112.4
-     - 72.1
+     - 72.7
      - um
    * - integrator_cap
      - 17.2
@@ -575,13 +607,15 @@ Sources
 
    * - Content
      - Run
-   * - electrical characteristics, curves of the transistors, counter and flow results
-     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit b8f12aa, which ended in SIGNOFF PASS.
+   * - electrical characteristics, curves of the transistors, the model's parameters, counter and flow results
+     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit 7dfdae7, which ended in SIGNOFF PASS.
+   * - dead time against temperature, zero-input rate and noise
+     - ``make records-temperature`` on commit bf7e6cd
    * - the model's transfer from 5 nA to 2 uA and the load step
-     - ``make model-records`` on commit b8f12aa
+     - ``make model-records`` on commit bf7e6cd
    * - the counter bench's codes
-     - ``signoff sim signoff/converter.toml counter --corner tt`` on commit b8f12aa
+     - ``signoff sim signoff/converter.toml counter --corner tt`` on commit bf7e6cd
    * - block sizes and layout pictures
-     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit b8f12aa
+     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit 7daa377
 
-The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run above.
+The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run above. Commits bf7e6cd and 7daa377 hold the same circuits, layout and model as 7dfdae7, whose benches differ from theirs only in the split of the test-mode deck and the comparator bench's step.

@@ -1451,6 +1451,13 @@ The first clean-clone CI run of the review repairs took 59 minutes of wall time 
 
 The clean-clone CI run of commit b0a8a79 took 35 minutes of wall time and 196 minutes of user CPU, so the aim of about 30 minutes is near but not met. The converter's rows took 23 minutes. The longest single runs were the testmode and retime decks, 5 to 7 minutes each, and the ten transfer samples of residual_mismatch at about 80 s each. The planted faults took 10 minutes, most of it the inverted-select fault's testmode runs at three corners, of which signoff started the third only when the first ended. The clean-clone CI run of commit b8f12aa, after the comparator of Dead time toward 30 ns, took 31 minutes of wall time and 169 minutes of user CPU.
 
+The rows added with the OTA's copy, the comparator's threshold timing and the crossings of supply and process took the clean-clone CI run of commit 7daa377 to 38 minutes of wall time and 215 minutes of user CPU (5 of system time). Most of the rise was the test-mode and retime decks at ff, -40 C and 1.98 V (about 12 CPU-minutes) and the comparator deck, twice as long with its 0.01 V/us ramp and run at twice the points. Two changes followed, and no sample, point or corner was cut.
+
+- The ten runs of the test-mode bench in which tm moves are a deck of their own, mode_change, with rows test_mode_runt and test_mode_runt_fast_cold. The testmode deck keeps the two runs with tm held, which give the width and the period ratio. The inverted-select fault, which reruns test_mode_input at three corners, fell from about 15 to 2 CPU-minutes, and the faults from 609 s to 154 s of wall time.
+- The comparator deck runs at a 0.5 ns step rather than 0.1 ns. At ss_cold and -40 C and at ff_hot and 125 C the delays moved by at most 3 ps and the hysteresis by 0.3 uV, and each run took 7 s rather than 29 to 35 s (plain ngspice on the CI run's decks).
+
+The clean-clone CI run of commit 7dfdae7 then took 30 minutes of wall time and 199 minutes of user CPU (5 of system time), with every worst figure of the table within 0.002 of the run of 7daa377.
+
 Dead time toward 30 ns
 ----------------------
 
@@ -1766,6 +1773,8 @@ Model between its points
 ------------------------
 
 The model took the mirror's excess at 5, 20 and 200 nA and 2 uA and joined the points by straight lines in log current. At ff and 125 C the excess is 773.5 pA at 5 nA and 152.8 pA at 20 nA, of which 127.6 pA is the open switch's draw, so the line gave 463 pA at 10 nA where the mirror's part, a power of -2.34 between the points, gives about 255 pA. The model now takes the switch's draw, referred to the input, as a parameter of its own (switch_draw) and holds it at every current. The mirror's part follows a power law between neighbouring points where both have the same sign and a straight line in log current where the sign changes, and is held at its end values outside 5 nA to 2 uA. The model bench runs the transistors at 10 and 60 nA as well, and rows model_agreement_hot_10n and model_agreement_hot_60n hold the model to them at 125 C at every corner. At ff_hot and 125 C the model read +1.938% at 10 nA with the old interpolation (commit 02272e7) and -0.087% with the new one (commit 5ca7e8d). At 60 nA, where the mirror's part changes sign between 20 and 200 nA, it read 0.261% with either. The two extra points add about 16 s of CPU to each model bench run.
+
+In the clean-clone CI run of commit 7daa377 the model read 1.02% at 10 nA at ss_cold and 125 C, against 0.06 and 0.07% at tt and ff_hot. There the mirror's part is +247 pA at 5 nA and -0.85 pA at 20 nA, so the sign changes and the straight line in log current takes over. That gives the mirror's part 123 pA at 10 nA, about 1% of the input, which is the size of the error. The row holds (2%). A fit of the mirror's part as a power law plus a term in I through three points would follow it, and was not tried.
 
 Commits named in these notes
 ----------------------------

@@ -32,48 +32,63 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit b8f12aa, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. The run took 1830 s (31 minutes) of wall time and 169 minutes of user CPU (5 more of system time) on 8 cores, with nothing else running. The converter's rows took 20 minutes and its four planted faults 9 more, most of it the test-mode bench at the three corners under the inverted-select fault. The commits after b8f12aa change only documents, the datasheet's plots, the comparator's picture and an unused import in the counter bench's script.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 7dfdae7, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. `.ci/run` printed 30 minutes of wall time, 199 minutes of user CPU and 5 of system time on 8 cores, with nothing else running. The converter's rows took 25 minutes and its four planted faults under 3 more. The commits after 7dfdae7 change only documents and the datasheet's plots.
 
-The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures that a row names. The stretch row on t_d (30 ns) is missed and gates nothing. t_d moves by 3.14, 2.97 and 3.46 ns from -40 to 125 C at tt, ss_cold and ff_hot. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
+The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures and supplies that a row names.
+
+The OTA now takes a copy of the input current into its first fold node, so sum sits at the same level at every input current and the ramp no longer carries C/Gm of dead time. The stretch row on t_d (30 ns) is met at every corner, temperature and supply, at 26.71 ns at worst against 34.34 ns before. t_d moves by 1.74, 1.40 and 2.28 ns from -40 to 125 C at tt, ss_cold and ff_hot, against 3.14, 2.97 and 3.46 ns before. The gain drift's worst moved from 0.387 to 0.405% (limit 1.5%) and under mismatch from 0.271 to 0.306%, and the residual's worst from 0.097 to 0.100% (limit 1%) and under mismatch from 0.086 to 0.091%. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.096742 | % | ss_cold temp=-40 | 0.079594 | 0.096742 | met on the schematic |
-| total dead time t_d at 2 uA | at most 60 | 34.344 | ns | ss_cold temp=125 | 27.081 | 34.344 | met on the schematic |
-| total dead time t_d at 2 uA, stretch | at most 30 | 34.344 | ns | ss_cold temp=125 | 27.081 | 34.344 | missed on the schematic (stretch) |
-| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 2.5629 | % | tt sample 20 | 0.024073 | 2.5629 | met on the schematic |
-| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.38669 | % | ff_hot temp=125 vdd=1.62 | 0.033569 | 0.38669 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.83331 | % | ff_hot temp=125 | 0.64929 | 0.83331 | met on the schematic |
-| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.30055 | % | ff_hot temp=85 | 0.26027 | 0.30055 | met on the schematic (stretch) |
-| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.65918 | ns | ss_cold | 0.21888 | 0.65918 | met on the schematic |
-| average supply current at 2 uA input | at most 160 | 114.04 | uA | tt | 114.04 | 114.04 | met on the schematic |
-| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.42176 | % | tt | 0.42176 | 0.42176 | met on the schematic |
-| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.648 | % | ff_hot | 0.42176 | 12.648 | met on the schematic |
-| integrator OTA as a unity-gain buffer during reset, with its real loads, -40 to 125 C | at least 60 | 65.733 | deg | ff_hot temp=-40 | 65.733 | 70.763 | met on the schematic |
-| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5797 | us | ss_cold | 4.3994 | 5.5797 | met on the schematic |
-| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.2016 | % | ss_cold | 0.07158 | 0.2016 | met on the schematic |
+| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.10029 | % | ss_cold temp=-40 | 0.084348 | 0.10029 | met on the schematic |
+| total dead time t_d at 2 uA | at most 60 | 26.708 | ns | ss_cold temp=125 | 21.992 | 26.708 | met on the schematic |
+| total dead time t_d at 2 uA, stretch | at most 30 | 26.708 | ns | ss_cold temp=125 | 21.992 | 26.708 | met on the schematic (stretch) |
+| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 2.3253 | % | tt sample 13 | 0.15702 | 2.3253 | met on the schematic |
+| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.40492 | % | ff_hot temp=125 vdd=1.62 | 0.044569 | 0.40492 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.84283 | % | ff_hot temp=125 | 0.65574 | 0.84283 | met on the schematic |
+| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.29265 | % | ff_hot temp=85 | 0.25696 | 0.29265 | met on the schematic (stretch) |
+| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.65901 | ns | ss_cold | 0.21914 | 0.65901 | met on the schematic |
+| average supply current at 2 uA input | at most 160 | 114.13 | uA | tt | 114.13 | 114.13 | met on the schematic |
+| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.35793 | % | tt | 0.35793 | 0.35793 | met on the schematic |
+| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.723 | % | ff_hot | 0.35793 | 12.723 | met on the schematic |
+| integrator OTA as a unity-gain buffer during reset, with its real loads, -40 to 125 C | at least 60 | 65.777 | deg | ff_hot temp=-40 | 65.777 | 70.073 | met on the schematic |
+| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5659 | us | ss_cold | 4.3918 | 5.5659 | met on the schematic |
+| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.20799 | % | ss_cold | 0.058111 | 0.20799 | met on the schematic |
 | self-checking bench of the counter around the converter model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the counter after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack of the routed counter at the slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
 | shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse | at least 5 | 7.6672 | ns | ff_hot | 7.6672 | 17.784 | met on the schematic |
 | shortest fout pulse, high or low, while tm falls from test mode or rises from normal mode within 2 ns of the retiming clock's fall | at least 5 | 7.6672 | ns | ff_hot tm_first=1 | 7.6672 | 42.391 | met on the schematic |
-| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9488 |  | ss_cold | 1.9385 | 1.9488 | met on the schematic |
-| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.086378 | % | tt sample 4 | 0.065433 | 0.086378 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.7263 | % | tt temp=125 sample 1 | 0.69896 | 0.7263 | met on the schematic |
-| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 33.587 | ns | tt temp=125 sample 7 | 31.292 | 33.587 | met on the schematic |
-| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.27143 | % | tt temp=-40 vdd=1.62 sample 1 | 0.10469 | 0.27143 | met on the schematic |
-| Verilog-A model against the transistors at 20 nA and 125 C | at most 2 | 0.19228 | % | ff_hot temp=125 | 0.14338 | 0.19228 | met on the schematic |
-| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.3543 | % | ff_hot temp=85 | 0.2952 | 0.3543 | met on the schematic (stretch) |
-| model frequency at 2 uA at the counter bench's step and tolerances against the model bench's | at most 1 | 0.1277 | % | tt | 0.1277 | 0.1277 | met |
-| Verilog-A model against the transistors at 5 nA and 85 C | at most 2 | 0.09133 | % | ss_cold temp=85 | 0.016097 | 0.09133 | met on the schematic (stretch) |
-| sum against int_ref at the end of the one-shot's own pulse, drawn OTA, switch, capacitor, comparator and one-shot, 125 C | at least -1, at most 1 | 0.187 | mV | ff_hot temp=125 | -0.0681 | 0.187 | met on the schematic |
-| sum against int_ref at the end of the one-shot's own pulse at fast process, 125 C and 1.62 V | at least -1, at most 1 | 0.0806 | mV | ff_hot temp=125 vdd=1.62 | 0.0806 | 0.0806 | met on the schematic |
-| comparator delay change between ramps of 0.1 and 1 V/us | at most 10 | 7.644 | ns | ss_cold | 0.617 | 7.644 | met |
+| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9588 |  | ss_cold | 1.9508 | 1.9588 | met on the schematic |
+| shortest fout pulse while tm steps around the falling edge of pulse, at fast process, -40 C and 1.98 V | at least 5 | 6.6607 | ns | ff_hot temp=-40 vdd=1.98 | 6.6607 | 6.6607 | met on the schematic |
+| shortest fout pulse while tm steps within 2 ns of the retiming clock's fall, at fast process, -40 C and 1.98 V | at least 5 | 6.6606 | ns | ff_hot temp=-40 tm_first=1 vdd=1.98 | 6.6606 | 21.713 | met on the schematic |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.090772 | % | tt sample 4 | 0.070182 | 0.090772 | met on the schematic |
+| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.73343 | % | tt temp=125 sample 1 | 0.70352 | 0.73343 | met on the schematic |
+| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 27.23 | ns | tt temp=125 sample 1 | 23.976 | 27.23 | met on the schematic |
+| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.30556 | % | tt temp=-40 vdd=1.62 sample 1 | 0.079089 | 0.30556 | met on the schematic |
+| largest comparator delay left by a fit of a + b/slope to ramps of 0.01, 0.1 and 1 V/us, as a share of each ramp's half period, 125 C, under mismatch | at most 0.25 | 0.026431 | % | tt temp=125 sample 7 | 0.023476 | 0.026431 | met |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, slow process at 1.98 V, -40 to 85 C | at most 1 | 0.089697 | % | ss_cold temp=85 vdd=1.98 | 0.076919 | 0.089697 | met on the schematic |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, fast process at 1.62 V, -40 to 85 C | at most 1 | 0.093321 | % | ff_hot temp=85 vdd=1.62 | 0.092872 | 0.093321 | met on the schematic |
+| Verilog-A model against the transistors at 20 nA and 125 C | at most 2 | 0.20657 | % | ff_hot temp=125 | 0.15407 | 0.20657 | met on the schematic |
+| Verilog-A model against the transistors at 10 nA and 125 C, between the mirror's points at 5 and 20 nA | at most 2 | 1.0192 | % | ss_cold temp=125 | 0.055814 | 1.0192 | met on the schematic |
+| Verilog-A model against the transistors at 60 nA and 125 C, between the mirror's points at 20 and 200 nA | at most 2 | 0.27896 | % | ff_hot temp=125 | 0.18967 | 0.27896 | met on the schematic |
+| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.36495 | % | ff_hot temp=85 | 0.29623 | 0.36495 | met on the schematic (stretch) |
+| model frequency at 2 uA at the counter bench's step and tolerances against the model bench's | at most 1 | 0.03698 | % | tt | 0.03698 | 0.03698 | met |
+| Verilog-A model against the transistors at 5 nA and 85 C | at most 2 | 0.10154 | % | ss_cold temp=85 | 0.019759 | 0.10154 | met on the schematic (stretch) |
+| total dead time t_d at 2 uA at the ends of the temperature and supply ranges | at most 60 | 26.708 | ns | ss_cold temp=125 vdd=1.62 | 21.992 | 26.708 | met on the schematic |
+| total dead time t_d at 2 uA at the ends of the temperature and supply ranges, stretch | at most 30 | 26.708 | ns | ss_cold temp=125 vdd=1.62 | 21.992 | 26.708 | met on the schematic (stretch) |
+| sum against int_ref at the end of the one-shot's own pulse, drawn OTA, switch, capacitor, comparator and one-shot, 125 C | at least -1, at most 1 | 0.2791 | mV | ff_hot temp=125 | -0.1145 | 0.2791 | met on the schematic |
+| sum against int_ref at the end of the one-shot's own pulse at fast process, 125 C and 1.62 V | at least -1, at most 1 | 0.146 | mV | ff_hot temp=125 vdd=1.62 | 0.146 | 0.146 | met on the schematic |
+| sum against int_ref at the end of the one-shot's own pulse at fast process, -40 C and 1.98 V | at least -1, at most 1 | -0.347 | mV | ff_hot temp=-40 vdd=1.98 | -0.347 | -0.347 | met on the schematic |
+| sum's level while integrating at 20 nA less its level at 2 uA, 40 ns after the switch opens, with the input's copy feeding the OTA | at least -2, at most 2 | 0.4936 | mV | ff_hot temp=125 | -0.1029 | 0.4936 | met on the schematic |
+| comparator delay change between ramps of 0.1 and 1 V/us, each timed from the threshold on a 0.01 V/us triangle | at most 10 | 3.143 | ns | ss_cold temp=-40 | 1.389 | 3.143 | met |
+| largest comparator delay left by a fit of a + b/slope to ramps of 0.01, 0.1 and 1 V/us, each weighed against and given as a share of its ramp's half period | at most 0.25 | 0.040053 | % | ss_cold temp=-40 | 0.020713 | 0.040053 | met |
 | one-shot width, 15 ns +-25% and at least 10 times the reset switch's R_on C of 1.5 ns | at least 15, at most 18.75 | 15.594 | ns | ff_hot | 15.594 | 17.585 | met |
 | one-shot width at the crossing of slow process, -40 C and 1.98 V | at least 15, at most 18.75 | 16.706 | ns | ss_cold vdd=1.98 | 16.706 | 16.706 | met |
 | one-shot width at the crossing of fast process, 125 C and 1.62 V | at least 15, at most 18.75 | 16.7 | ns | ff_hot temp=125 vdd=1.62 | 16.7 | 16.7 | met |
 | one-shot width at the crossing of slow process, 125 C and 1.62 V | at least 15, at most 18.75 | 18.495 | ns | ss_cold temp=125 vdd=1.62 | 18.495 | 18.495 | met |
+| one-shot width at the crossing of fast process, -40 C and 1.98 V | at least 15, at most 18.75 | 15.074 | ns | ff_hot temp=-40 vdd=1.98 | 15.074 | 15.074 | met |
 | input mirror ratio error over one fout period at 20 nA, output at 0.4 V, mean and 3 sigma over mismatch | at least -0.2, at most 0.2 | 0.15645 | % | tt, 3sigma of 30 samples | -0.044369 | 0.15645 | met |
 | input mirror ratio error over one fout period at 2 uA, output at 0.4 V, mean and 3 sigma over mismatch | at least -0.2, at most 0.2 | -0.15784 | % | tt, 3sigma of 30 samples | -0.15784 | 0.026534 | met |
 | charge into the mirror output at an exchange of the lower devices, 20 nA, output at 0.4 V | at most 1 | 0.69133 | fC | ff_hot temp=125 | 0.0208 | 0.69133 | met |
@@ -82,7 +97,7 @@ The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch
 | lowest input pin voltage of the mirror, 20 nA to 2 uA | at least 0.17 | 0.1709 | V | ff_hot temp=125 | 0.1709 | 0.38116 | met |
 | highest input pin voltage of the mirror, 20 nA to 2 uA | at most 0.55 | 0.54888 | V | ss_cold temp=-40 | 0.41688 | 0.54888 | met |
 | largest drop across a closed exchange switch at 2 uA | at most 0.5 | 0.42016 | mV | ss_cold | 0.40427 | 0.42016 | met |
-| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two, -40 to 125 C | at least 60 | 66.004 | deg | ff_hot temp=-40 | 66.004 | 68.468 | met on the schematic |
+| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two, -40 to 125 C | at least 60 | 66.087 | deg | ff_hot temp=-40 | 66.087 | 68.237 | met on the schematic |
 | pulses from two trips, the first held high 50 ns, past the longest timer setting | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | divider toggles missed on a train of 5 ns clock pulses | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
@@ -93,7 +108,7 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | Command | What it does |
 |---|---|
 | `make transfer` | runs the main job: builds the model and the drawn blocks, then runs the converter's transfer at eight currents at the typical corner at -40 and 85 C, and prints its residual, gain and t_d. It took 101 s on a fresh clone of commit c5f8e64 with an empty HOME (3 CPU-minutes). `SAMPLES=10` adds the residual row's mismatch samples |
-| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list. It took 31 minutes on 8 cores in the run of the Results |
+| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list. `.ci/run` runs it and prints its wall and CPU time. It took 30 minutes on 8 cores in the run of the Results |
 
 `signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last. The converter's configuration also runs the model bench, the counter's bench and reset test, and the counter's flow, each as a command bench.
 
