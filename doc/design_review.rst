@@ -41,7 +41,7 @@ The plan of the converter was reviewed before design work, and the cases below w
      - tm arrives asynchronously, so a tm edge near the falling edge of pulse leaves a runt on fout.
      - medium
      - tm is retimed on the falling edge of pulse by a flip-flop like the divider's, cleared by por.
-     - testmode at every corner, with tm stepped at ten phases. Row test_mode_runt (at least 5 ns).
+     - mode_change at every corner and at ff, -40 C and 1.98 V, with tm stepped at ten phases. Rows test_mode_runt and test_mode_runt_fast_cold (at least 5 ns).
    * - 7
      - The drift budget left out the comparator's delay change between 200 nA and 2 uA and the OTA's finite gain.
      - medium
@@ -120,7 +120,7 @@ The plan of the converter was reviewed before design work, and the cases below w
    * - 22
      - The test-mode runt row stepped tm around the fall of pulse, while the retiming flip-flop samples tm on the fall of the delayed pulse, 12 to 24 ns later.
      - high
-     - The retime deck measures the fall of the mux's delayed clock and steps tm across plus and minus 2 ns of it in 0.2 ns steps, rising and falling, beside the ten earlier steps of testmode. Its post step fails unless the steps reach 1.9 ns on both sides.
+     - The retime deck measures the fall of the mux's delayed clock and steps tm across plus and minus 2 ns of it in 0.2 ns steps, rising and falling, beside the ten earlier steps, now the mode_change deck. Its post step fails unless the steps reach 1.9 ns on both sides.
      - Row test_mode_retime_runt at every corner in both directions, and row test_mode_runt for the ten steps.
    * - 23
      - The test-mode bench fed iin and itest the same 2 uA, so a select of inverted polarity, or with both inputs on, passed.
