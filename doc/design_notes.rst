@@ -1637,7 +1637,7 @@ The copy's size was set on the extracted core of commit 7e3c5f9 with the copy ad
      - 0.07 / 0.19 mV
      - 0.22 / 0.59 mV
 
-A copy of the input alone left 0.85 to 1.6 mV. out sources the current through the output cascode, whose branch then carries it less, so fold2 rises about 11 mV at 2 uA whatever feeds the pair, and the sinks (L = 0.8 um, 0.26 V on their drains) draw about 0.35 uA more, as the level left and Gm give it. Their length sets the pole of the self-biased mirror's gate, so the copy is made larger instead. While integrating, out also charges its own node at the ramp's slope. In front_reset with W = 12.5 um drawn, sum's level while integrating at 2 uA still lay 1.16 mV below its level at 20 nA at tt and 125 C, and 1.40 mV at ff and 125 C, so the copy was drawn at W = 14 um (two fingers of 7 um), 1.3 times the input. sum_level_with_current then read 0.26 and -0.05 mV at tt, 125 and -40 C, and 0.49 and 0.03 mV at ff_hot (``signoff sim signoff/converter.toml front_reset --corner C`` on the tree of commit d04743d). The copy draws 2.6 uA from the supply at 2 uA input. front_ota runs the OTA alone with the copy off.
+A copy of the input alone left 0.85 to 1.6 mV. out sources the current through the output cascode, whose branch then carries it less, so fold2 rises about 11 mV at 2 uA whatever feeds the pair, and the sinks (L = 0.8 um, 0.26 V on their drains) draw about 0.35 uA more, as the level left and Gm give it. Their length sets the pole of the self-biased mirror's gate, so the copy is made larger instead. While integrating, out also charges its own node at the ramp's slope. In front_reset with W = 12.5 um drawn, sum's level while integrating at 2 uA still lay 1.16 mV below its level at 20 nA at tt and 125 C, and 1.40 mV at ff and 125 C, so the copy was drawn at W = 14 um (two fingers of 7 um), 1.3 times the input. sum_level_with_current then read 0.26 and -0.05 mV at tt, 125 and -40 C, and 0.49 and 0.03 mV at ff_hot (``signoff sim signoff/converter.toml front_reset --corner C`` on the tree of commit d04743d). The copy adds no supply current, since the self-biased sinks carry its current less. Row supply_current read 114.13 uA at tt in the clean-clone CI run of commit 7dfdae7, against 114.04 uA in that of b8f12aa. front_ota runs the OTA alone with the copy off.
 
 With the copy, ``signoff sim signoff/converter.toml deadtime --corner C --samples 0`` on commit d04743d gave these dead times. The stretch row (30 ns) is met at every corner and temperature, and t_d's change from -40 to 125 C is half what it was.
 
