@@ -12,76 +12,25 @@ vmid mid 0 {vdd/2}
 set wr_singlescale
 set wr_vecnames
 
-* the third pulse in test mode, tm high throughout
-alterparam tm_first = 1
-reset
-tran 3n 5.7u
-meas tran third when v(xdut.pulse)=v(mid) fall=3
-set third = "$&third"
-
-* tm falls at five phases of the third pulse
-let step = $third - 5n
-set step = "$&step"
-alterparam tm_step = $step
-reset
-tran 3n 5.7u
-wrdata phase_0.dat v(fout)
-let step = $third - 0.2n
-alterparam tm_step = $&step
-reset
-tran 3n 5.7u
-wrdata phase_1.dat v(fout)
-let step = $third + 0.2n
-alterparam tm_step = $&step
-reset
-tran 3n 5.7u
-wrdata phase_2.dat v(fout)
-let step = $third + 3n
-alterparam tm_step = $&step
-reset
-tran 3n 5.7u
-wrdata phase_3.dat v(fout)
-let step = $third - 250n
-alterparam tm_step = $&step
-reset
-tran 3n 5.7u
-wrdata phase_4.dat v(fout)
-
-* the third pulse in normal mode, tm low throughout
-alterparam tm_first = 0
-alterparam tm_step = 1
-reset
-tran 3n 5.7u
-meas tran third when v(xdut.pulse)=v(mid) fall=3
-set third = "$&third"
-
-* tm rises at the same phases of the third pulse
-let step = $third - 5n
-set step = "$&step"
-alterparam tm_step = $step
-reset
-tran 3n 5.7u
-wrdata phase_5.dat v(fout)
-let step = $third - 0.2n
-alterparam tm_step = $&step
-reset
-tran 3n 5.7u
-wrdata phase_6.dat v(fout)
-let step = $third + 0.2n
-alterparam tm_step = $&step
-reset
-tran 3n 5.7u
-wrdata phase_7.dat v(fout)
-let step = $third + 3n
-alterparam tm_step = $&step
-reset
-tran 3n 5.7u
-wrdata phase_8.dat v(fout)
-let step = $third - 250n
-alterparam tm_step = $&step
-reset
-tran 3n 5.7u
-wrdata phase_9.dat v(fout)
-
+* the third pulse with tm held, then tm moved at five phases of it, falling from test mode
+* into phase tables 0 to 4 and rising from normal mode into 5 to 9
+set offsets = ( -5n -0.2n 0.2n 3n -250n )
+foreach first 1 0
+  alterparam tm_first = $first
+  alterparam tm_step = 1
+  reset
+  tran 3n 5.7u
+  meas tran third when v(xdut.pulse)=v(mid) fall=3
+  set third = "$&third"
+  foreach i 1 2 3 4 5
+    let phase = $i - 1 + 5*(1 - $first)
+    set phase = "$&phase"
+    let step = $third + $offsets[$i]
+    alterparam tm_step = $&step
+    reset
+    tran 3n 5.7u
+    wrdata phase_{$phase}.dat v(fout)
+  end
+end
 .endc
 .end
