@@ -32,7 +32,7 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 7dfdae7, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. `.ci/run` printed 30 minutes of wall time, 199 minutes of user CPU and 5 of system time on 8 cores, with nothing else running. The converter's rows took 25 minutes and its four planted faults under 3 more. The commits after 7dfdae7 change only documents and the datasheet's plots.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 7dfdae7, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. `.ci/run` printed 30 minutes of wall time, 199 minutes of user CPU and 5 of system time on 8 cores, with nothing else running. The converter's rows took 25 minutes and its four planted faults under 3 more. The commits after 7dfdae7 change documents, the datasheet's plots and the form of the mode_change deck, now one loop, whose phase tables are byte-identical to before. A `.ci/run` on a clean clone of b0070b5 wrote the same values.csv and ended SIGNOFF PASS in 33 minutes of wall time and 220 minutes of user CPU (6 of system time). Every bench ran about 10% longer there than in the run of 7dfdae7, the unchanged ones too, so the CPU time varies by that much from run to run on this machine.
 
 The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures and supplies that a row names.
 
