@@ -1456,7 +1456,7 @@ The rows added with the OTA's copy, the comparator's threshold timing and the cr
 - The ten runs of the test-mode bench in which tm moves are a deck of their own, mode_change, with rows test_mode_runt and test_mode_runt_fast_cold. The testmode deck keeps the two runs with tm held, which give the width and the period ratio. The inverted-select fault, which reruns test_mode_input at three corners, fell from about 15 to 2 CPU-minutes, and the faults from 609 s to 154 s of wall time.
 - The comparator deck runs at a 0.5 ns step rather than 0.1 ns. At ss_cold and -40 C and at ff_hot and 125 C the delays moved by at most 3 ps and the hysteresis by 0.3 uV, and each run took 7 s rather than 29 to 35 s (plain ngspice on the CI run's decks).
 
-The clean-clone CI run of commit 7dfdae7 then took 30 minutes of wall time and 199 minutes of user CPU (5 of system time), with every worst figure of the table within 0.002 of the run of 7daa377. A later run of commit b0070b5, whose mode_change deck is a loop with byte-identical phase tables, gave the same values.csv in 33 minutes and 220 CPU-minutes, every bench about 10% slower, the unchanged ones too. On a machine of 2 cores that is near 110 minutes of the 120 that CI may take, so the next rows need their CPU time found elsewhere. The retime deck is the largest single cost (about 34 CPU-minutes), since each of its 21 runs per point repeats the 5.6 us before its tm step.
+The clean-clone CI run of commit 7dfdae7 then took 30 minutes of wall time and 199 minutes of user CPU (5 of system time), with every worst figure of the table within 0.002 of the run of 7daa377. A later run of commit b0070b5, whose mode_change deck is a loop with byte-identical phase tables, gave the same values.csv in 33 minutes and 220 CPU-minutes, every bench about 10% slower, the unchanged ones too. On a machine of 2 cores that is near 110 minutes of the 120 that CI may take, so the next rows need their CPU time found elsewhere. The retime deck is the largest single cost (about 34 CPU-minutes), since each of its 21 runs per point repeats all that comes before its tm step, over 4 us of the converter when tm falls from test mode.
 
 Dead time toward 30 ns
 ----------------------
