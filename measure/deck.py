@@ -26,6 +26,14 @@ def include_paths(body):
     return re.sub(r"(?m)^\.include (\S+)$", lambda match: f".include {ROOT / match.group(1)}", body)
 
 
+def without_converter(body, source):
+    """A deck's body without its own converter, since signoff's netlist holds the extracted whole."""
+    line = f".include {ROOT / 'cells' / 'converter.spice'}\n"
+    if body.count(line) != 1:
+        raise MeasureError(f"{source} does not include cells/converter.spice once")
+    return body.replace(line, "")
+
+
 def printed(log_text, names, source):
     """Values of `name = number` lines; each name must appear once."""
     values = {}

@@ -2,30 +2,34 @@ import re
 import sys
 from pathlib import Path
 
-from measure.deck import ROOT, environment, include_paths, simulate
+from measure.deck import ROOT, environment, include_paths, simulate, without_converter
 from measure.fit import two_point
 from measure.post import SETTLED, operating_points
 from measure.waveform import MeasureError
 
 DECK = ROOT / "benches" / "twopoint.sp"
 
-# threshold shift of one bias device, printed by both runs of a sample; the bias block stays
-# schematic, so its device names hold when the drawn blocks are extracted
-PROBE = "@m.xdut.xbias.xinlow.msky130_fd_pr__nfet_01v8[delvto]"
-PROBE_LINES = f"let mismatch_probe = 1000*{PROBE}\necho \"mismatch_probe_mv = $&mismatch_probe\"\n"
+def probe(netlist):
+    """Threshold shift of the extracted converter's first transistor, by the name that Magic gave it."""
+    text = Path(netlist).read_text()
+    found = re.search(r"(?ms)^\.subckt converter .*?^(X\S+) (?:\S+ ){4}(sky130_fd_pr__[np]fet_01v8\S*) ", text)
+    if not found:
+        raise MeasureError(f"{netlist} holds no transistor of the converter")
+    return f"@m.xdut.{found.group(1).lower()}.m{found.group(2)}[delvto]"
 
 
-def deck(header, netlist, temp, vdd):
+def deck(header, netlist, temp, vdd, probe_name):
     header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
     header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
     if f".temp {temp}" not in header or f".param vdd={vdd}" not in header:
         raise MeasureError("the header sets no .temp or no vdd")
     body = DECK.read_text().splitlines()
     title, body = body[0], "\n".join(body[1:])
-    body = include_paths(body)
+    body = without_converter(include_paths(body) + "\n", DECK.name)
     if body.count("\n.endc") != 1:
         raise MeasureError(f"{DECK.name} has no single .endc for the mismatch probe")
-    body = body.replace("\n.endc", "\n" + PROBE_LINES + ".endc")
+    probe_lines = f"let mismatch_probe = 1000*{probe_name}\necho \"mismatch_probe_mv = $&mismatch_probe\"\n"
+    body = body.replace("\n.endc", "\n" + probe_lines + ".endc")
     return f"{title}\n{header}\n.include {netlist}\n{body}\n"
 
 
@@ -52,8 +56,9 @@ def main():
         header = Path(environment("SIGNOFF_HEADER")).read_text()
         netlist = environment("SIGNOFF_NETLIST")
         temp, vdd = environment("SIGNOFF_TEMP"), environment("SIGNOFF_VDD")
-        reference, reference_probe = run(folder / "reference", deck(header, netlist, 27, 1.8), 1.8)
-        point, point_probe = run(folder / "point", deck(header, netlist, temp, vdd), vdd)
+        probe_name = probe(netlist)
+        reference, reference_probe = run(folder / "reference", deck(header, netlist, 27, 1.8, probe_name), 1.8)
+        point, point_probe = run(folder / "point", deck(header, netlist, temp, vdd, probe_name), vdd)
         same_mismatch(reference_probe, point_probe)
     except (MeasureError, OSError, ValueError) as error:
         print(f"drift: {error}", file=sys.stderr)

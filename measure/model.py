@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from measure.deck import ROOT, environment, include_paths, printed
+from measure.deck import ROOT, environment, include_paths, printed, without_converter
 from measure.deck import simulate as deck_simulate
 from measure.fit import two_point
 from measure.post import SETTLED, operating_points, report
@@ -31,6 +31,7 @@ BLOCKS = {
 }
 LINE_DECK = "benches/twopoint.sp"
 LOW_DECK = "benches/model/low.sp"
+CONVERTER_DECKS = (LINE_DECK, LOW_DECK)
 
 MODEL = """.include {wrapper}
 .include {parameters}
@@ -92,7 +93,10 @@ def phases(log_text, name, source):
 def deck(path, header, netlist, parameters=""):
     """A project deck on signoff's header and netlist, its includes made absolute."""
     lines = (ROOT / path).read_text().splitlines()
-    return f"{lines[0]}\n{header}\n{parameters}.include {netlist}\n{include_paths(chr(10).join(lines[1:]))}\n"
+    body = include_paths("\n".join(lines[1:])) + "\n"
+    if path in CONVERTER_DECKS:
+        body = without_converter(body, path)
+    return f"{lines[0]}\n{header}\n{parameters}.include {netlist}\n{body}"
 
 
 def model_deck(title, header, parameters_file, body):
@@ -103,11 +107,8 @@ def model_deck(title, header, parameters_file, body):
 
 def model_body(path):
     """A transistors' deck without its title and its converter, each tran capped at the model's step."""
-    converter = f".include {ROOT / 'cells' / 'converter.spice'}\n"
-    body = include_paths("\n".join((ROOT / path).read_text().splitlines()[1:])) + "\n"
-    if body.count(converter) != 1:
-        raise MeasureError(f"{path} does not include cells/converter.spice once")
-    body, count = re.subn(r"(?m)^(\s*)tran (\S+) (\S+)$", rf"\1tran \2 \3 0 {MAXIMUM_STEP:.4g}", body.replace(converter, ""))
+    body = without_converter(include_paths("\n".join((ROOT / path).read_text().splitlines()[1:])) + "\n", path)
+    body, count = re.subn(r"(?m)^(\s*)tran (\S+) (\S+)$", rf"\1tran \2 \3 0 {MAXIMUM_STEP:.4g}", body)
     if count != 1:
         raise MeasureError(f"{path} has {count} plain tran lines, expected one in its loop over the points")
     return body

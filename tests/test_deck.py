@@ -93,9 +93,21 @@ def test_drift_fails_on_differing_mismatch_probes():
         drift.same_mismatch(-0.551743, 0.212)
 
 
+def test_drift_probes_the_first_transistor_of_the_extracted_converter(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias ibias vss\nX0 x ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8\n.ends bias\n"
+                       ".subckt converter vdd vss\nX12 a b vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1\n.ends converter\n")
+    assert drift.probe(netlist) == "@m.xdut.x12.msky130_fd_pr__pfet_01v8[delvto]"
+    netlist.write_text(".subckt converter vdd vss\n.ends converter\n")
+    with pytest.raises(MeasureError, match="no transistor"):
+        drift.probe(netlist)
+
+
 def drift_environment(tmp_path, monkeypatch, temp, vdd):
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text(
+        ".subckt converter vdd vss\nX0 a b vss vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=1 l=1\n.ends converter\n")
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "cells.spice",
                         "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": vdd}.items():
         monkeypatch.setenv(name, str(value))
