@@ -612,8 +612,123 @@ proc oneshot {} {
     }
 }
 
+proc input_select {} {
+    # met2 tracks in three channels: nfet gates and the vss ring below the nfets, pfet gates and the
+    # vdd ring above the pfets, and the sources and drains of both rows in one channel between them.
+    # Each gate's nfet lies under its pfet, so one column of met1 joins their contacts. iin and itest
+    # share a height, each in its own half of the block.
+    set tracks [stack {
+        below  -400 -180 {park tmb tm vss}
+        middle 1100  180 {tm iin out park}
+        above  3190  180 {tm tmb vdd}
+    }]
+    dict set tracks itest middle [dict get $tracks iin middle]
+
+    # Each device has its own ring, since none is matched. The gates of iin and itest are mirrored
+    # about the park load, so that both paths see the same devices and wiring. The inverter and the
+    # load are turned over, which keeps vss and vdd off the middle channel.
+    set inward {xinvn xinvp xparkload}
+    set vias [row {
+        xinvn      sky130_fd_pr__nfet_01v8 0.5 0.15 tmb  tm  vss
+        xinn       sky130_fd_pr__nfet_01v8 3   1    iin  tmb out
+        xparkinn   sky130_fd_pr__nfet_01v8 3   1    park tm  iin
+    } 0 0 middle below $tracks vss {} $inward]
+    set vias [row {
+        xinvp      sky130_fd_pr__pfet_01v8 1   0.15 tmb  tm  vdd
+        xinp       sky130_fd_pr__pfet_01v8 3   1    iin  tm  out
+        xparkinp   sky130_fd_pr__pfet_01v8 3   1    park tmb iin
+    } 0 1890 middle above $tracks vdd $vias $inward]
+    # The load is one finger set down to end level with the gates. As two fingers of 3 um it parked
+    # the unused pin 9 mV higher at ss_cold, since the narrower fingers have a higher threshold.
+    lassign [bounds] - - x2 -
+    set vias [row {
+        xparkload  sky130_fd_pr__nfet_01v8_lvt 6   2    park park vss
+    } [expr {$x2 + 60}] -600 middle below $tracks vss $vias $inward]
+    lassign [bounds] - - x2 -
+    set vias [row {
+        xparktestn sky130_fd_pr__nfet_01v8 3   1    itest tmb park
+        xtestn     sky130_fd_pr__nfet_01v8 3   1    out   tm  itest
+    } [expr {$x2 + 60}] 0 middle below $tracks vss $vias]
+    set vias [row {
+        xparktestp sky130_fd_pr__pfet_01v8 3   1    itest tm  park
+        xtestp     sky130_fd_pr__pfet_01v8 3   1    out   tmb itest
+    } [expr {$x2 + 60}] 1890 middle above $tracks vdd $vias]
+
+    # the select's straps left of the rows, park's between the load's drain and its right source
+    set straps [columns -300 {tmb tm} -150]
+    dict set straps park [expr {[lindex [dict get $vias {park below}] 0] + 229}]
+
+    # port tracks out to the block's sides: iin and tm on the left, itest and out on the right, the
+    # rails on both
+    set left [expr {[dict get $straps tm] - 37 + 26}]
+    lassign [bounds] - - right -
+    set right [expr {$right - 26}]
+    foreach {key x} [list {tm below} $left {iin middle} $left {vss below} $left {vdd above} $left \
+            {itest middle} $right {out middle} $right {vss below} $right {vdd above} $right] {
+        dict lappend vias $key $x
+    }
+    wire $tracks $vias $straps
+    foreach {net channel} {tm below iin middle itest middle out middle vdd above vss below} {
+        mark $tracks $vias $net $channel
+    }
+}
+
+proc bias {} {
+    # met2 tracks in four channels: the gates of the first group below it, and above each group its
+    # sources and drains under the next group's gates and ring, so that no stub of one group crosses
+    # a track of the other. No device uses vdd, which crosses the block as a bare track for the top cell.
+    set tracks [stack {
+        below  -400 -180 {ibias vss}
+        first   820  180 {x xota xcomp xshot vss ibias}
+        second 2950  180 {x xota xcomp xshot vss ibias}
+        above  5070  180 {x xota xcomp xshot vss ibias ota_bias comp_bias shot_bias vdd}
+    }]
+    foreach {copy node pin} {in x ibias ota xota ota_bias comp xcomp comp_bias shot xshot shot_bias} {
+        set lower($copy) [list x${copy}low sky130_fd_pr__nfet_01v8 2 8 $node ibias vss]
+        set upper($copy) [list x${copy}high sky130_fd_pr__nfet_01v8 2x4 1 $pin ibias $node]
+    }
+
+    # The lower devices set the copies, so they are matched, as two units each about a common centroid
+    # in two groups, a b c d over d c b a between dummies. The upper devices follow in a third group
+    # in the order a b c d d c b a.
+    set devices {}
+    foreach copy {dummy in ota comp shot dummy dummy shot comp ota in dummy} {
+        if {$copy eq "dummy"} {
+            lappend devices xdlower sky130_fd_pr__nfet_01v8 2 8 vss vss vss
+        } else {
+            lappend devices {*}$lower($copy)
+        }
+    }
+    set devices [unique $devices]
+    set half [expr {[llength $devices] / 2}]
+    set vias [group [lrange $devices 0 $half-1] 0 0 first below $tracks vss {}]
+    set vias [group [lrange $devices $half end] 0 2130 second first $tracks vss $vias]
+    set devices [list xdupper1 sky130_fd_pr__nfet_01v8 2 1 vss vss vss]
+    foreach copy {in ota comp shot shot comp ota in} {
+        lappend devices {*}$upper($copy)
+    }
+    lappend devices xdupper2 sky130_fd_pr__nfet_01v8 2 1 vss vss vss
+    set vias [group [unique $devices] 0 4250 above second $tracks vss $vias]
+
+    # straps right of the groups, and port tracks out to the block's sides: ibias on the left, the
+    # copies on the right, the rails on both
+    lassign [bounds] left - x2 -
+    set straps [columns [expr {$x2 + 300}] {ibias vss x xota xcomp xshot}]
+    set left [expr {$left + 26}]
+    set right [expr {[dict get $straps xshot] + 37 - 26}]
+    dict set vias {vdd above} [list $left $right]
+    foreach {key x} [list {ibias above} $left {vss below} $left {vss below} $right \
+            {ota_bias above} $right {comp_bias above} $right {shot_bias above} $right] {
+        dict lappend vias $key $x
+    }
+    wire $tracks $vias $straps
+    foreach {net channel} {ibias above ota_bias above comp_bias above shot_bias above vdd above vss below} {
+        mark $tracks $vias $net $channel
+    }
+}
+
 # blocks, each written to its own GDS
-set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot}
+set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot input_select bias}
 file mkdir $out
 foreach block $blocks {
     load $block -silent
