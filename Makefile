@@ -48,8 +48,9 @@ model-records: model layout
 		echo "build/records/parameters_$$corner.spice: $(SIGNOFF) sim $(CONFIG) model --corner $$corner"; done
 	$(PYTHON) -m measure.records build/records $(RECORD_CORNERS)
 
+# GDS of an earlier run are removed first, since Magic exits 0 after a script error
 layout:
-	@mkdir -p build/layout
+	@mkdir -p build/layout && rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@for block in $(DRAWN); do test -s build/layout/$$block.gds || { echo "layout: $$block.gds was not written"; exit 1; }; done
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antenna.tcl > build/layout/antenna.log 2>&1 || { tail -20 build/layout/antenna.log; exit 1; }

@@ -135,10 +135,14 @@ proc name {net layer x y} {
     label $net c $layer
 }
 
-# a port, or with kind name a probe label, at the net's first via on its track in the channel
+# a port, or with kind name a probe label, at the net's first via on its track in the channel; the
+# track's span and height are kept by block and net for the top cell's wiring
 proc mark {tracks vias net channel {kind pin}} {
-    set x [lindex [dict get $vias "$net $channel"] 0]
-    $kind $net metal2 [expr {$x - 10}] [expr {[dict get $tracks $net $channel] - 10}]
+    global block ports
+    set xs [dict get $vias "$net $channel"]
+    set y [dict get $tracks $net $channel]
+    $kind $net metal2 [expr {[lindex $xs 0] - 10}] [expr {$y - 10}]
+    dict set ports $block $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y]
 }
 
 proc integrator_cap {} {
@@ -727,6 +731,116 @@ proc bias {} {
     }
 }
 
+# an instance of a drawn block with its origin at x y, turned over left to right when flip is set;
+# returns its bounds
+proc put {block x y {flip 0}} {
+    global placed
+    box $x $y $x $y
+    getcell $block [expr {$flip ? "h" : "0"}] child 0 0 parent $x $y
+    set bounds [box values]
+    select clear
+    dict set placed $block [list $x $y $flip]
+    return $bounds
+}
+
+# a point of a block's port track in the top cell: its middle, its low or high end in the block's
+# own x, or the block's own x given
+proc at {block net {where middle}} {
+    global placed ports
+    lassign [dict get $placed $block] x0 y0 flip
+    lassign [dict get $ports $block $net] low high y
+    switch -- $where {
+        middle {set x [expr {($low + $high) / 2}]}
+        low {set x $low}
+        high {set x $high}
+        default {set x $where}
+    }
+    return [list [expr {$flip ? $x0 - $x : $x0 + $x}] [expr {$y0 + $y}]]
+}
+
+# a stack of vias from met2 at a point up to met4
+proc lift {point} {
+    lassign $point x y
+    foreach {layer half} {via2 37 metal3 45 via3 38 metal4 100} {
+        box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        paint $layer
+    }
+}
+
+# a via from met4 up to met5
+proc rise {point} {
+    lassign $point x y
+    foreach {layer half} {metal4 160 via4 118 metal5 160} {
+        box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        paint $layer
+    }
+}
+
+# a wire on one layer through the points given as x y pairs, each leg horizontal or vertical
+proc path {layer width points} {
+    set half [expr {$width / 2}]
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+        if {$xb eq {}} break
+        box [expr {min($xa, $xb) - $half}] [expr {min($ya, $yb) - $half}] [expr {max($xa, $xb) + $half}] [expr {max($ya, $yb) + $half}]
+        paint $layer
+    }
+}
+
+# a block's bounds in its own coordinates
+proc extent {block} {
+    load $block -silent
+    select top cell
+    set bounds [box values]
+    select clear
+    load converter -silent
+    return $bounds
+}
+
+proc converter {} {
+    # the integrator: OTA, the mirror above it with the output track over the OTA's input, the
+    # capacitor right of the OTA level with its top, the switch turned over above the capacitor, so
+    # that the summing node's plates of both capacitors lie within a few um of the OTA's input
+    set ota [put integrator_ota 0 0]
+    lassign [extent input_mirror] - mirror_bottom - -
+    set mirror [put input_mirror 0 [expr {[lindex $ota 3] + 200 - $mirror_bottom}]]
+    lassign [extent integrator_cap] cap_left - - cap_top
+    set cap [put integrator_cap [expr {[lindex $ota 2] + 400 - $cap_left}] [expr {[lindex $ota 3] - $cap_top}]]
+    lassign [extent reset_switch] - switch_bottom switch_right -
+    set switch [put reset_switch [expr {[lindex $mirror 2] + 400 + $switch_right}] [expr {[lindex $ota 3] + 200 - $switch_bottom}] 1]
+
+    # trip and reset timing: comparator and one-shot right of the capacitor, under the switch
+    lassign [extent comparator] comp_left comp_bottom - comp_top
+    set comp [put comparator [expr {[lindex $cap 2] + 400 - $comp_left}] [expr {[lindex $ota 3] - 80 - $comp_top}]]
+
+    # sum: the mirror's output down to the OTA's input, along its top to the capacitor's plate and
+    # up to the switch's compensation plate
+    lassign [at input_mirror out 18800] x_sum y_mirror
+    lassign [at integrator_ota inn 18800] - y_inn
+    lift [list $x_sum $y_mirror]
+    lift [list $x_sum $y_inn]
+    set x_plate [expr {[lindex $cap 0] + 1200}]
+    path metal4 120 [list $x_sum $y_mirror $x_sum $y_inn $x_plate $y_inn $x_plate [expr {[lindex $switch 1] + 1200}]]
+
+    # ramp: the OTA's output strap to the capacitor's bottom plate in met3, the capacitor's met4 rim to
+    # the comparator's input, and over the switch's plate in met5 to its ramp strap
+    lassign [at integrator_ota out high] x_out y_out
+    path metal3 100 [list $x_out $y_out [expr {[lindex $cap 0] + 100}] $y_out]
+    set x_rim [expr {[lindex $cap 2] - 50}]
+    lassign [at comparator inp [expr {[lindex [dict get $::ports comparator inp] 0] + 40}]] x_inp y_inp
+    lift [list $x_inp $y_inp]
+    path metal4 120 [list $x_rim $y_inp $x_inp $y_inp]
+    lassign [at reset_switch ramp high] x_ramp y_ramp
+    set y_jump [expr {$y_ramp + 830}]
+    set low [expr {[lindex $ota 3] - 1200}]
+    rise [list $x_rim $low]
+    path metal5 320 [list $x_rim $low $x_rim $y_jump $x_ramp $y_jump]
+    rise [list $x_ramp $y_jump]
+    foreach {layer half} {metal3 45 via3 38} {
+        box [expr {$x_ramp - $half}] [expr {$y_jump - $half}] [expr {$x_ramp + $half}] [expr {$y_jump + $half}]
+        paint $layer
+    }
+}
+
 # blocks, each written to its own GDS
 set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot input_select bias}
 file mkdir $out
@@ -735,5 +849,11 @@ foreach block $blocks {
     $block
     gds write $out/$block.gds
 }
+
+# the converter's top cell over the blocks in memory
+set block converter
+load converter -silent
+converter
+gds write $out/converter.gds
 
 quit -noprompt
