@@ -612,8 +612,127 @@ proc oneshot {} {
     }
 }
 
+proc output_mux {} {
+    # met2 tracks in four channels: nfet gates and the vss ring below the nfets, their sources and
+    # drains above them, pfet sources and drains below the pfets, pfet gates and the vdd ring above
+    # them. Each line is one height, shared by nets whose spans lie apart from left to right, which
+    # holds a channel to seven tracks. The buffer's wide devices take fingers of 3.75 um, so that
+    # both rows stay 5.5 um high.
+    set tracks [stack {
+        below -400  0 {vss}
+        below -520  0 {delayed clock_n select_n}
+        below -640  0 {clock}
+        below -760  0 {master_in clear_n slave_in select half buffer_a buffer_b}
+        below -880  0 {master_out}
+        below -1000 0 {pulse fout_n}
+        below -1120 0 {por}
+        lower 1300  0 {vss}
+        lower 1420  0 {slow clock_n master_out select_n fout_n fout}
+        lower 1540  0 {clock slave_in}
+        lower 1660  0 {master_in}
+        lower 1780  0 {tm master_back master_stack clear_n select pulse_stack half_stack buffer_a buffer_b}
+        upper 2000  0 {slow clock_n master_out select_n fout_n buffer_a buffer_b}
+        upper 2120  0 {clock clear_n slave_stack slave_in mux_stack fout}
+        upper 2240  0 {tm master_back select}
+        upper 2360  0 {master_in}
+        upper 2480  0 {vdd}
+        above 4000  0 {vdd}
+        above 4120  0 {delayed clock_n select_n fout_n buffer_a buffer_b}
+        above 4240  0 {clock select}
+        above 4360  0 {master_in clear_n slave_in}
+        above 4480  0 {master_out por}
+        above 4600  0 {pulse half}
+    }]
+
+    # no device needs matching, so each has its own ring, in the order of the signal: delay and
+    # clock, master, slave, mux, then buffer. The pfets start 3.85 um further left, the extra length
+    # of xpd1, so that from the second on each lies above its nfet. xnd2 and xpd2 are turned over,
+    # gate to the inner channel, so that slow stays off the outer channels. That cut its wiring from
+    # 9.5 to 6.7 fF, and the extracted retiming delay at tt from 16.0 to 14.9 ns.
+    set vias [row {
+        xnd1 sky130_fd_pr__nfet_01v8 0.42    0.15 slow         pulse      vss
+        xnd2 sky130_fd_pr__nfet_01v8 0.42    0.15 delayed      slow       vss
+        xnc1 sky130_fd_pr__nfet_01v8 0.5     0.15 clock_n      delayed    vss
+        xnc2 sky130_fd_pr__nfet_01v8 0.5     0.15 clock        clock_n    vss
+        xnm1 sky130_fd_pr__nfet_01v8 0.42    0.15 master_in    clock      tm
+        xnm5 sky130_fd_pr__nfet_01v8 0.42    0.15 master_in    clock_n    master_back
+        xnm4 sky130_fd_pr__nfet_01v8 0.42    0.15 master_back  master_out vss
+        xnm2 sky130_fd_pr__nfet_01v8 0.84    0.15 master_out   master_in  master_stack
+        xnm3 sky130_fd_pr__nfet_01v8 0.84    0.15 master_stack clear_n    vss
+        xnr1 sky130_fd_pr__nfet_01v8 0.42    0.15 clear_n      por        vss
+        xns3 sky130_fd_pr__nfet_01v8 0.42    0.15 select       por        vss
+        xns2 sky130_fd_pr__nfet_01v8 0.42    0.15 select       slave_in   vss
+        xns1 sky130_fd_pr__nfet_01v8 0.42    0.15 slave_in     clock_n    master_out
+        xns5 sky130_fd_pr__nfet_01v8 0.42    0.15 slave_in     clock      select_n
+        xns4 sky130_fd_pr__nfet_01v8 0.42    0.15 select_n     select     vss
+        xna2 sky130_fd_pr__nfet_01v8 1       0.15 pulse_stack  select     vss
+        xna1 sky130_fd_pr__nfet_01v8 1       0.15 fout_n       pulse      pulse_stack
+        xna3 sky130_fd_pr__nfet_01v8 1       0.15 fout_n       half       half_stack
+        xna4 sky130_fd_pr__nfet_01v8 1       0.15 half_stack   select_n   vss
+        xnb1 sky130_fd_pr__nfet_01v8 0.6     0.15 buffer_a     fout_n     vss
+        xnb2 sky130_fd_pr__nfet_01v8 1.5x2   0.15 buffer_b     buffer_a   vss
+        xnb3 sky130_fd_pr__nfet_01v8 3.75x4  0.15 fout         buffer_b   vss
+    } 1300 0 lower below $tracks vss {} {xnd2}]
+    set vias [row {
+        xpd1 sky130_fd_pr__pfet_01v8 0.42    4    slow         pulse      vdd
+        xpd2 sky130_fd_pr__pfet_01v8 0.42    0.15 delayed      slow       vdd
+        xpc1 sky130_fd_pr__pfet_01v8 1       0.15 clock_n      delayed    vdd
+        xpc2 sky130_fd_pr__pfet_01v8 1       0.15 clock        clock_n    vdd
+        xpm1 sky130_fd_pr__pfet_01v8 0.42    0.15 master_in    clock_n    tm
+        xpm5 sky130_fd_pr__pfet_01v8 0.42    0.15 master_in    clock      master_back
+        xpm4 sky130_fd_pr__pfet_01v8 0.42    0.15 master_back  master_out vdd
+        xpm2 sky130_fd_pr__pfet_01v8 1       0.15 master_out   master_in  vdd
+        xpm3 sky130_fd_pr__pfet_01v8 1       0.15 master_out   clear_n    vdd
+        xpr1 sky130_fd_pr__pfet_01v8 0.84    0.15 clear_n      por        vdd
+        xps3 sky130_fd_pr__pfet_01v8 1       0.15 select       por        slave_stack
+        xps2 sky130_fd_pr__pfet_01v8 1       0.15 slave_stack  slave_in   vdd
+        xps1 sky130_fd_pr__pfet_01v8 0.42    0.15 slave_in     clock      master_out
+        xps5 sky130_fd_pr__pfet_01v8 0.42    0.15 slave_in     clock_n    select_n
+        xps4 sky130_fd_pr__pfet_01v8 0.84    0.15 select_n     select     vdd
+        xpa1 sky130_fd_pr__pfet_01v8 2       0.15 mux_stack    pulse      vdd
+        xpa2 sky130_fd_pr__pfet_01v8 2       0.15 mux_stack    select     vdd
+        xpa4 sky130_fd_pr__pfet_01v8 2       0.15 fout_n       select_n   mux_stack
+        xpa3 sky130_fd_pr__pfet_01v8 2       0.15 fout_n       half       mux_stack
+        xpb1 sky130_fd_pr__pfet_01v8 1.5     0.15 buffer_a     fout_n     vdd
+        xpb2 sky130_fd_pr__pfet_01v8 3.75x2  0.15 buffer_b     buffer_a   vdd
+        xpb3 sky130_fd_pr__pfet_01v8 3.75x10 0.15 fout         buffer_b   vdd
+    } 530 2700 upper above $tracks vdd $vias {xpd2}]
+
+    # straps near the middle of each net's vias, each 0.5 um or more from those on its tracks
+    # Closer, a strap's via pad and a via's leave a notch narrower than the met2 spacing, so fout's
+    # strap stands past its last via.
+    set straps {vss 1135 slow 1691 delayed 2113 tm 3250 clock_n 3460 master_in 3738 master_back 3889 master_out 4100 clock 4286 pulse 4632 clear_n 5117 por 5467 vdd 6264 slave_in 6461 select 6903 select_n 7718 half 8843 fout_n 8993 buffer_a 9735 buffer_b 10333 fout 11350}
+
+    # 35 fF from slow to vss left of the nfets: the bottom plate's met3 rim is the vss strap's foot,
+    # and the top plate reaches the slow strap in met4 midway between its tracks
+    lassign [device xcd sky130_fd_pr__cap_mim_m3_1 0 0 w 4 l 4] x1 y1 x2 y2
+    set centre [expr {($x1 + $x2) / 2}]
+    set high [expr {([dict get $tracks slow lower] + [dict get $tracks slow upper]) / 2}]
+    box [expr {$centre - 100}] [expr {$y2 - 400}] [expr {$centre + 100}] [expr {$high + 100}]
+    paint metal4
+    set x_slow [dict get $straps slow]
+    box [expr {$centre - 100}] [expr {$high - 100}] [expr {$x_slow + 100}] [expr {$high + 100}]
+    paint metal4
+    box [expr {$x_slow - 45}] [expr {$high - 45}] [expr {$x_slow + 45}] [expr {$high + 45}]
+    paint metal3
+    box [expr {$x_slow - 38}] [expr {$high - 38}] [expr {$x_slow + 38}] [expr {$high + 38}]
+    paint via3
+
+    # port tracks run on to the edges for the top cell's met3 and met4
+    lassign [bounds] left - right -
+    foreach {net channel edge} {pulse below left por below left tm lower left vss below left vdd above left
+        half above right fout lower right vss below right vdd above right} {
+        dict lappend vias "$net $channel" [expr {$edge eq "left" ? $left + 26 : $right - 26}]
+    }
+    wire $tracks $vias $straps
+    foreach {net channel} {pulse below half above tm lower por below fout lower vdd above vss below} {
+        mark $tracks $vias $net $channel
+    }
+    mark $tracks $vias delayed below name
+}
+
 # blocks, each written to its own GDS
-set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot}
+set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot output_mux}
 file mkdir $out
 foreach block $blocks {
     load $block -silent
