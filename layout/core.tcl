@@ -242,7 +242,10 @@ proc wire {tracks vias straps {extra {}}} {
         }
         track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
-    dict for {net ys} $heights {strap [dict get $straps $net] $ys}
+    dict for {net ys} $heights {
+        strap [dict get $straps $net] $ys
+        dict set ::risers $::block $net [list [dict get $straps $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
 }
 
 proc reset_switch {} {
@@ -850,6 +853,71 @@ proc output_mux {} {
     mark $tracks $vias delayed below name
 }
 
+proc divider {} {
+    # met2 tracks in four channels as in the reset switch: nfet gates and the vss ring below the nfets,
+    # their sources and drains above them, pfet sources and drains below the pfets, pfet gates and the
+    # vdd ring above them. The clk and clr inverters and the nor's clr devices are turned over, so that
+    # both inputs stay in the inner channels with short straps, inside the antenna limit at their gates.
+    set tracks [stack {
+        below -400 -120 {vss clock_n clock master_in master_out slave_in clear_n slave_out}
+        lower 700   120 {clk clock vss master_in state master_back master_out clr slave_in slave_stack slave_out q}
+        upper 2140  120 {clk clock vdd master_in state master_stack master_back master_out clr slave_in slave_out q}
+        above 4700  120 {vdd clock_n clock master_in master_stack master_out slave_in clear_n slave_out}
+    }]
+
+    # logic, no matched pairs, so every device has a ring of its own; both rows in the order of the
+    # schematic's stages, each pfet above its nfet
+    set inward {xnc1 xpc1 xnm3 xpm3 xnr1 xpr1}
+    set vias [row {
+        xnc1 sky130_fd_pr__nfet_01v8 0.5  0.15 clock_n     clk        vss
+        xnc2 sky130_fd_pr__nfet_01v8 0.5  0.15 clock       clock_n    vss
+        xnm1 sky130_fd_pr__nfet_01v8 0.42 0.15 master_in   clock_n    state
+        xnm5 sky130_fd_pr__nfet_01v8 0.42 0.15 master_in   clock      master_back
+        xnm4 sky130_fd_pr__nfet_01v8 0.42 0.15 master_back master_out vss
+        xnm2 sky130_fd_pr__nfet_01v8 0.42 0.15 master_out  master_in  vss
+        xnm3 sky130_fd_pr__nfet_01v8 0.42 0.15 master_out  clr        vss
+        xnr1 sky130_fd_pr__nfet_01v8 0.42 0.15 clear_n     clr        vss
+        xns1 sky130_fd_pr__nfet_01v8 0.42 0.15 slave_in    clock      master_out
+        xns5 sky130_fd_pr__nfet_01v8 0.42 0.15 slave_in    clock_n    state
+        xns2 sky130_fd_pr__nfet_01v8 0.84 0.15 slave_out   slave_in   slave_stack
+        xns3 sky130_fd_pr__nfet_01v8 0.84 0.15 slave_stack clear_n    vss
+        xns4 sky130_fd_pr__nfet_01v8 0.42 0.15 state       slave_out  vss
+        xnq  sky130_fd_pr__nfet_01v8 1    0.15 q           slave_out  vss
+    } 0 0 lower below $tracks vss {} $inward]
+    set vias [row {
+        xpc1 sky130_fd_pr__pfet_01v8 1    0.15 clock_n      clk        vdd
+        xpc2 sky130_fd_pr__pfet_01v8 1    0.15 clock        clock_n    vdd
+        xpm1 sky130_fd_pr__pfet_01v8 0.42 0.15 master_in    clock      state
+        xpm5 sky130_fd_pr__pfet_01v8 0.42 0.15 master_in    clock_n    master_back
+        xpm4 sky130_fd_pr__pfet_01v8 0.42 0.15 master_back  master_out vdd
+        xpm2 sky130_fd_pr__pfet_01v8 1    0.15 master_stack master_in  vdd
+        xpm3 sky130_fd_pr__pfet_01v8 1    0.15 master_out   clr        master_stack
+        xpr1 sky130_fd_pr__pfet_01v8 0.84 0.15 clear_n      clr        vdd
+        xps1 sky130_fd_pr__pfet_01v8 0.42 0.15 slave_in     clock_n    master_out
+        xps5 sky130_fd_pr__pfet_01v8 0.42 0.15 slave_in     clock      state
+        xps2 sky130_fd_pr__pfet_01v8 1    0.15 slave_out    slave_in   vdd
+        xps3 sky130_fd_pr__pfet_01v8 1    0.15 slave_out    clear_n    vdd
+        xps4 sky130_fd_pr__pfet_01v8 0.84 0.15 state        slave_out  vdd
+        xpq  sky130_fd_pr__pfet_01v8 2    0.15 q            slave_out  vdd
+    } 0 3700 upper above $tracks vdd $vias $inward]
+
+    # straps near the middle of each net's vias and clear of them, clk's and q's over their own devices
+    set straps {clk 60 master_back 1630 master_in 1780 clock_n 1930 clock 2080 master_stack 2480 master_out 2630 vss 2780 clr 2930 state 3080 vdd 3230 clear_n 3980 slave_in 4130 slave_out 5030 q 5770}
+
+    # the ports' tracks run on to the block's edges, where the top cell's wiring will meet them
+    lassign [bounds] left - right -
+    foreach {net channel} {clk lower clr lower vss below vdd above} {
+        dict lappend vias "$net $channel" [expr {$left + 26}]
+    }
+    foreach {net channel} {q lower vss below vdd above} {
+        dict lappend vias "$net $channel" [expr {$right - 26}]
+    }
+    wire $tracks $vias $straps
+    foreach {net channel} {clk lower clr lower q lower vdd above vss below} {
+        mark $tracks $vias $net $channel
+    }
+}
+
 # an instance of a drawn block with its origin at x y, turned over left to right when flip is set;
 # returns its bounds
 proc put {block x y {flip 0}} {
@@ -880,7 +948,7 @@ proc at {block net {where middle}} {
 # a stack of vias from met2 at a point up to met4
 proc lift {point} {
     lassign $point x y
-    foreach {layer half} {via2 37 metal3 45 via3 38 metal4 100} {
+    foreach {layer half} {via2 37 metal3 50 via3 38 metal4 100} {
         box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         paint $layer
     }
@@ -915,8 +983,63 @@ proc extent {block} {
     return $bounds
 }
 
+# the met3 strap of a block's net in the top cell: its x, and its low and high ends
+proc riser {block net} {
+    global placed risers
+    lassign [dict get $placed $block] x0 y0 flip
+    lassign [dict get $risers $block $net] x low high
+    return [list [expr {$flip ? $x0 - $x : $x0 + $x}] [expr {$y0 + $low}] [expr {$y0 + $high}]]
+}
+
+# a via from a met2 track at a point up to a met3 pad
+proc tap {point} {
+    lassign $point x y
+    foreach {layer half} {via2 37 metal3 50} {
+        box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        paint $layer
+    }
+}
+
+# a via from met3 at a point, a strap or a pad, up to met4
+proc step {point} {
+    lassign $point x y
+    foreach {layer half} {metal3 50 via3 38 metal4 100} {
+        box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        paint $layer
+    }
+}
+
+# a met2 point up to met4
+proc lift {point} {
+    tap $point
+    step $point
+}
+
+# a via from met4 up to met5
+proc rise {point} {
+    lassign $point x y
+    foreach {layer half} {metal4 160 via4 118 metal5 160} {
+        box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        paint $layer
+    }
+}
+
+# a wire on one layer through the points given as x y pairs, each leg horizontal or vertical
+proc path {layer width points} {
+    set half [expr {$width / 2}]
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+        box [expr {min($xa, $xb) - $half}] [expr {min($ya, $yb) - $half}] [expr {max($xa, $xb) + $half}] [expr {max($ya, $yb) + $half}]
+        paint $layer
+    }
+}
+
+# um to Magic's units
+proc um {value} {
+    return [expr {round($value * 200)}]
+}
+
 proc converter {} {
-    # the integrator: OTA, the mirror above it with the output track over the OTA's input, the
+    # the integrator: OTA, the mirror above it with its output track over the OTA's input, the
     # capacitor right of the OTA level with its top, the switch turned over above the capacitor, so
     # that the summing node's plates of both capacitors lie within a few um of the OTA's input
     set ota [put integrator_ota 0 0]
@@ -927,10 +1050,27 @@ proc converter {} {
     lassign [extent reset_switch] - switch_bottom switch_right -
     set switch [put reset_switch [expr {[lindex $mirror 2] + 400 + $switch_right}] [expr {[lindex $ota 3] + 200 - $switch_bottom}] 1]
 
-    # trip and reset timing: comparator and one-shot right of the capacitor, under the switch
+    # trip and timing right of the capacitor, divider above the mux at the output side, with a
+    # channel of 7 um before them for pulse, por and tm
     lassign [extent comparator] comp_left comp_bottom - comp_top
     set comp [put comparator [expr {[lindex $cap 2] + 400 - $comp_left}] [expr {[lindex $ota 3] - 80 - $comp_top}]]
+    lassign [extent oneshot] shot_left shot_bottom - -
+    set shot [put oneshot [expr {[lindex $comp 2] + 400 - $shot_left}] [expr {[lindex $comp 1] - $shot_bottom}]]
+    set right [expr {[lindex $shot 2] + [um 7.2]}]
+    lassign [extent output_mux] mux_left mux_bottom - mux_top
+    set mux [put output_mux [expr {$right - $mux_left}] [expr {[lindex $comp 1] - $mux_bottom}]]
+    lassign [extent divider] divider_left divider_bottom - -
+    set divider [put divider [expr {$right - $divider_left}] [expr {[lindex $mux 3] + 400 - $divider_bottom}]]
 
+    # input select left of the mirror, its output level with the mirror's input; bias under the OTA
+    lassign [extent input_select] - - select_right -
+    set y_sel [lindex [at input_mirror in low] 1]
+    set select [put input_select [expr {[lindex $mirror 0] - 600 - $select_right}] [expr {$y_sel - [lindex [dict get $::ports input_select out] 2]}]]
+    lassign [extent bias] bias_left - - bias_top
+    set bias [put bias [expr {-$bias_left}] [expr {[lindex $ota 1] - 1000 - $bias_top}]]
+
+    # layers: sum and ramp on met3 and met4 near the integrator; met4 for the other signals, met5 for
+    # the few long runs that cross them and for the supplies
     # sum: the mirror's output down to the OTA's input, along its top to the capacitor's plate and
     # up to the switch's compensation plate
     lassign [at input_mirror out 18800] x_sum y_mirror
@@ -940,28 +1080,262 @@ proc converter {} {
     set x_plate [expr {[lindex $cap 0] + 1200}]
     path metal4 120 [list $x_sum $y_mirror $x_sum $y_inn $x_plate $y_inn $x_plate [expr {[lindex $switch 1] + 1200}]]
 
-    # ramp: the OTA's output strap to the capacitor's bottom plate in met3, the capacitor's met4 rim to
-    # the comparator's input, and over the switch's plate in met5 to its ramp strap
+    # ramp: the OTA's output strap to the capacitor's bottom plate and on to the comparator's input in
+    # met3, and the capacitor's met4 rim over the switch's plate in met5 to the switch's ramp strap
     lassign [at integrator_ota out high] x_out y_out
     path metal3 100 [list $x_out $y_out [expr {[lindex $cap 0] + 100}] $y_out]
+    lassign [at comparator inp low] x_inp y_inp
+    set x_inp [expr {$x_inp + 40}]
+    path metal3 100 [list [expr {[lindex $cap 2] - 200}] $y_inp $x_inp $y_inp]
+    tap [list $x_inp $y_inp]
     set x_rim [expr {[lindex $cap 2] - 50}]
-    lassign [at comparator inp [expr {[lindex [dict get $::ports comparator inp] 0] + 40}]] x_inp y_inp
-    lift [list $x_inp $y_inp]
-    path metal4 120 [list $x_rim $y_inp $x_inp $y_inp]
-    lassign [at reset_switch ramp high] x_ramp y_ramp
-    set y_jump [expr {$y_ramp + 830}]
+    lassign [riser reset_switch ramp] x_ramp - ramp_top
+    set y_jump [expr {$ramp_top - 200}]
     set low [expr {[lindex $ota 3] - 1200}]
     rise [list $x_rim $low]
     path metal5 320 [list $x_rim $low $x_rim $y_jump $x_ramp $y_jump]
     rise [list $x_ramp $y_jump]
-    foreach {layer half} {metal3 45 via3 38} {
-        box [expr {$x_ramp - $half}] [expr {$y_jump - $half}] [expr {$x_ramp + $half}] [expr {$y_jump + $half}]
-        paint $layer
+    step [list $x_ramp $y_jump]
+
+    # sel: a met2 link from the select to the mirror's input, and down the OTA's left side and under
+    # it to the copy's gate
+    lassign [at input_select out high] x_select
+    set x_link [expr {$x_select + 300}]
+    path metal2 28 [list [expr {$x_select - 20}] $y_sel [expr {[lindex [at input_mirror in low] 0] - 300}] $y_sel]
+    lift [list $x_link $y_sel]
+    set copy [at integrator_ota copy]
+    set y_under [expr {[lindex $ota 1] - 500}]
+    lift $copy
+    path metal4 120 [list $x_link $y_sel $x_link $y_under [lindex $copy 0] $y_under {*}$copy]
+
+    # bias lines: ota_bias straight up over the OTA to its ibias track, the others along the bottom in
+    # met3 between vss lines, then up to their blocks' straps
+    set x_bias [expr {[lindex $bias 2] - 80}]
+    lassign [at bias ota_bias $x_bias] - y_ota_bias
+    set ota_ibias [at integrator_ota ibias $x_bias]
+    lift [list $x_bias $y_ota_bias]
+    lift $ota_ibias
+    path metal4 120 [list $x_bias $y_ota_bias {*}$ota_ibias]
+    set bundle_end [expr {[lindex $shot 0] + 200}]
+    lassign [riser comparator ibias] x_comp_bias comp_bias_low
+    lassign [riser oneshot ibias] x_shot_bias shot_bias_low
+    set y_comp_bias [lindex [at bias comp_bias] 1]
+    set y_shot_bias [lindex [at bias shot_bias] 1]
+    foreach {net x_end} [list comp_bias $x_comp_bias shot_bias $bundle_end] {
+        set y [lindex [at bias $net] 1]
+        tap [list [expr {$x_bias + 40}] $y]
+        path metal3 60 [list [expr {$x_bias + 40}] $y $x_end $y]
+        step [list $x_end $y]
     }
+    set y_comp_tap [expr {$comp_bias_low + 1200}]
+    path metal4 120 [list $x_comp_bias $y_comp_bias $x_comp_bias $y_comp_tap]
+    step [list $x_comp_bias $y_comp_tap]
+    set y_shot_tap [expr {$shot_bias_low + 1400}]
+    path metal4 120 [list $bundle_end $y_shot_bias $bundle_end $y_shot_tap $x_shot_bias $y_shot_tap]
+    step [list $x_shot_bias $y_shot_tap]
+    foreach y [list [expr {$y_comp_bias - 180}] [expr {$y_shot_bias + 180}]] {
+        path metal3 60 [list [expr {$x_bias + 200}] $y $bundle_end $y]
+    }
+
+    # trip: the comparator's output over the one-shot's left half in met5 to its trip strap
+    lassign [riser comparator out] x_comp_out comp_out_low comp_out_high
+    set comp_out [list $x_comp_out [expr {($comp_out_low + $comp_out_high) / 2}]]
+    step $comp_out
+    rise $comp_out
+    set x_trip [lindex [riser oneshot trip] 0]
+    path metal5 320 [list {*}$comp_out $x_trip [lindex $comp_out 1]]
+    rise [list $x_trip [lindex $comp_out 1]]
+    step [list $x_trip [lindex $comp_out 1]]
+
+    # pulse: up from the one-shot's strap, in met5 above it to the switch's strap and to the channel,
+    # down the channel to the divider's clock and the mux
+    set x_channel [expr {[lindex $shot 2] + [um 1.3]}]
+    set y_pulse [expr {[lindex $shot 3] + [um 2.7]}]
+    lassign [riser oneshot pulse] x_shot_pulse - shot_pulse_top
+    set x_switch_pulse [lindex [riser reset_switch pulse] 0]
+    step [list $x_shot_pulse [expr {$shot_pulse_top - 200}]]
+    path metal4 120 [list $x_shot_pulse [expr {$shot_pulse_top - 200}] $x_shot_pulse $y_pulse]
+    foreach x [list $x_switch_pulse $x_shot_pulse $x_channel] {
+        rise [list $x $y_pulse]
+    }
+    step [list $x_switch_pulse $y_pulse]
+    path metal5 320 [list $x_switch_pulse $y_pulse $x_channel $y_pulse]
+    set divider_clock [at divider clk low]
+    set mux_pulse [at output_mux pulse low]
+    path metal4 120 [list $x_channel $y_pulse $x_channel [lindex $mux_pulse 1]]
+    foreach point [list $divider_clock $mux_pulse] {
+        lassign $point x y
+        lift [list $x_channel $y]
+        path metal2 28 [list $x_channel $y [expr {$x + 20}] $y]
+    }
+
+    # por: from the bottom edge up the channel to the divider and the mux, over the top of the
+    # one-shot to its strap and the switch's
+    set x_por [expr {$x_channel + [um 2]}]
+    set y_por [expr {$y_pulse + [um 4]}]
+    set bottom [expr {[lindex $bias 1] - [um 4]}]
+    path metal4 120 [list $x_por $bottom $x_por $y_por]
+    foreach point [list [at divider clr low] [at output_mux por low]] {
+        lassign $point x y
+        lift [list $x_por $y]
+        path metal2 28 [list $x_por $y [expr {$x + 20}] $y]
+    }
+    lassign [riser oneshot por] x_shot_por - shot_por_top
+    lassign [riser reset_switch por] x_switch_por
+    path metal4 120 [list $x_por $y_por $x_switch_por $y_por]
+    path metal4 120 [list $x_shot_por $y_por $x_shot_por [expr {$shot_por_top - 200}]]
+    step [list $x_shot_por [expr {$shot_por_top - 200}]]
+    step [list $x_switch_por $y_por]
+    pin por metal4 [expr {$x_por - 10}] [expr {$bottom - 10}]
+
+    # tm: from the select's track down its right side, in met5 along the bottom and up the channel
+    set x_tm [expr {$x_por + [um 2]}]
+    lassign [at input_select tm high] x_select_tm y_select_tm
+    set x_tm_down [expr {$x_select_tm - 60}]
+    set y_tm [expr {$bottom + [um 2]}]
+    lift [list $x_tm_down $y_select_tm]
+    path metal4 120 [list $x_tm_down $y_select_tm $x_tm_down $y_tm]
+    rise [list $x_tm_down $y_tm]
+    path metal5 320 [list $x_tm_down $y_tm $x_tm $y_tm]
+    rise [list $x_tm $y_tm]
+    lassign [at output_mux tm low] x_mux_tm y_mux_tm
+    path metal4 120 [list $x_tm $y_tm $x_tm $y_mux_tm]
+    lift [list $x_tm $y_mux_tm]
+    path metal2 28 [list $x_tm $y_mux_tm [expr {$x_mux_tm + 20}] $y_mux_tm]
+
+    # half: the divider's output to the mux, and in met5 above the switch to the mirror's swap track
+    lassign [riser divider q] x_q q_low q_high
+    set y_q [expr {($q_low + $q_high) / 2}]
+    lassign [at output_mux half high] x_mux_half y_mux_half
+    set x_half [expr {[lindex $divider 2] + [um 1.5]}]
+    set x_half_down [expr {$x_mux_half - 300}]
+    step [list $x_q $y_q]
+    lift [list $x_half_down $y_mux_half]
+    path metal4 120 [list $x_q $y_q $x_half_down $y_q $x_half_down $y_mux_half]
+    set y_half [expr {[lindex $switch 3] + [um 5]}]
+    set swap [at input_mirror swap [expr {[lindex [riser input_mirror swap] 0] - [um 3.6]}]]
+    path metal4 120 [list $x_half $y_q $x_half $y_half]
+    rise [list $x_half $y_half]
+    path metal5 320 [list $x_half $y_half [lindex $swap 0] $y_half]
+    rise [list [lindex $swap 0] $y_half]
+    lift $swap
+    path metal4 120 [list {*}$swap [lindex $swap 0] $y_half]
+
+    # int_ref: the OTA's input and the switch's guard, joined above the mirror
+    set top [expr {[lindex $mirror 3] + [um 3.5]}]
+    set ota_ref [at integrator_ota inp [expr {[lindex [dict get $::ports integrator_ota inp] 0] + 60}]]
+    set switch_ref [at reset_switch int_ref [um 12]]
+    lift $ota_ref
+    lift $switch_ref
+    path metal4 120 [list {*}$ota_ref [lindex $ota_ref 0] $top [lindex $switch_ref 0] $top {*}$switch_ref]
+    pin int_ref metal4 [expr {[lindex $ota_ref 0] - 10}] [expr {$top - 10}]
+
+    # comp_ref from the bottom edge
+    set comp_ref [at comparator inn high]
+    lift $comp_ref
+    path metal4 120 [list {*}$comp_ref [lindex $comp_ref 0] $bottom]
+    pin comp_ref metal4 [expr {[lindex $comp_ref 0] - 10}] [expr {$bottom - 10}]
+
+    # pins on the left edge: iin and tm by met2 from the select, itest round its lower edge, ibias
+    # by met2 from the bias block
+    set left [expr {[lindex $select 0] - [um 5]}]
+    foreach net {iin tm} {
+        lassign [at input_select $net low] x y
+        path metal2 28 [list $left $y $x $y]
+        pin $net metal2 [expr {$left - 10}] [expr {$y - 10}]
+    }
+    lassign [at input_select itest low] x_itest y_itest
+    set y_itest [expr {[lindex $select 1] - [um 2.6]}]
+    lift [list [expr {$x_itest + 60}] [lindex [at input_select itest] 1]]
+    path metal4 120 [list [expr {$x_itest + 60}] [lindex [at input_select itest] 1] [expr {$x_itest + 60}] $y_itest $left $y_itest]
+    pin itest metal4 [expr {$left - 10}] [expr {$y_itest - 10}]
+    lassign [at bias ibias low] x y
+    path metal2 28 [list $left $y $x $y]
+    pin ibias metal2 [expr {$left - 10}] [expr {$y - 10}]
+
+    # fout on the right edge
+    set edge [expr {[lindex $mux 2] + [um 14]}]
+    lassign [at output_mux fout high] x y
+    path metal2 28 [list $x $y $edge $y]
+    pin fout metal2 [expr {$edge - 10}] [expr {$y - 10}]
+
+    # supplies: met5 straps across the rows at heights where the blocks' met3 supply straps run,
+    # spines at both sides, and a via stack on each block's strap
+    set x_vss [expr {$edge - [um 10]}]
+    set x_vdd [expr {$edge - [um 5]}]
+    set x_left [expr {$left + [um 2.6]}]
+    set y_a [um 25.5]
+    set y_b [um -20]
+    set y_c [um 86.5]
+    set y_d [um 55.5]
+    set y_e [um 146]
+    set y_f [um -30]
+    set x_switch_rail [expr {[lindex [dict get $::placed reset_switch] 0] - 9180}]
+    set x_ota_vss [lindex [riser integrator_ota vss] 0]
+    set x_select_vdd [expr {[lindex $select 0] + [um 7]}]
+    set x_bias_vdd [um 30]
+    path metal5 600 [list $x_ota_vss $y_a $x_vss $y_a]
+    path metal5 600 [list $x_left $y_b $x_vss $y_b]
+    path metal5 600 [list $x_left $y_c [expr {$x_switch_rail + 100}] $y_c]
+    path metal5 600 [list $x_ota_vss $y_d $x_vdd $y_d]
+    path metal5 600 [list $x_select_vdd $y_e $x_vdd $y_e]
+    path metal5 600 [list $x_bias_vdd $y_f $x_vdd $y_f]
+    path metal5 320 [list $x_vss $y_b $x_vss $y_a]
+    path metal5 320 [list $x_left $y_b $x_left $y_c]
+    path metal5 320 [list $x_vdd $y_f $x_vdd $y_e]
+
+    # blocks whose straps the met5 straps cross
+    foreach {block net y} [list comparator vss $y_a oneshot vss $y_a bias vss $y_b input_mirror vss $y_c \
+            integrator_ota vdd $y_d comparator vdd $y_d oneshot vdd $y_d input_mirror vdd $y_e] {
+        set point [list [lindex [riser $block $net] 0] $y]
+        step $point
+        rise $point
+    }
+
+    # blocks reached by a met4 stub from a point on their strap
+    foreach {block net from y} [list integrator_ota vss 10 $y_a divider vss 53.2 $y_a output_mux vdd 40 $y_d \
+            divider vdd 70 $y_d reset_switch vdd 110 $y_e] {
+        set x [lindex [riser $block $net] 0]
+        step [list $x [um $from]]
+        path metal4 120 [list $x [um $from] $x $y]
+        rise [list $x $y]
+    }
+    rise [list $x_switch_rail $y_c]
+
+    # the mux's vss track, since a via on its strap at this height would meet the delay capacitor's
+    set mux_vss [at output_mux vss [um 50]]
+    lift $mux_vss
+    path metal4 120 [list {*}$mux_vss [lindex $mux_vss 0] $y_a]
+    rise [list [lindex $mux_vss 0] $y_a]
+
+    # the select's and the bias block's tracks
+    set select_vss [at input_select vss [expr {[lindex [dict get $::ports input_select vss] 0] + 300}]]
+    lift $select_vss
+    path metal4 120 [list {*}$select_vss $x_left [lindex $select_vss 1]]
+    rise [list $x_left [lindex $select_vss 1]]
+    set select_vdd [at input_select vdd [um 9]]
+    lift $select_vdd
+    path metal4 120 [list {*}$select_vdd [lindex $select_vdd 0] $y_e]
+    rise [list [lindex $select_vdd 0] $y_e]
+    set bias_vdd [at bias vdd [expr {$x_bias_vdd - [lindex [dict get $::placed bias] 0]}]]
+    lift $bias_vdd
+    path metal4 120 [list {*}$bias_vdd [lindex $bias_vdd 0] $y_f]
+    rise [list [lindex $bias_vdd 0] $y_f]
+
+    # the shields of the bias lines to vss
+    foreach x [list [expr {$x_bias + [um 3]}] [expr {$bundle_end - [um 3]}]] {
+        foreach y [list [expr {$y_comp_bias - 180}] [expr {$y_shot_bias + 180}]] {
+            step [list $x $y]
+        }
+        path metal4 120 [list $x [expr {$y_shot_bias + 180}] $x $y_b]
+        rise [list $x $y_b]
+    }
+    pin vss metal5 [expr {$x_left - 10}] [expr {$y_b - 10}]
+    pin vdd metal5 [expr {$x_vdd - 10}] [expr {$y_e - 10}]
 }
 
 # blocks, each written to its own GDS
-set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot input_select bias output_mux}
+set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot input_select bias output_mux divider}
 file mkdir $out
 foreach block $blocks {
     load $block -silent
@@ -970,6 +1344,8 @@ foreach block $blocks {
 }
 
 # the converter's top cell over the blocks in memory
+foreach name [dict keys $risers] {puts "risers $name [dict get $risers $name]"}
+foreach name [dict keys $ports] {puts "ports $name [dict get $ports $name]"}
 set block converter
 load converter -silent
 converter
