@@ -19,16 +19,4 @@ xmux pulse half tm por fout vdd vss output_mux
 
 xbias ibias ota_bias comp_bias shot_bias vdd vss bias
 
-* estimated wire loads, 0.1 fF/um of met1/met2 over field
-* sel 150 um from the pad side, sum 60 um (kept short), ramp 120 um to the comparator
-* pulse 150 um to switch, divider and mux, bias lines 200 um each
-cwire_sel sel vss 15f
-cwire_sum sum vss 6f
-cwire_ramp ramp vss 12f
-cwire_trip trip vss 5f
-cwire_pulse pulse vss 15f
-cwire_half half vss 5f
-cwire_ota_bias ota_bias vss 20f
-cwire_comp_bias comp_bias vss 20f
-cwire_shot_bias shot_bias vss 20f
 .ends
