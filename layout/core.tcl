@@ -612,8 +612,76 @@ proc oneshot {} {
     }
 }
 
+proc divider {} {
+    # met2 tracks in four channels as in the reset switch: nfet gates and the vss ring below the nfets,
+    # their sources and drains above them, pfet sources and drains below the pfets, pfet gates and the
+    # vdd ring above them. The clk and clr inverters and the nor's clr devices are turned over, which
+    # keeps both inputs in the inner channels with short straps. They reach only gates in the block, so
+    # all their metal counts towards those gates' antenna ratio.
+    set tracks [stack {
+        below -400 -120 {vss clock_n clock master_in master_out slave_in clear_n slave_out}
+        lower 700   120 {clk clock vss master_in state master_back master_out clr slave_in slave_stack slave_out q}
+        upper 2140  120 {clk clock vdd master_in state master_stack master_back master_out clr slave_in slave_out q}
+        above 4700  120 {vdd clock_n clock master_in master_stack master_out slave_in clear_n slave_out}
+    }]
+
+    # logic with nothing to match, so every device has a ring of its own
+    # both rows follow the schematic's stages, each pfet above its nfet
+    set inward {xnc1 xpc1 xnm3 xpm3 xnr1 xpr1}
+    set vias [row {
+        xnc1 sky130_fd_pr__nfet_01v8 0.5  0.15 clock_n     clk        vss
+        xnc2 sky130_fd_pr__nfet_01v8 0.5  0.15 clock       clock_n    vss
+        xnm1 sky130_fd_pr__nfet_01v8 0.42 0.15 master_in   clock_n    state
+        xnm5 sky130_fd_pr__nfet_01v8 0.42 0.15 master_in   clock      master_back
+        xnm4 sky130_fd_pr__nfet_01v8 0.42 0.15 master_back master_out vss
+        xnm2 sky130_fd_pr__nfet_01v8 0.42 0.15 master_out  master_in  vss
+        xnm3 sky130_fd_pr__nfet_01v8 0.42 0.15 master_out  clr        vss
+        xnr1 sky130_fd_pr__nfet_01v8 0.42 0.15 clear_n     clr        vss
+        xns1 sky130_fd_pr__nfet_01v8 0.42 0.15 slave_in    clock      master_out
+        xns5 sky130_fd_pr__nfet_01v8 0.42 0.15 slave_in    clock_n    state
+        xns2 sky130_fd_pr__nfet_01v8 0.84 0.15 slave_out   slave_in   slave_stack
+        xns3 sky130_fd_pr__nfet_01v8 0.84 0.15 slave_stack clear_n    vss
+        xns4 sky130_fd_pr__nfet_01v8 0.42 0.15 state       slave_out  vss
+        xnq  sky130_fd_pr__nfet_01v8 1    0.15 q           slave_out  vss
+    } 0 0 lower below $tracks vss {} $inward]
+    set vias [row {
+        xpc1 sky130_fd_pr__pfet_01v8 1    0.15 clock_n      clk        vdd
+        xpc2 sky130_fd_pr__pfet_01v8 1    0.15 clock        clock_n    vdd
+        xpm1 sky130_fd_pr__pfet_01v8 0.42 0.15 master_in    clock      state
+        xpm5 sky130_fd_pr__pfet_01v8 0.42 0.15 master_in    clock_n    master_back
+        xpm4 sky130_fd_pr__pfet_01v8 0.42 0.15 master_back  master_out vdd
+        xpm2 sky130_fd_pr__pfet_01v8 1    0.15 master_stack master_in  vdd
+        xpm3 sky130_fd_pr__pfet_01v8 1    0.15 master_out   clr        master_stack
+        xpr1 sky130_fd_pr__pfet_01v8 0.84 0.15 clear_n      clr        vdd
+        xps1 sky130_fd_pr__pfet_01v8 0.42 0.15 slave_in     clock_n    master_out
+        xps5 sky130_fd_pr__pfet_01v8 0.42 0.15 slave_in     clock      state
+        xps2 sky130_fd_pr__pfet_01v8 1    0.15 slave_out    slave_in   vdd
+        xps3 sky130_fd_pr__pfet_01v8 1    0.15 slave_out    clear_n    vdd
+        xps4 sky130_fd_pr__pfet_01v8 0.84 0.15 state        slave_out  vdd
+        xpq  sky130_fd_pr__pfet_01v8 2    0.15 q            slave_out  vdd
+    } 0 3700 upper above $tracks vdd $vias $inward]
+
+    # straps near the middle of each net's vias, clk's and q's over their own devices
+    # Each strap keeps 0.5 um from its net's via1s on the tracks it lands on, since a shorter neck of
+    # track between the two vias' pads is a met2 spacing error.
+    set straps {clk 40 master_back 1630 master_in 1780 clock_n 1930 clock 2080 master_stack 2480 master_out 2630 vss 2780 clr 2930 state 3080 vdd 3230 clear_n 3980 slave_in 4130 slave_out 5030 q 5800}
+
+    # the ports' tracks run on to the block's edges, where the top cell's wiring will meet them
+    lassign [bounds] left - right -
+    foreach {net channel} {clk lower clr lower vss below vdd above} {
+        dict lappend vias "$net $channel" [expr {$left + 26}]
+    }
+    foreach {net channel} {q lower vss below vdd above} {
+        dict lappend vias "$net $channel" [expr {$right - 26}]
+    }
+    wire $tracks $vias $straps
+    foreach {net channel} {clk lower clr lower q lower vdd above vss below} {
+        mark $tracks $vias $net $channel
+    }
+}
+
 # blocks, each written to its own GDS
-set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot}
+set blocks {integrator_cap reset_switch input_mirror integrator_ota comparator oneshot divider}
 file mkdir $out
 foreach block $blocks {
     load $block -silent
