@@ -1087,6 +1087,9 @@ proc converter {} {
     lift [list $x_sum $y_inn]
     set x_plate [expr {[lindex $cap 0] + 1200}]
     path metal4 120 [list $x_sum $y_mirror $x_sum $y_inn $x_plate $y_inn $x_plate [expr {[lindex $switch 1] + 1200}]]
+    # the plate's met4 reaches the capacitor's top edge only by a narrow neck, so the wire goes down
+    # into the plate
+    path metal4 120 [list $x_plate $y_inn $x_plate [expr {[lindex $cap 3] - 600}]]
 
     # ramp: the OTA's output strap to the capacitor's bottom plate and on to the comparator's input in
     # met3, and the capacitor's met4 rim over the switch's plate in met5 to the switch's ramp strap
