@@ -52,9 +52,9 @@ model-records: model layout
 layout:
 	@mkdir -p build/layout && rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@for block in $(DRAWN); do test -s build/layout/$$block.gds || { echo "layout: $$block.gds was not written"; exit 1; }; done
+	@for block in $(DRAWN) converter; do test -s build/layout/$$block.gds || { echo "layout: $$block.gds was not written"; exit 1; }; done
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antenna.tcl > build/layout/antenna.log 2>&1 || { tail -20 build/layout/antenna.log; exit 1; }
-	@grep -A2 'Antenna violation' build/layout/antenna.log; status=0; for block in $(DRAWN); do \
+	@grep -A2 'Antenna violation' build/layout/antenna.log; status=0; for block in $(DRAWN) converter; do \
 		grep -qx "antenna violations of $$block: 0" build/layout/antenna.log || { echo "layout: $$block fails or misses the antenna check"; status=1; }; done; exit $$status
 
 # the counter read by Icarus and by Yosys, and its two benches compiled
@@ -68,7 +68,7 @@ counter:
 
 # small pictures of the drawn blocks for the documents
 pictures: layout
-	$(PYTHON_EXE) layout/picture.py build/layout doc/layout $(DRAWN)
+	$(PYTHON_EXE) layout/picture.py build/layout doc/layout $(DRAWN) converter
 
 # every configuration is run, the converter last; each verdict is its run's last line
 signoff:
