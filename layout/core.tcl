@@ -1355,8 +1355,6 @@ foreach block $blocks {
 }
 
 # the converter's top cell over the blocks in memory
-foreach name [dict keys $risers] {puts "risers $name [dict get $risers $name]"}
-foreach name [dict keys $ports] {puts "ports $name [dict get $ports $name]"}
 set block converter
 load converter -silent
 converter
