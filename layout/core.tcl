@@ -1091,6 +1091,15 @@ proc converter {} {
     # into the plate
     path metal4 120 [list $x_plate $y_inn $x_plate [expr {[lindex $cap 3] - 600}]]
 
+    # vss tracks in met4 beside sum's run down from the mirror and along the OTA's top, tied to the
+    # vss strap above
+    set shield_left [expr {$x_sum - 300}]
+    set shield_right [expr {$x_sum + 300}]
+    set shield_top [expr {$y_mirror - 300}]
+    set shield_end [expr {[lindex $cap 0] - 100}]
+    path metal4 120 [list $shield_left $shield_top $shield_left [expr {$y_inn - 240}] $shield_end [expr {$y_inn - 240}]]
+    path metal4 120 [list $shield_right $shield_top $shield_right [expr {$y_inn + 300}] [expr {$x_plate - 300}] [expr {$y_inn + 300}]]
+
     # ramp: the OTA's output strap to the capacitor's bottom plate and on to the comparator's input in
     # met3, and the capacitor's met4 rim over the switch's plate in met5 to the switch's ramp strap
     lassign [at integrator_ota out high] x_out y_out
@@ -1312,6 +1321,9 @@ proc converter {} {
         rise [list $x $y]
     }
     rise [list $x_switch_rail $y_c]
+    foreach x [list $shield_left $shield_right] {
+        rise [list $x $y_c]
+    }
 
     # the mux's vss track, since a via on its strap at this height would meet the delay capacitor's
     set mux_vss [at output_mux vss [um 50]]
