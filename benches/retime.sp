@@ -1,7 +1,8 @@
 converter with tm stepping within 2 ns of the fall of the output mux's delayed clock
 .include cells/converter.spice
 .include benches/fixture.spice
-.param iset=2u itest_set=1u supply_start=1 supply_ramp=1n
+* the test pad at 2 uA like the input, so that the lead-in to the third delayed fall in test mode is short
+.param iset=2u itest_set=2u supply_start=1 supply_ramp=1n
 .param tm_step=5.6u
 * tm_first is given by the row: 1 steps tm down from test mode, 0 steps it up from normal mode
 vtm tm_drive 0 pwl(0 {vdd*tm_first} {tm_step} {vdd*tm_first} {tm_step+1n} {vdd*(1-tm_first)})
@@ -32,9 +33,11 @@ set delayed = "$&delayed"
 let stop = $delayed + 400n
 set stop = "$&stop"
 
-* 21 runs from 2 ns before to 2 ns after the edge at the pin, in 0.2 ns steps
-foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  let step = $delayed + ($index - 10)*0.2n - $lag - 0.5n
+* 23 runs from 2.2 ns before to 2.2 ns after the edge at the pin, in 0.2 ns steps
+* A step just before the edge delays it by up to 0.15 ns in the drawn mux, through the master latch
+* that follows tm, so the sweep reaches 0.2 ns past the 1.9 ns that the post asks of each side.
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
+  let step = $delayed + ($index - 11)*0.2n - $lag - 0.5n
   alterparam tm_step = $&step
   reset
   tran 3n $stop

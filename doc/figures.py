@@ -19,7 +19,7 @@ from measure.waveform import MeasureError
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 TRANSFER_TEMPERATURES = {-40: "--", 85: "-"}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-BLOCKS = ["input_mirror", "integrator_ota", "integrator_cap", "reset_switch", "comparator", "oneshot"]
+BLOCKS = ["input_select", "input_mirror", "integrator_ota", "integrator_cap", "reset_switch", "comparator", "oneshot", "divider", "output_mux", "bias"]
 SIZE = (4.8, 3.2)
 
 
@@ -109,7 +109,7 @@ def gain_mismatch(spec, target):
 
 
 def core(layouts, target):
-    fig, grid = plot.subplots(2, 3, figsize=(6.0, 4.2), dpi=100, layout="constrained")
+    fig, grid = plot.subplots(2, 5, figsize=(8.0, 3.6), dpi=100, layout="constrained")
     for axes, block in zip(grid.flat, BLOCKS):
         axes.imshow(image.imread(layouts / f"{block}.png"))
         axes.set_title(block, fontsize=8)

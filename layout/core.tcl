@@ -840,9 +840,10 @@ proc output_mux {} {
     box [expr {$x_slow - 38}] [expr {$high - 38}] [expr {$x_slow + 38}] [expr {$high + 38}]
     paint via3
 
-    # port tracks run on to the edges for the top cell's met3 and met4
+    # port tracks run on to the edges for the top cell's met3 and met4, but for tm's, which would
+    # pass under the capacitor's met4 bar
     lassign [bounds] left - right -
-    foreach {net channel edge} {pulse below left por below left tm lower left vss below left vdd above left
+    foreach {net channel edge} {pulse below left por below left vss below left vdd above left
         half above right fout lower right vss below right vdd above right} {
         dict lappend vias "$net $channel" [expr {$edge eq "left" ? $left + 26 : $right - 26}]
     }
@@ -1059,12 +1060,12 @@ proc converter {} {
     set switch [put reset_switch [expr {[lindex $mirror 2] + 400 + $switch_right}] [expr {[lindex $ota 3] + 200 - $switch_bottom}] 1]
 
     # trip and timing right of the capacitor, divider above the mux at the output side, with a
-    # channel of 7 um before them for pulse, por and tm
+    # channel of 9 um before them for pulse, por, tm and a guard
     lassign [extent comparator] comp_left comp_bottom - comp_top
     set comp [put comparator [expr {[lindex $cap 2] + 400 - $comp_left}] [expr {[lindex $ota 3] - 80 - $comp_top}]]
     lassign [extent oneshot] shot_left shot_bottom - -
     set shot [put oneshot [expr {[lindex $comp 2] + 400 - $shot_left}] [expr {[lindex $comp 1] - $shot_bottom}]]
-    set right [expr {[lindex $shot 2] + [um 7.2]}]
+    set right [expr {[lindex $shot 2] + [um 9.2]}]
     lassign [extent output_mux] mux_left mux_bottom - mux_top
     set mux [put output_mux [expr {$right - $mux_left}] [expr {[lindex $comp 1] - $mux_bottom}]]
     lassign [extent divider] divider_left divider_bottom - -
@@ -1218,10 +1219,19 @@ proc converter {} {
     rise [list $x_tm_down $y_tm]
     path metal5 320 [list $x_tm_down $y_tm $x_tm $y_tm]
     rise [list $x_tm $y_tm]
-    lassign [at output_mux tm low] x_mux_tm y_mux_tm
+    # into the mux in met5 above its delay capacitor, down onto tm's strap
+    # Through the capacitor's met4 bar, a tm step had moved the delayed clock's fall by 0.3 ns.
+    lassign [riser output_mux tm] x_mux_tm - mux_tm_high
+    set y_mux_tm [expr {$mux_tm_high - 40}]
     path metal4 120 [list $x_tm $y_tm $x_tm $y_mux_tm]
-    lift [list $x_tm $y_mux_tm]
-    path metal2 28 [list $x_tm $y_mux_tm [expr {$x_mux_tm + 20}] $y_mux_tm]
+    rise [list $x_tm $y_mux_tm]
+    path metal5 320 [list $x_tm $y_mux_tm $x_mux_tm $y_mux_tm]
+    rise [list $x_mux_tm $y_mux_tm]
+    step [list $x_mux_tm $y_mux_tm]
+
+    # a vss track in met4 between tm and the capacitor, whose top plate faces the channel
+    set x_guard [expr {$x_tm + 480}]
+    path metal4 120 [list $x_guard [expr {[lindex $mux 1] - 200}] $x_guard [expr {$y_mux_tm - 400}]]
 
     # half: the divider's output to the mux, and in met5 above the switch to the mirror's swap track
     lassign [riser divider q] x_q q_low q_high
@@ -1324,6 +1334,7 @@ proc converter {} {
     foreach x [list $shield_left $shield_right] {
         rise [list $x $y_c]
     }
+    rise [list $x_guard $y_a]
 
     # the mux's vss track, since a via on its strap at this height would meet the delay capacitor's
     set mux_vss [at output_mux vss [um 50]]

@@ -104,7 +104,15 @@ def reset_period(path, column, level):
     return period(wave.time, wave[column], level, skip=1, count=2)[0]
 
 
-def retime(folder, count=21):
+def delayed_clock(wave):
+    """The mux's delayed clock, named xmux_delayed in the extracted whole and xmux.delayed in the schematic."""
+    for name in ("v(xdut.xmux_delayed)", "v(xdut.xmux.delayed)"):
+        if name in wave.columns:
+            return wave[name]
+    return wave["v(xdut.xmux_delayed)"]
+
+
+def retime(folder, count=23):
     """Phase of each run's tm step from the nearest fall of the delayed clock, and the shortest fout pulse of all runs."""
     level = threshold()
     files = sorted(Path(folder).glob("retime_*.dat"))
@@ -116,7 +124,7 @@ def retime(folder, count=21):
         direction = "fall" if wave["v(tm)"][0] > level else "rise"
         directions.add(direction)
         steps = crossings(wave.time, wave["v(tm)"], level, direction)
-        clock = crossings(wave.time, wave["v(xdut.xmux.delayed)"], level, "fall")
+        clock = crossings(wave.time, delayed_clock(wave), level, "fall")
         if steps.size != 1 or not clock.size:
             raise MeasureError(f"{path}: {steps.size} tm edges and {clock.size} falls of the delayed clock")
         phases.append(steps[0] - clock[np.argmin(abs(clock - steps[0]))])

@@ -98,7 +98,7 @@ def pulses(times, spans):
     return levels
 
 
-def write_retime(folder, direction, phases, runt_at=None):
+def write_retime(folder, direction, phases, runt_at=None, clock="v(xdut.xmux_delayed)"):
     """One table per run: tm steps at its phase from the delayed clock's fall at 1 us, fout carries a 28 ns pulse."""
     times = np.union1d(np.linspace(0, 1.2e-6, 1201), np.arange(0.97e-6, 1.06e-6, 0.05e-9))
     for index, phase in enumerate(phases):
@@ -109,10 +109,10 @@ def write_retime(folder, direction, phases, runt_at=None):
         if index == runt_at:
             spans.append((1.05e-6, 0.4e-9))
         write_table(folder / f"retime_{index}.dat",
-                    {"time": times, "v(fout)": pulses(times, spans), "v(tm)": tm, "v(xdut.xmux.delayed)": delayed})
+                    {"time": times, "v(fout)": pulses(times, spans), "v(tm)": tm, clock: delayed})
 
 
-SWEEP = np.arange(-10, 11) * 0.2e-9
+SWEEP = np.arange(-11, 12) * 0.2e-9
 
 
 def write_testmode(folder, test_period=1e-6, normal_period=0.5e-6):
@@ -150,8 +150,13 @@ def test_retime_phases_and_shortest_pulse(tmp_path, direction):
     write_retime(tmp_path, direction, SWEEP)
     figures = post.retime(tmp_path)
     assert figures["min_pulse_ns"] == pytest.approx(28, abs=0.01)
-    assert figures["phase_least_ns"] == pytest.approx(-2, abs=0.01)
-    assert figures["phase_greatest_ns"] == pytest.approx(2, abs=0.01)
+    assert figures["phase_least_ns"] == pytest.approx(-2.2, abs=0.01)
+    assert figures["phase_greatest_ns"] == pytest.approx(2.2, abs=0.01)
+
+
+def test_retime_reads_the_schematic_name_of_the_delayed_clock(tmp_path):
+    write_retime(tmp_path, "fall", SWEEP, clock="v(xdut.xmux.delayed)")
+    assert post.retime(tmp_path)["min_pulse_ns"] == pytest.approx(28, abs=0.1)
 
 
 def test_runt_near_the_retiming_edge_is_reported(tmp_path):
@@ -183,7 +188,7 @@ def test_sweep_that_misses_the_retiming_edge_fails(tmp_path):
 def test_missing_sweep_run_fails(tmp_path):
     write_retime(tmp_path, "fall", SWEEP)
     (tmp_path / "retime_20.dat").unlink()
-    with pytest.raises(MeasureError, match="20 runs"):
+    with pytest.raises(MeasureError, match="22 runs"):
         post.retime(tmp_path)
 
 
