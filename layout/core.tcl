@@ -1064,7 +1064,8 @@ proc converter {} {
     lassign [extent comparator] comp_left comp_bottom - comp_top
     set comp [put comparator [expr {[lindex $cap 2] + 400 - $comp_left}] [expr {[lindex $ota 3] - 80 - $comp_top}]]
     lassign [extent oneshot] shot_left shot_bottom - -
-    set shot [put oneshot [expr {[lindex $comp 2] + 400 - $shot_left}] [expr {[lindex $comp 1] - $shot_bottom}]]
+    set shot_x [expr {max([lindex $comp 2] + 400, [lindex $switch 2] + 800)}]
+    set shot [put oneshot [expr {$shot_x - $shot_left}] [expr {[lindex $comp 1] - $shot_bottom}]]
     set right [expr {[lindex $shot 2] + [um 9.2]}]
     lassign [extent output_mux] mux_left mux_bottom - mux_top
     set mux [put output_mux [expr {$right - $mux_left}] [expr {[lindex $comp 1] - $mux_bottom}]]
@@ -1209,10 +1210,10 @@ proc converter {} {
     step [list $x_switch_por $y_por]
     pin por metal4 [expr {$x_por - 10}] [expr {$bottom - 10}]
 
-    # tm: from the select's track down its right side, in met5 along the bottom and up the channel
+    # tm: from the select's track down its left side, in met5 along the bottom and up the channel
     set x_tm [expr {$x_por + [um 2]}]
-    lassign [at input_select tm high] x_select_tm y_select_tm
-    set x_tm_down [expr {$x_select_tm - 60}]
+    lassign [at input_select tm low] x_select_tm y_select_tm
+    set x_tm_down [expr {$x_select_tm + 600}]
     set y_tm [expr {$bottom + [um 2]}]
     lift [list $x_tm_down $y_select_tm]
     path metal4 120 [list $x_tm_down $y_select_tm $x_tm_down $y_tm]
@@ -1266,8 +1267,8 @@ proc converter {} {
     path metal4 120 [list {*}$comp_ref [lindex $comp_ref 0] $bottom]
     pin comp_ref metal4 [expr {[lindex $comp_ref 0] - 10}] [expr {$bottom - 10}]
 
-    # pins on the left edge: iin and tm by met2 from the select, itest round its lower edge, ibias
-    # by met2 from the bias block
+    # pins on the left edge: iin and tm by met2 from the select, itest over its top, ibias by met2
+    # from the bias block
     set left [expr {[lindex $select 0] - [um 5]}]
     foreach net {iin tm} {
         lassign [at input_select $net low] x y
@@ -1275,7 +1276,7 @@ proc converter {} {
         pin $net metal2 [expr {$left - 10}] [expr {$y - 10}]
     }
     lassign [at input_select itest low] x_itest y_itest
-    set y_itest [expr {[lindex $select 1] - [um 2.6]}]
+    set y_itest [expr {[lindex $select 3] + [um 2.6]}]
     lift [list [expr {$x_itest + 60}] [lindex [at input_select itest] 1]]
     path metal4 120 [list [expr {$x_itest + 60}] [lindex [at input_select itest] 1] [expr {$x_itest + 60}] $y_itest $left $y_itest]
     pin itest metal4 [expr {$left - 10}] [expr {$y_itest - 10}]
@@ -1302,7 +1303,7 @@ proc converter {} {
     set y_f [um -30]
     set x_switch_rail [expr {[lindex [dict get $::placed reset_switch] 0] - 9180}]
     set x_ota_vss [lindex [riser integrator_ota vss] 0]
-    set x_select_vdd [expr {[lindex $select 0] + [um 7]}]
+    set x_select_vdd [lindex [at input_select vdd [um 16.8]] 0]
     set x_bias_vdd [um 30]
     path metal5 600 [list $x_ota_vss $y_a $x_vss $y_a]
     path metal5 600 [list $x_left $y_b $x_vss $y_b]
@@ -1347,7 +1348,7 @@ proc converter {} {
     lift $select_vss
     path metal4 120 [list {*}$select_vss $x_left [lindex $select_vss 1]]
     rise [list $x_left [lindex $select_vss 1]]
-    set select_vdd [at input_select vdd [um 9]]
+    set select_vdd [at input_select vdd [um 16.8]]
     lift $select_vdd
     path metal4 120 [list {*}$select_vdd [lindex $select_vdd 0] $y_e]
     rise [list [lindex $select_vdd 0] $y_e]
