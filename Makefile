@@ -48,7 +48,8 @@ model-records: model layout
 		echo "build/records/parameters_$$corner.spice: $(SIGNOFF) sim $(CONFIG) model --corner $$corner"; done
 	$(PYTHON) -m measure.records build/records $(RECORD_CORNERS)
 
-# GDS of an earlier run are removed first, since Magic exits 0 after a script error
+# GDS of an earlier run are removed first, since Magic exits 0 after a script error. The whole
+# converter is extracted by signoff and each of its junctions counted once (layout/junctions.py).
 layout:
 	@mkdir -p build/layout && rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
@@ -56,6 +57,8 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/antenna.tcl > build/layout/antenna.log 2>&1 || { tail -20 build/layout/antenna.log; exit 1; }
 	@grep -A2 'Antenna violation' build/layout/antenna.log; status=0; for block in $(DRAWN) converter; do \
 		grep -qx "antenna violations of $$block: 0" build/layout/antenna.log || { echo "layout: $$block fails or misses the antenna check"; status=1; }; done; exit $$status
+	$(SIGNOFF) extract signoff/converter_top.toml converter
+	$(PYTHON) layout/junctions.py build/extracted/converter.spice build/extracted/converter_counted.spice
 
 # the counter read by Icarus and by Yosys, and its two benches compiled
 COUNTER_BENCHES := counter_bench reset_test
