@@ -559,9 +559,9 @@ At ss_cold and ff_hot the spread of all sources is 0.0114 and 0.0114 counts at 2
 Layout
 ------
 
-The six blocks of the analog core are drawn in Magic by layout/core.tcl. The matched rows are common-centroid, and each has a tied-off dummy finger at either end. The OTA's input pair, the OTA's sink mirror and the comparator's pair each sit in one guard ring. In the reset switch sum's tracks run between int_ref and vss. The capacitor's bottom plate is on ramp, and sum is kept short. Each block passes DRC in Magic and KLayout, matches its schematic in Netgen and passes Magic's antenna check.
+All ten blocks are drawn in Magic by layout/core.tcl, and the top cell, converter, places them and draws their wires. The matched rows are common-centroid, and each has a tied-off dummy finger at either end. The OTA's input pair, the OTA's sink mirror, the comparator's pair and the bias block's copies each sit in one guard ring. The capacitor's bottom plate is on ramp. In the top cell sum runs with vss tracks on both sides, and pulse, half and trip run in met5 clear of sum and ramp. Each block and the whole pass DRC in Magic and KLayout, match their schematics in Netgen and pass Magic's antenna check. The whole is 322.1 by 208.7 um, 0.067 mm2. The pictures are drawn by ``make pictures`` from layout/core.tcl at commit 2624b21.
 
-The OTA's copy of the input current is one device of two fingers at the end of its nfet row, without dummies, since its error only scales what is left of I/Gm. The pictures are drawn by ``make pictures`` from layout/core.tcl at commit 7daa377.
+.. image:: layout/converter.png
 
 .. image:: figures/core.png
 
@@ -573,6 +573,10 @@ The OTA's copy of the input current is one device of two fingers at the end of i
      - Width
      - Height
      - Unit
+   * - input_select
+     - 20.2
+     - 22.8
+     - um
    * - input_mirror
      - 117.8
      - 85.3
@@ -597,6 +601,22 @@ The OTA's copy of the input current is one device of two fingers at the end of i
      - 41.6
      - 67.9
      - um
+   * - divider
+     - 29.5
+     - 34.9
+     - um
+   * - output_mux
+     - 57.5
+     - 29.0
+     - um
+   * - bias
+     - 59.8
+     - 36.6
+     - um
+   * - converter (the whole)
+     - 322.1
+     - 208.7
+     - um
 
 Sources
 -------
@@ -616,6 +636,6 @@ Sources
    * - the counter bench's codes
      - ``signoff sim signoff/converter.toml counter --corner tt`` on commit bf7e6cd
    * - block sizes and layout pictures
-     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit 7daa377
+     - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit 2624b21
 
 The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run above. Commits bf7e6cd and 7daa377 hold the same circuits, layout and model as 7dfdae7, whose benches differ from theirs only in the split of the test-mode deck and the comparator bench's step.

@@ -1776,6 +1776,83 @@ The model took the mirror's excess at 5, 20 and 200 nA and 2 uA and joined the p
 
 In the clean-clone CI run of commit 7daa377 the model read 1.02% at 10 nA at ss_cold and 125 C, against 0.06 and 0.07% at tt and ff_hot. There the mirror's part is +247 pA at 5 nA and -0.85 pA at 20 nA, so the sign changes and the straight line in log current takes over. That gives the mirror's part 123 pA at 10 nA, about 1% of the input, which is the size of the error. The row holds (2%). A fit of the mirror's part as a power law plus a term in I through three points would follow it, and was not tried.
 
+The whole converter drawn
+-------------------------
+
+input_select, bias, divider and output_mux are drawn by layout/core.tcl like the core, each with its own configuration and row. The top cell, converter, places all ten blocks and draws the wires between them, and every converter bench simulates its flat extraction. The rows and the whole's figures are those of the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - Limit
+     - tt, ss_cold, ff_hot (``signoff run`` of its configuration on the block's branch)
+   * - input_select
+     - select_off_leakage, at 125 C
+     - 20 pA
+     - 15.11, 15.44, 14.83 pA
+   * - bias
+     - bias_copy_error, -40 and 125 C
+     - 2%
+     - at most 1.01, 1.05, 0.97%
+   * - divider
+     - divider_toggles, 5 ns clock pulses
+     - 0 misses
+     - 0, 0, 0
+   * - output_mux
+     - output_skew into 1 pF
+     - 1 ns
+     - 0.087, 0.172, 0.016 ns
+
+Floorplan. The mirror sits above the OTA with its output track over the OTA's input, the capacitor right of the OTA level with its top, and the reset switch, turned over, above the capacitor, so that the compensation plate and the integrating plate face each other across 6 um. The comparator and the one-shot follow to the right, then a channel of 9 um for pulse, por and tm, and the divider above the mux at the output side. The select is left of the mirror, joined to its input by 5 um of met2, and the bias block lies under the OTA with comp_bias and shot_bias along the bottom in met3 between vss lines. sum and ramp stay on met3 and met4 near the integrator, and ramp reaches the switch over its plate in met5. pulse, half and trip run in met5 above the timing blocks and the switch's right half, and none of them runs beside or crosses sum or ramp. vss tracks in met4 lie on both sides of sum's run down from the mirror and along the OTA's top. Supplies are met5 straps over the rows at the heights of the blocks' met3 supply straps, with spines at both sides. The whole is 322.1 by 208.7 um.
+
+sum's top-level wire is 69 um, 33 um down from the mirror's output track to the OTA's input, 26 um along the OTA's top to the capacitor and 7 um up to the switch's plate, against the plan's 30 um. The mirror's output track lies 32 um inside the mirror from its lower edge and 20 um from its sides, and the OTA's input track ends 14 um inside the OTA, so no placement of these blocks as drawn brings the two within 30 um. Three placements were weighed by their coordinates and none drawn but this one: the mirror beside the OTA with both tracks level (about 36 um between them alone), the capacitor turned between the mirror and the OTA (33 um from the mirror), and this one. Meeting the target needs the mirror redrawn with its output at an edge, which was not done. The figure stays in signoff/pending.
+
+Failures met in the top cell, each found by Magic's DRC or by LVS of the whole, and fixed:
+
+- The first ramp wire started from the OTA's output track where its last via is, not at its strap, and ran in met3 across the OTA's eleven straps, shorting them to ramp. LVS of the whole showed ncas, pcas, tail and mirror missing. A track's ends now include its strap.
+- The capacitor's met4 plate reaches its top edge only by a 0.5 um neck, so sum's wire along the edge missed it and the integrating capacitor floated. The wire now goes down into the plate.
+- Via pads of 0.45 um met3 broke the minimum area, the comparator's output via stood 0.27 um from its own strap, and the divider's output via crowded its strap's via, so pads are 0.5 um and those nets are taken from their straps. A via on the mux's vss strap met its delay capacitor, so vss is taken from its track.
+- With the half-capacitor fault the comparator and the one-shot, placed from the capacitor's right edge, moved under the switch and shorted vdd to vss. The one-shot is now placed clear of the switch as well.
+- The drawn select made the inverted-select fault, which patched only the schematic, a layout that no longer matched, so the fault now swaps the drawn gates too.
+- A tm step 2 ns before the retiming edge delayed the mux's delayed clock by 0.30 ns, through tm's wire beside the mux's delay capacitor and the mux's own tm track under the capacitor's met4 bar. A vss guard and tm brought in over the capacitor in met5 onto its strap cut it to 0.13 ns. The rest comes through the master latch that follows tm, so the retime deck now sweeps 23 steps over 2.2 ns each side, since its post asks each side to reach 1.9 ns.
+
+The helpers that drew the blocks met these, each fixed on its branch: the select's park load as two narrow fingers parked the unused pin 9 mV high, so it is one finger; Magic exits 0 after a script error and left old GDS in place, so make layout now removes them first; repeated unit names crashed Magic, so bias names its units once; a strap's via pad 0.07 um from a via of its own net left a met2 notch, in the mux and at the divider's output, so straps stand 0.5 um from their vias; and a strap moved onto a shared track height shorted master_out to por in the mux, which LVS found. On the extracted mux the delayed clock falls about 21% later than on the schematic (14.9 against 12.3 ns at tt), from about 6.7 fF on its slow node.
+
+Magic's netlist of the whole gives a transistor whose source and drain are one net the net's whole diffusion as its source area, while the net's other transistors keep their own. In the reset switch that transistor is sum's dummy, so the mirror's 53 um2 of drains on sum were counted twice, and the transistors at 125 C read 12.96, 12.91 and 13.09% at 20 nA against 5% (row low_end_hot, in a clean-clone CI run of commit 40197d9). With that one source set to its drain's area the deck read 0.288% at tt, and the gain drift's t_d at tt, 125 C and 1.62 V fell from 33.1 to 26.0 ns. make layout now writes build/extracted/converter_counted.spice from signoff's extraction by layout/junctions.py, which gives each such source its drain's area where it is larger, and the converter's configuration names it as the whole's extracted netlist. signoff matches it against the schematic and its capacitance against Magic's. The block configurations and converter_top keep Magic's netlist, where no signal net carries such a transistor.
+
+t_d at 2 uA on the core alone (six drawn blocks, estimated wires, ``signoff sim signoff/converter.toml deadtime`` on commit 5464757) and on the whole (the CI run in the README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Core
+     - Whole
+   * - tt, -40 C
+     - 23.60 ns
+     - WHOLE_TT_M40
+   * - tt, 125 C
+     - 25.33 ns
+     - WHOLE_TT_125
+   * - ss_cold, -40 C
+     - 25.31 ns
+     - WHOLE_SS_M40
+   * - ss_cold, 125 C
+     - 26.71 ns
+     - WHOLE_SS_125
+   * - ff_hot, -40 C
+     - 21.99 ns
+     - WHOLE_FF_M40
+   * - ff_hot, 125 C
+     - 24.28 ns
+     - WHOLE_FF_125
+
+The residual on the core read 0.084 to 0.100% over the three corners at -40 and 85 C in the CI run of commit 7dfdae7, and on the whole RESIDUAL_WHOLE. The crossings (slow and cold, fast and hot at 1.62 V, passives against transistors) were not run on the whole in this change.
+
+The test pad in the retime and mode-change decks now carries 2 uA like the input, which takes about 1.5 us off each lead-in to the third pulse in test mode, and each mode-change run ends 1.5 us after that pulse, past the select's change and the next toggle of half. At tt on the whole the mode-change deck read the same 16.504 ns with and without the changes.
+
 Commits named in these notes
 ----------------------------
 

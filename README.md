@@ -34,7 +34,9 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 7dfdae7, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. `.ci/run` printed 30 minutes of wall time, 199 minutes of user CPU and 5 of system time on 8 cores, with nothing else running. The converter's rows took 25 minutes and its four planted faults under 3 more. The commits after 7dfdae7 change documents, the datasheet's plots and the form of the mode_change deck, now one loop, whose phase tables are byte-identical to before. A `.ci/run` on a clean clone of b0070b5 wrote the same values.csv and ended SIGNOFF PASS in 33 minutes of wall time and 220 minutes of user CPU (6 of system time). Every bench ran about 10% longer there than in the run of 7dfdae7, the unchanged ones too, so the CPU time varies by that much from run to run on this machine.
 
-The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated in every row from their extracted netlists. input_select, divider, output_mux and bias are not drawn and run from their schematics with estimated wire loads, which is why signoff reports the converter's rows as met on the schematic. The block rows from the comparator to the exchange switch's drop are judged on the extracted comparator, one-shot and mirror. The model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures and supplies that a row names.
+All ten blocks are drawn, and the top cell, converter, places them and draws their wires (layout/core.tcl, picture below, 322.1 by 208.7 um). Every converter row simulates the flat extraction of the whole, made by signoff, with each junction counted once: Magic's netlist gives a transistor whose source and drain share a net the whole net's diffusion, which counted sum's mirror drains twice, and layout/junctions.py gives that source its drain's area (signoff/pending, extraction_junctions). The block rows keep their own extracted blocks, and the model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures and supplies that a row names.
+
+![The whole converter, 322.1 by 208.7 um](doc/layout/converter.png)
 
 The OTA now takes a copy of the input current into its first fold node, so sum sits at the same level at every input current and the ramp no longer carries C/Gm of dead time. The stretch row on t_d (30 ns) is met at every corner, temperature and supply, at 26.71 ns at worst against 34.34 ns before. t_d moves by 1.74, 1.40 and 2.28 ns from -40 to 125 C at tt, ss_cold and ff_hot, against 3.14, 2.97 and 3.46 ns before. The gain drift's worst moved from 0.387 to 0.405% (limit 1.5%) and under mismatch from 0.271 to 0.306%, and the residual's worst from 0.097 to 0.100% (limit 1%) and under mismatch from 0.086 to 0.091%. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
 
@@ -117,8 +119,8 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | `make model` | compiles model/converter.va with OpenVAF into build/model/converter.osdi |
 | `make counter` | compiles the counter's benches in Icarus and reads rtl/counter.sv in Yosys |
 | `make flow` | takes the counter through the stock OpenROAD flow on sky130hd and times it at the slow and fast corners (flow/run.sh) |
-| `make layout` | draws the core's blocks from layout/core.tcl in Magic, into build/layout, and fails on any antenna violation that Magic finds in them |
-| `make pictures` | renders each drawn block to doc/layout/BLOCK.png |
+| `make layout` | draws the ten blocks and the top cell from layout/core.tcl in Magic, into build/layout, fails on any antenna violation that Magic finds in them, and writes the whole's netlist with each junction counted once to build/extracted |
+| `make pictures` | renders each drawn block and the whole to doc/layout/BLOCK.png and doc/layout/converter.png |
 | `make flow-picture` | renders the routed counter to doc/layout/counter.png |
 | `make model-records` | runs the model bench at tt, ss_cold and ff_hot, then writes the model's transfer from 5 nA to 2 uA at each corner and a load step from 200 nA to 2 uA under build/records/, outside CI |
 | `make datasheet` | draws the datasheet's plots in doc/figures/ from the last sign-off run and the model's records |
@@ -135,11 +137,11 @@ The counter's self-checking bench runs the Verilog-A model in ngspice and replay
 |---|---|
 | cells/ | one SPICE subcircuit per block, and converter.spice, which wires them |
 | benches/ | the converter's testbenches, one plain ngspice deck per figure, block benches in benches/blocks/, the model's block decks in benches/model/, and the counter's benches in benches/counter/ |
-| layout/ | core.tcl, the Magic script that draws the core's blocks, antenna.tcl, which runs Magic's antenna check on each of them, and picture.py, which renders them |
+| layout/ | core.tcl, the Magic script that draws the blocks and the top cell, junctions.py, which counts each junction of the whole's netlist once, antenna.tcl, which runs Magic's antenna check on each of them, and picture.py, which renders them |
 | measure/ | edge timing, frequency and the fit, used by the benches' post steps, and the command benches of drift, the model and the counter |
 | model/ | the converter's Verilog-A model and its SPICE wrapper |
 | rtl/ | the counter in SystemVerilog |
 | flow/ | the counter's flow script, its settings, constraints and timing script |
-| signoff/ | one configuration per drawn block and the converter's, the locked limits and the pending list; shared parts in signoff/fragments/, and the crossings' configuration, run outside CI, in signoff/crossings/ |
+| signoff/ | one configuration per drawn block, converter_top for the top cell's DRC, LVS and one row, and the converter's, the locked limits and the pending list; shared parts in signoff/fragments/, and the crossings' configuration, run outside CI, in signoff/crossings/ |
 | tests/ | known-answer tests of measure/, the counter bench's cases in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, the datasheet's plots and their script, and the pictures of the drawn blocks |
