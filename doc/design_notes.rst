@@ -1832,24 +1832,24 @@ t_d at 2 uA on the core alone (six drawn blocks, estimated wires, ``signoff sim 
      - Whole
    * - tt, -40 C
      - 23.60 ns
-     - WHOLE_TT_M40
+     - 23.96 ns
    * - tt, 125 C
      - 25.33 ns
-     - WHOLE_TT_125
+     - 25.52 ns
    * - ss_cold, -40 C
      - 25.31 ns
-     - WHOLE_SS_M40
+     - 25.76 ns
    * - ss_cold, 125 C
      - 26.71 ns
-     - WHOLE_SS_125
+     - 26.94 ns
    * - ff_hot, -40 C
      - 21.99 ns
-     - WHOLE_FF_M40
+     - 22.33 ns
    * - ff_hot, 125 C
      - 24.28 ns
-     - WHOLE_FF_125
+     - 24.47 ns
 
-The residual on the core read 0.084 to 0.100% over the three corners at -40 and 85 C in the CI run of commit 7dfdae7, and on the whole RESIDUAL_WHOLE. The crossings (slow and cold, fast and hot at 1.62 V, passives against transistors) were not run on the whole in this change.
+The residual on the core read 0.084 to 0.100% over the three corners at -40 and 85 C in the CI run of commit 7dfdae7, and on the whole 0.082 to 0.100%. The crossings (slow and cold, fast and hot at 1.62 V, passives against transistors) were not run on the whole in this change.
 
 The test pad in the retime and mode-change decks now carries 2 uA like the input, which takes about 1.5 us off each lead-in to the third pulse in test mode, and each mode-change run ends 1.5 us after that pulse, past the select's change and the next toggle of half. At tt on the whole the mode-change deck read the same 16.504 ns with and without the changes.
 

@@ -32,7 +32,7 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 7dfdae7, with an empty HOME. The converter's configuration and each drawn block's own configuration ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. `.ci/run` printed 30 minutes of wall time, 199 minutes of user CPU and 5 of system time on 8 cores, with nothing else running. The converter's rows took 25 minutes and its four planted faults under 3 more. The commits after 7dfdae7 change documents, the datasheet's plots and the form of the mode_change deck, now one loop, whose phase tables are byte-identical to before. A `.ci/run` on a clean clone of b0070b5 wrote the same values.csv and ended SIGNOFF PASS in 33 minutes of wall time and 220 minutes of user CPU (6 of system time). Every bench ran about 10% longer there than in the run of 7dfdae7, the unchanged ones too, so the CPU time varies by that much from run to run on this machine.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 2624b21, with an empty HOME. Every configuration, the converter's, converter_top's and each block's, ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. `.ci/run` printed 44 minutes 50 s of wall time, 288 minutes of user CPU and 6 of system time on 8 cores. That is over the 30 minutes and 200 CPU-minutes that CI aims at, and a machine of 2 cores would need about 147 minutes, over the 120 that CI may take. The commits after 2624b21 change documents only.
 
 All ten blocks are drawn, and the top cell, converter, places them and draws their wires (layout/core.tcl, picture below, 322.1 by 208.7 um). Every converter row simulates the flat extraction of the whole, made by signoff, with each junction counted once: Magic's netlist gives a transistor whose source and drain share a net the whole net's diffusion, which counted sum's mirror drains twice, and layout/junctions.py gives that source its drain's area (signoff/pending, extraction_junctions). The block rows keep their own extracted blocks, and the model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures and supplies that a row names.
 
@@ -42,48 +42,48 @@ The OTA now takes a copy of the input current into its first fold node, so sum s
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.10029 | % | ss_cold temp=-40 | 0.084348 | 0.10029 | met on the schematic |
-| total dead time t_d at 2 uA | at most 60 | 26.708 | ns | ss_cold temp=125 | 21.992 | 26.708 | met on the schematic |
-| total dead time t_d at 2 uA, stretch | at most 30 | 26.708 | ns | ss_cold temp=125 | 21.992 | 26.708 | met on the schematic (stretch) |
-| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 2.3253 | % | tt sample 13 | 0.15702 | 2.3253 | met on the schematic |
-| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.40492 | % | ff_hot temp=125 vdd=1.62 | 0.044569 | 0.40492 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.84283 | % | ff_hot temp=125 | 0.65574 | 0.84283 | met on the schematic |
-| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.29265 | % | ff_hot temp=85 | 0.25696 | 0.29265 | met on the schematic (stretch) |
-| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.65901 | ns | ss_cold | 0.21914 | 0.65901 | met on the schematic |
-| average supply current at 2 uA input | at most 160 | 114.13 | uA | tt | 114.13 | 114.13 | met on the schematic |
-| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.35793 | % | tt | 0.35793 | 0.35793 | met on the schematic |
-| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.723 | % | ff_hot | 0.35793 | 12.723 | met on the schematic |
-| integrator OTA as a unity-gain buffer during reset, with its real loads, -40 to 125 C | at least 60 | 65.777 | deg | ff_hot temp=-40 | 65.777 | 70.073 | met on the schematic |
-| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5659 | us | ss_cold | 4.3918 | 5.5659 | met on the schematic |
-| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.20799 | % | ss_cold | 0.058111 | 0.20799 | met on the schematic |
+| largest residual of reading after the two-parameter fit of gain and dead time, 20 nA to 2 uA, -40 to 85 C | at most 1 | 0.099585 | % | ss_cold temp=-40 | 0.082295 | 0.099585 | met |
+| total dead time t_d at 2 uA | at most 60 | 26.941 | ns | ss_cold temp=125 | 22.33 | 26.941 | met |
+| total dead time t_d at 2 uA, stretch | at most 30 | 26.941 | ns | ss_cold temp=125 | 22.33 | 26.941 | met (stretch) |
+| gain against the nominal 1/(2 C deltaV), under mismatch, before correction | at most 8 | 2.998 | % | tt sample 23 | 0.11621 | 2.998 | met |
+| gain change from its value at 27 C and 1.8 V, at the same process corner | at most 1.5 | 0.42322 | % | ff_hot temp=125 vdd=1.62 | 0.047259 | 0.42322 | met |
+| frequency at 20 nA against the line fitted at 125 C, leakage included | at most 5 | 0.56524 | % | ff_hot temp=125 | 0.378 | 0.56524 | met |
+| model: frequency at 5 nA against the fitted line at 85 C | at most 5 | 0.29265 | % | ff_hot temp=85 | 0.25696 | 0.29265 | met (stretch) |
+| output pulse width in test mode against the reset switch's on-time at its gate | at most 5 | 0.58932 | ns | ss_cold | 0.20064 | 0.58932 | met |
+| average supply current at 2 uA input | at most 160 | 114.78 | uA | tt | 114.78 | 114.78 | met |
+| whole converter from power-on at 200 nA: output frequency against I/(2 C deltaV) | at most 3 | 0.65106 | % | tt | 0.65106 | 0.65106 | met |
+| whole converter from power-on at 200 nA, every corner, capacitor spread included | at most 15 | 12.362 | % | ff_hot | 0.65106 | 12.362 | met |
+| integrator OTA as a unity-gain buffer during reset, with its real loads, -40 to 125 C | at least 60 | 65.777 | deg | ff_hot temp=-40 | 65.777 | 70.07 | met |
+| time from the end of the power-on pulse, after a supply ramp, to the first rising edge of fout at 200 nA | at most 20 | 5.5813 | us | ss_cold | 4.4059 | 5.5813 | met |
+| Verilog-A model against the transistors, worse of 200 nA and 2 uA | at most 2 | 0.52576 | % | ss_cold | 0.40112 | 0.52576 | met |
 | self-checking bench of the counter around the converter model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the counter after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup and hold slack of the routed counter at the slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
-| shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse | at least 5 | 7.6672 | ns | ff_hot | 7.6672 | 17.784 | met on the schematic |
-| shortest fout pulse, high or low, while tm falls from test mode or rises from normal mode within 2 ns of the retiming clock's fall | at least 5 | 7.6672 | ns | ff_hot tm_first=1 | 7.6672 | 42.391 | met on the schematic |
-| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9588 |  | ss_cold | 1.9508 | 1.9588 | met on the schematic |
-| shortest fout pulse while tm steps around the falling edge of pulse, at fast process, -40 C and 1.98 V | at least 5 | 6.6607 | ns | ff_hot temp=-40 vdd=1.98 | 6.6607 | 6.6607 | met on the schematic |
-| shortest fout pulse while tm steps within 2 ns of the retiming clock's fall, at fast process, -40 C and 1.98 V | at least 5 | 6.6606 | ns | ff_hot temp=-40 tm_first=1 vdd=1.98 | 6.6606 | 21.713 | met on the schematic |
-| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.090772 | % | tt sample 4 | 0.070182 | 0.090772 | met on the schematic |
-| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.73343 | % | tt temp=125 sample 1 | 0.70352 | 0.73343 | met on the schematic |
-| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 27.23 | ns | tt temp=125 sample 1 | 23.976 | 27.23 | met on the schematic |
-| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.30556 | % | tt temp=-40 vdd=1.62 sample 1 | 0.079089 | 0.30556 | met on the schematic |
+| shortest fout pulse, high or low, while tm steps at phases around the falling edge of pulse | at least 5 | 10.297 | ns | ff_hot | 10.297 | 18.186 | met |
+| shortest fout pulse, high or low, while tm falls from test mode or rises from normal mode within 2 ns of the retiming clock's fall | at least 5 | 10.359 | ns | ff_hot tm_first=1 | 10.359 | 49.405 | met |
+| reset period in test mode with itest at 1 uA over that in normal mode with iin at 2 uA, 2 less the dead time's share | at least 1.8, at most 2 | 1.9581 |  | ss_cold | 1.9503 | 1.9581 | met |
+| shortest fout pulse while tm steps around the falling edge of pulse, at fast process, -40 C and 1.98 V | at least 5 | 9.1031 | ns | ff_hot temp=-40 vdd=1.98 | 9.1031 | 9.1031 | met |
+| shortest fout pulse while tm steps within 2 ns of the retiming clock's fall, at fast process, -40 C and 1.98 V | at least 5 | 9.1595 | ns | ff_hot temp=-40 tm_first=1 vdd=1.98 | 9.1595 | 23.823 | met |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, under mismatch | at most 1 | 0.087927 | % | tt sample 5 | 0.079328 | 0.087927 | met |
+| frequency at 20 nA against the line fitted at 125 C under mismatch, with the OTA offset across the guarded switch | at most 5 | 0.44632 | % | tt temp=125 sample 28 | 0.4295 | 0.44632 | met |
+| total dead time t_d at 2 uA and 125 C under mismatch | at most 60 | 27.143 | ns | tt temp=125 sample 4 | 24.704 | 27.143 | met |
+| gain change of each mismatch sample from the same sample at 27 C and 1.8 V | at most 1.5 | 0.31652 | % | tt temp=-40 vdd=1.62 sample 9 | 0.10295 | 0.31652 | met |
 | largest comparator delay left by a fit of a + b/slope to ramps of 0.01, 0.1 and 1 V/us, as a share of each ramp's half period, 125 C, under mismatch | at most 0.25 | 0.026431 | % | tt temp=125 sample 7 | 0.023476 | 0.026431 | met |
-| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, slow process at 1.98 V, -40 to 85 C | at most 1 | 0.089697 | % | ss_cold temp=85 vdd=1.98 | 0.076919 | 0.089697 | met on the schematic |
-| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, fast process at 1.62 V, -40 to 85 C | at most 1 | 0.093321 | % | ff_hot temp=85 vdd=1.62 | 0.092872 | 0.093321 | met on the schematic |
-| Verilog-A model against the transistors at 20 nA and 125 C | at most 2 | 0.20657 | % | ff_hot temp=125 | 0.15407 | 0.20657 | met on the schematic |
-| Verilog-A model against the transistors at 10 nA and 125 C, between the mirror's points at 5 and 20 nA | at most 2 | 1.0192 | % | ss_cold temp=125 | 0.055814 | 1.0192 | met on the schematic |
-| Verilog-A model against the transistors at 60 nA and 125 C, between the mirror's points at 20 and 200 nA | at most 2 | 0.27896 | % | ff_hot temp=125 | 0.18967 | 0.27896 | met on the schematic |
-| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.36495 | % | ff_hot temp=85 | 0.29623 | 0.36495 | met on the schematic (stretch) |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, slow process at 1.98 V, -40 to 85 C | at most 1 | 0.081656 | % | ss_cold temp=85 vdd=1.98 | 0.076562 | 0.081656 | met |
+| largest residual of reading after the two-parameter fit, 20 nA to 2 uA, fast process at 1.62 V, -40 to 85 C | at most 1 | 0.092603 | % | ff_hot temp=-40 vdd=1.62 | 0.084771 | 0.092603 | met |
+| Verilog-A model against the transistors at 20 nA and 125 C | at most 2 | 0.82829 | % | ff_hot temp=125 | 0.74208 | 0.82829 | met |
+| Verilog-A model against the transistors at 10 nA and 125 C, between the mirror's points at 5 and 20 nA | at most 2 | 1.8887 | % | ss_cold temp=125 | 0.83514 | 1.8887 | met |
+| Verilog-A model against the transistors at 60 nA and 125 C, between the mirror's points at 20 and 200 nA | at most 2 | 0.69476 | % | ff_hot temp=125 | 0.57134 | 0.69476 | met |
+| transistors: frequency at 5 nA against their line through 200 nA and 2 uA at 85 C | at most 5 | 0.31286 | % | ff_hot temp=85 | 0.25217 | 0.31286 | met (stretch) |
 | model frequency at 2 uA at the counter bench's step and tolerances against the model bench's | at most 1 | 0.03698 | % | tt | 0.03698 | 0.03698 | met |
-| Verilog-A model against the transistors at 5 nA and 85 C | at most 2 | 0.10154 | % | ss_cold temp=85 | 0.019759 | 0.10154 | met on the schematic (stretch) |
-| total dead time t_d at 2 uA at the ends of the temperature and supply ranges | at most 60 | 26.708 | ns | ss_cold temp=125 vdd=1.62 | 21.992 | 26.708 | met on the schematic |
-| total dead time t_d at 2 uA at the ends of the temperature and supply ranges, stretch | at most 30 | 26.708 | ns | ss_cold temp=125 vdd=1.62 | 21.992 | 26.708 | met on the schematic (stretch) |
-| sum against int_ref at the end of the one-shot's own pulse, drawn OTA, switch, capacitor, comparator and one-shot, 125 C | at least -1, at most 1 | 0.2791 | mV | ff_hot temp=125 | -0.1145 | 0.2791 | met on the schematic |
-| sum against int_ref at the end of the one-shot's own pulse at fast process, 125 C and 1.62 V | at least -1, at most 1 | 0.146 | mV | ff_hot temp=125 vdd=1.62 | 0.146 | 0.146 | met on the schematic |
-| sum against int_ref at the end of the one-shot's own pulse at fast process, -40 C and 1.98 V | at least -1, at most 1 | -0.347 | mV | ff_hot temp=-40 vdd=1.98 | -0.347 | -0.347 | met on the schematic |
-| sum's level while integrating at 20 nA less its level at 2 uA, 40 ns after the switch opens, with the input's copy feeding the OTA | at least -2, at most 2 | 0.4936 | mV | ff_hot temp=125 | -0.1029 | 0.4936 | met on the schematic |
+| Verilog-A model against the transistors at 5 nA and 85 C | at most 2 | 0.39447 | % | ss_cold temp=85 | 0.34627 | 0.39447 | met (stretch) |
+| total dead time t_d at 2 uA at the ends of the temperature and supply ranges | at most 60 | 26.941 | ns | ss_cold temp=125 vdd=1.62 | 22.33 | 26.941 | met |
+| total dead time t_d at 2 uA at the ends of the temperature and supply ranges, stretch | at most 30 | 26.941 | ns | ss_cold temp=125 vdd=1.62 | 22.33 | 26.941 | met (stretch) |
+| sum against int_ref at the end of the one-shot's own pulse, drawn OTA, switch, capacitor, comparator and one-shot, 125 C | at least -1, at most 1 | 0.2751 | mV | ff_hot temp=125 | -0.1148 | 0.2751 | met |
+| sum against int_ref at the end of the one-shot's own pulse at fast process, 125 C and 1.62 V | at least -1, at most 1 | 0.148 | mV | ff_hot temp=125 vdd=1.62 | 0.148 | 0.148 | met |
+| sum against int_ref at the end of the one-shot's own pulse at fast process, -40 C and 1.98 V | at least -1, at most 1 | -0.3398 | mV | ff_hot temp=-40 vdd=1.98 | -0.3398 | -0.3398 | met |
+| sum's level while integrating at 20 nA less its level at 2 uA, 40 ns after the switch opens, with the input's copy feeding the OTA | at least -2, at most 2 | 0.4936 | mV | ff_hot temp=125 | -0.1029 | 0.4936 | met |
 | comparator delay change between ramps of 0.1 and 1 V/us, each timed from the threshold on a 0.01 V/us triangle | at most 10 | 3.143 | ns | ss_cold temp=-40 | 1.389 | 3.143 | met |
 | largest comparator delay left by a fit of a + b/slope to ramps of 0.01, 0.1 and 1 V/us, each weighed against and given as a share of its ramp's half period | at most 0.25 | 0.040053 | % | ss_cold temp=-40 | 0.020713 | 0.040053 | met |
 | one-shot width, 15 ns +-25% and at least 10 times the reset switch's R_on C of 1.5 ns | at least 15, at most 18.75 | 15.594 | ns | ff_hot | 15.594 | 17.585 | met |
@@ -99,9 +99,9 @@ The OTA now takes a copy of the input current into its first fold node, so sum s
 | lowest input pin voltage of the mirror, 20 nA to 2 uA | at least 0.17 | 0.1709 | V | ff_hot temp=125 | 0.1709 | 0.38116 | met |
 | highest input pin voltage of the mirror, 20 nA to 2 uA | at most 0.55 | 0.54888 | V | ss_cold temp=-40 | 0.41688 | 0.54888 | met |
 | largest drop across a closed exchange switch at 2 uA | at most 0.5 | 0.42016 | mV | ss_cold | 0.40427 | 0.42016 | met |
-| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two, -40 to 125 C | at least 60 | 66.087 | deg | ff_hot temp=-40 | 66.087 | 68.237 | met on the schematic |
-| pulses from two trips, the first held high 50 ns, past the longest timer setting | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
-| divider toggles missed on a train of 5 ns clock pulses | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| integrator loop through the 2 pF capacitor during integration, with 650 fF on sum and the mirror at 20 nA and at 2 uA, the worse of the two, -40 to 125 C | at least 60 | 66.087 | deg | ff_hot temp=-40 | 66.087 | 68.237 | met |
+| pulses from two trips, the first held high 50 ns, past the longest timer setting | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met |
+| divider toggles missed on a train of 5 ns clock pulses | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## Use
 
