@@ -1,7 +1,7 @@
 converter with tm stepping within 2 ns of the fall of the output mux's delayed clock
 .include cells/converter.spice
 .include benches/fixture.spice
-* the test pad at 2 uA like the input, so that the lead-in to the third delayed fall in test mode is short
+* itest at 2 uA like iin, so that the third delayed fall in test mode comes after three short ramps
 .param iset=2u itest_set=2u supply_start=1 supply_ramp=1n
 .param tm_step=5.6u
 * tm_first is given by the row: 1 steps tm down from test mode, 0 steps it up from normal mode

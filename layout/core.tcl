@@ -1275,10 +1275,11 @@ proc converter {} {
         path metal2 28 [list $left $y $x $y]
         pin $net metal2 [expr {$left - 10}] [expr {$y - 10}]
     }
-    lassign [at input_select itest low] x_itest y_itest
+    lassign [at input_select itest low] x_itest y_select_itest
+    set x_itest [expr {$x_itest + 60}]
     set y_itest [expr {[lindex $select 3] + [um 2.6]}]
-    lift [list [expr {$x_itest + 60}] [lindex [at input_select itest] 1]]
-    path metal4 120 [list [expr {$x_itest + 60}] [lindex [at input_select itest] 1] [expr {$x_itest + 60}] $y_itest $left $y_itest]
+    lift [list $x_itest $y_select_itest]
+    path metal4 120 [list $x_itest $y_select_itest $x_itest $y_itest $left $y_itest]
     pin itest metal4 [expr {$left - 10}] [expr {$y_itest - 10}]
     lassign [at bias ibias low] x y
     path metal2 28 [list $left $y $x $y]
@@ -1303,7 +1304,8 @@ proc converter {} {
     set y_f [um -30]
     set x_switch_rail [expr {[lindex [dict get $::placed reset_switch] 0] - 9180}]
     set x_ota_vss [lindex [riser integrator_ota vss] 0]
-    set x_select_vdd [lindex [at input_select vdd [um 16.8]] 0]
+    set select_vdd [at input_select vdd [um 16.8]]
+    set x_select_vdd [lindex $select_vdd 0]
     set x_bias_vdd [um 30]
     path metal5 600 [list $x_ota_vss $y_a $x_vss $y_a]
     path metal5 600 [list $x_left $y_b $x_vss $y_b]
@@ -1348,7 +1350,6 @@ proc converter {} {
     lift $select_vss
     path metal4 120 [list {*}$select_vss $x_left [lindex $select_vss 1]]
     rise [list $x_left [lindex $select_vss 1]]
-    set select_vdd [at input_select vdd [um 16.8]]
     lift $select_vdd
     path metal4 120 [list {*}$select_vdd [lindex $select_vdd 0] $y_e]
     rise [list [lindex $select_vdd 0] $y_e]
