@@ -18,7 +18,7 @@ The OTA sources the ramp's current in integration and in reset alike. A copy of 
 
 The input mirror is swapped. Its two ratio-setting devices change places between the input and output sides at every reset pulse, while the reset switch holds sum. One fout period therefore holds one ramp with each device on the output side, and the period averages their mismatch. The gauge must read whole fout periods, which the counter does.
 
-While tm is high, the current at itest replaces iin and fout carries the undivided reset pulse, so the switch's on-time can be measured at the pin. The tm select is retimed on the falling edge of the pulse, so fout never carries a runt at a mode change. por holds the reset switch closed and clears the one-shot, divider and output select.
+While tm is high, the current at itest replaces iin and fout carries the undivided reset pulse, so the switch's on-time can be measured at the pin. The tm select is retimed on the falling edge of the pulse, so fout never carries a runt at a mode change. The first fout pulse after tm rises, or after por falls with tm high, is lengthened by this retiming, so the on-time is read from the second pulse on. por holds the reset switch closed and clears the one-shot, divider and output select.
 
 Ports
 -----
@@ -99,7 +99,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Each figure below is the worst over the runs named in its row, from the sign-off run ``signoff run signoff/converter.toml`` of the CI run given under Sources. The six drawn blocks (input_mirror, integrator_ota, integrator_cap, reset_switch, comparator and oneshot) are simulated from their extracted netlists with capacitance. input_select, divider, output_mux and bias are not drawn and are simulated from their schematics with estimated wire loads, so these rows are marked "extracted core". The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low).
+Each figure below is the worst over the runs named in its row, from the sign-off run ``signoff run signoff/converter.toml`` in the CI run of commit 2624b21 given under Sources. All ten blocks are drawn. The rows marked "extracted whole" simulate the flat extraction of the whole converter with each junction counted once, the rows on one or a few blocks simulate the blocks' own extractions, and the model's rows compare the Verilog-A model with the extracted whole. The figures kept from that run do not include the fitted gain and t_d at each corner, so those two rows come from the CI run of commit 7dfdae7, in which input_select, divider, output_mux and bias were simulated from their schematics with estimated wire loads ("extracted core"). The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low).
 
 .. list-table::
    :header-rows: 1
@@ -116,127 +116,127 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - 500.4 and 500.9, 444.4 and 445.3, 567.2 and 566.9
      -
      - kHz/uA
-     - extracted core
+     - extracted core, run of 7dfdae7
    * - dead time t_d, fitted
      - tt, ss_cold, ff_hot, at -40 C and 85 C
      - 24.2 and 25.3, 26.1 and 26.8, 22.5 and 24.2
      -
      - ns
-     - extracted core
+     - extracted core, run of 7dfdae7
    * - dead time t_d at 2 uA
      - three corners at -40 C and 125 C, and at 1.62 and 1.98 V
-     - 26.7
+     - 26.9
      - 60, stretch 30
      - ns
-     - extracted core
+     - extracted whole
    * - dead time under mismatch
      - tt, 125 C, 10 samples
-     - 27.2
+     - 27.1
      - 60
      - ns
-     - extracted core
+     - extracted whole
    * - residual of reading after the fit
      - 20 nA to 2 uA, three corners at -40 C and 85 C
      - 0.100
      - 1
      - %
-     - extracted core
+     - extracted whole
    * - residual of reading after the fit, other supply
      - 20 nA to 2 uA, ss at 1.98 V and ff at 1.62 V, -40 C and 85 C
      - 0.093
      - 1
      - %
-     - extracted core
+     - extracted whole
    * - residual under mismatch
      - tt, 10 samples
-     - 0.091
+     - 0.088
      - 1
      - %
-     - extracted core
+     - extracted whole
    * - gain against 500 kHz/uA, before correction
      - tt, 30 samples
-     - 2.33
+     - 3.00
      - 8
      - %
-     - extracted core
+     - extracted whole
    * - gain drift from 27 C and 1.8 V
      - three corners, -40 and 125 C, 1.62 and 1.98 V
-     - 0.40
+     - 0.42
      - 1.5
      - %
-     - extracted core
+     - extracted whole
    * - gain drift under mismatch
      - tt, -40 and 125 C, 1.62 V, 10 samples
-     - 0.31
+     - 0.32
      - 1.5
      - %
-     - extracted core
+     - extracted whole
    * - 20 nA against the line fitted at 125 C
      - three corners at 125 C
-     - 0.84
+     - 0.57
      - 5
      - %
-     - extracted core
+     - extracted whole
    * - 20 nA against the line at 125 C, under mismatch
      - tt, 125 C, 30 samples
-     - 0.73
+     - 0.45
      - 5
      - %
-     - extracted core
+     - extracted whole
    * - sum's level at 20 nA less its level at 2 uA, while integrating
      - three corners at -40 C and 125 C
      - -0.10 to 0.49
      - -2 to 2
      - mV
-     - extracted core
+     - extracted blocks
    * - frequency against I/(2 C dV) from power-on
      - 200 nA, tt
-     - 0.36
+     - 0.65
      - 3
      - %
-     - extracted core
+     - extracted whole
    * - frequency against I/(2 C dV) from power-on
      - 200 nA, three corners, capacitor spread included
-     - 12.7
+     - 12.4
      - 15
      - %
-     - extracted core
+     - extracted whole
    * - first fout edge after por
      - supply ramp, 200 nA, three corners
      - 5.6
      - 20
      - us
-     - extracted core
+     - extracted whole
    * - OTA phase margin in reset
      - three corners, -40 C and 125 C
      - 65.8
      - 60 min
      - deg
-     - extracted core
+     - extracted blocks
    * - integration loop phase margin
      - 20 nA and 2 uA, three corners, -40 C and 125 C
      - 66.1
      - 60 min
      - deg
-     - extracted core
+     - extracted blocks
    * - test-mode pulse width against the switch gate
      - itest at 1 uA, three corners
-     - 0.66
+     - 0.59
      - 5
      - ns
-     - extracted core
+     - extracted whole
    * - shortest fout pulse while tm moves
      - three corners and ff at -40 C and 1.98 V, around the fall of pulse and within 2 ns of the retiming clock's fall
-     - 6.7
+     - 9.1
      - 5 min
      - ns
-     - extracted core
+     - extracted whole
    * - supply current
      - 2 uA, tt
-     - 114.1
+     - 114.8
      - 160
      - uA
-     - extracted core
+     - extracted whole
    * - comparator delay left by a + b/slope, share of the ramp's half period
      - 0.01, 0.1 and 1 V/us, three corners at -40 C and 125 C
      - 0.040
@@ -245,10 +245,10 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - extracted comparator
    * - model frequency against the transistors
      - worse of 200 nA and 2 uA, three corners
-     - 0.208
+     - 0.526
      - 2
      - %
-     - model against extracted core
+     - model against extracted whole
    * - model at 5 nA against its line
      - three corners at 85 C
      - 0.293
@@ -257,36 +257,36 @@ Each figure below is the worst over the runs named in its row, from the sign-off
      - model
    * - model frequency against the transistors at 20 nA
      - three corners at 125 C
-     - 0.207
+     - 0.828
      - 2
      - %
-     - model against extracted core
+     - model against extracted whole
    * - model frequency against the transistors at 10 and 60 nA
      - three corners at 125 C
-     - 1.02 and 0.279
+     - 1.89 and 0.695
      - 2
      - %
-     - model against extracted core
+     - model against extracted whole
    * - transistors at 5 nA against their line through 200 nA and 2 uA
      - three corners at 85 C
-     - 0.365
+     - 0.313
      - 5
      - %
-     - extracted core
+     - extracted whole
    * - model frequency against the transistors at 5 nA
      - three corners at 85 C
-     - 0.102
+     - 0.394
      - 2
      - %
-     - model against extracted core
+     - model against extracted whole
    * - test-mode reset period with itest at 1 uA over the normal one with iin at 2 uA
      - three corners
-     - 1.951 to 1.959
+     - 1.950 to 1.958
      - 1.8 to 2
      -
-     - extracted core
+     - extracted whole
 
-The dead time meets the specification's 60 ns and its stretch goal of 30 ns at every corner, temperature and supply. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``, as ``make records-temperature`` runs it, on commit bf7e6cd. The OTA's copy of the input current halved its change from -40 to 125 C, since the OTA's transconductance, which falls when hot, no longer enters it.
+The dead time meets the specification's 60 ns and its stretch goal of 30 ns at every corner, temperature and supply. It moves with temperature at each process corner as the table shows, from the two-point runs at 200 nA and 2 uA of ``signoff sim signoff/converter.toml deadtime --corner tt,ss_cold,ff_hot --at temp=-40,27,85,125``, as ``make records-temperature`` runs it, on commit bf7e6cd. The OTA's copy of the input current halved its change from -40 to 125 C, since the OTA's transconductance, which falls when hot, no longer enters it. The table was taken on the core with four blocks from schematics. On the drawn whole, in the run of 2624b21, t_d at 2 uA read 0.19 to 0.45 ns above the table at -40 and 125 C, and it moved from -40 to 125 C by 1.56, 1.18 and 2.14 ns at tt, ss_cold and ff_hot (design notes, The whole converter drawn).
 
 .. list-table:: Dead time t_d at 2 uA against temperature, ns
    :header-rows: 1
@@ -320,7 +320,9 @@ The dead time meets the specification's 60 ns and its stretch goal of 30 ns at e
 Curves
 ------
 
-The transfer at the three corners at -40 C (open circles, dashed lines) and 85 C (filled circles, solid lines), with the two-parameter line fitted at each, from the transfer bench of the sign-off run (eight currents spaced evenly in log):
+The plots below were drawn from the folders of the CI run of commit 7dfdae7, on the core with four blocks from schematics. The folders of the run of 2624b21 were not kept, so the plots were not redrawn for the drawn whole, whose worst figures are those of the table above.
+
+The transfer at the three corners at -40 C (open circles, dashed lines) and 85 C (filled circles, solid lines), with the two-parameter line fitted at each, from the transfer bench (eight currents spaced evenly in log):
 
 .. image:: figures/transfer.png
 
@@ -339,50 +341,67 @@ The gain against the nominal 500 kHz/uA over the 30 mismatch samples of the gain
 Model
 -----
 
-model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio. It is the open switch's draw, the same at every current, and the mirror's part, given at 5, 20 and 200 nA and 2 uA and joined by a power law between neighbouring points of the same sign (a straight line in log current where the sign changes). t_d(I) holds the comparator's delay, timed from its own threshold, as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from block runs of the extracted core: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and the input step that 2 uA of output takes with the input's copy at 2 uA, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors at 200 nA and 2 uA and at 60, 20, 10 and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.04% from them.
+model/converter.va is a Verilog-A model of the converter for system simulation, compiled by OpenVAF. It has the ports of the transistor top and six continuous states: the ramp, the comparator with hysteresis, the one-shot's latch and timer, and the two latches of the divider. Its half period is C dV / (I + I_x(I)) + t_d(I). The excess I_x is the current that sum takes beyond the mirror's line ratio. It is the open switch's draw, the same at every current, and the mirror's part, given at 5, 20 and 200 nA and 2 uA and joined by a power law between neighbouring points of the same sign (a straight line in log current where the sign changes). t_d(I) holds the comparator's delay, timed from its own threshold, as a power of the ramp's slope through its values at 1 and 0.1 V/us. The model has no defaults, and a card that leaves out a parameter stops the run. The model bench takes every parameter at each corner and temperature from runs of the drawn blocks, each from its own extraction: the capacitor, the comparator's threshold, hysteresis and delays, the one-shot's delay and width, the OTA's offset and the input step that 2 uA of output takes with the input's copy at 2 uA, the mirror's output at the four currents with sum at int_ref plus the OTA's offset, the open switch's draw, and the input pin's level. It then runs the model and the transistors, the extracted whole, at 200 nA and 2 uA and at 60, 20, 10 and 5 nA. The model needs reltol = 1e-5, trtol = 1 and a step of at most 20 ns for these figures. With the simulator's default tolerances and a 100 ns step, as in the counter's bench, its frequency at 2 uA lies 0.04% from them.
 
-.. list-table:: Model parameters and agreement, the model bench in the clean-clone CI run of commit 7dfdae7
+.. list-table:: Model parameters, the model bench in the clean-clone CI run of commit 7dfdae7
    :header-rows: 1
-   :widths: 10 10 10 12 12 12 12 11 11
+   :widths: 16 28 28 28
 
    * - Corner
      - cdv (fC)
      - td + delay_fast (ns)
      - leakage, excess at 20 nA, at 125 C (pA)
-     - frequency against the transistors, 200 nA and 2 uA (%)
-     - at 20 nA and 125 C (%)
-     - at 5 nA and 85 C (%)
-     - at 10 nA and 125 C (%)
-     - at 60 nA and 125 C (%)
    * - tt
      - 999.7
      - 23.17
      - 136.1
-     - 0.058
-     - 0.154
-     - 0.020
-     - 0.056
-     - 0.190
    * - ss_cold
      - 1125.0
      - 24.15
      - 127.8
-     - 0.208
-     - 0.191
-     - 0.102
-     - 1.019
-     - 0.224
    * - ff_hot
      - 882.8
      - 22.86
      - 152.8
-     - 0.119
-     - 0.207
-     - 0.022
-     - 0.074
-     - 0.279
 
-At 5 nA and 85 C the transistors lie 0.317, 0.296 and 0.365% from their line through 200 nA and 2 uA at tt, ss_cold and ff_hot (row low_end_transistors, stretch, at most 5%), and the model 0.264, 0.257 and 0.293% from its own (low_end_model), in the same run. At 10 nA and ss_cold the mirror's part of the excess changes sign between 5 and 20 nA, so the model joins those points by a straight line in log current and reads 1.02% from the transistors there. The design notes give every parameter at 27, 85 and 125 C, from an earlier run.
+These parameters come from the run of 7dfdae7 on the core with four blocks from schematics, since the figures kept from the run of 2624b21 do not include them. On the drawn whole the model's agreement with the transistors at 200 nA and 2 uA is 0.526% at worst, and the table below gives every point of agreement from the run of 2624b21, over the three corners.
+
+.. list-table:: Model against the extracted whole, the model bench in the clean-clone CI run of commit 2624b21
+   :header-rows: 1
+   :widths: 34 14 14 20 18
+
+   * - Point
+     - Least (%)
+     - Worst (%)
+     - Corner of the worst
+     - Limit (%)
+   * - 200 nA and 2 uA, the worse of the two
+     - 0.401
+     - 0.526
+     - ss_cold
+     - 2
+   * - 20 nA, 125 C
+     - 0.742
+     - 0.828
+     - ff_hot
+     - 2
+   * - 10 nA, 125 C
+     - 0.835
+     - 1.889
+     - ss_cold
+     - 2
+   * - 60 nA, 125 C
+     - 0.571
+     - 0.695
+     - ff_hot
+     - 2
+   * - 5 nA, 85 C
+     - 0.346
+     - 0.394
+     - ss_cold
+     - 2
+
+At 5 nA and 85 C the transistors lie 0.252 to 0.313% from their line through 200 nA and 2 uA over the three corners (row low_end_transistors, stretch, at most 5%), and the model 0.257 to 0.293% from its own (low_end_model), each worst at ff_hot, in the same run. At 10 nA the model is worst at ss_cold. In the run of 7dfdae7 the mirror's part of the excess changed sign between 5 and 20 nA at ss_cold, so the model joined those points by a straight line in log current there, and read 1.02% from the transistors at 10 nA. The design notes give every parameter at 27, 85 and 125 C, from an earlier run.
 
 The model's transfer from 5 nA to 2 uA at each corner, against the line fitted to it from 20 nA up (dashed line), from ``make model-records``:
 
@@ -563,6 +582,8 @@ All ten blocks are drawn in Magic by layout/core.tcl, and the top cell, converte
 
 .. image:: layout/converter.png
 
+The ten blocks, each to its own scale, put together from the blocks' pictures by doc/figures.py:
+
 .. image:: figures/core.png
 
 .. list-table::
@@ -627,8 +648,10 @@ Sources
 
    * - Content
      - Run
-   * - electrical characteristics, curves of the transistors, the model's parameters, counter and flow results
-     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit 7dfdae7, which ended in SIGNOFF PASS.
+   * - electrical characteristics, save the fitted gain and t_d at each corner, and the model against the extracted whole
+     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit 2624b21 with an empty HOME, which ended in SIGNOFF PASS on every configuration
+   * - the fitted gain and t_d at each corner, the curves of the transistors, the model's parameters, and the counter and flow results
+     - ``signoff run signoff/converter.toml`` in ``.ci/run`` on a clean clone of commit 7dfdae7, which ended in SIGNOFF PASS. The four counter and flow rows of the run of 2624b21 read the same
    * - dead time against temperature, zero-input rate and noise
      - ``make records-temperature`` on commit bf7e6cd
    * - the model's transfer from 5 nA to 2 uA and the load step
@@ -638,4 +661,4 @@ Sources
    * - block sizes and layout pictures
      - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit 2624b21
 
-The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run above. Commits bf7e6cd and 7daa377 hold the same circuits, layout and model as 7dfdae7, whose benches differ from theirs only in the split of the test-mode deck and the comparator bench's step.
+The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run of 7dfdae7. Commits bf7e6cd and 7daa377 hold the same circuits, layout and model as 7dfdae7, whose benches differ from theirs only in the split of the test-mode deck and the comparator bench's step.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands. Rows 12 to 14 come from the review of the amendment after the first cut, which swapped the input mirror and set a 50 ns dead-time target. Rows 15 to 27 come from the review of the built converter, which read the netlists, the layout script and its GDS, the model, the counter and every bench, and probed one cycle on the extracted core. Rows 28 and 29 come from the review of the plan's amendment after the specification was met. Rows 33 to 36 come from a review of the converter after the review repairs, which probed where the extracted core's dead time comes from.
+The plan of the converter was reviewed before design work, and the cases below were worked through it by hand. Each row gives the failing case, its severity, the fix taken into the design (or the reason for none) and the test or run that covers it. Rows 9 to 11 come from a second reading of the plan and were checked against the design as it now stands. Rows 12 to 14 come from the review of the amendment after the first cut, which swapped the input mirror and set a 50 ns dead-time target. Rows 15 to 27 come from the review of the built converter, which read the netlists, the layout script and its GDS, the model, the counter and every bench, and probed one cycle on the extracted core. Rows 28 and 29 come from the review of the plan's amendment after the specification was met. Rows 33 to 36 come from a review of the converter after the review repairs, which probed where the extracted core's dead time comes from. Row 37 comes from the datasheet read against the README's table.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan of the converter was reviewed before design work, and the cases below w
      - low
      - The model takes the open switch's draw as a parameter of its own, constant in current, and follows a power law in the mirror's part of the excess between the block points where both ends have the same sign. The model bench runs the transistors at 10 and 60 nA as well.
      - Rows model_agreement_hot_10n and model_agreement_hot_60n, the model against the transistors at 10 and 60 nA at 125 C at every corner.
+   * - 37
+     - The datasheet still quoted the core with four schematic blocks, 0.36% from power-on where the drawn whole reads 0.65%.
+     - low
+     - Figures from the run of 2624b21, or naming their run.
+     - The README's table of that run.

@@ -38,7 +38,7 @@ All ten blocks are drawn, and the top cell, converter, places them and draws the
 
 ![The whole converter, 322.1 by 208.7 um](doc/layout/converter.png)
 
-The OTA now takes a copy of the input current into its first fold node, so sum sits at the same level at every input current and the ramp no longer carries C/Gm of dead time. The stretch row on t_d (30 ns) is met at every corner, temperature and supply, at 26.71 ns at worst against 34.34 ns before. t_d moves by 1.74, 1.40 and 2.28 ns from -40 to 125 C at tt, ss_cold and ff_hot, against 3.14, 2.97 and 3.46 ns before. The gain drift's worst moved from 0.387 to 0.405% (limit 1.5%) and under mismatch from 0.271 to 0.306%, and the residual's worst from 0.097 to 0.100% (limit 1%) and under mismatch from 0.086 to 0.091%. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
+The OTA takes a copy of the input current into its first fold node, so sum sits at the same level at every input current and the ramp no longer carries C/Gm of dead time. In the clean-clone CI run of commit 7dfdae7, on the core with four blocks from schematics, the stretch row on t_d (30 ns) was met at every corner, temperature and supply, at 26.71 ns at worst against 34.34 ns before. t_d moved by 1.74, 1.40 and 2.28 ns from -40 to 125 C at tt, ss_cold and ff_hot, against 3.14, 2.97 and 3.46 ns before. The gain drift's worst moved from 0.387 to 0.405% (limit 1.5%) and under mismatch from 0.271 to 0.306%, and the residual's worst from 0.097 to 0.100% (limit 1%) and under mismatch from 0.086 to 0.091%. The reset switch's own configuration adds the row switch_injection, 1.34, 0.68 and 1.86 fC at tt, ss_cold and ff_hot against 2 fC.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ A fresh machine of the project's kind has the SKY130 kit under `$PDK_ROOT`, ngsp
 | Command | What it does |
 |---|---|
 | `make transfer` | runs the main job: builds the model and the drawn blocks, then runs the converter's transfer at eight currents at the typical corner at -40 and 85 C, and prints its residual, gain and t_d. It took 101 s on a fresh clone of commit c5f8e64 with an empty HOME (3 CPU-minutes). `SAMPLES=10` adds the residual row's mismatch samples |
-| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list. `.ci/run` runs it and prints its wall and CPU time. It took 30 minutes on 8 cores in the run of the Results |
+| `make test` | passes the tests: the measurement code's known-answer tests, the Verilog-A model from its source, the layout from its script and the counter's benches, then `signoff run` on every configuration in signoff/, then prints the pending list. `.ci/run` runs it and prints its wall and CPU time, which the Results give for their run |
 
 `signoff` judges every figure against the specification's limits in signoff/converter.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `make test` runs `signoff run` on every configuration in signoff/, the drawn blocks first and the converter last. The converter's configuration also runs the model bench, the counter's bench and reset test, and the counter's flow, each as a command bench.
 
