@@ -32,7 +32,7 @@ The counter (rtl/counter.sv, SystemVerilog, routed on sky130_fd_sc_hd) counts fo
 
 ## Results
 
-The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 2624b21, with an empty HOME. Every configuration, the converter's, converter_top's and each block's, ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. `.ci/run` printed 44 minutes 50 s of wall time, 288 minutes of user CPU and 6 of system time on 8 cores. That is over the 30 minutes and 200 CPU-minutes that CI aims at, and a machine of 2 cores would need about 147 minutes, over the 120 that CI may take. The commits after 2624b21 change documents only.
+The table below is build/signoff/converter/spec/table.md as `signoff run signoff/converter.toml` wrote it in a `.ci/run` on a clean clone of commit 2624b21, with an empty HOME. Every configuration, the converter's, converter_top's and each block's, ended in SIGNOFF PASS, with DRC clean in KLayout and Magic, LVS matched, no antenna violation in Magic's check and every planted fault caught. `.ci/run` printed 44 minutes 50 s of wall time, 288 minutes of user CPU and 6 of system time on 8 cores. That is over the 30 minutes and 200 CPU-minutes that CI aims at, and a machine of 2 cores would need about 147 minutes, over the 120 that CI may take. A later clean-clone run of commit 6eb507f wrote the same table in 22 minutes 36 s of wall time, 145 minutes of user CPU and 2 of system time on the 8 cores of a later session's machine, so the time depends on the machine by about a factor of two. The commits after 2624b21 change documents only.
 
 All ten blocks are drawn, and the top cell, converter, places them and draws their wires (layout/core.tcl, picture below, 322.1 by 208.7 um). Every converter row simulates the flat extraction of the whole, made by signoff, with each junction counted once: Magic's netlist gives a transistor whose source and drain share a net the whole net's diffusion, which counted sum's mirror drains twice, and layout/junctions.py gives that source its drain's area (signoff/pending, extraction_junctions). The block rows keep their own extracted blocks, and the model's rows compare the Verilog-A model with the same netlists. The counter's rows come from its Icarus benches and the stock flow. Rows run at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V, R and C high) and ff_hot (85 C, 1.98 V, R and C low), and at the temperatures and supplies that a row names.
 
