@@ -661,4 +661,4 @@ Sources
    * - block sizes and layout pictures
      - the bounding boxes of build/layout/BLOCK.gds from ``make layout`` and the pictures from ``make pictures``, both on layout/core.tcl at commit 2624b21
 
-The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. The plots of the transistors were drawn from the folders of the CI run of 7dfdae7. Commits bf7e6cd and 7daa377 hold the same circuits, layout and model as 7dfdae7, whose benches differ from theirs only in the split of the test-mode deck and the comparator bench's step.
+The plots are drawn by ``make datasheet`` (doc/figures.py) from the sign-off run's folders and the model's records, and are committed with it. Commits bf7e6cd and 7daa377 hold the same circuits, layout and model as 7dfdae7, whose benches differ from theirs only in the split of the test-mode deck and the comparator bench's step.
